@@ -1,0 +1,36 @@
+# pdh: self-calibrating peak detect and hold, SKY130.
+#   make          netlists of the xschem leaf cells and the logic's kit-cell netlist, into build/
+#   make demo     the main job: the whole circuit at typical calibrates and captures a 0.5 V pulse
+#   make test     unit tests of the project's own measurements, then signoff run on every configuration
+SHELL := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := pdh_opamp pdh_trimdac pdh_inswitch pdh_rstsw pdh_vrst pdh_buffer pdh_comp pdh_lsup pdh_lsdn pdh_bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+need = @command -v $(1) >/dev/null || { echo "make: $(1) is needed and was not found on PATH" >&2; exit 2; }
+
+.PHONY: all netlists logic demo test unit signoff clean tools
+all: netlists logic
+
+tools:
+	$(call need,xschem)
+	$(call need,ngspice)
+	$(call need,yosys)
+	$(call need,signoff)
+	@test -f $(XSCHEMRC) || { echo "make: the kit's xschemrc is missing: $(XSCHEMRC)" >&2; exit 2; }
+
+netlists: $(NETLISTS)
+
+# xschem writes the leaf cell as a .subckt; HOME may be empty in CI, so xschem's own folder is made first.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym | tools
+	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $(CURDIR)/xschem/$*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "make: xschem wrote no .subckt $* in $@" >&2; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
