@@ -1,0 +1,84 @@
+* capture: the whole PDH from power-up: CAL, 5 us of baseline, one 0.5 V pulse, read, HOLD_RST
+* Whole circuit on transistors (leaf cells from xschem, logic as sky130_fd_sc_hd cells on VDDD).
+* Prints peak_error_mv (held peak minus input peak), ready_ok, the trim code and the review's
+* diagnostics: H - VBL at CAL exit (R2), V(X) at TRACK entry (R3), the step on H in the 200 ns
+* after the input's peak (R5).
+.include ../spice/pdh_top.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param vdd=3.3 vdd_dig=1.8
+* Timing: CLK 1 MHz; RST_N released at 3 us; CAL takes 7 bits x K = 4 clocks, then RESET 4 clocks;
+* the clock stops after CAL_DONE. Pulse: CR-RC^4, tp = 2 us, 0.5 V, starting at tpulse.
+.param tclk=1u trstn=3u tcal_end={trstn + 34*tclk} tpulse={tcal_end + 5u} amp=0.5 tp=2u
+.param tpeak={tpulse + tp} tread={tpeak + 1.5u} thold={tpeak + 7u} tstop={thold + 3u}
+
+* supplies ramp up together in 1 us; IBIAS 5 uA into the pin
+vdda vdda 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 1u {vdd_dig})
+ibias vdda ibias_pin pwl(0 0 1u 5u)
+rbl vbl_src vbl 50
+vbl vbl_src 0 0.3
+* input pulse through the shaper's 1 kOhm output resistance
+bsrc vin_src 0 v = 0.3 + (time > tpulse ? amp*pow((time-tpulse)/tp, 4)*exp(4*(1-(time-tpulse)/tp)) : 0)
+rsrc vin_src vin 1k
+* digital inputs with real edges through kit buffers on VDDD
+vclk clk_src 0 pulse(0 {vdd_dig} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+bclk clk_gated 0 v = time < tcal_end + 2*tclk ? v(clk_src) : 0
+vrstn rstn_src 0 pwl(0 0 {trstn} 0 {trstn+2n} {vdd_dig})
+vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+2u} {vdd_dig} {thold+2u+2n} 0)
+xb1 clk_gated vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_2
+xb2 rstn_src vssd vssd vddd vddd rst_n sky130_fd_sc_hd__buf_2
+xb3 hold_src vssd vssd vddd vddd hold_rst sky130_fd_sc_hd__buf_2
+vssd vssd 0 0
+* the ADC's sampling capacitor on VOUT; light loads on the logic outputs
+cadc vout 0 2p
+cl1 ready 0 5f
+cl2 cal_done 0 5f
+cl3 cal_err 0 5f
+
+xdut vdda 0 vddd vssd vin vbl vout ibias_pin clk rst_n hold_rst ready cal_done cal_err
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 pdh_top
+
+.tran 5n {tstop}
+.save v(vin) v(vout) v(ready) v(cal_done) v(cal_err) v(xdut.h) v(xdut.xcore.xop.x) v(vbl)
++ v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.cal) v(xdut.rst) i(vdda) i(ibias)
+
+.meas tran vin_peak max v(vin) from={tpulse} to={thold}
+.meas tran held find v(vout) at={tread}
+.meas tran ready_base max v(ready) from={tcal_end} to={tpeak}
+.meas tran ready_read find v(ready) at={tread}
+.meas tran done_end find v(cal_done) at={tpulse}
+.meas tran err_end find v(cal_err) at={tpulse}
+.meas tran h_pk find v(xdut.h) at={tpeak}
+.meas tran h_pk2 find v(xdut.h) at={tpeak + 200n}
+.meas tran vout_base find v(vout) at={tpulse}
+.meas tran b6 find v(trim6) at={tpulse}
+.meas tran b5 find v(trim5) at={tpulse}
+.meas tran b4 find v(trim4) at={tpulse}
+.meas tran b3 find v(trim3) at={tpulse}
+.meas tran b2 find v(trim2) at={tpulse}
+.meas tran b1 find v(trim1) at={tpulse}
+.meas tran b0 find v(trim0) at={tpulse}
+* Events that a broken circuit may never show (may_fail in signoff/pdh.toml)
+.meas tran t_ready when v(ready)={vdd_dig/2} rise=1
+.meas tran t_calx when v(xdut.cal)={vdd_dig/2} fall=1
+.meas tran t_track when v(xdut.rst)={vdd_dig/2} fall=1
+.meas tran h_calx find v(xdut.h) at=t_calx
+.meas tran vbl_calx find v(vbl) at=t_calx
+.meas tran x_track find v(xdut.xcore.xop.x) at=t_track
+
+* Figures
+.meas tran peak_error_mv param='(held - vin_peak)*1000'
+.meas tran ready_ok param='(ready_base < vdd_dig/2) && (ready_read > vdd_dig/2) && (done_end > vdd_dig/2) && (err_end < vdd_dig/2) ? 1 : 0'
+.meas tran trim_code param='64*(b6 > vdd_dig/2) + 32*(b5 > vdd_dig/2) + 16*(b4 > vdd_dig/2) + 8*(b3 > vdd_dig/2) + 4*(b2 > vdd_dig/2) + 2*(b1 > vdd_dig/2) + (b0 > vdd_dig/2)'
+.meas tran baseline_mv param='(vout_base - 0.3)*1000'
+.meas tran h_step_mv param='(h_pk2 - h_pk)*1000'
+.meas tran h_minus_vbl_calx_mv param='(h_calx - vbl_calx)*1000'
+.meas tran x_track_v param='x_track'
+.meas tran ready_delay_ns param='(t_ready - tpeak)*1e9'
+
+.control
+run
+wrdata capture.dat v(vin) v(vout) v(ready) v(xdut.h)
+.endc
+.end
