@@ -3,41 +3,17 @@
 * Prints peak_error_mv (held peak minus input peak), ready_ok, the trim code and the review's
 * diagnostics: H - VBL at CAL exit (R2), V(X) at TRACK entry (R3), the step on H in the 200 ns
 * after the input's peak (R5).
-.include ../spice/pdh_top.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include top_fixture.spice
 
 .param vdd=3.3 vdd_dig=1.8
-* Timing: CLK 1 MHz; RST_N released at 3 us; CAL takes 7 bits x K = 4 clocks, then RESET 4 clocks;
-* the clock stops after CAL_DONE. Pulse: CR-RC^4, tp = 2 us, 0.5 V, starting at tpulse.
+* Timing (bench surroundings in top_fixture.spice): CLK 1 MHz; RST_N released at 3 us; CAL takes
+* 7 bits x K = 4 clocks, then RESET 4 clocks; the clock stops after CAL_DONE. Pulse: CR-RC^4, tp = 2 us, 0.5 V, starting at tpulse.
 .param tclk=1u trstn=3u tcal_end={trstn + 34*tclk} tpulse={tcal_end + 5u} amp=0.5 tp=2u
 .param tpeak={tpulse + tp} tread={tpeak + 1.5u} thold={tpeak + 7u} tstop={thold + 3u}
 
-* supplies ramp up together in 1 us; IBIAS 5 uA into the pin
-vdda vdda 0 pwl(0 0 1u {vdd})
-vddd vddd 0 pwl(0 0 1u {vdd_dig})
-ibias vdda ibias_pin pwl(0 0 1u 5u)
-rbl vbl_src vbl 50
-vbl vbl_src 0 0.3
-* input pulse through the shaper's 1 kOhm output resistance
+* the input pulse, before the shaper's 1 kOhm; HOLD_RST 7 us after the peak, for 2 us
 bsrc vin_src 0 v = 0.3 + (time > tpulse ? amp*pow((time-tpulse)/tp, 4)*exp(4*(1-(time-tpulse)/tp)) : 0)
-rsrc vin_src vin 1k
-* digital inputs with real edges through kit buffers on VDDD
-vclk clk_src 0 pulse(0 {vdd_dig} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
-bclk clk_gated 0 v = time < tcal_end + 2*tclk ? v(clk_src) : 0
-vrstn rstn_src 0 pwl(0 0 {trstn} 0 {trstn+2n} {vdd_dig})
 vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+2u} {vdd_dig} {thold+2u+2n} 0)
-xb1 clk_gated vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_2
-xb2 rstn_src vssd vssd vddd vddd rst_n sky130_fd_sc_hd__buf_2
-xb3 hold_src vssd vssd vddd vddd hold_rst sky130_fd_sc_hd__buf_2
-vssd vssd 0 0
-* the ADC's sampling capacitor on VOUT; light loads on the logic outputs
-cadc vout 0 2p
-cl1 ready 0 5f
-cl2 cal_done 0 5f
-cl3 cal_err 0 5f
-
-xdut vdda 0 vddd vssd vin vbl vout ibias_pin clk rst_n hold_rst ready cal_done cal_err
-+ trim6 trim5 trim4 trim3 trim2 trim1 trim0 pdh_top
 
 .tran 5n {tstop}
 .save v(vin) v(vout) v(ready) v(cal_done) v(cal_err) v(xdut.h) v(xdut.xcore.xop.x) v(vbl)
@@ -67,6 +43,10 @@ xdut vdda 0 vddd vssd vin vbl vout ibias_pin clk rst_n hold_rst ready cal_done c
 .meas tran vbl_calx find v(vbl) at=t_calx
 .meas tran x_track find v(xdut.xcore.xop.x) at=t_track
 
+* Power over one capture cycle, TRACK entry to the end: IBIAS is fed from VDDA, so VDDA's current
+* holds it; VDDD (the logic) is excluded
+.meas tran ivdda avg i(vdda) from={tcal_end} to={tstop}
+
 * Figures
 .meas tran peak_error_mv param='(held - vin_peak)*1000'
 .meas tran ready_ok param='(ready_base < vdd_dig/2) && (ready_read > vdd_dig/2) && (done_end > vdd_dig/2) && (err_end < vdd_dig/2) ? 1 : 0'
@@ -76,6 +56,7 @@ xdut vdda 0 vddd vssd vin vbl vout ibias_pin clk rst_n hold_rst ready cal_done c
 .meas tran h_minus_vbl_calx_mv param='(h_calx - vbl_calx)*1000'
 .meas tran x_track_v param='x_track'
 .meas tran ready_delay_ns param='(t_ready - tpeak)*1e9'
+.meas tran power_uw param='-ivdda*vdd*1e6'
 
 .control
 run

@@ -1,0 +1,31 @@
+* droop: the held value's drift over a 10 us hold, at 70 C (the row sets the temperature)
+* Whole circuit on transistors: CAL, a 1.0 V pulse (H holds 1.3 V), 10 us of hold measured from
+* 2 us after the peak (READY plus 1 us and more); HOLD_RST; a 15 mV pulse (H holds 0.315 V) and its
+* 10 us of hold. droop_uv_per_us is the one of the two with the larger magnitude, with its sign.
+* Schematic: the core is not drawn yet, so the extracted droop that the row asks for is pending.
+.include top_fixture.spice
+
+.param vdd=3.3 vdd_dig=1.8
+.param tclk=1u trstn=3u tcal_end={trstn + 34*tclk} tp=2u
+.param tp1={tcal_end + 2u} tpk1={tp1 + tp} ta1={tpk1 + 2u} tb1={ta1 + 10u}
+.param thold={tb1 + 0.5u} tp2={thold + 3u} tpk2={tp2 + tp} ta2={tpk2 + 2u} tb2={ta2 + 10u}
+.param tstop={tb2 + 0.2u}
+
+bsrc vin_src 0 v = 0.3 + (time > tp1 ? 1.0*pow((time-tp1)/tp, 4)*exp(4*(1-(time-tp1)/tp)) : 0)
++ + (time > tp2 ? 0.015*pow((time-tp2)/tp, 4)*exp(4*(1-(time-tp2)/tp)) : 0)
+vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+2u} {vdd_dig} {thold+2u+2n} 0)
+
+.tran 5n {tstop}
+.save v(vin) v(vout) v(ready) v(xdut.h)
+
+.meas tran va1 find v(vout) at={ta1}
+.meas tran vb1 find v(vout) at={tb1}
+.meas tran va2 find v(vout) at={ta2}
+.meas tran vb2 find v(vout) at={tb2}
+.meas tran ready1 find v(ready) at={ta1}
+.meas tran ready2 find v(ready) at={ta2}
+.meas tran droop_high_uv_per_us param='(vb1 - va1)*1e6/10'
+.meas tran droop_low_uv_per_us param='(vb2 - va2)*1e6/10'
+.meas tran droop_uv_per_us param='abs(droop_high_uv_per_us) > abs(droop_low_uv_per_us) ? droop_high_uv_per_us : droop_low_uv_per_us'
+.meas tran held_both param='(ready1 > vdd_dig/2) && (ready2 > vdd_dig/2) ? 1 : 0'
+.end

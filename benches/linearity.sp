@@ -1,0 +1,52 @@
+* linearity: held peak against input peak over eight amplitudes, after calibration
+* Whole circuit on transistors: CAL, then CR-RC^4 pulses (tp = 2 us) of 1000, 15, 600, 50, 800, 150,
+* 450 and 300 mV, not in rising order (R6); each is read 1.5 us after its peak, HOLD_RST comes 7 us
+* after the peak for 2 us, and the next pulse starts 1 us later. The deck prints each input peak
+* (pk1..pk8) and held value (hd1..hd8); the post script benches/inl.py fits the endpoints and prints
+* inl_mv, and max_error_mv, the largest |held - input peak| of the eight (a gain error that the
+* endpoint fit removes shows there).
+.include top_fixture.spice
+
+.param vdd=3.3 vdd_dig=1.8
+.param tclk=1u trstn=3u tcal_end={trstn + 34*tclk} tp=2u tcyc=12u t0={tcal_end + 2u}
+.param tstop={t0 + 8*tcyc}
+
+bsrc vin_src 0 v = 0.3
++ + (time > (t0+0*tcyc) ? 1.0*pow((time-(t0+0*tcyc))/tp, 4)*exp(4*(1-(time-(t0+0*tcyc))/tp)) : 0)
++ + (time > (t0+1*tcyc) ? 0.015*pow((time-(t0+1*tcyc))/tp, 4)*exp(4*(1-(time-(t0+1*tcyc))/tp)) : 0)
++ + (time > (t0+2*tcyc) ? 0.6*pow((time-(t0+2*tcyc))/tp, 4)*exp(4*(1-(time-(t0+2*tcyc))/tp)) : 0)
++ + (time > (t0+3*tcyc) ? 0.05*pow((time-(t0+3*tcyc))/tp, 4)*exp(4*(1-(time-(t0+3*tcyc))/tp)) : 0)
++ + (time > (t0+4*tcyc) ? 0.8*pow((time-(t0+4*tcyc))/tp, 4)*exp(4*(1-(time-(t0+4*tcyc))/tp)) : 0)
++ + (time > (t0+5*tcyc) ? 0.15*pow((time-(t0+5*tcyc))/tp, 4)*exp(4*(1-(time-(t0+5*tcyc))/tp)) : 0)
++ + (time > (t0+6*tcyc) ? 0.45*pow((time-(t0+6*tcyc))/tp, 4)*exp(4*(1-(time-(t0+6*tcyc))/tp)) : 0)
++ + (time > (t0+7*tcyc) ? 0.3*pow((time-(t0+7*tcyc))/tp, 4)*exp(4*(1-(time-(t0+7*tcyc))/tp)) : 0)
+vhold hold_src 0 pwl(0 0
++ {t0+0*tcyc+tp+7u} 0 {t0+0*tcyc+tp+7u+2n} {vdd_dig} {t0+0*tcyc+tp+7u+2u} {vdd_dig} {t0+0*tcyc+tp+7u+2u+2n} 0
++ {t0+1*tcyc+tp+7u} 0 {t0+1*tcyc+tp+7u+2n} {vdd_dig} {t0+1*tcyc+tp+7u+2u} {vdd_dig} {t0+1*tcyc+tp+7u+2u+2n} 0
++ {t0+2*tcyc+tp+7u} 0 {t0+2*tcyc+tp+7u+2n} {vdd_dig} {t0+2*tcyc+tp+7u+2u} {vdd_dig} {t0+2*tcyc+tp+7u+2u+2n} 0
++ {t0+3*tcyc+tp+7u} 0 {t0+3*tcyc+tp+7u+2n} {vdd_dig} {t0+3*tcyc+tp+7u+2u} {vdd_dig} {t0+3*tcyc+tp+7u+2u+2n} 0
++ {t0+4*tcyc+tp+7u} 0 {t0+4*tcyc+tp+7u+2n} {vdd_dig} {t0+4*tcyc+tp+7u+2u} {vdd_dig} {t0+4*tcyc+tp+7u+2u+2n} 0
++ {t0+5*tcyc+tp+7u} 0 {t0+5*tcyc+tp+7u+2n} {vdd_dig} {t0+5*tcyc+tp+7u+2u} {vdd_dig} {t0+5*tcyc+tp+7u+2u+2n} 0
++ {t0+6*tcyc+tp+7u} 0 {t0+6*tcyc+tp+7u+2n} {vdd_dig} {t0+6*tcyc+tp+7u+2u} {vdd_dig} {t0+6*tcyc+tp+7u+2u+2n} 0
++ {t0+7*tcyc+tp+7u} 0 {t0+7*tcyc+tp+7u+2n} {vdd_dig} {t0+7*tcyc+tp+7u+2u} {vdd_dig} {t0+7*tcyc+tp+7u+2u+2n} 0)
+
+.tran 5n {tstop}
+.save v(vin) v(vout) v(ready)
+
+.meas tran pk1 max v(vin) from={t0+0*tcyc} to={t0+0*tcyc+4u}
+.meas tran hd1 find v(vout) at={t0+0*tcyc+tp+1.5u}
+.meas tran pk2 max v(vin) from={t0+1*tcyc} to={t0+1*tcyc+4u}
+.meas tran hd2 find v(vout) at={t0+1*tcyc+tp+1.5u}
+.meas tran pk3 max v(vin) from={t0+2*tcyc} to={t0+2*tcyc+4u}
+.meas tran hd3 find v(vout) at={t0+2*tcyc+tp+1.5u}
+.meas tran pk4 max v(vin) from={t0+3*tcyc} to={t0+3*tcyc+4u}
+.meas tran hd4 find v(vout) at={t0+3*tcyc+tp+1.5u}
+.meas tran pk5 max v(vin) from={t0+4*tcyc} to={t0+4*tcyc+4u}
+.meas tran hd5 find v(vout) at={t0+4*tcyc+tp+1.5u}
+.meas tran pk6 max v(vin) from={t0+5*tcyc} to={t0+5*tcyc+4u}
+.meas tran hd6 find v(vout) at={t0+5*tcyc+tp+1.5u}
+.meas tran pk7 max v(vin) from={t0+6*tcyc} to={t0+6*tcyc+4u}
+.meas tran hd7 find v(vout) at={t0+6*tcyc+tp+1.5u}
+.meas tran pk8 max v(vin) from={t0+7*tcyc} to={t0+7*tcyc+4u}
+.meas tran hd8 find v(vout) at={t0+7*tcyc+tp+1.5u}
+.end

@@ -1,0 +1,30 @@
+* top_fixture: the whole IP (pdh_top) with its bench surroundings, shared by the whole-circuit
+* benches. The including deck defines vin_src (the shaper's output, before its 1 kOhm), hold_src
+* (HOLD_RST before its kit buffer), and the params tclk, trstn and tcal_end.
+* Supplies ramp up together in 1 us; IBIAS 5 uA into the pin; RST_N is released at trstn, after
+* all of them (datasheet order, R7); the clock stops two periods after CAL ends.
+.include ../spice/pdh_top.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+vdda vdda 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 1u {vdd_dig})
+vssd vssd 0 0
+ibias vdda ibias_pin pwl(0 0 1u 5u)
+* the baseline from a 50 Ohm reference
+vbl vbl_src 0 0.3
+rbl vbl_src vbl 50
+* the shaper's output resistance
+rsrc vin_src vin 1k
+* digital inputs with 2 ns edges through kit buffers on VDDD
+vclk clk_src 0 pulse(0 {vdd_dig} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+bclk clk_gated 0 v = time < tcal_end + 2*tclk ? v(clk_src) : 0
+vrstn rstn_src 0 pwl(0 0 {trstn} 0 {trstn+2n} {vdd_dig})
+xb1 clk_gated vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_2
+xb2 rstn_src vssd vssd vddd vddd rst_n sky130_fd_sc_hd__buf_2
+xb3 hold_src vssd vssd vddd vddd hold_rst sky130_fd_sc_hd__buf_2
+* the ADC's sampling capacitor on VOUT; light loads on the logic's outputs
+cadc vout 0 2p
+cl1 ready 0 5f
+cl2 cal_done 0 5f
+cl3 cal_err 0 5f
+xdut vdda 0 vddd vssd vin vbl vout ibias_pin clk rst_n hold_rst ready cal_done cal_err
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 pdh_top
