@@ -13,8 +13,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 need = @command -v $(1) >/dev/null || { echo "make: $(1) is needed and was not found on PATH" >&2; exit 2; }
 
-.PHONY: all netlists logic demo test unit signoff clean tools
+.PHONY: all netlists demo test unit signoff clean tools
 all: netlists logic
+
+include rtl/logic.mk
 
 tools:
 	$(call need,xschem)
@@ -31,6 +33,22 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym | tools
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $(CURDIR)/xschem/$*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "make: xschem wrote no .subckt $* in $@" >&2; rm -f $@; exit 1; }
+
+# The main job: the whole circuit at typical calibrates and captures a 0.5 V pulse.
+demo: all
+	signoff sim signoff/pdh.toml capture --corner tt | tee build/demo.log
+	$(PYTHON) tools/plot_capture.py build/demo.log build/demo_capture.png
+
+# The project's own tests (its measurements), then the sign-off on every configuration in signoff/.
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 
 clean:
 	rm -rf build

@@ -8,15 +8,15 @@ T {pdh_vrst: vrst = vbl - 20 mV = vbl - R1 x 10 uA; R1 from vbl to vrst, an NMOS
 T {Current flowing in from h returns to vbl through R1: vrst rises by Iin x R1 = 2 mV per uA (16 mV below vbl at 2 uA in).} 0 -360 0 0 0.2 0.2 {}
 T {R1 = 2 k with 10 uA rather than 4 k with 5 uA: half the movement for the reset current, and the extra 5 uA comes from} 0 -340 0 0 0.2 0.2 {}
 T {vbl, not from vdda (vdda carries only ib and the 2 uA diode branch). vbl must source 10 uA.} 0 -320 0 0 0.2 0.2 {}
-T {Sink units sit at Vds = 0.28 V against 1.0 V in MN0 and MP1 at higher Vsd than MP0: -3.4 pct systematic, taken up in R1.} 0 -300 0 0 0.2 0.2 {}
+T {Sink units sit at Vds = 0.28 V against 1.0 V in MN0 and MP1 at higher Vsd than MP0: -2 pct systematic, taken up in R1.} 0 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=vssa}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=vbl}
 C {iopin.sym} -400 -240 0 0 {name=p4 lab=ib}
 C {opin.sym} -400 -220 0 0 {name=p5 lab=vrst}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MP0
-W=2
-L=8
+W=8.0
+L=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -32,10 +32,10 @@ C {lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=vdda}
-T {MP0 diode: pdh_bias sinks 2 uA from ib; W 2 / L 8, long for the mirror ratio} 60 36 0 0 0.2 0.2 {}
+T {MP0 diode: pdh_bias sinks 2 uA from ib; W 8 / L 4, long for the mirror ratio} 60 36 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MP1
-W=2
-L=8
+W=8.0
+L=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -167,11 +167,11 @@ C {lab_pin.sym} 1420 400 0 0 {name=l36 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1460 400 0 1 {name=l37 sig_type=std_logic lab=vssa}
 T {unit} 1500 436 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 400 0 0 {name=R1
-L=7.8
+L=7.65
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 370 0 1 {name=l38 sig_type=std_logic lab=vbl}
 C {lab_pin.sym} 0 430 0 1 {name=l39 sig_type=std_logic lab=vrst}
 C {lab_pin.sym} -20 400 0 0 {name=l40 sig_type=std_logic lab=vssa}
-T {R1 = 2.07 k (1.41 wide: less poly CD spread than 0.35); 20 mV at 9.66 uA} 60 436 0 0 0.2 0.2 {}
+T {R1 = 2.04 k (1.41 wide: less poly CD spread than 0.35); 20 mV at 9.8 uA} 60 436 0 0 0.2 0.2 {}
