@@ -59,7 +59,7 @@ C {lab_pin.sym} 580 -400 0 0 {name=l30 lab=p9}
 C {lab_pin.sym} 620 -430 0 1 {name=l31 lab=vdda}
 C {lab_pin.sym} 620 -400 0 1 {name=l32 lab=vdda}
 T {diode of the pull-up mirror} 640 -364 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -400 0 0 {name=M7 W=62.0 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -400 0 0 {name=M7 W=62 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 -370 0 1 {name=l33 lab=out}
 C {lab_pin.sym} 880 -400 0 0 {name=l34 lab=p9}
 C {lab_pin.sym} 920 -430 0 1 {name=l35 lab=vdda}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 880 -100 0 0 {name=l38 lab=o1}
 C {lab_pin.sym} 920 -70 0 1 {name=l39 lab=vssa}
 C {lab_pin.sym} 920 -100 0 1 {name=l40 lab=vssa}
 T {output sink driven by o1; short L keeps o1 and the Miller path light (second pole gm6/CL)} 940 -64 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -250 0 0 {name=R1 L=75.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -250 0 0 {name=R1 L=75 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -280 0 1 {name=l41 lab=out}
 C {lab_pin.sym} 1200 -220 0 1 {name=l42 lab=cz}
 C {lab_pin.sym} 1180 -250 0 0 {name=l43 lab=vssa}
