@@ -48,6 +48,7 @@ isink h 0 9.2u
 .control
 op
 let vddv = v(vdda)
+set vddset = $&vddv
 ac dec 40 100 1g
 let t = -v(swf_out)/v(inn)
 let tdb = db(t)
@@ -79,8 +80,8 @@ let pm1_deg = 180 + ph1
 print pm1_deg
 * RESET: the reset switch closes H onto VRST, the input switch takes VBL, no sink
 alter isink dc = 0
-alter vrst dc = vddv
-alter vfrz dc = vddv
+alter vrst dc = $vddset
+alter vfrz dc = $vddset
 alter vfrzb dc = 0
 op
 ac dec 40 100 1g
