@@ -15,7 +15,7 @@
 bsrc vin_src 0 v = 0.3 + (time > tpulse ? amp*pow((time-tpulse)/tp, 4)*exp(4*(1-(time-tpulse)/tp)) : 0)
 vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+2u} {vdd_dig} {thold+2u+2n} 0)
 
-.tran 5n {tstop}
+.tran 10n {tstop} 0 50n
 .save v(vin) v(vout) v(ready) v(cal_done) v(cal_err) v(xdut.h) v(xdut.xcore.xop.x) v(vbl)
 + v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.cal) v(xdut.rst) i(vdda) i(ibias)
 
@@ -37,11 +37,9 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+2u} {vdd_dig} {th
 .meas tran b0 find v(trim0) at={tpulse}
 * Events that a broken circuit may never show (may_fail in signoff/pdh.toml)
 .meas tran t_ready when v(ready)={vdd_dig/2} rise=1
-.meas tran t_calx when v(xdut.cal)={vdd_dig/2} fall=1
-.meas tran t_track when v(xdut.rst)={vdd_dig/2} fall=1
-.meas tran h_calx find v(xdut.h) at=t_calx
-.meas tran vbl_calx find v(vbl) at=t_calx
-.meas tran x_track find v(xdut.xcore.xop.x) at=t_track
+.meas tran h_calx find v(xdut.h) when v(xdut.cal)={vdd_dig/2} fall=1
+.meas tran vbl_calx find v(vbl) when v(xdut.cal)={vdd_dig/2} fall=1
+.meas tran x_track find v(xdut.xcore.xop.x) when v(xdut.rst)={vdd_dig/2} fall=1
 
 * Power over one capture cycle, TRACK entry to the end: IBIAS is fed from VDDA, so VDDA's current
 * holds it; VDDD (the logic) is excluded

@@ -7,7 +7,7 @@
 xbias vdda 0 ibias_pin ib_op ib_dac ib_buf ib_cmp ib_vrst pdh_bias
 xswi vdda 0 vin inp vbl frzb frz pdh_inswitch
 xswf vdda 0 vout swf_out vbl calb cal pdh_inswitch
-xop vdda 0 inp inn h ib_op trim_l trim_r cal calb 0 sense pdh_opamp
+xop vdda 0 inp inn h ib_op trim_l trim_r cal calb 0 frzb sense pdh_opamp
 xdac vdda 0 ib_dac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 trim_l trim_r pdh_trimdac
 xch h 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
 * estimated wire load on H, as in pdh_core

@@ -15,7 +15,7 @@ bsrc vin_src 0 v = 0.3 + (time > tp1 ? 1.0*pow((time-tp1)/tp, 4)*exp(4*(1-(time-
 + + (time > tp2 ? 0.015*pow((time-tp2)/tp, 4)*exp(4*(1-(time-tp2)/tp)) : 0)
 vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+2u} {vdd_dig} {thold+2u+2n} 0)
 
-.tran 5n {tstop}
+.tran 10n {tstop} 0 50n
 .save v(vin) v(vout) v(ready) v(xdut.h)
 
 .meas tran va1 find v(vout) at={ta1}

@@ -30,7 +30,7 @@ vhold hold_src 0 pwl(0 0
 + {t0+6*tcyc+tp+7u} 0 {t0+6*tcyc+tp+7u+2n} {vdd_dig} {t0+6*tcyc+tp+7u+2u} {vdd_dig} {t0+6*tcyc+tp+7u+2u+2n} 0
 + {t0+7*tcyc+tp+7u} 0 {t0+7*tcyc+tp+7u+2n} {vdd_dig} {t0+7*tcyc+tp+7u+2u} {vdd_dig} {t0+7*tcyc+tp+7u+2u+2n} 0)
 
-.tran 5n {tstop}
+.tran 10n {tstop} 0 50n
 .save v(vin) v(vout) v(ready)
 
 .meas tran pk1 max v(vin) from={t0+0*tcyc} to={t0+0*tcyc+4u}

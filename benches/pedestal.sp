@@ -25,7 +25,7 @@ vhi hi vdda 0
 x64 vdda vin vbl vout64 h64 swf64 swf64 ibias_pin cal64 calb64 frz64 frzb64 rst64
 + hi 0 0 0 0 0 0 0 hi hi hi hi hi hi core_fixture
 
-.tran 5n {tstop}
+.tran 10n {tstop} 0 50n
 .save v(vin) v(vout) v(ready) v(xdut.h) v(vout64) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2)
 + v(trim1) v(trim0) v(cal_done)
 

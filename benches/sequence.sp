@@ -26,7 +26,7 @@ vhold hold_src 0 pwl(0 0
 + {tc+9u} 0 {tc+9u+2n} {vdd_dig} {tc+10u} {vdd_dig} {tc+10u+2n} 0
 + {td+9u} 0 {td+9u+2n} {vdd_dig} {td+10u} {vdd_dig} {td+10u+2n} 0)
 
-.tran 5n {tstop}
+.tran 10n {tstop} 0 50n
 .save v(vin) v(vout) v(ready) v(xdut.h)
 
 .meas tran pka max v(vin) from={ta} to={tb}

@@ -3,6 +3,9 @@
 * (HOLD_RST before its kit buffer), and the params tclk, trstn and tcal_end.
 * Supplies ramp up together in 1 us; IBIAS 5 uA into the pin; RST_N is released at trstn, after
 * all of them (datasheet order, R7); the clock stops two periods after CAL ends.
+* Gear integration: the kit's logic cells carry no parasitic capacitance, and the default
+* trapezoidal method mis-clocked their flip-flops (docs/failures.md).
+.option method=gear
 .include ../spice/pdh_top.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 vdda vdda 0 pwl(0 0 1u {vdd})

@@ -9,7 +9,8 @@
 //        answer), cal_err = 1 instead and the block stays in RESET until rst_n.
 // TRACK: after cal_done the clock may stop: rst follows hold_rst combinationally.
 // READY: set by a rising ready_raw once cal_done = 1 and not in RESET; cleared by hold_rst (and
-//        rst_n). frz = cal | rst | ready.
+//        rst_n). frz = cal | rst | ready. cal is also high while READY is latched (HOLD): the
+//        op-amp then clamps M5 off and opens Cc, and SWF takes VBL, so nothing moves H.
 //
 // Every register is cleared or set asynchronously by rst_n, so no output is X after reset.
 // cal_cmp is asynchronous to clk: it is sampled by one flip-flop only (the trim bit under decision),
@@ -114,7 +115,7 @@ module pdh_cal #(
   end
 
   assign trim     = trim_q;
-  assign cal      = cal_q;
+  assign cal      = cal_q | ready_q;  // CAL, and HOLD once READY is latched: M5 clamped, Cc open
   assign preset   = preset_q;
   assign rst      = seq_rst_q | hold_rst;
   assign ready    = ready_q;

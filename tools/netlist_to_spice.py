@@ -87,9 +87,7 @@ def parse_verilog(path):
     statements = [s.strip() for s in text.split(";")]
     module, header, widths, cells = None, [], {}, []
     for s in statements:
-        if not s:
-            continue
-        if s == "endmodule":
+        if not s or s == "endmodule":
             continue
         m = re.fullmatch(r"module\s+(\w+)\s*\(([^)]*)\)", s, flags=re.S)
         if m:
@@ -98,10 +96,6 @@ def parse_verilog(path):
             module = m.group(1)
             header = [p.strip() for p in m.group(2).split(",") if p.strip()]
             continue
-        if s.startswith("endmodule"):
-            s = s[len("endmodule"):].strip()
-            if not s:
-                continue
         m = re.fullmatch(r"(input|output|inout|wire)\s*(?:\[(\d+):(\d+)\])?\s*([\w$\\]+)", s)
         if m:
             kind, msb, lsb, name = m.groups()

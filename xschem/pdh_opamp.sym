@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 240 {}
+B 4 -60 -20 60 260 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdda dir=inout}
 L 4 -80 0 -60 0 {}
 T {vdda} -55 -6 0 0 0.15 0.15 {}
@@ -41,8 +41,11 @@ T {calb} -55 174 0 0 0.15 0.15 {}
 B 5 -82.5 197.5 -77.5 202.5 {name=preset dir=in}
 L 4 -80 200 -60 200 {}
 T {preset} -55 194 0 0 0.15 0.15 {}
-B 5 -82.5 217.5 -77.5 222.5 {name=sense dir=inout}
+B 5 -82.5 217.5 -77.5 222.5 {name=trk dir=in}
 L 4 -80 220 -60 220 {}
-T {sense} -55 214 0 0 0.15 0.15 {}
+T {trk} -55 214 0 0 0.15 0.15 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=sense dir=inout}
+L 4 -80 240 -60 240 {}
+T {sense} -55 234 0 0 0.15 0.15 {}
 T {@symname} -55 -40 0 0 0.2 0.2 {}
-T {@name} -55 245 0 0 0.2 0.2 {}
+T {@name} -55 265 0 0 0.2 0.2 {}
