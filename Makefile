@@ -37,7 +37,8 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym | tools
 # The main job: the whole circuit at typical calibrates and captures a 0.5 V pulse.
 demo: all
 	signoff sim signoff/pdh.toml capture --corner tt | tee build/demo.log
-	$(PYTHON) tools/plot_capture.py build/demo.log build/demo_capture.png
+	$(PYTHON) tools/plot_capture.py build/signoff/pdh.sim.capture/spec/capture/tt/capture.dat build/demo_capture.png
+	@echo "make demo: figures above; picture in build/demo_capture.png"
 
 # The project's own tests (its measurements), then the sign-off on every configuration in signoff/.
 test: unit signoff

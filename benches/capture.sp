@@ -19,7 +19,8 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+2u} {vdd_dig} {th
 .save v(vin) v(vout) v(ready) v(cal_done) v(cal_err) v(xdut.h) v(xdut.xcore.xop.x) v(vbl)
 + v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.cal) v(xdut.rst) i(vdda) i(ibias)
 
-.meas tran vin_peak max v(vin) from={tpulse} to={thold}
+* the input peak, before READY: the input switch kicks the 1 kOhm source when it freezes the input
+.meas tran vin_peak max v(vin) from={tpulse} to={tpeak + 0.1u}
 .meas tran held find v(vout) at={tread}
 .meas tran ready_base max v(ready) from={tcal_end} to={tpeak}
 .meas tran ready_read find v(ready) at={tread}
@@ -59,5 +60,7 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+2u} {vdd_dig} {th
 .control
 run
 wrdata capture.dat v(vin) v(vout) v(ready) v(xdut.h)
+* quit here: otherwise batch mode evaluates the measures a second time and the param ones fail
+quit
 .endc
 .end

@@ -2,7 +2,8 @@
 * Whole circuit on transistors: CAL, then CR-RC^4 pulses (tp = 2 us) of 1000, 15, 600, 50, 800, 150,
 * 450 and 300 mV, not in rising order (R6); each is read 1.5 us after its peak, HOLD_RST comes 7 us
 * after the peak for 2 us, and the next pulse starts 1 us later. The deck prints each input peak
-* (pk1..pk8) and held value (hd1..hd8); the post script benches/inl.py fits the endpoints and prints
+* (pk1..pk8, up to 0.1 us after the peak, before READY freezes the input and its switch kicks the
+* source) and held value (hd1..hd8); the post script benches/inl.py fits the endpoints and prints
 * inl_mv, and max_error_mv, the largest |held - input peak| of the eight (a gain error that the
 * endpoint fit removes shows there).
 .include top_fixture.spice
@@ -33,20 +34,20 @@ vhold hold_src 0 pwl(0 0
 .tran 10n {tstop} 0 50n
 .save v(vin) v(vout) v(ready)
 
-.meas tran pk1 max v(vin) from={t0+0*tcyc} to={t0+0*tcyc+4u}
+.meas tran pk1 max v(vin) from={t0+0*tcyc} to={t0+0*tcyc+tp+0.1u}
 .meas tran hd1 find v(vout) at={t0+0*tcyc+tp+1.5u}
-.meas tran pk2 max v(vin) from={t0+1*tcyc} to={t0+1*tcyc+4u}
+.meas tran pk2 max v(vin) from={t0+1*tcyc} to={t0+1*tcyc+tp+0.1u}
 .meas tran hd2 find v(vout) at={t0+1*tcyc+tp+1.5u}
-.meas tran pk3 max v(vin) from={t0+2*tcyc} to={t0+2*tcyc+4u}
+.meas tran pk3 max v(vin) from={t0+2*tcyc} to={t0+2*tcyc+tp+0.1u}
 .meas tran hd3 find v(vout) at={t0+2*tcyc+tp+1.5u}
-.meas tran pk4 max v(vin) from={t0+3*tcyc} to={t0+3*tcyc+4u}
+.meas tran pk4 max v(vin) from={t0+3*tcyc} to={t0+3*tcyc+tp+0.1u}
 .meas tran hd4 find v(vout) at={t0+3*tcyc+tp+1.5u}
-.meas tran pk5 max v(vin) from={t0+4*tcyc} to={t0+4*tcyc+4u}
+.meas tran pk5 max v(vin) from={t0+4*tcyc} to={t0+4*tcyc+tp+0.1u}
 .meas tran hd5 find v(vout) at={t0+4*tcyc+tp+1.5u}
-.meas tran pk6 max v(vin) from={t0+5*tcyc} to={t0+5*tcyc+4u}
+.meas tran pk6 max v(vin) from={t0+5*tcyc} to={t0+5*tcyc+tp+0.1u}
 .meas tran hd6 find v(vout) at={t0+5*tcyc+tp+1.5u}
-.meas tran pk7 max v(vin) from={t0+6*tcyc} to={t0+6*tcyc+4u}
+.meas tran pk7 max v(vin) from={t0+6*tcyc} to={t0+6*tcyc+tp+0.1u}
 .meas tran hd7 find v(vout) at={t0+6*tcyc+tp+1.5u}
-.meas tran pk8 max v(vin) from={t0+7*tcyc} to={t0+7*tcyc+4u}
+.meas tran pk8 max v(vin) from={t0+7*tcyc} to={t0+7*tcyc+tp+0.1u}
 .meas tran hd8 find v(vout) at={t0+7*tcyc+tp+1.5u}
 .end

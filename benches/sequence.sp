@@ -29,12 +29,13 @@ vhold hold_src 0 pwl(0 0
 .tran 10n {tstop} 0 50n
 .save v(vin) v(vout) v(ready) v(xdut.h)
 
-.meas tran pka max v(vin) from={ta} to={tb}
+* input peaks before READY: the input switch kicks the 1 kOhm source when it freezes the input
+.meas tran pka max v(vin) from={ta} to={ta+tp+0.1u}
 .meas tran helda find v(vout) at={ta+7u}
 .meas tran ready_min min v(ready) from={tb} to={ta+12u}
-.meas tran pkc max v(vin) from={tc} to={tc+4u}
+.meas tran pkc max v(vin) from={tc} to={tc+tp+0.1u}
 .meas tran heldc find v(vout) at={tc+3.5u}
-.meas tran pke max v(vin) from={te} to={te+4u}
+.meas tran pke max v(vin) from={te} to={te+tp+0.1u}
 .meas tran helde find v(vout) at={te+3.5u}
 .meas tran seq_second_pulse_mv param='(helda - pka)*1000'
 .meas tran seq_ready_latched param='ready_min > vdd_dig/2 ? 1 : 0'

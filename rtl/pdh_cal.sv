@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // pdh_cal: calibration sequencer and READY latch of the peak detect and hold, on VDDD.
 //
 // CAL:   successive approximation of the op-amp's offset trim, 7 bits, MSB first, K clocks a bit.

@@ -1,7 +1,9 @@
 * pdh_top: the whole IP, hand-written above its blocks. Analog blocks on VDDA (3.3 V, g5v0d10v5),
-* the calibration logic as sky130_fd_sc_hd cells on VDDD (1.8 V), 11 up-shifters and 2 down-shifters
+* the calibration logic on VDDD (1.8 V), 11 up-shifters and 2 down-shifters
 * between them. The bench gives VDDA, VDDD, IBIAS (5 uA into the pin), VBL, VIN, CLK, RST_N, HOLD_RST.
-.include ../build/logic/pdh_cal.spice
+* The logic: its RTL co-simulated (pdh_cal_cosim.spice); build/logic/pdh_cal.spice is the same
+* subcircuit as sky130_fd_sc_hd cells, from `make logic`.
+.include pdh_cal_cosim.spice
 .include pdh_core.spice
 
 .subckt pdh_top vdda vssa vddd vssd vin vbl vout ibias clk rst_n hold_rst ready cal_done cal_err
