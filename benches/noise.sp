@@ -10,7 +10,7 @@ vdda vdda 0 {vdd}
 ibias vdda ibias_pin 5u
 vbl vbl_src 0 0.3
 rbl vbl_src vbl 50
-vin vin_src 0 0.8
+vin vin_src 0 0.8 ac 1
 rsrc vin_src vin 1k
 * mode levels (static: no edges in this bench): TRACK, cal = 0, frz = 0
 vcal cal 0 0
@@ -47,7 +47,7 @@ isink h 0 9.2u
 op
 let tempc = v(tnode)
 set tc = $&tempc
-noise v(vout) vin_src dec 20 1k 1meg 1
+noise v(vout) vin dec 20 1k 1meg 1
 setplot noise2
 let ktc_uv = sqrt(1.380649e-23*(273.15 + $tc)/10e-12)*1e6
 let loop_uv = inoise_total*1e6

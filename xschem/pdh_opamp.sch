@@ -152,146 +152,140 @@ C {lab_pin.sym} 620 1000 0 1 {name=l87 sig_type=std_logic lab=vdda}
 T {M6 gate near 1.1 V: M5 and M6 saturated with H at 1.3 V and vdda at 3.0 V} 660 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1000 0 0 {name=Cc model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 970 0 0 {name=l88 sig_type=std_logic lab=h}
-C {lab_pin.sym} 1200 1030 0 0 {name=l89 sig_type=std_logic lab=cc2}
-T {Cc 1.6 pF from H into trim_r (indirect Miller): tau = Cc/gm1 near 40 ns} 1260 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1000 0 0 {name=SC W=0.84 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 970 0 1 {name=l90 sig_type=std_logic lab=cc2}
+C {lab_pin.sym} 1200 1030 0 0 {name=l89 sig_type=std_logic lab=trim_r}
+T {Cc 1.6 pF from H into trim_r (indirect Miller): tau = Cc/gm1 near 40 ns; the regulated cascode pins trim_r, so Cc stays on it in every mode (a floating plate drifted H by 20 uV/us)} 1260 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1000 0 0 {name=TGn W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 970 0 1 {name=l90 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1780 1000 0 0 {name=l91 sig_type=std_logic lab=calb}
-C {lab_pin.sym} 1820 1030 0 1 {name=l92 sig_type=std_logic lab=trim_r}
+C {lab_pin.sym} 1820 1030 0 1 {name=l92 sig_type=std_logic lab=g5}
 C {lab_pin.sym} 1820 1000 0 1 {name=l93 sig_type=std_logic lab=vssa}
-T {opens Cc in CAL and HOLD, so that the folding node's moves can't reach H; small for little charge} 1860 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1200 0 0 {name=TGn W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l94 sig_type=std_logic lab=x}
-C {lab_pin.sym} -20 1200 0 0 {name=l95 sig_type=std_logic lab=calb}
-C {lab_pin.sym} 20 1230 0 1 {name=l96 sig_type=std_logic lab=g5}
-C {lab_pin.sym} 20 1200 0 1 {name=l97 sig_type=std_logic lab=vssa}
-T {X to M5's gate except in CAL and HOLD; minimum size, X stays light} 60 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1200 0 0 {name=TGp W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 1230 0 1 {name=l98 sig_type=std_logic lab=x}
-C {lab_pin.sym} 580 1200 0 0 {name=l99 sig_type=std_logic lab=cal}
-C {lab_pin.sym} 620 1170 0 1 {name=l100 sig_type=std_logic lab=g5}
+T {X to M5's gate except in CAL and HOLD; minimum size, X stays light} 1860 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1200 0 0 {name=TGp W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 1 {name=l94 sig_type=std_logic lab=x}
+C {lab_pin.sym} -20 1200 0 0 {name=l95 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 20 1170 0 1 {name=l96 sig_type=std_logic lab=g5}
+C {lab_pin.sym} 20 1200 0 1 {name=l97 sig_type=std_logic lab=vdda}
+T {X to M5's gate, PMOS half (X near vdda - 1 V)} 60 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1200 0 0 {name=CL W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1230 0 1 {name=l98 sig_type=std_logic lab=g5}
+C {lab_pin.sym} 580 1200 0 0 {name=l99 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 620 1170 0 1 {name=l100 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 1200 0 1 {name=l101 sig_type=std_logic lab=vdda}
-T {X to M5's gate, PMOS half (X near vdda - 1 V)} 660 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1200 0 0 {name=CL W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 1230 0 1 {name=l102 sig_type=std_logic lab=g5}
-C {lab_pin.sym} 1180 1200 0 0 {name=l103 sig_type=std_logic lab=calb}
+T {clamps M5's gate to vdda in CAL and HOLD (R2, droop)} 660 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1200 0 0 {name=M5 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1230 0 1 {name=l102 sig_type=std_logic lab=n56}
+C {lab_pin.sym} 1180 1200 0 0 {name=l103 sig_type=std_logic lab=g5}
 C {lab_pin.sym} 1220 1170 0 1 {name=l104 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1220 1200 0 1 {name=l105 sig_type=std_logic lab=vdda}
-T {clamps M5's gate to vdda in CAL and HOLD (R2, droop)} 1260 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1200 0 0 {name=M5 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 1230 0 1 {name=l106 sig_type=std_logic lab=n56}
-C {lab_pin.sym} 1780 1200 0 0 {name=l107 sig_type=std_logic lab=g5}
-C {lab_pin.sym} 1820 1170 0 1 {name=l108 sig_type=std_logic lab=vdda}
+T {output device: 9.2 uA at the steepest slope; 1 um2 of gate keeps X light (R4)} 1260 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1200 0 0 {name=M6 W=4 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 1230 0 1 {name=l106 sig_type=std_logic lab=h}
+C {lab_pin.sym} 1780 1200 0 0 {name=l107 sig_type=std_logic lab=p6}
+C {lab_pin.sym} 1820 1170 0 1 {name=l108 sig_type=std_logic lab=n56}
 C {lab_pin.sym} 1820 1200 0 1 {name=l109 sig_type=std_logic lab=vdda}
-T {output device: 9.2 uA at the steepest slope; 1 um2 of gate keeps X light (R4)} 1860 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1400 0 0 {name=M6 W=4 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1430 0 1 {name=l110 sig_type=std_logic lab=h}
-C {lab_pin.sym} -20 1400 0 0 {name=l111 sig_type=std_logic lab=p6}
-C {lab_pin.sym} 20 1370 0 1 {name=l112 sig_type=std_logic lab=n56}
+T {fixed-gate cascode: X's swing at loop opening never reaches H (R5); nf=2 halves the drain junction on H} 1860 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1400 0 0 {name=M5r W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1430 0 1 {name=l110 sig_type=std_logic lab=sn}
+C {lab_pin.sym} -20 1400 0 0 {name=l111 sig_type=std_logic lab=x}
+C {lab_pin.sym} 20 1370 0 1 {name=l112 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 1400 0 1 {name=l113 sig_type=std_logic lab=vdda}
-T {fixed-gate cascode: X's swing at loop opening never reaches H (R5); nf=2 halves the drain junction on H} 60 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1400 0 0 {name=M5r W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 1430 0 1 {name=l114 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 580 1400 0 0 {name=l115 sig_type=std_logic lab=x}
-C {lab_pin.sym} 620 1370 0 1 {name=l116 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 620 1400 0 1 {name=l117 sig_type=std_logic lab=vdda}
-T {replica of M5 on X, one fifth: the CAL decision (R1, R2)} 660 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1400 0 0 {name=Msr W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 1370 0 1 {name=l118 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1180 1400 0 0 {name=l119 sig_type=std_logic lab=cal}
-C {lab_pin.sym} 1220 1430 0 1 {name=l120 sig_type=std_logic lab=sr}
+T {replica of M5 on X, one fifth: the CAL decision (R1, R2)} 60 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1400 0 0 {name=Msr W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 1 {name=l114 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 580 1400 0 0 {name=l115 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 620 1430 0 1 {name=l116 sig_type=std_logic lab=sr}
+C {lab_pin.sym} 620 1400 0 1 {name=l117 sig_type=std_logic lab=vssa}
+T {replica sink on in CAL only} 660 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1400 0 0 {name=Mtr W=0.5 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 1 {name=l118 sig_type=std_logic lab=sr}
+C {lab_pin.sym} 1180 1400 0 0 {name=l119 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1220 1430 0 1 {name=l120 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 1400 0 1 {name=l121 sig_type=std_logic lab=vssa}
-T {replica sink on in CAL only} 1260 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1400 0 0 {name=Mtr W=0.5 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 1370 0 1 {name=l122 sig_type=std_logic lab=sr}
-C {lab_pin.sym} 1780 1400 0 0 {name=l123 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1820 1430 0 1 {name=l124 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1820 1400 0 1 {name=l125 sig_type=std_logic lab=vssa}
-T {replica sink about 0.6 uA: trips with X where M5 would carry about 3 uA} 1860 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1600 0 0 {name=M5p W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1630 0 1 {name=l126 sig_type=std_logic lab=vtrip}
-C {lab_pin.sym} -20 1600 0 0 {name=l127 sig_type=std_logic lab=vtrip}
-C {lab_pin.sym} 20 1570 0 1 {name=l128 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 20 1600 0 1 {name=l129 sig_type=std_logic lab=vdda}
-T {replica's twin as a diode: its trip level} 60 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1600 0 0 {name=Msp W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 1570 0 1 {name=l130 sig_type=std_logic lab=vtrip}
-C {lab_pin.sym} 580 1600 0 0 {name=l131 sig_type=std_logic lab=cal}
-C {lab_pin.sym} 620 1630 0 1 {name=l132 sig_type=std_logic lab=sp}
+T {replica sink about 0.6 uA: trips with X where M5 would carry about 3 uA} 1260 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1400 0 0 {name=M5p W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 1430 0 1 {name=l122 sig_type=std_logic lab=vtrip}
+C {lab_pin.sym} 1780 1400 0 0 {name=l123 sig_type=std_logic lab=vtrip}
+C {lab_pin.sym} 1820 1370 0 1 {name=l124 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1820 1400 0 1 {name=l125 sig_type=std_logic lab=vdda}
+T {replica's twin as a diode: its trip level} 1860 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1600 0 0 {name=Msp W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l126 sig_type=std_logic lab=vtrip}
+C {lab_pin.sym} -20 1600 0 0 {name=l127 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 20 1630 0 1 {name=l128 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 20 1600 0 1 {name=l129 sig_type=std_logic lab=vssa}
+T {trip-level sink on in CAL only} 60 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1600 0 0 {name=Mtp W=0.5 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1570 0 1 {name=l130 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 580 1600 0 0 {name=l131 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 620 1630 0 1 {name=l132 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 620 1600 0 1 {name=l133 sig_type=std_logic lab=vssa}
-T {trip-level sink on in CAL only} 660 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1600 0 0 {name=Mtp W=0.5 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 1570 0 1 {name=l134 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 1180 1600 0 0 {name=l135 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1220 1630 0 1 {name=l136 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1220 1600 0 1 {name=l137 sig_type=std_logic lab=vssa}
-T {trip-level sink equal to the replica's} 1260 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1600 0 0 {name=Ipp W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 1630 0 1 {name=l138 sig_type=std_logic lab=presetb}
+T {trip-level sink equal to the replica's} 660 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1600 0 0 {name=Ipp W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1630 0 1 {name=l134 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 1180 1600 0 0 {name=l135 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 1220 1570 0 1 {name=l136 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1220 1600 0 1 {name=l137 sig_type=std_logic lab=vdda}
+T {preset inverter} 1260 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1600 0 0 {name=Ipn W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 1570 0 1 {name=l138 sig_type=std_logic lab=presetb}
 C {lab_pin.sym} 1780 1600 0 0 {name=l139 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 1820 1570 0 1 {name=l140 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1820 1600 0 1 {name=l141 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1820 1630 0 1 {name=l140 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1820 1600 0 1 {name=l141 sig_type=std_logic lab=vssa}
 T {preset inverter} 1860 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1800 0 0 {name=Ipn W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l142 sig_type=std_logic lab=presetb}
-C {lab_pin.sym} -20 1800 0 0 {name=l143 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 20 1830 0 1 {name=l144 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 20 1800 0 1 {name=l145 sig_type=std_logic lab=vssa}
-T {preset inverter} 60 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1800 0 0 {name=MPS W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 1830 0 1 {name=l146 sig_type=std_logic lab=x}
-C {lab_pin.sym} 580 1800 0 0 {name=l147 sig_type=std_logic lab=presetb}
-C {lab_pin.sym} 620 1770 0 1 {name=l148 sig_type=std_logic lab=vtrip}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1800 0 0 {name=MPS W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1830 0 1 {name=l142 sig_type=std_logic lab=x}
+C {lab_pin.sym} -20 1800 0 0 {name=l143 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 20 1770 0 1 {name=l144 sig_type=std_logic lab=vtrip}
+C {lab_pin.sym} 20 1800 0 1 {name=l145 sig_type=std_logic lab=vdda}
+T {presets X to the trip level at each bit's first clock (R1)} 60 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1800 0 0 {name=I1p W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1830 0 1 {name=l146 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 580 1800 0 0 {name=l147 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 620 1770 0 1 {name=l148 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 1800 0 1 {name=l149 sig_type=std_logic lab=vdda}
-T {presets X to the trip level at each bit's first clock (R1)} 660 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1800 0 0 {name=I1p W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 1830 0 1 {name=l150 sig_type=std_logic lab=s1}
+T {sense inverter} 660 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1800 0 0 {name=I1n W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 1 {name=l150 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1180 1800 0 0 {name=l151 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1220 1770 0 1 {name=l152 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1220 1800 0 1 {name=l153 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1220 1830 0 1 {name=l152 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1220 1800 0 1 {name=l153 sig_type=std_logic lab=vssa}
 T {sense inverter} 1260 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1800 0 0 {name=I1n W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 1770 0 1 {name=l154 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1780 1800 0 0 {name=l155 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1820 1830 0 1 {name=l156 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1820 1800 0 1 {name=l157 sig_type=std_logic lab=vssa}
-T {sense inverter} 1860 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2000 0 0 {name=I2p W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 2030 0 1 {name=l158 sig_type=std_logic lab=sense}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1800 0 0 {name=I2p W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 1830 0 1 {name=l154 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1780 1800 0 0 {name=l155 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1820 1770 0 1 {name=l156 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1820 1800 0 1 {name=l157 sig_type=std_logic lab=vdda}
+T {sense = 1: X below trip (code too low)} 1860 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2000 0 0 {name=I2n W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l158 sig_type=std_logic lab=sense}
 C {lab_pin.sym} -20 2000 0 0 {name=l159 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 20 1970 0 1 {name=l160 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 20 2000 0 1 {name=l161 sig_type=std_logic lab=vdda}
-T {sense = 1: X below trip (code too low)} 60 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 2000 0 0 {name=I2n W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 1970 0 1 {name=l162 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 580 2000 0 0 {name=l163 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 620 2030 0 1 {name=l164 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 620 2000 0 1 {name=l165 sig_type=std_logic lab=vssa}
-T {sense output inverter} 660 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2000 0 0 {name=MKB W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 2030 0 1 {name=l166 sig_type=std_logic lab=kb}
-C {lab_pin.sym} 1180 2000 0 0 {name=l167 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1220 1970 0 1 {name=l168 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1220 2000 0 1 {name=l169 sig_type=std_logic lab=vdda}
-T {keep-alive reference, about 20 nA} 1260 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2000 0 0 {name=MKD W=0.42 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 1970 0 1 {name=l170 sig_type=std_logic lab=kb}
+C {lab_pin.sym} 20 2030 0 1 {name=l160 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 2000 0 1 {name=l161 sig_type=std_logic lab=vssa}
+T {sense output inverter} 60 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2000 0 0 {name=MKB W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 2030 0 1 {name=l162 sig_type=std_logic lab=kb}
+C {lab_pin.sym} 580 2000 0 0 {name=l163 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 620 1970 0 1 {name=l164 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 620 2000 0 1 {name=l165 sig_type=std_logic lab=vdda}
+T {keep-alive reference, about 20 nA} 660 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2000 0 0 {name=MKD W=0.42 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1970 0 1 {name=l166 sig_type=std_logic lab=kb}
+C {lab_pin.sym} 1180 2000 0 0 {name=l167 sig_type=std_logic lab=kb}
+C {lab_pin.sym} 1220 2030 0 1 {name=l168 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1220 2000 0 1 {name=l169 sig_type=std_logic lab=vssa}
+T {keep-alive diode} 1260 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2000 0 0 {name=MK1 W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 1970 0 1 {name=l170 sig_type=std_logic lab=h}
 C {lab_pin.sym} 1780 2000 0 0 {name=l171 sig_type=std_logic lab=kb}
-C {lab_pin.sym} 1820 2030 0 1 {name=l172 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1820 2030 0 1 {name=l172 sig_type=std_logic lab=ks}
 C {lab_pin.sym} 1820 2000 0 1 {name=l173 sig_type=std_logic lab=vssa}
-T {keep-alive diode} 1860 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2200 0 0 {name=MK1 W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 1 {name=l174 sig_type=std_logic lab=h}
-C {lab_pin.sym} -20 2200 0 0 {name=l175 sig_type=std_logic lab=kb}
-C {lab_pin.sym} 20 2230 0 1 {name=l176 sig_type=std_logic lab=ks}
+T {keep-alive sink of about 2 nA on H in TRACK: M5 never quite turns off at baseline, so X stays in range (R3) and leakage can't creep H up (second review, case 1)} 1860 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2200 0 0 {name=MK2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l174 sig_type=std_logic lab=ks}
+C {lab_pin.sym} -20 2200 0 0 {name=l175 sig_type=std_logic lab=trk}
+C {lab_pin.sym} 20 2230 0 1 {name=l176 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 20 2200 0 1 {name=l177 sig_type=std_logic lab=vssa}
-T {keep-alive sink of about 2 nA on H in TRACK: M5 never quite turns off at baseline, so X stays in range (R3) and leakage can't creep H up (second review, case 1)} 60 2160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 2200 0 0 {name=MK2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 2170 0 1 {name=l178 sig_type=std_logic lab=ks}
-C {lab_pin.sym} 580 2200 0 0 {name=l179 sig_type=std_logic lab=trk}
-C {lab_pin.sym} 620 2230 0 1 {name=l180 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 620 2200 0 1 {name=l181 sig_type=std_logic lab=vssa}
-T {keep-alive switch, on in TRACK only (trk = frzb)} 660 2160 0 0 0.2 0.2 {}
+T {keep-alive switch, on in TRACK only (trk = frzb)} 60 2160 0 0 0.2 0.2 {}
 T {Estimated wire loads (schematic only; taken out once the core is drawn and extracted)} 0 2400 0 0 0.3 0.3 {}
 C {capa.sym} 0 2500 0 0 {name=Cwx value=5f m=1}
 C {lab_pin.sym} 0 2470 0 0 {name=w1 sig_type=std_logic lab=x}

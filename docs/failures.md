@@ -27,8 +27,11 @@ as in CAL (the logic's cal output is high from READY until HOLD_RST).
 
 **F5. Cc from H carried the folding node's moves into H after the peak.** With Cc from H (rather
 than from VOUT, to keep the buffer out of the compensation loop), the input pair's imbalance after
-the peak moved the folding node by tens of mV and H by mV through Cc. Fix: a switch in series with
-Cc, open in CAL and HOLD; both op-amp inputs on VBL in HOLD.
+the peak moved the folding node by tens of mV and H by mV through Cc. First fix: a switch in series with
+Cc, open in CAL and HOLD. That left Cc's lower plate floating in HOLD; its leakage drifted it toward
+its own dc level and H with it through Cc: -20 uV/us in the droop bench at 70 C (capture run at tt,
+schematic). Second fix: the regulated cascodes (F6) pin the folding node at one Vgs whatever the
+input does, so Cc is wired to it for good, with no switch; both op-amp inputs sit on VBL in HOLD.
 
 **F6. Relaxation oscillation at moderate currents (the loop's R4 case, met).** In a tracking bench
 with an ideal buffer, a 0.1 V pulse made M5 conduct in bursts (0 to 6 uA at about 4 MHz): the loop
