@@ -4,79 +4,108 @@ K {}
 V {}
 S {}
 E {}
-T {pdh_buffer: PMOS-input two-stage follower amplifier, Miller Cc + Rz, push-pull output (PMOS pull-up driven from the diode side)} -400 -560 0 0 0.4 0.4 {}
+T {pdh_buffer: single-stage PMOS-input follower, 1:4 pair into a 1:4 degenerated NMOS mirror; out is the only high-impedance node, so the load is the dominant pole} -400 -560 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -500 0 0 {name=p0 lab=vdda}
 C {iopin.sym} -400 -480 0 0 {name=p1 lab=vssa}
 C {ipin.sym} -400 -460 0 0 {name=p2 lab=in}
 C {ipin.sym} -400 -440 0 0 {name=p3 lab=fb}
 C {opin.sym} -400 -420 0 0 {name=p4 lab=out}
 C {iopin.sym} -400 -400 0 0 {name=p5 lab=ib}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 -400 0 0 {name=MB0 W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} -180 -370 0 1 {name=l1 lab=ib}
-C {lab_pin.sym} -220 -400 0 0 {name=l2 lab=ib}
-C {lab_pin.sym} -180 -430 0 1 {name=l3 lab=vdda}
-C {lab_pin.sym} -180 -400 0 1 {name=l4 lab=vdda}
-T {ib diode: pdh_bias sinks 5 uA; L=2 as the tail for matching} -160 -364 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -400 0 0 {name=MB1 W=7.2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 120 -370 0 1 {name=l5 lab=tail}
-C {lab_pin.sym} 80 -400 0 0 {name=l6 lab=ib}
-C {lab_pin.sym} 120 -430 0 1 {name=l7 lab=vdda}
-C {lab_pin.sym} 120 -400 0 1 {name=l8 lab=vdda}
-T {tail 3.6 uA (W ratio to MB0): slew It/Cc > 2 V/us} 140 -364 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -250 0 0 {name=M1 W=24 L=12 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 -220 0 1 {name=l9 lab=o1}
-C {lab_pin.sym} -20 -250 0 0 {name=l10 lab=in}
-C {lab_pin.sym} 20 -280 0 1 {name=l11 lab=tail}
-C {lab_pin.sym} 20 -250 0 1 {name=l12 lab=tail}
-T {(+) input; W*L=288 um2: sigma dVth about 1 mV; gm/Id about 10 keeps GBW = gm/Cc low at this slew; bulk on tail for headroom at in = 1.3 V} 40 -214 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -250 0 0 {name=M2 W=24 L=12 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 -220 0 1 {name=l13 lab=d2}
-C {lab_pin.sym} 280 -250 0 0 {name=l14 lab=fb}
-C {lab_pin.sym} 320 -280 0 1 {name=l15 lab=tail}
-C {lab_pin.sym} 320 -250 0 1 {name=l16 lab=tail}
-T {(-) input, same as M1} 340 -214 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -100 0 0 {name=M4 W=8 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 1 {name=l17 lab=o1}
-C {lab_pin.sym} -20 -100 0 0 {name=l18 lab=d2}
-C {lab_pin.sym} 20 -70 0 1 {name=l19 lab=vssa}
-C {lab_pin.sym} 20 -100 0 1 {name=l20 lab=vssa}
-T {mirror load: long L, strong inversion (gm/Id about 6) so its mismatch reaches the input at half weight} 40 -64 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -100 0 0 {name=M3 W=8 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 -130 0 1 {name=l21 lab=d2}
-C {lab_pin.sym} 280 -100 0 0 {name=l22 lab=d2}
-C {lab_pin.sym} 320 -70 0 1 {name=l23 lab=vssa}
-C {lab_pin.sym} 320 -100 0 1 {name=l24 lab=vssa}
-T {diode on the (-) side, same as M4} 340 -64 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -100 0 0 {name=M8 W=3.2 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 -130 0 1 {name=l25 lab=p9}
-C {lab_pin.sym} 580 -100 0 0 {name=l26 lab=d2}
-C {lab_pin.sym} 620 -70 0 1 {name=l27 lab=vssa}
-C {lab_pin.sym} 620 -100 0 1 {name=l28 lab=vssa}
-T {copies the (-) side current x0.40: rises when the output must rise} 640 -64 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -400 0 0 {name=M9 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 -370 0 1 {name=l29 lab=p9}
-C {lab_pin.sym} 580 -400 0 0 {name=l30 lab=p9}
-C {lab_pin.sym} 620 -430 0 1 {name=l31 lab=vdda}
-C {lab_pin.sym} 620 -400 0 1 {name=l32 lab=vdda}
-T {diode of the pull-up mirror} 640 -364 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -400 0 0 {name=M7 W=62 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 920 -370 0 1 {name=l33 lab=out}
-C {lab_pin.sym} 880 -400 0 0 {name=l34 lab=p9}
-C {lab_pin.sym} 920 -430 0 1 {name=l35 lab=vdda}
-C {lab_pin.sym} 920 -400 0 1 {name=l36 lab=vdda}
-T {pull-up x15.5 of M9: about 10 uA, twice that on a rising slew} 940 -364 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -100 0 0 {name=M6 W=40 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 920 -130 0 1 {name=l37 lab=out}
-C {lab_pin.sym} 880 -100 0 0 {name=l38 lab=o1}
-C {lab_pin.sym} 920 -70 0 1 {name=l39 lab=vssa}
-C {lab_pin.sym} 920 -100 0 1 {name=l40 lab=vssa}
-T {output sink driven by o1; short L keeps o1 and the Miller path light (second pole gm6/CL)} 940 -64 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -250 0 0 {name=R1 L=75 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 -280 0 1 {name=l41 lab=out}
-C {lab_pin.sym} 1200 -220 0 1 {name=l42 lab=cz}
-C {lab_pin.sym} 1180 -250 0 0 {name=l43 lab=vssa}
-T {Rz about 75 kOhm: zero of Cc moved into the left half plane} 1240 -214 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -50 0 0 {name=C1 model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -80 0 1 {name=l44 lab=cz}
-C {lab_pin.sym} 1200 -20 0 1 {name=l45 lab=o1}
-T {Cc 1.40 pF MIM: GBW = gm1/Cc about 2.5 MHz, PM > 60 deg at 6.1 pF} 1240 -14 0 0 0.18 0.18 {}
+T {Loop gain = gm(M2) x Zout: M2 carries 4/5 of the tail, M1's 1/5 comes back x4 through M3/M4. Pair bulk on vdda: body effect lifts the tail, M1 stays saturated at in = 0.3 V.} -400 -620 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -400 0 0 {name=MB0 W=10 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -80 -370 0 1 {name=l1 lab=ib}
+C {lab_pin.sym} -120 -400 0 0 {name=l2 lab=ib}
+C {lab_pin.sym} -80 -430 0 1 {name=l3 lab=vdda}
+C {lab_pin.sym} -80 -400 0 1 {name=l4 lab=vdda}
+T {ib diode, 5 uA from pdh_bias; L=4 so the tail copy holds over its 0.45 to 2 V drop} -60 -364 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -400 0 0 {name=MB1 W=29 L=4 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 520 -370 0 1 {name=l5 lab=tail}
+C {lab_pin.sym} 480 -400 0 0 {name=l6 lab=ib}
+C {lab_pin.sym} 520 -430 0 1 {name=l7 lab=vdda}
+C {lab_pin.sym} 520 -400 0 1 {name=l8 lab=vdda}
+T {tail 14.5 uA (W x2.9 of MB0): 19.5 uA in all at tt; rising slew about 5 V/us on 2.3 pF} 540 -364 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -250 0 0 {name=M1 W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -80 -220 0 1 {name=l9 lab=dm}
+C {lab_pin.sym} -120 -250 0 0 {name=l10 lab=in}
+C {lab_pin.sym} -80 -280 0 1 {name=l11 lab=tail}
+C {lab_pin.sym} -80 -250 0 1 {name=l12 lab=vdda}
+T {(+) input, one unit, 2.9 uA: weak inversion (W/L=110); W*L=110 um2 sets most of the offset (1.1 mV sigma); W no larger, its drain loads dm} -60 -214 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -250 0 0 {name=M2a W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 520 -220 0 1 {name=l13 lab=out}
+C {lab_pin.sym} 480 -250 0 0 {name=l14 lab=fb}
+C {lab_pin.sym} 520 -280 0 1 {name=l15 lab=tail}
+C {lab_pin.sym} 520 -250 0 1 {name=l16 lab=vdda}
+T {(-) input, unit 1 of 4 of M1's size: gm2 = loop Gm} 540 -214 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -250 0 0 {name=M2b W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 -220 0 1 {name=l17 lab=out}
+C {lab_pin.sym} 780 -250 0 0 {name=l18 lab=fb}
+C {lab_pin.sym} 820 -280 0 1 {name=l19 lab=tail}
+C {lab_pin.sym} 820 -250 0 1 {name=l20 lab=vdda}
+T {M2 unit 2 of 4} 840 -214 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -250 0 0 {name=M2c W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1120 -220 0 1 {name=l21 lab=out}
+C {lab_pin.sym} 1080 -250 0 0 {name=l22 lab=fb}
+C {lab_pin.sym} 1120 -280 0 1 {name=l23 lab=tail}
+C {lab_pin.sym} 1120 -250 0 1 {name=l24 lab=vdda}
+T {M2 unit 3 of 4} 1140 -214 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -250 0 0 {name=M2d W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 -220 0 1 {name=l25 lab=out}
+C {lab_pin.sym} 1380 -250 0 0 {name=l26 lab=fb}
+C {lab_pin.sym} 1420 -280 0 1 {name=l27 lab=tail}
+C {lab_pin.sym} 1420 -250 0 1 {name=l28 lab=vdda}
+T {M2 unit 4 of 4} 1440 -214 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 -100 0 0 {name=M3 W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -80 -130 0 1 {name=l29 lab=dm}
+C {lab_pin.sym} -120 -100 0 0 {name=l30 lab=dm}
+C {lab_pin.sym} -80 -70 0 1 {name=l31 lab=s3}
+C {lab_pin.sym} -80 -100 0 1 {name=l32 lab=vssa}
+T {mirror diode: short and small, so the mirror's pole stays near 65 MHz (5x the crossover); with R3 its mismatch reaches the input x0.2} -60 -64 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -100 0 0 {name=M4a W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 520 -130 0 1 {name=l33 lab=out}
+C {lab_pin.sym} 480 -100 0 0 {name=l34 lab=dm}
+C {lab_pin.sym} 520 -70 0 1 {name=l35 lab=s4}
+C {lab_pin.sym} 520 -100 0 1 {name=l36 lab=vssa}
+T {mirror output, unit 1 of 4 of M3: sinks M2's current at out} 540 -64 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -100 0 0 {name=M4b W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 1 {name=l37 lab=out}
+C {lab_pin.sym} 780 -100 0 0 {name=l38 lab=dm}
+C {lab_pin.sym} 820 -70 0 1 {name=l39 lab=s4}
+C {lab_pin.sym} 820 -100 0 1 {name=l40 lab=vssa}
+T {M4 unit 2 of 4} 840 -64 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -100 0 0 {name=M4c W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1120 -130 0 1 {name=l41 lab=out}
+C {lab_pin.sym} 1080 -100 0 0 {name=l42 lab=dm}
+C {lab_pin.sym} 1120 -70 0 1 {name=l43 lab=s4}
+C {lab_pin.sym} 1120 -100 0 1 {name=l44 lab=vssa}
+T {M4 unit 3 of 4} 1140 -64 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -100 0 0 {name=M4d W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 -130 0 1 {name=l45 lab=out}
+C {lab_pin.sym} 1380 -100 0 0 {name=l46 lab=dm}
+C {lab_pin.sym} 1420 -70 0 1 {name=l47 lab=s4}
+C {lab_pin.sym} 1420 -100 0 1 {name=l48 lab=vssa}
+T {M4 unit 4 of 4} 1440 -64 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -80 80 0 0 {name=R3 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -80 50 0 1 {name=l49 lab=s3}
+C {lab_pin.sym} -80 110 0 1 {name=l50 lab=vssa}
+C {lab_pin.sym} -100 80 0 0 {name=l51 lab=vssa}
+T {R3 35 um (about 36 kOhm): 0.10 V, halves the mirror's offset weight, leaves M4 0.2 V at out = 0.3 V} -40 116 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 80 0 0 {name=R4a L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 520 50 0 1 {name=l52 lab=s4}
+C {lab_pin.sym} 520 110 0 1 {name=l53 lab=vssa}
+C {lab_pin.sym} 500 80 0 0 {name=l54 lab=vssa}
+T {R4 unit 1 of 4, as R3: R4 = R3/4} 560 116 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 80 0 0 {name=R4b L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 820 50 0 1 {name=l55 lab=s4}
+C {lab_pin.sym} 820 110 0 1 {name=l56 lab=vssa}
+C {lab_pin.sym} 800 80 0 0 {name=l57 lab=vssa}
+T {R4 unit 2 of 4} 860 116 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1120 80 0 0 {name=R4c L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1120 50 0 1 {name=l58 lab=s4}
+C {lab_pin.sym} 1120 110 0 1 {name=l59 lab=vssa}
+C {lab_pin.sym} 1100 80 0 0 {name=l60 lab=vssa}
+T {R4 unit 3 of 4} 1160 116 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1420 80 0 0 {name=R4d L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1420 50 0 1 {name=l61 lab=s4}
+C {lab_pin.sym} 1420 110 0 1 {name=l62 lab=vssa}
+C {lab_pin.sym} 1400 80 0 0 {name=l63 lab=vssa}
+T {R4 unit 4 of 4} 1460 116 0 0 0.18 0.18 {}
