@@ -108,19 +108,19 @@ C {lab_pin.sym} 1180 600 0 0 {name=l57 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1220 630 0 1 {name=l58 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 600 0 1 {name=l59 sig_type=std_logic lab=vssa}
 T {1.3 uA from the PMOS cascode bias diode} 1260 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 600 0 0 {name=MPC W=0.42 L=5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 600 0 0 {name=MPC W=0.42 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 630 0 1 {name=l60 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1780 600 0 0 {name=l61 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1820 570 0 1 {name=l62 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1820 600 0 1 {name=l63 sig_type=std_logic lab=vdda}
-T {PMOS cascode bias near vdda - 1.9 V} 1860 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=M7a W=12 L=8 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {PMOS cascode bias near vdda - 1.5 V: the mirror keeps 0.2 V across it} 1860 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=M7a W=40 L=4 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l64 sig_type=std_logic lab=m7a}
 C {lab_pin.sym} -20 800 0 0 {name=l65 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 770 0 1 {name=l66 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 800 0 1 {name=l67 sig_type=std_logic lab=vdda}
-T {top mirror 8 uA, long for low gm (offset) and output resistance} 60 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 800 0 0 {name=M7b W=12 L=8 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {top mirror 8 uA; wide for a low Vsg, so that X reaches vdda - 0.4 V and turns M5 fully off} 60 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 800 0 0 {name=M7b W=40 L=4 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 830 0 1 {name=l68 sig_type=std_logic lab=m7b}
 C {lab_pin.sym} 580 800 0 0 {name=l69 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 770 0 1 {name=l70 sig_type=std_logic lab=vdda}
@@ -172,12 +172,12 @@ C {lab_pin.sym} 580 1200 0 0 {name=l99 sig_type=std_logic lab=calb}
 C {lab_pin.sym} 620 1170 0 1 {name=l100 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 1200 0 1 {name=l101 sig_type=std_logic lab=vdda}
 T {clamps M5's gate to vdda in CAL and HOLD (R2, droop)} 660 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1200 0 0 {name=M5 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1200 0 0 {name=M5 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1230 0 1 {name=l102 sig_type=std_logic lab=n56}
 C {lab_pin.sym} 1180 1200 0 0 {name=l103 sig_type=std_logic lab=g5}
 C {lab_pin.sym} 1220 1170 0 1 {name=l104 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1220 1200 0 1 {name=l105 sig_type=std_logic lab=vdda}
-T {output device: 9.2 uA at the steepest slope; 1 um2 of gate keeps X light (R4)} 1260 1160 0 0 0.2 0.2 {}
+T {output device: 9.2 uA at the steepest slope with X near 1.7 V; 0.5 um2 of gate keeps X light (R4); W/L=2 keeps its leakage below the keep-alive sink with X at its top} 1260 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1200 0 0 {name=M6 W=4 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 1230 0 1 {name=l106 sig_type=std_logic lab=h}
 C {lab_pin.sym} 1780 1200 0 0 {name=l107 sig_type=std_logic lab=p6}
@@ -275,17 +275,35 @@ C {lab_pin.sym} 1220 2030 0 1 {name=l168 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 2000 0 1 {name=l169 sig_type=std_logic lab=vssa}
 T {keep-alive diode} 1260 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2000 0 0 {name=MK1 W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 1970 0 1 {name=l170 sig_type=std_logic lab=h}
+C {lab_pin.sym} 1820 1970 0 1 {name=l170 sig_type=std_logic lab=ks}
 C {lab_pin.sym} 1780 2000 0 0 {name=l171 sig_type=std_logic lab=kb}
-C {lab_pin.sym} 1820 2030 0 1 {name=l172 sig_type=std_logic lab=ks}
+C {lab_pin.sym} 1820 2030 0 1 {name=l172 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1820 2000 0 1 {name=l173 sig_type=std_logic lab=vssa}
 T {keep-alive sink of about 2 nA on H in TRACK: M5 never quite turns off at baseline, so X stays in range (R3) and leakage can't creep H up (second review, case 1)} 1860 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2200 0 0 {name=MK2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 1 {name=l174 sig_type=std_logic lab=ks}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2200 0 0 {name=MK2 W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l174 sig_type=std_logic lab=h}
 C {lab_pin.sym} -20 2200 0 0 {name=l175 sig_type=std_logic lab=trk}
-C {lab_pin.sym} 20 2230 0 1 {name=l176 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 2230 0 1 {name=l176 sig_type=std_logic lab=ks}
 C {lab_pin.sym} 20 2200 0 1 {name=l177 sig_type=std_logic lab=vssa}
-T {keep-alive switch, on in TRACK only (trk = frzb)} 60 2160 0 0 0.2 0.2 {}
+T {keep-alive switch on H's side, on in TRACK only (trk = frzb): off, it leaves only its own junction on H (with the switch below the sink, the sink kept draining H in HOLD)} 60 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2200 0 0 {name=MOC W=0.42 L=9 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 2230 0 1 {name=l178 sig_type=std_logic lab=oc}
+C {lab_pin.sym} 580 2200 0 0 {name=l179 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 620 2170 0 1 {name=l180 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 620 2200 0 1 {name=l181 sig_type=std_logic lab=vdda}
+T {CAL-only current of about 80 nA into trim_l: CAL then trims for an input offset of -2 mV, the systematic overshoot of M5 turning off (pedestal pre-compensation)} 660 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2200 0 0 {name=MOS W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 2230 0 1 {name=l182 sig_type=std_logic lab=trim_l}
+C {lab_pin.sym} 1180 2200 0 0 {name=l183 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 1220 2170 0 1 {name=l184 sig_type=std_logic lab=oc}
+C {lab_pin.sym} 1220 2200 0 1 {name=l185 sig_type=std_logic lab=vdda}
+T {on in CAL (and HOLD, where M5 is clamped and it does nothing)} 1260 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 2200 0 0 {name=MOD W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 2230 0 1 {name=l186 sig_type=std_logic lab=oc}
+C {lab_pin.sym} 1780 2200 0 0 {name=l187 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 1820 2170 0 1 {name=l188 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1820 2200 0 1 {name=l189 sig_type=std_logic lab=vdda}
+T {parks the source at vdda outside CAL, so the switch leaks nothing into trim_l} 1860 2160 0 0 0.2 0.2 {}
 T {Estimated wire loads (schematic only; taken out once the core is drawn and extracted)} 0 2400 0 0 0.3 0.3 {}
 C {capa.sym} 0 2500 0 0 {name=Cwx value=5f m=1}
 C {lab_pin.sym} 0 2470 0 0 {name=w1 sig_type=std_logic lab=x}

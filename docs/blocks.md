@@ -22,7 +22,7 @@ below; `make netlists` writes build/xschem/NAME.spice with the kit's xschemrc.
 
 | cell | ports (in order) | function |
 |---|---|---|
-| pdh_opamp | vdda vssa inp inn h ib trim_l trim_r cal calb preset trk sense | folded cascode, PMOS pair; high-impedance node X drives M5 (PMOS, source vdda) through a switch; M6 fixed-gate PMOS cascode from M5 to h; Cc from h into the X-side folding node trim_r (indirect Miller; taken at h, not at VOUT, so that the buffer is outside the compensation loop; the regulated cascode pins that node, so Cc stays on it in every mode); cal = 1 (CAL and HOLD) clamps M5's gate to vdda and lets only the replica see X; preset = 1 ties X to the replica's trip level; sense = 1 (vdda) when X is below the trip level (the op-amp sees inp above inn: the trim code is still too low); trim_l and trim_r are the two folding nodes, where the trim DAC's currents enter; trk = 1 (TRACK, from frzb) turns on a keep-alive sink of about 2 nA on h, so that M5 never quite turns off at baseline and X stays in range |
+| pdh_opamp | vdda vssa inp inn h ib trim_l trim_r cal calb preset trk sense | folded cascode, PMOS pair; high-impedance node X drives M5 (PMOS, source vdda) through a switch; M6 fixed-gate PMOS cascode from M5 to h; Cc from h into the X-side folding node trim_r (indirect Miller; taken at h, not at VOUT, so that the buffer is outside the compensation loop; the regulated cascode pins that node, so Cc stays on it in every mode); cal = 1 (CAL and HOLD) clamps M5's gate to vdda and lets only the replica see X; preset = 1 ties X to the replica's trip level; sense = 1 (vdda) when X is below the trip level (the op-amp sees inp above inn: the trim code is still too low); trim_l and trim_r are the two folding nodes, where the trim DAC's currents enter; trk = 1 (TRACK, from frzb) turns on a keep-alive sink of about 2 nA on h, so that M5 never quite turns off at baseline and X stays in range; in CAL a current of about 70 nA enters trim_l, so that CAL trims for an input offset near -1.6 mV: the systematic overshoot of M5 turning off, at loop release and at the peak, taken out in advance (sized from the typical capture run; see docs/failures.md F11) |
 | pdh_trimdac | vdda vssa ib t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 out_l out_r | 7-bit binary current steering into the two folding nodes; tN = 1 steers bit N to out_r, else to out_l; a half unit fixed on out_l so that code 64 gives equal currents |
 | pdh_inswitch | vdda vssa a b vbl sel selb | sel = 1: b = a (series gate on, shunt off); sel = 0: b = vbl |
 | pdh_rstsw | h vrst rst vssa | NMOS switch h to vrst, on while rst = 1; its gate falls slowly so that the loop takes over M5's current before it opens |

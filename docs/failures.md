@@ -53,3 +53,25 @@ and CAL_DONE never rose. Fix: `.option method=gear` in the whole-circuit benches
 
 **F9. A measure that referred to another measure's time.** `find ... at=t_calx` is not accepted by
 ngspice (undefined parameter at parse time); the capture run died. Fix: `find ... when ...`.
+
+**F10. The logic as kit cells was too slow and mis-clocked in the whole circuit.** With gear, the
+whole-circuit capture run took 7.5 minutes (plan's ceiling: 3), and the SAR's flip-flops still
+skipped and repeated states (the code went 64, 96, 40, 44, 46 and stayed; CAL_DONE never rose).
+Fix, the plan's fall-back (R8): the RTL runs in Icarus inside ngspice (XSPICE d_cosim), with a
+sky130_fd_sc_hd buffer between each bridge and the analog; a capture run then takes about a minute.
+The kit-cell netlist is still built by `make logic` and stands in signoff/pending.
+
+**F11. M5's turn-off overshoots, at loop release and at the peak.** With the loop's phase margin
+near 35 deg at 1% of the charging current, M5 does not stop at once when the input turns: the
+capture run at tt read +2.2 mV of held minus peak, and +2.8 mV at baseline after RESET, with the
+CAL residual only +0.27 mV. Attempts so far: a keep-alive sink (X stays in range; the bursts of
+F6 are gone), a lighter X and regulated cascodes (F6), a faster buffer (F7). What is in now: a
+CAL-only current into trim_l, so that CAL trims for about -1.6 mV and the systematic part of the
+overshoot is taken out in advance: +0.65 mV held minus peak and +1.29 mV at baseline at tt
+(capture run, schematic). It is sized at one corner and one amplitude; the rest of the overshoot
+moves with them, so the corners and the linearity's max_error row say how far it holds.
+
+**F12. A keep-alive switch below its current source kept draining H in HOLD.** With the switch at
+the source of the 2 nA sink, the sink's source node charged slowly through the sink after READY,
+and H drooped by -12 to -18 uV/us at 70 C (droop run at tt, 70 C, schematic). Fix: the switch sits
+on H's side; droop +3.6 uV/us in the same run.
