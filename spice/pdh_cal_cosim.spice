@@ -5,12 +5,13 @@
 * its flip-flops mis-clocked under ngspice (docs/failures.md F8, F10; docs/review.md R8).
 * At every boundary a kit cell on VDDD stands between the ideal bridge and the analog: inputs come
 * from kit cells already (the benches' buffers, the inverters after the down-shifters) and are read
-* by adc_bridges at 40% and 60% of VDDD; each output leaves a dac_bridge (1 ns edges) through a
+* by adc_bridges at half VDDD, with no band between 0 and 1: a comparator output caught at mid-level
+* would otherwise be an unknown that poisons the whole search, where a real flip-flop resolves it; each output leaves a dac_bridge (1 ns edges) through a
 * sky130_fd_sc_hd__buf_2, so no ideal edge drives an up-shifter or a pin.
 .subckt pdh_cal vddd vssd clk rst_n cal_cmp ready_raw hold_rst trim6 trim5 trim4 trim3 trim2 trim1
 + trim0 cal preset rst frz ready cal_done cal_err
 .model pdh_cal_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pdh_cal.vvp"]
-.model pdh_cal_in adc_bridge(in_low={0.4*vdd_dig} in_high={0.6*vdd_dig})
+.model pdh_cal_in adc_bridge(in_low={0.5*vdd_dig} in_high={0.5*vdd_dig + 1u})
 .model pdh_cal_out dac_bridge(out_low=0 out_high={vdd_dig} t_rise=1n t_fall=1n)
 ain [clk rst_n cal_cmp ready_raw hold_rst] [d_clk d_rst_n d_cal_cmp d_ready_raw d_hold_rst] pdh_cal_in
 artl [d_clk d_rst_n d_cal_cmp d_ready_raw d_hold_rst]

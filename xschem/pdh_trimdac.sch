@@ -24,18 +24,18 @@ C {ipin.sym} -300 100 0 0 {name=p15 lab=tb1}
 C {ipin.sym} -300 120 0 0 {name=p16 lab=tb0}
 C {iopin.sym} -300 140 0 0 {name=p17 lab=out_l}
 C {iopin.sym} -300 160 0 0 {name=p18 lab=out_r}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MR W=140 L=4 nf=33 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MR W=70 L=4 nf=17 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l0 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vdda}
-T {reference diode at 1 uA: 333 units, so a unit is 3 nA} 60 -40 0 0 0.2 0.2 {}
+T {reference diode at 1 uA: 167 units, so a unit is 6 nA} 60 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MU W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l4 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 580 0 0 0 {name=l5 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 620 -30 0 1 {name=l6 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 0 0 1 {name=l7 sig_type=std_logic lab=vdda}
-T {bit 0: one unit, 3 nA; a step of 2 units is 0.15 mV at gm1 = 40 uS} 660 -40 0 0 0.2 0.2 {}
+T {bit 0: one unit, 6 nA; a step of 2 units is 0.3 mV at gm1 = 40 uS, the plan's largest} 660 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=M1 W=0.84 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l8 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1180 0 0 0 {name=l9 sig_type=std_logic lab=ib}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 1820 230 0 1 {name=l28 sig_type=std_logic lab=d6}
 C {lab_pin.sym} 1780 200 0 0 {name=l29 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1820 170 0 1 {name=l30 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1820 200 0 1 {name=l31 sig_type=std_logic lab=vdda}
-T {bit 6: 64 units; range +-64 steps = +-9.6 mV, 4.5 sigma of 1.5 mV plus the systematic part} 1860 160 0 0 0.2 0.2 {}
+T {bit 6: 64 units; range +-64 steps = +-19 mV: 4.5 sigma of about 2 mV plus a systematic part near 6 mV (pedestal run, 30 samples)} 1860 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=MH W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l32 sig_type=std_logic lab=out_l}
 C {lab_pin.sym} -20 400 0 0 {name=l33 sig_type=std_logic lab=ib}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 620 1030 0 1 {name=l84 sig_type=std_logic lab=out_r}
 C {lab_pin.sym} 580 1000 0 0 {name=l85 sig_type=std_logic lab=tb6}
 C {lab_pin.sym} 620 970 0 1 {name=l86 sig_type=std_logic lab=d6}
 C {lab_pin.sym} 620 1000 0 1 {name=l87 sig_type=std_logic lab=vdda}
-T {bit 6 to out_r, wider for its 190 nA} 660 960 0 0 0.2 0.2 {}
+T {bit 6 to out_r, wider for its 380 nA} 660 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1000 0 0 {name=S6l W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1030 0 1 {name=l88 sig_type=std_logic lab=out_l}
 C {lab_pin.sym} 1180 1000 0 0 {name=l89 sig_type=std_logic lab=t6}
