@@ -1,14 +1,16 @@
 * droop: the held value's drift over a 10 us hold, at 70 C (the row sets the temperature)
 * Whole circuit on transistors: CAL, a 1.0 V pulse (H holds 1.3 V), 10 us of hold measured from
-* 2 us after the peak (READY plus 1 us and more); HOLD_RST; a 15 mV pulse (H holds 0.315 V) and its
-* 10 us of hold. droop_uv_per_us is the one of the two with the larger magnitude, with its sign.
+* 4.5 us after the peak (READY comes 0.2 us after a 1.0 V peak and up to 3.5 us after a 15 mV one,
+* and the window starts at least 1 us after it); HOLD_RST; a 15 mV pulse (H holds 0.315 V) and its
+* 10 us of hold; held_both checks that READY is high at the start of both windows.
+* droop_uv_per_us is the one of the two with the larger magnitude, with its sign.
 * Schematic: the core is not drawn yet, so the extracted droop that the row asks for is pending.
 .include top_fixture.spice
 
 .param vdd=3.3 vdd_dig=1.8
 .param tclk=1u trstn=3u tcal_end={trstn + 34*tclk} tp=2u
-.param tp1={tcal_end + 2u} tpk1={tp1 + tp} ta1={tpk1 + 2u} tb1={ta1 + 10u}
-.param thold={tb1 + 0.5u} tp2={thold + 3u} tpk2={tp2 + tp} ta2={tpk2 + 2u} tb2={ta2 + 10u}
+.param tp1={tcal_end + 2u} tpk1={tp1 + tp} ta1={tpk1 + 4.5u} tb1={ta1 + 10u}
+.param thold={tb1 + 0.5u} tp2={thold + 3u} tpk2={tp2 + tp} ta2={tpk2 + 4.5u} tb2={ta2 + 10u}
 .param tstop={tb2 + 0.2u}
 
 bsrc vin_src 0 v = 0.3 + (time > tp1 ? 1.0*pow((time-tp1)/tp, 4)*exp(4*(1-(time-tp1)/tp)) : 0)

@@ -75,3 +75,21 @@ moves with them, so the corners and the linearity's max_error row say how far it
 the source of the 2 nA sink, the sink's source node charged slowly through the sink after READY,
 and H drooped by -12 to -18 uV/us at 70 C (droop run at tt, 70 C, schematic). Fix: the switch sits
 on H's side; droop +3.6 uV/us in the same run.
+
+**F13. An unknown from a comparator caught at mid-level stopped the search.** In 2 of 10 pedestal
+samples at tt the code stayed at 64 and CAL_DONE never rose. The adc_bridge in front of the
+co-simulated logic read the sense chain's output as unknown while it sat between 40% and 60% of
+VDDD, and the unknown went into the trim register and stayed. A real flip-flop resolves such a
+level one way or the other. Fix: the bridges read at half VDDD with no band (pedestal run at tt,
+10 samples: every CAL ends with CAL_DONE).
+
+**F14. The last two trim bits always read 0 under mismatch.** In the same 10 samples bits 1 and 0
+of the final code were 0 every time (in the nominal capture run bit 0 was 1), so the code can sit
+up to 3 steps (0.9 mV) low, which is the sign of the pedestals seen (+0.5 to +2.3 mV). Not yet
+explained or mended: the plan's static check of codes c-1, c, c+1 (R1) and the decision-time run
+are the tests that will show it; both are in signoff/pending.
+
+**F15. A wider trim step for a larger untrimmed offset.** The 30-sample pedestal run put the
+untrimmed pedestal at -0.4 to +14.3 mV (a systematic part near +6 mV, sigma about 3.3 mV), beyond
+the 7-bit range of +-9.6 mV at 0.15 mV a step; CAL then ended at a rail. Fix: 0.3 mV a step (the
+plan's largest), +-19 mV of range. The systematic part itself is not yet found.
