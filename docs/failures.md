@@ -93,3 +93,9 @@ are the tests that will show it; both are in signoff/pending.
 untrimmed pedestal at -0.4 to +14.3 mV (a systematic part near +6 mV, sigma about 3.3 mV), beyond
 the 7-bit range of +-9.6 mV at 0.15 mV a step; CAL then ended at a rail. Fix: 0.3 mV a step (the
 plan's largest), +-19 mV of range. The systematic part itself is not yet found.
+
+**F16. The droop window opened before READY.** The droop bench measured the 15 mV hold from 2 us
+after the peak, but READY comes up to 3.5 us after so small a peak: the window caught the
+loop still in TRACK (keep-alive sink on, M5 not yet clamped), and read +15 (tt) and +25 uV/us (ss_cold) at 70 C in run A. Fix: the
+window starts 4.5 us after the peak, 1 us after READY at the latest; -2.6, +1.6 and +1.7 uV/us
+at tt, ss_cold and ff_hot (single runs, schematic).

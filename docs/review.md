@@ -17,8 +17,8 @@ signoff/pdh.toml BENCH --corner tt` (schematic), named where used.
 | R5 | a wide output device kicks H when the loop opens | capture: step on H in the 200 ns after the peak | +1.2 to +1.4 mV (run A), mostly M5's turn-off overshoot (failures F11), which the CAL pre-compensation takes out | fix built (fixed-gate cascode M6, M5 W=1 L=0.5); Cgd of M5 and M6 from .op not printed (pending) |
 | R6 | reset mid-tail, second pulse before reset | sequence (tt) | second pulse 0.5 us after READY: -0.09 mV (met); READY latched: 1 (met); 50 mV 8 us after 1.0 V: -0.49 mV (met); HOLD_RST released mid-rise: -7.1 mV (missed) | fix built (READY latched in the logic, input frozen from READY, amplitudes not in rising order); mid-rise release open (pending) |
 | R7 | power-up order | logic bench with cal_cmp stuck (not built); power-up runs in both orders (not run) | benches release RST_N 2 us after the supplies and IBIAS; CAL_ERR when the code ends at 0 or 127 (RTL, Icarus scratch checks of the logic helper, not kept) | fix built in the RTL; tests pending |
-| R8 | the benches do not fit CI | run A; single runs | capture at tt: 57 s (co-simulated logic; 7.5 min with the logic as kit cells, which also mis-clocked); one pedestal sample at tt: 1 min 41 s (run A, 8 in parallel); whole signoff run 11 min 43 s, 87 core-minutes; CI time in docs/ci.md | plan's fall-back applied: RTL in d_cosim with kit buffers at the boundary (failures F10) |
-| case 1 | leakage creeps H up until READY fires | capture, droop | keep-alive 2 nA sink in TRACK; droop bench at 70 C: +1.0 (ff_hot), +15 (tt), +25 uV/us (ss_cold) with 0.315 V held | fix built; no row of the leakage's sign yet (pending); droop open |
+| R8 | the benches do not fit CI | run A; single runs | capture at tt: 57 s (co-simulated logic; 7.5 min with the logic as kit cells, which also mis-clocked); one pedestal sample at tt: 1 min 41 s (run A, 8 in parallel); whole signoff run 11 min 43 s, 87 core-minutes; the whole CI's time is in the closing note of issue 2 | plan's fall-back applied: RTL in d_cosim with kit buffers at the boundary (failures F10) |
+| case 1 | leakage creeps H up until READY fires | capture, droop | keep-alive 2 nA sink in TRACK; droop at 70 C, window from 4.5 us after the peak: -2.6 (tt), +1.6 (ss_cold), +1.7 uV/us (ff_hot), single runs `signoff sim ... droop` after run A (run A's window began before a 15 mV pulse's READY and read +15 to +25) | fix built; no row of the leakage's sign yet (pending) |
 | case 2 | trim no longer cancels after a temperature change | none yet | none | not built yet (pending) |
 | case 3 | the compensation loop through the buffer is not covered | loop | Cc taken from H: the buffer is outside the compensation loop | already handled by the change of Cc's source; the inner loop's own margin is not printed (pending) |
 | case 4 | the reset switch cannot release quietly and clear 1 V fast | sequence (tt) | 50 mV pulse 8 us after a 1.0 V peak with a 1 us HOLD_RST: -0.49 mV; mid-rise release: -7.1 mV | still open: the 1 us case at tt only, and the mid-rise release missed (pending) |
