@@ -85,9 +85,15 @@ level one way or the other. Fix: the bridges read at half VDDD with no band (ped
 
 **F14. The last two trim bits always read 0 under mismatch.** In the same 10 samples bits 1 and 0
 of the final code were 0 every time (in the nominal capture run bit 0 was 1), so the code can sit
-up to 3 steps (0.9 mV) low, which is the sign of the pedestals seen (+0.5 to +2.3 mV). Not yet
-explained or mended: the plan's static check of codes c-1, c, c+1 (R1) and the decision-time run
-are the tests that will show it; both are in signoff/pending.
+up to 3 steps (0.9 mV) low, which is the sign of the pedestals seen (+0.5 to +2.3 mV). Cause,
+found from a waveform of one sample's CAL and a DC run of the DAC alone: the DAC's bits were
+sized by W (bit 0 W=0.42, reference W=70 in fingers of 4.1 um), and the kit's narrow hv PMOS
+carries about five times its share: bit 0 gave 31 nA where 6 were meant, bits 0 to 3 gave 31, 45,
+51 and 67 nA, so the DAC was far from binary and not monotonic. Fix: every current in the DAC is a
+count of identical W=0.42 L=4 devices, each its own instance (reference 167, bit k 2^k): bit 0 to
+3 now give 6.3, 12.6, 25.2 and 50.2 nA, and the codes of the ff_hot pedestal samples end on odd
+values too (single run `signoff sim signoff/pdh.toml pedestal --corner ff_hot`). The plan's static
+check of codes c-1, c, c+1 (R1) is still to be built.
 
 **F15. A wider trim step for a larger untrimmed offset.** The 30-sample pedestal run put the
 untrimmed pedestal at -0.4 to +14.3 mV (a systematic part near +6 mV, sigma about 3.3 mV), beyond
