@@ -31,28 +31,27 @@ build/signoff/pdh/spec/table.md; what is not met yet is listed, with its figure,
 
 | row | limit | figure (worst of tt, ss_cold, ff_hot) | status |
 |---|---|---|---|
-| function_tt: held - peak, 0.5 V, tt | +-1.0 mV | -0.11 mV | met |
-| function: the same, every corner | +-1.0 mV | -0.11 to +0.32 mV | met |
+| function_tt: held - peak, 0.5 V, tt | +-1.0 mV | -0.09 mV | met |
+| function: the same, every corner | +-1.0 mV | -0.17 to +0.50 mV | met |
 | function_ready | 1 | 1 | met |
-| inl: endpoint fit, 8 amplitudes | 1.0 mV | 0.10 to 0.45 mV | met |
-| max_error (project): held - peak, 8 amplitudes | +-1.0 mV | -0.48 to +0.77 mV | met |
-| pedestal, after CAL, 10 samples a corner | +-1.5 mV | -0.43 to +4.2 mV (29 of 30 runs) | missed, pending |
-| pedestal_untrimmed (reported) | - | -0.4 to +14.3 mV | stretch |
-| droop at 70 C, 10 us | +-10 uV/us | -2.6 to +1.7 uV/us (schematic; extracted core not drawn) | met on the schematic |
-| noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 47.8 to 54.9 uV | met |
-| phase_margin at 9.2 uA | 45 deg | 52.3 to 59.5 deg | met |
-| phase margin at 10%, 1%, RESET (stretch) | 45 deg | 30 / 16 / 36 deg worst | missed (stretch) |
+| inl: endpoint fit, 8 amplitudes | 1.0 mV | 0.12 to 0.49 mV | met |
+| max_error (project): held - peak, 8 amplitudes | +-1.0 mV | -0.56 to +0.94 mV | met |
+| pedestal, after CAL, 10 samples a corner | +-1.5 mV | -0.56 to +3.4 mV (28 of 30 runs; 2 died in the co-simulation) | missed, pending |
+| droop at 70 C, 10 us | +-10 uV/us | +1.6 to +1.7 uV/us (schematic; extracted core not drawn) | met on the schematic |
+| noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 47.6 to 54.8 uV | met |
+| phase_margin at 9.2 uA | 45 deg | 52.2 to 59.4 deg | met |
+| phase margin at 10%, 1%, RESET (stretch) | 45 deg | 31 / 19 / 35 deg worst | missed (stretch) |
 | power at tt | 300 uW | 207 uW | met |
 | buffer_phase_margin | 60 deg | 67.5 to 70.2 deg | met |
-| pedestal_ready_quiet (project) | 1 | READY fired in 4 of 29 samples | missed, pending |
-| sequence (project, tt): second pulse, READY latched, 50 mV after 1.0 V | +-1.0 mV, 1 | -0.09 mV, 1, -0.49 mV | met |
-| sequence: HOLD_RST released mid-rise | +-1.0 mV | -7.1 mV | missed, pending |
+| pedestal_ready_quiet (project) | 1 | READY fired in 1 of 28 finished samples | missed, pending |
+| sequence (project, tt): second pulse, READY latched, 50 mV after 1.0 V | +-1.0 mV, 1 | -0.07 mV, 1, -0.41 mV | met |
+| sequence: HOLD_RST released mid-rise | +-1.0 mV | -10.5 mV | missed, pending |
 | model_match, logic_bench, logic_reset, flow_* | | not built (issue 3) | pending |
 
-Run A: `signoff run signoff/pdh.toml`, 11 min 43 s on 8 cores, all rows, schematic, with the logic's
-RTL co-simulated; droop from three `signoff sim signoff/pdh.toml droop --corner C` runs after the
-bench's window was moved past READY (docs/failures.md F16). Picture of the capture run at tt
-(`signoff sim signoff/pdh.toml capture --corner tt`, schematic): docs/plots/capture_tt.png.
+Run B: `signoff run signoff/pdh.toml` of the commit "Trim DAC of identical unit devices ...", all
+rows at tt, ss_cold and ff_hot with 30 pedestal samples, 30 min 34 s on 8 cores (220 core-minutes),
+schematic, with the logic's RTL co-simulated. Picture of the capture run at tt (`signoff sim
+signoff/pdh.toml capture --corner tt`, schematic, before the DAC change): docs/plots/capture_tt.png.
 
 ## The two commands
 
