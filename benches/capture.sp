@@ -1,5 +1,6 @@
 * capture: the whole PDH from power-up: CAL, 5 us of baseline, one 0.5 V pulse, read, HOLD_RST
-* Whole circuit on transistors (leaf cells from xschem, logic as sky130_fd_sc_hd cells on VDDD).
+* Whole circuit: every analog block as transistors (leaf cells from xschem); the logic's RTL
+* co-simulated behind kit buffers on VDDD (spice/pdh_cal_cosim.spice).
 * Prints peak_error_mv (held peak minus input peak), ready_ok, the trim code and the review's
 * diagnostics: H - VBL at CAL exit (R2), V(X) at TRACK entry (R3), the step on H in the 200 ns
 * after the input's peak (R5).
@@ -7,7 +8,8 @@
 
 .param vdd=3.3 vdd_dig=1.8
 * Timing (bench surroundings in top_fixture.spice): CLK 1 MHz; RST_N released at 3 us; CAL takes
-* 7 bits x K = 4 clocks, then RESET 4 clocks; the clock stops after CAL_DONE. Pulse: CR-RC^4, tp = 2 us, 0.5 V, starting at tpulse.
+* 7 bits x K = 4 clocks, then RESET 4 clocks; the clock stops after CAL_DONE.
+* Pulse: CR-RC^4, tp = 2 us, 0.5 V, starting at tpulse.
 .param tclk=1u trstn=3u tcal_end={trstn + 34*tclk} tpulse={tcal_end + 5u} amp=0.5 tp=2u
 .param tpeak={tpulse + tp} tread={tpeak + 1.5u} thold={tpeak + 7u} tstop={thold + 3u}
 
