@@ -2,7 +2,8 @@
 * benches. The including deck defines vin_src (the shaper's output, before its 1 kOhm), hold_src
 * (HOLD_RST before its kit buffer), and the params tclk, trstn and tcal_end.
 * Supplies ramp up together in 1 us; IBIAS 5 uA into the pin; RST_N is released at trstn, after
-* all of them (datasheet order, R7); the clock stops two periods after CAL ends.
+* all of them (datasheet order, R7). CLK runs for the whole run: the logic needs it in CAL and from
+* HOLD_RST's rise until TRACK, for the reset taper and the dead time.
 * Gear integration: the kit's logic cells carry no parasitic capacitance, and the default
 * trapezoidal method mis-clocked their flip-flops (docs/failures.md).
 .option method=gear

@@ -1,23 +1,15 @@
-* pdh_top: the whole IP, hand-written above its blocks. Analog blocks on VDDA (3.3 V, g5v0d10v5),
-* the calibration logic on VDDD (1.8 V), 11 up-shifters and 2 down-shifters
-* between them. The bench gives VDDA, VDDD, IBIAS (5 uA into the pin), VBL, VIN, CLK, RST_N, HOLD_RST.
-* The logic: its RTL co-simulated (pdh_cal_cosim.spice); build/logic/pdh_cal.spice is the same
-* subcircuit as sky130_fd_sc_hd cells, from `make logic`.
+* pdh_top: the whole IP. Analog blocks on VDDA (pdh_analog), the calibration logic on VDDD, and
+* the level shifters between them. The logic is its RTL co-simulated (pdh_cal_cosim.spice);
+* build/logic/pdh_cal.spice is the same subcircuit as sky130_fd_sc_hd cells, from `make logic`.
 .include pdh_cal_cosim.spice
-.include pdh_core.spice
+.include pdh_analog.spice
 
 .subckt pdh_top vdda vssa vddd vssd vin vbl vout ibias clk rst_n hold_rst ready cal_done cal_err
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0
-xbias vdda vssa ibias ib_op ib_dac ib_buf ib_cmp ib_vrst pdh_bias
-xcore vdda vssa vin vbl vout h ib_op ib_dac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0
-+ cal_a calb_a preset_a frz_a frzb_a sense pdh_core
-* output buffer: unity follower, its offset inside the loop through SWF
-xbuf vdda vssa h vout vout ib_buf pdh_buffer
-* peak-ready: 1 when VIN falls below VOUT by the comparator's built-in threshold
-xcmp vdda vssa vin vout ready_a ib_cmp pdh_comp
-xrst h vrst rst_a vssa pdh_rstsw
-xvrst vdda vssa vbl ib_vrst vrst pdh_vrst
-* up-shifters, 1.8 V logic to 3.3 V
+xana vdda vssa vin vbl vout fb fb h ibias t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0
++ cal_a calb_a preset_a frz_a frzb_a rst_a sense ready_a pdh_analog
+
+* UP-SHIFTERS, 1.8 V TO 3.3 V
 xls6 vdda vddd vssa trim6 t6 tb6 pdh_lsup
 xls5 vdda vddd vssa trim5 t5 tb5 pdh_lsup
 xls4 vdda vddd vssa trim4 t4 tb4 pdh_lsup
@@ -29,11 +21,13 @@ xlsc vdda vddd vssa cal cal_a calb_a pdh_lsup
 xlsp vdda vddd vssa preset preset_a presetb_a pdh_lsup
 xlsr vdda vddd vssa rst rst_a rstb_a pdh_lsup
 xlsf vdda vddd vssa frz frz_a frzb_a pdh_lsup
-* down-shifters (inverting) and kit inverters back to the true sense
+
+* DOWN-SHIFTERS, INVERTING, AND KIT INVERTERS BACK TO THE TRUE SENSE
 xld1 vddd vssd sense cal_cmp_n pdh_lsdn
 xld2 vddd vssd ready_a ready_raw_n pdh_lsdn
 xiv1 cal_cmp_n vssd vssd vddd vddd cal_cmp sky130_fd_sc_hd__inv_1
 xiv2 ready_raw_n vssd vssd vddd vddd ready_raw sky130_fd_sc_hd__inv_1
+
 xcal vddd vssd clk rst_n cal_cmp ready_raw hold_rst trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + cal preset rst frz ready cal_done cal_err pdh_cal
 .ends
