@@ -20,9 +20,8 @@ rbl vbl_src vbl 50
 rsrc vin_src vin 1k
 * digital inputs with 2 ns edges through kit buffers on VDDD
 vclk clk_src 0 pulse(0 {vdd_dig} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
-bclk clk_gated 0 v = time < tcal_end + 2*tclk ? v(clk_src) : 0
 vrstn rstn_src 0 pwl(0 0 {trstn} 0 {trstn+2n} {vdd_dig})
-xb1 clk_gated vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_2
+xb1 clk_src vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_2
 xb2 rstn_src vssd vssd vddd vddd rst_n sky130_fd_sc_hd__buf_2
 xb3 hold_src vssd vssd vddd vddd hold_rst sky130_fd_sc_hd__buf_2
 * the ADC's sampling capacitor on VOUT; light loads on the logic's outputs
