@@ -1,16 +1,17 @@
-* pdh_cal as the benches simulate it: the RTL (rtl/pdh_cal.sv, compiled by `make logic` into
-* build/logic/pdh_cal.vvp) run by Icarus inside ngspice through XSPICE's d_cosim.
-* This is the plan's stand-in for the kit-cell netlist (build/logic/pdh_cal.spice, same ports):
-* a whole-circuit run with the logic as kit transistors took 7.5 minutes against the plan's 3, and
-* its flip-flops mis-clocked under ngspice (docs/failures.md F8, F10; docs/review.md R8).
-* At every boundary a kit cell on VDDD stands between the ideal bridge and the analog: inputs come
-* from kit cells already (the benches' buffers, the inverters after the down-shifters) and are read
-* by adc_bridges at half VDDD, with no band between 0 and 1: a comparator output caught at mid-level
-* would otherwise be an unknown that poisons the whole search, where a real flip-flop resolves it; each output leaves a dac_bridge (1 ns edges) through a
-* sky130_fd_sc_hd__buf_2, so no ideal edge drives an up-shifter or a pin.
+* The logic as the benches simulate it: the RTL (rtl/pdh_cal.sv, compiled by `make logic`) run by
+* Icarus inside ngspice through XSPICE's d_cosim, the plan's stand-in for the kit-cell netlist
+* build/logic/pdh_cal.spice, which has the same ports.
+* Inputs come from kit cells and are read at half VDDD with no unknown band: a comparator caught at
+* mid-level would otherwise give an unknown that poisons the search, where a real flip-flop resolves
+* it. Each output leaves its bridge through a sky130_fd_sc_hd__buf_2, so no ideal edge drives a pin.
+* The outputs carry a fixed 50 ns delay, no less than the largest step of any bench (50 ns). When
+* an output comes more than the delay before the end of the step that holds its input event, d_cosim
+* cuts that step back to the event, and if the shortened step fails to converge ngspice returns to
+* a time before the event that Icarus has already run ("time reversal ... in Icarus Shim VPI").
+* A bench must never allow steps above 50 ns.
 .subckt pdh_cal vddd vssd clk rst_n cal_cmp ready_raw hold_rst trim6 trim5 trim4 trim3 trim2 trim1
 + trim0 cal preset rst frz ready cal_done cal_err
-.model pdh_cal_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pdh_cal.vvp"]
+.model pdh_cal_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pdh_cal.vvp"] delay=50n
 .model pdh_cal_in adc_bridge(in_low={0.5*vdd_dig} in_high={0.5*vdd_dig + 1u})
 .model pdh_cal_out dac_bridge(out_low=0 out_high={vdd_dig} t_rise=1n t_fall=1n)
 ain [clk rst_n cal_cmp ready_raw hold_rst] [d_clk d_rst_n d_cal_cmp d_ready_raw d_hold_rst] pdh_cal_in
