@@ -1,0 +1,526 @@
+# Magic batch script: draws pdh_core from the kit's device generators and writes it to $OUT_DIR.
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pdh_core.tcl
+
+# SIZES (from build/xschem/*.spice: W is the total width, nf the fingers)
+# name  type  d g s  w l nf
+set opamp_devices {
+    MB0  p ib ib vdda       10 2 5
+    MT   p tail ib vdda     8 2 4
+    MB1  p nref ib vdda     2 2 1
+    MN0  n nref nref vssa   1 16 1
+    M4a  n d1 ga trim_l     8 1 2
+    M4b  n x gb trim_r      8 1 2
+    MGA  n ga trim_l vssa   2 1 1
+    MGM  p ga ib vdda       0.42 2 1
+    MGB  n gb trim_r vssa   2 1 1
+    MGL  p gb ib vdda       0.42 2 1
+    MN1  n pcas nref vssa   1 16 1
+    MPC  p pcas pcas vdda   0.42 2 1
+    M8a  p d1 pcas m7a      4 1 1
+    M8b  p x pcas m7b       4 1 1
+    MN2  n p6 nref vssa     1 16 1
+    MP6  p p6 p6 vdda       0.42 8 1
+    TGn  n x calb g5        0.42 0.5 1
+    TGp  p x cal g5         0.42 0.5 1
+    CL   p g5 calb vdda     1 0.5 1
+    M5   p n56 g5 vdda      1 0.5 1
+    M6   p h p6 n56         4 1 2
+    M5r  p sn x vdda        0.42 0.5 1
+    Msr  n sn cal sr        1 0.5 1
+    Mtr  n sr nref vssa     0.5 16 1
+    M5p  p vtrip vtrip vdda 0.42 0.5 1
+    Msp  n vtrip cal sp     1 0.5 1
+    Mtp  n sp nref vssa     0.5 16 1
+    Ipp  p presetb preset vdda 1 0.5 1
+    Ipn  n presetb preset vssa 0.5 0.5 1
+    MPS  p x presetb vtrip  0.42 0.5 1
+    I1p  p s1 sn vdda       1 0.5 1
+    I1n  n s1 sn vssa       0.5 0.5 1
+    I2p  p sense s1 vdda    1 0.5 1
+    I2n  n sense s1 vssa    0.5 0.5 1
+    MKB  p kb ib vdda       0.42 20 1
+    MKD  n kb kb vssa       0.42 2 1
+    MK1  n ks kb vssa       0.42 20 1
+    MK2  n h trk ks         0.42 1 1
+    MOC  p oc ib vdda       0.42 9 1
+    MOS  p trim_l calb oc   0.42 0.5 1
+    MOD  p oc cal vdda      0.42 0.5 1
+}
+
+# Matched groups drawn interdigitated in one diffusion: name type w l nf source
+# and the two halves as {drain gate} pairs
+set matched_groups {
+    pair   p 80 2  8 tail {trim_l inn} {trim_r inp}
+    sinks  n 7  16 1 vssa {trim_l nref} {trim_r nref}
+    mirror p 40 4  4 vdda {m7a d1} {m7b d1}
+}
+
+# Input switches (pdh_inswitch), one copy each for SWI and SWF: name type d g s w l nf
+proc inswitch_devices {prefix a b sel selb} {
+    return [list \
+        ${prefix}N1 n $a $sel $b 2 0.5 1 \
+        ${prefix}P1 p $a $selb $b 6 0.5 1 \
+        ${prefix}N2 n vbl $selb $b 1 0.5 1 \
+        ${prefix}P2 p vbl $sel $b 1 0.5 1]
+}
+set switch_devices [concat [inswitch_devices SWI vin inp frzb frz] \
+                            [inswitch_devices SWF vout swf calb cal]]
+
+# Trim DAC: unit PMOS sources (gate ib, source vdda) counted by drain net, and the steering pairs;
+# the bit nets are renamed from d0 to d6, which the op-amp also uses
+set dac_unit_w 0.42
+set dac_unit_l 4
+set dac_units {bit0 1 bit1 2 bit2 4 bit3 8 bit4 16 bit5 32 bit6 64 ib 167 out_l 1}
+set dac_pairs_per_strip 16
+set dac_switches {}
+for {set k 0} {$k < 7} {incr k} {
+    set w [expr {$k == 6 ? 0.84 : 0.42}]
+    lappend dac_switches DSL$k p out_l t$k bit$k $w 0.5 1 DSR$k p out_r tb$k bit$k $w 0.5 1
+}
+
+# Hold and compensation capacitors: name top bottom w l
+set capacitors {
+    Ch h vssa 70 70
+    Cc h trim_r 28 28
+}
+
+# Ports in the order of the pdh_core subcircuit
+set ports {vdda vssa vin vbl vout swf inn h ib_op ib_dac t6 t5 t4 t3 t2 t1 t0
+           tb6 tb5 tb4 tb3 tb2 tb1 tb0 cal calb preset frz frzb sense}
+
+# Nets of the op-amp and the DAC that are core ports under another name
+array set core_name {ib ib_op trk frzb}
+array set dac_name {ib ib_dac out_l trim_l out_r trim_r}
+
+# FLOORPLAN
+set row_width 170.0
+set strip_gap 3.0
+set track_pitch 1.0
+set channel_margin 1.5
+set spine_pitch 2.0
+set cap_gap 6.0
+
+# GEOMETRY HELPERS
+set unit 0.005
+
+proc grid {value} {
+    return [format %.3f [expr {round($value / $::unit) * $::unit}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc box_at {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# Via stack at one point, from a starting layer to metal2. Metal1 pads run along the contact they
+# sit on (across for gates), metal2 pads along the metal2 line.
+proc stack_to_m2 {from x y} {
+    switch $from {
+        li {
+            square viali $x $y 0.17
+            square metal1 $x $y 0.32
+            square via1 $x $y 0.26
+        }
+        m1 {
+            square via1 $x $y 0.26
+            box_at metal1 $x $y 0.26 0.32
+        }
+        gate {
+            square via1 $x $y 0.26
+            box_at metal1 $x $y 0.32 0.26
+        }
+        m3 {
+            square via2 $x $y 0.28
+            square metal3 $x $y 0.5
+        }
+        m4 {
+            square via3 $x $y 0.32
+            square metal3 $x $y 0.5
+            square via2 $x $y 0.28
+        }
+    }
+    switch $from {
+        li - m1 - gate { box_at metal2 $x $y 0.26 0.32 }
+        default { box_at metal2 $x $y 0.28 0.37 }
+    }
+}
+
+# Rectangles of one layer in a saved cell, in um
+proc mag_rects {path layer} {
+    set file [open $path]
+    set rects {}
+    set current ""
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> current]} { continue }
+        if {$current eq $layer && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            lappend rects [list [expr {$a * $::unit}] [expr {$b * $::unit}] \
+                               [expr {$c * $::unit}] [expr {$d * $::unit}]]
+        }
+    }
+    close $file
+    return $rects
+}
+
+# STRIPS
+# A strip is one generator call: nf fingers of width wf in one diffusion, each finger with its
+# own gate net and each source/drain stripe with its own net. Returns the cell's terminals in
+# its own coordinates, as {net x y from} lists, and its guard-ring box.
+set strip_count 0
+cd $::env(OUT_DIR)
+
+proc draw_strip {type wf l gates stripes} {
+    incr ::strip_count
+    set cell pdh_core_s$::strip_count
+    set nf [llength $gates]
+    if {[llength $stripes] != $nf + 1} { error "strip $cell: $nf gates need [expr {$nf + 1}] stripes" }
+    load $cell -silent
+    set device [expr {$type eq "p" ? "sky130_fd_pr__pfet_g5v0d10v5" : "sky130_fd_pr__nfet_g5v0d10v5"}]
+    set params [dict merge [sky130::${device}_defaults] \
+        [list w $wf l $l nf $nf m 1 guard 1 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100]]
+    sky130::${device}_draw $params
+    save $cell.mag
+
+    # Stripe contacts are tall, gate contacts wide; both in order along x
+    set sd {}
+    set gc {}
+    foreach r [mag_rects $cell.mag viali] {
+        lassign $r x1 y1 x2 y2
+        if {($y2 - $y1) > ($x2 - $x1)} { lappend sd $r } else { lappend gc $r }
+    }
+    set sd [lsort -real -index 0 $sd]
+    set gc [lsort -real -index 0 $gc]
+    if {[llength $sd] != $nf + 1 || [llength $gc] != $nf} { error "strip $cell: contacts not found" }
+
+    set terminals {}
+    foreach r $sd net $stripes {
+        lassign $r x1 y1 x2 y2
+        lappend terminals [list $net [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.085}] m1]
+    }
+    foreach r $gc net $gates {
+        lassign $r x1 y1 x2 y2
+        lappend terminals [list $net [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] gate]
+    }
+    set guard [property FIXED_BBOX]
+    set guard [lmap v $guard {expr {$v * $::unit}}]
+    set body [expr {$type eq "p" ? "vdda" : "vssa"}]
+    lappend terminals [list $body [lindex $guard 0] [lindex $guard 3] li]
+    return [list $cell $terminals $guard]
+}
+
+# Stripes of a single device: drains inside where nf is even, so that the drain junction is small
+proc single_stripes {d s nf} {
+    set stripes {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$nf % 2 == 0} { lappend stripes [expr {$k % 2 ? $d : $s}] } \
+        else { lappend stripes [expr {$k % 2 ? $s : $d}] }
+    }
+    return $stripes
+}
+
+# Two halves in one diffusion around a shared source: units of two fingers that share a drain,
+# in the order ABBA, or D_A A S B D_B for single fingers. A dummy finger with every terminal on
+# the source ends the strip wherever the end stripe is the source.
+proc group_fingers {type nf source half_a half_b} {
+    lassign $half_a drain_a gate_a
+    lassign $half_b drain_b gate_b
+    set body [expr {$type eq "p" ? "vdda" : "vssa"}]
+    if {$nf == 1} {
+        return [list [list $gate_a $gate_b] [list $drain_a $source $drain_b]]
+    }
+    if {$nf % 2} { error "group: odd nf > 1 is not drawn" }
+    set gates [list $source]
+    set stripes [list $source $source]
+    for {set u 0} {$u < $nf} {incr u} {
+        set a [expr {($u % 4) == 0 || ($u % 4) == 3}]
+        set drain [expr {$a ? $drain_a : $drain_b}]
+        set gate [expr {$a ? $gate_a : $gate_b}]
+        lappend gates $gate $gate
+        lappend stripes $drain $source
+    }
+    lappend gates $source
+    lappend stripes $source
+    return [list $gates $stripes]
+}
+
+# DAC strips: pairs of units share a drain stripe; a lone unit of an odd count ends a strip
+proc dac_strips {units pairs_per_strip} {
+    set pairs {}
+    set singles {}
+    foreach {net count} $units {
+        for {set k 0} {$k < $count / 2} {incr k} { lappend pairs $net }
+        if {$count % 2} { lappend singles $net }
+    }
+    set strips {}
+    while {[llength $pairs] || [llength $singles]} {
+        set chunk [lrange $pairs 0 [expr {$pairs_per_strip - 1}]]
+        set pairs [lrange $pairs $pairs_per_strip end]
+        set gates {}
+        set stripes {}
+        if {[llength $singles]} {
+            set lone [lindex $singles 0]
+            set singles [lrange $singles 1 end]
+            lappend gates ib
+            lappend stripes $lone vdda
+        } else {
+            lappend gates vdda
+            lappend stripes vdda vdda
+        }
+        foreach net $chunk {
+            lappend gates ib ib
+            lappend stripes $net vdda
+        }
+        if {[llength $singles]} {
+            set lone [lindex $singles 0]
+            set singles [lrange $singles 1 end]
+            lappend gates ib
+            lappend stripes $lone
+        } else {
+            lappend gates vdda
+            lappend stripes vdda
+        }
+        lappend strips [list $gates $stripes]
+    }
+    return $strips
+}
+
+# BUILD THE STRIPS
+set strips_p {}
+set strips_n {}
+set strips_dac {}
+
+proc rename_nets {terminals map_name} {
+    upvar #0 $map_name map
+    return [lmap t $terminals {
+        set net [lindex $t 0]
+        if {[info exists map($net)]} { lset t 0 $map($net) }
+        set t
+    }]
+}
+
+foreach {name type w l nf source half_a half_b} $matched_groups {
+    lassign [group_fingers $type $nf $source $half_a $half_b] gates stripes
+    set strip [draw_strip $type [expr {double($w) / $nf}] $l $gates $stripes]
+    lset strip 1 [rename_nets [lindex $strip 1] core_name]
+    if {$type eq "p"} { lappend strips_p $strip } else { lappend strips_n $strip }
+}
+
+foreach {name type d g s w l nf} [concat $opamp_devices $switch_devices] {
+    set gates [lrepeat $nf $g]
+    set strip [draw_strip $type [expr {double($w) / $nf}] $l $gates [single_stripes $d $s $nf]]
+    lset strip 1 [rename_nets [lindex $strip 1] core_name]
+    if {$type eq "p"} { lappend strips_p $strip } else { lappend strips_n $strip }
+}
+
+foreach {name type d g s w l nf} $dac_switches {
+    set strip [draw_strip $type $w $l [list $g] [single_stripes $d $s 1]]
+    lset strip 1 [rename_nets [lindex $strip 1] dac_name]
+    lappend strips_dac $strip
+}
+foreach spec [dac_strips $dac_units $dac_pairs_per_strip] {
+    lassign $spec gates stripes
+    set strip [draw_strip p $dac_unit_w $dac_unit_l $gates $stripes]
+    lset strip 1 [rename_nets [lindex $strip 1] dac_name]
+    lappend strips_dac $strip
+}
+
+# Capacitors: the top plate on metal4, the bottom plate on metal3
+set cap_cells {}
+foreach {name top bottom w l} $capacitors {
+    set cell pdh_core_$name
+    load $cell -silent
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [list w $w l $l]]
+    save $cell.mag
+    set plate [lindex [lsort -real -decreasing -index 2 [mag_rects $cell.mag metal3]] 0]
+    lappend cap_cells [list $cell $top $bottom [lmap v [property FIXED_BBOX] {expr {$v * $unit}}] \
+        [mag_rects $cell.mag mimcapcontact]]
+}
+
+# PLACEMENT
+load pdh_core -silent
+
+proc place {cell fb ox oy} {
+    set llx [grid [expr {$ox + [lindex $fb 0]}]]
+    set lly [grid [expr {$oy + [lindex $fb 1]}]]
+    box values ${llx}um ${lly}um ${llx}um ${lly}um
+    getcell $cell
+}
+
+# Capacitors side by side along the bottom, with their terminals as metal2 starting points
+set x 0.0
+set cap_top 0.0
+set channel_terminals(0) {}
+foreach c $cap_cells {
+    lassign $c cell top bottom fb mimcc
+    lassign $fb x1 y1 x2 y2
+    set ox [expr {$x - $x1}]
+    set oy [expr {-$y1}]
+    place $cell $fb $ox $oy
+    set height [expr {$y2 - $y1}]
+    set cap_top [expr {max($cap_top, $height + 3.0)}]
+
+    # Top plate: a metal4 tongue from the plate's contact past the bottom plate, then down to metal2
+    set contact [lindex $mimcc 0]
+    set cx [expr {$ox + ([lindex $contact 0] + [lindex $contact 2]) / 2.0}]
+    set ytop [expr {$oy + $y2}]
+    rect metal4 [expr {$cx - 1.0}] [expr {$oy + [lindex $contact 3] - 1.0}] [expr {$cx + 1.0}] [expr {$ytop + 2.3}]
+    lappend channel_terminals(0) [list $top $cx [expr {$ytop + 2.0}] m4]
+
+    # Bottom plate: a metal3 tongue near its left edge
+    set bx [expr {$ox + $x1 + 1.0}]
+    rect metal3 [expr {$bx - 0.3}] [expr {$ytop - 0.5}] [expr {$bx + 0.3}] [expr {$ytop + 1.2}]
+    lappend channel_terminals(0) [list $bottom $bx [expr {$ytop + 0.9}] m3]
+    set x [expr {$x + ($x2 - $x1) + $::cap_gap + 2.0}]
+}
+
+# Rows of strips, each followed by a routing channel of its own
+proc pack_rows {strips} {
+    set rows {}
+    set row {}
+    set width 0.0
+    foreach s $strips {
+        lassign [lindex $s 2] x1 y1 x2 y2
+        set w [expr {$x2 - $x1 + 2.0}]
+        if {[llength $row] && $width + $w > $::row_width} {
+            lappend rows $row
+            set row {}
+            set width 0.0
+        }
+        lappend row $s
+        set width [expr {$width + $w + $::strip_gap}]
+    }
+    if {[llength $row]} { lappend rows $row }
+    return $rows
+}
+set rows [concat [pack_rows $strips_n] [pack_rows $strips_p] [pack_rows $strips_dac]]
+
+proc channel_height {terminals} {
+    set nets [lsort -unique [lmap t $terminals {lindex $t 0}]]
+    return [expr {[llength $nets] * $::track_pitch + 2 * $::channel_margin}]
+}
+
+# Channel 0 lies above the capacitors; row r sits above channel r and feeds channel r + 1
+set channel_y(0) [expr {$cap_top + 1.0}]
+set y [expr {$channel_y(0) + [channel_height $channel_terminals(0)]}]
+set right_edge $x
+set r 0
+foreach row $rows {
+    incr r
+    set row_height 0.0
+    foreach s $row {
+        lassign [lindex $s 2] x1 y1 x2 y2
+        set row_height [expr {max($row_height, $y2 - $y1 + 2.0)}]
+    }
+    set x 0.0
+    set channel_terminals($r) {}
+    foreach s $row {
+        lassign $s cell terminals guard
+        lassign $guard x1 y1 x2 y2
+        set ox [expr {$x - $x1 + 1.0}]
+        set oy [expr {$y - $y1 + 1.0}]
+        place $cell $guard $ox $oy
+        foreach t $terminals {
+            lassign $t net tx ty from
+            lappend channel_terminals($r) [list $net [expr {$ox + $tx}] [expr {$oy + $ty}] $from]
+        }
+        set x [expr {$x + ($x2 - $x1) + 2.0 + $strip_gap}]
+    }
+    set right_edge [expr {max($right_edge, $x)}]
+    set channel_y($r) [expr {$y + $row_height + 1.0}]
+    set y [expr {$channel_y($r) + [channel_height $channel_terminals($r)]}]
+}
+set channels [expr {$r + 1}]
+set top_edge $y
+
+# ROUTING
+# Every terminal climbs on its own metal2 line to its net's metal3 track in the channel above it;
+# nets in more than one channel, and every port, get a metal4 spine right of the rows.
+set net_channels [dict create]
+for {set c 0} {$c < $channels} {incr c} {
+    foreach t $channel_terminals($c) {
+        dict lappend net_channels [lindex $t 0] $c
+    }
+}
+set spine_x [dict create]
+set sx [expr {$right_edge + 4.0}]
+foreach net [lsort [dict keys $net_channels]] {
+    set list [lsort -unique [dict get $net_channels $net]]
+    dict set net_channels $net $list
+    if {[llength $list] > 1 || [lsearch -exact $ports $net] >= 0} {
+        dict set spine_x $net $sx
+        set sx [expr {$sx + $spine_pitch}]
+    }
+}
+
+foreach net $ports {
+    if {![dict exists $net_channels $net]} { error "port $net has no device" }
+}
+
+set spine_span [dict create]
+for {set c 0} {$c < $channels} {incr c} {
+    set nets [lsort -unique [lmap t $channel_terminals($c) {lindex $t 0}]]
+    set track 0
+    foreach net $nets {
+        set ty [expr {$channel_y($c) + $channel_margin + $track * $track_pitch}]
+        incr track
+        set xs {}
+        foreach t $channel_terminals($c) {
+            lassign $t tnet tx ty0 from
+            if {$tnet ne $net} { continue }
+            lappend xs $tx
+            stack_to_m2 $from $tx $ty0
+            rect metal2 [expr {$tx - 0.07}] [expr {$ty0 - 0.07}] [expr {$tx + 0.07}] [expr {$ty + 0.07}]
+        }
+
+        # One via2 for terminals closer than the via spacing allows (a diode's gate and drain)
+        set xs [lsort -real $xs]
+        set start [lindex $xs 0]
+        set last $start
+        foreach tx [concat [lrange $xs 1 end] 1e9] {
+            if {$tx - $last < 0.6} { set last $tx; continue }
+            rect via2 [expr {$start - 0.14}] [expr {$ty - 0.14}] [expr {$last + 0.14}] [expr {$ty + 0.14}]
+            rect metal2 [expr {$start - 0.14}] [expr {$ty - 0.185}] [expr {$last + 0.14}] [expr {$ty + 0.185}]
+            set start $tx
+            set last $tx
+        }
+        set xmax [tcl::mathfunc::max {*}$xs]
+        if {[dict exists $spine_x $net]} {
+            set xmax [dict get $spine_x $net]
+            square via3 $xmax $ty 0.32
+            dict lappend spine_span $net $ty
+        }
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.2}] [expr {$xmax + 0.2}] [expr {$ty + 0.2}]
+    }
+}
+
+# Spines, and a port label at each spine's top
+set index 0
+dict for {net xs} $spine_x {
+    set ys [dict get $spine_span $net]
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    rect metal4 [expr {$xs - 0.3}] [expr {$y1 - 0.3}] [expr {$xs + 0.3}] [expr {max($y2, $top_edge) + 0.3}]
+}
+foreach net $ports {
+    incr index
+    set xs [dict get $spine_x $net]
+    box values [grid [expr {$xs - 0.3}]]um [grid $top_edge]um [grid [expr {$xs + 0.3}]]um [grid [expr {$top_edge + 0.3}]]um
+    label $net c metal4
+    port make $index
+}
+
+# OUTPUT
+select top cell
+save pdh_core.mag
+gds write pdh_core.gds
+puts "pdh_core: [llength $rows] rows, $channels channels, [dict size $spine_x] spines"
+quit -noprompt
