@@ -1,5 +1,6 @@
 # Drawn core: Magic draws pdh_core from layout/pdh_core.tcl; the LVS netlist is derived from the
 # schematic netlists with their estimated wire loads taken out, because the drawing replaces them.
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_CELLS := pdh_opamp pdh_trimdac pdh_inswitch
 
@@ -7,7 +8,7 @@ CORE_CELLS := pdh_opamp pdh_trimdac pdh_inswitch
 layout: build/layout/pdh_core.gds build/layout/pdh_core_lvs.spice
 
 build/layout/pdh_core.gds: layout/pdh_core.tcl
-	$(call need,magic)
+	@command -v magic >/dev/null || { echo "make: magic is needed and was not found on PATH" >&2; exit 2; }
 	@rm -rf build/layout/cells && mkdir -p build/layout/cells
 	OUT_DIR=build/layout/cells magic -dnull -noconsole -rcfile $(MAGICRC) layout/pdh_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log >&2; exit 1; }
