@@ -14,9 +14,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 need = @command -v $(1) >/dev/null || { echo "make: $(1) is needed and was not found on PATH" >&2; exit 2; }
 
 .PHONY: all netlists demo test unit signoff clean tools
-all: netlists logic
+all: netlists logic layout
 
 include rtl/logic.mk
+include layout/layout.mk
 
 tools:
 	$(call need,xschem)
