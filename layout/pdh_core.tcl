@@ -100,6 +100,13 @@ set channel_margin 1.5
 set spine_pitch 2.0
 set cap_gap 6.0
 
+# The hold node runs on its own metal4 line left of the rows, between two VSSA lines; each of its
+# terminals joins that line on a metal3 stub of its own.
+set hold_net h
+set shield_net vssa
+set hold_x -3.0
+set shield_offset 1.0
+
 # GEOMETRY HELPERS
 set unit 0.005
 
@@ -332,6 +339,18 @@ foreach spec [dac_strips $dac_units $dac_pairs_per_strip] {
     lappend strips_dac $strip
 }
 
+# Strips with a hold terminal go to the left end of their first row, next to the hold line
+proc hold_first {strips} {
+    set first {}
+    set rest {}
+    foreach s $strips {
+        if {[lsearch -exact -index 0 [lindex $s 1] $::hold_net] >= 0} { lappend first $s } else { lappend rest $s }
+    }
+    return [concat $first $rest]
+}
+set strips_n [hold_first $strips_n]
+set strips_p [hold_first $strips_p]
+
 # Capacitors: the top plate on metal4, the bottom plate on metal3
 set cap_cells {}
 foreach {name top bottom w l} $capacitors {
@@ -342,7 +361,7 @@ foreach {name top bottom w l} $capacitors {
     save $cell.mag
     set plate [lindex [lsort -real -decreasing -index 2 [mag_rects $cell.mag metal3]] 0]
     lappend cap_cells [list $cell $top $bottom [lmap v [property FIXED_BBOX] {expr {$v * $unit}}] \
-        [mag_rects $cell.mag mimcapcontact]]
+        [lindex [mag_rects $cell.mag mimcapcontact] 0] [lindex [mag_rects $cell.mag via3] 0]]
 }
 
 # PLACEMENT
@@ -355,30 +374,44 @@ proc place {cell fb ox oy} {
     getcell $cell
 }
 
-# Capacitors side by side along the bottom, with their terminals as metal2 starting points
-set x 0.0
-set cap_top 0.0
-set channel_terminals(0) {}
+# Capacitors side by side along the bottom, their tops aligned, with their plates as channel 0
+# terminals. The first bottom plate leaves on metal3 at its left edge, the others on the metal4
+# strip that the generator draws along the right edge, so that none is in the way of the top
+# plates' stubs to the hold line. Each top plate's terminal sits 1.2 um above the one before, so
+# that a stub only crosses another plate's metal2 line, even where a fault swaps the plates.
+set cap_height 0.0
 foreach c $cap_cells {
-    lassign $c cell top bottom fb mimcc
+    lassign [lindex $c 3] x1 y1 x2 y2
+    set cap_height [expr {max($cap_height, $y2 - $y1)}]
+}
+set ytop $cap_height
+set cap_top [expr {$cap_height + 3.0 + 1.2 * ([llength $cap_cells] - 1)}]
+set channel_terminals(0) {}
+set x 0.0
+foreach c $cap_cells {
+    lassign $c cell top bottom fb contact strip
     lassign $fb x1 y1 x2 y2
     set ox [expr {$x - $x1}]
-    set oy [expr {-$y1}]
+    set oy [expr {$ytop - $y2}]
     place $cell $fb $ox $oy
-    set height [expr {$y2 - $y1}]
-    set cap_top [expr {max($cap_top, $height + 3.0)}]
+    set k [lsearch -exact $cap_cells $c]
 
-    # Top plate: a metal4 tongue from the plate's contact past the bottom plate, then down to metal2
-    set contact [lindex $mimcc 0]
-    set cx [expr {$ox + ([lindex $contact 0] + [lindex $contact 2]) / 2.0}]
-    set ytop [expr {$oy + $y2}]
-    rect metal4 [expr {$cx - 1.0}] [expr {$oy + [lindex $contact 3] - 1.0}] [expr {$cx + 1.0}] [expr {$ytop + 2.3}]
-    lappend channel_terminals(0) [list $top $cx [expr {$ytop + 2.0}] m4]
+    # Top plate: a metal4 tongue near the plate's left edge, past the bottom plate
+    set tx [expr {$ox + [lindex $contact 0] + 3.0}]
+    set ty [expr {$ytop + 2.0 + 1.2 * $k}]
+    rect metal4 [expr {$tx - 1.0}] [expr {$oy + [lindex $contact 3] - 1.0}] [expr {$tx + 1.0}] [expr {$ty + 0.3}]
+    lappend channel_terminals(0) [list $top $tx $ty m4]
 
-    # Bottom plate: a metal3 tongue near its left edge
-    set bx [expr {$ox + $x1 + 1.0}]
-    rect metal3 [expr {$bx - 0.3}] [expr {$ytop - 0.5}] [expr {$bx + 0.3}] [expr {$ytop + 1.2}]
-    lappend channel_terminals(0) [list $bottom $bx [expr {$ytop + 0.9}] m3]
+    # Bottom plate
+    if {$k == 0} {
+        set bx [expr {$ox + $x1 + 1.0}]
+        rect metal3 [expr {$bx - 0.3}] [expr {$ytop - 0.5}] [expr {$bx + 0.3}] [expr {$ytop + 1.2}]
+        lappend channel_terminals(0) [list $bottom $bx [expr {$ytop + 0.9}] m3]
+    } else {
+        set bx [expr {$ox + ([lindex $strip 0] + [lindex $strip 2]) / 2.0}]
+        rect metal4 [expr {$bx - 0.3}] [expr {$ytop - 0.5}] [expr {$bx + 0.3}] [expr {$ytop + 2.3}]
+        lappend channel_terminals(0) [list $bottom $bx [expr {$ytop + 2.0}] m4]
+    }
     set x [expr {$x + ($x2 - $x1) + $::cap_gap + 2.0}]
 }
 
@@ -403,9 +436,13 @@ proc pack_rows {strips} {
 }
 set rows [concat [pack_rows $strips_n] [pack_rows $strips_p] [pack_rows $strips_dac]]
 
+# Tracks of a channel from the bottom, in name order; the hold node has none
+proc channel_nets {terminals} {
+    return [lsort -unique [lmap t $terminals {expr {[lindex $t 0] eq $::hold_net ? [continue] : [lindex $t 0]}}]]
+}
+
 proc channel_height {terminals} {
-    set nets [lsort -unique [lmap t $terminals {lindex $t 0}]]
-    return [expr {[llength $nets] * $::track_pitch + 2 * $::channel_margin}]
+    return [expr {[llength [channel_nets $terminals]] * $::track_pitch + 2 * $::channel_margin}]
 }
 
 # Channel 0 lies above the capacitors; row r sits above channel r and feeds channel r + 1
@@ -443,7 +480,8 @@ set top_edge $y
 
 # ROUTING
 # Every terminal climbs on its own metal2 line to its net's metal3 track in the channel above it;
-# nets in more than one channel, and every port, get a metal4 spine right of the rows.
+# nets in more than one channel, and every port, get a metal4 spine right of the rows. The hold
+# node has neither track nor spine.
 set net_channels [dict create]
 for {set c 0} {$c < $channels} {incr c} {
     foreach t $channel_terminals($c) {
@@ -455,7 +493,7 @@ set sx [expr {$right_edge + 4.0}]
 foreach net [lsort [dict keys $net_channels]] {
     set list [lsort -unique [dict get $net_channels $net]]
     dict set net_channels $net $list
-    if {[llength $list] > 1 || [lsearch -exact $ports $net] >= 0} {
+    if {$net ne $hold_net && ([llength $list] > 1 || [lsearch -exact $ports $net] >= 0)} {
         dict set spine_x $net $sx
         set sx [expr {$sx + $spine_pitch}]
     }
@@ -466,10 +504,10 @@ foreach net $ports {
 }
 
 set spine_span [dict create]
+set shield_span {}
 for {set c 0} {$c < $channels} {incr c} {
-    set nets [lsort -unique [lmap t $channel_terminals($c) {lindex $t 0}]]
     set track 0
-    foreach net $nets {
+    foreach net [channel_nets $channel_terminals($c)] {
         set ty [expr {$channel_y($c) + $channel_margin + $track * $track_pitch}]
         incr track
         set xs {}
@@ -492,14 +530,57 @@ for {set c 0} {$c < $channels} {incr c} {
             set start $tx
             set last $tx
         }
-        set xmax [tcl::mathfunc::max {*}$xs]
-        if {[dict exists $spine_x $net]} {
-            set xmax [dict get $spine_x $net]
-            square via3 $xmax $ty 0.32
-            dict lappend spine_span $net $ty
+
+        # VSSA tracks also tie the shield lines of the hold line
+        set ends $xs
+        if {$net eq $shield_net} {
+            foreach side {-1 1} {
+                square via3 [expr {$hold_x + $side * $shield_offset}] $ty 0.32
+            }
+            lappend shield_span $ty
+            lappend ends [expr {$hold_x - $shield_offset}]
         }
-        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.2}] [expr {$xmax + 0.2}] [expr {$ty + 0.2}]
+        if {[dict exists $spine_x $net]} {
+            set spine [dict get $spine_x $net]
+            square via3 $spine $ty 0.32
+            dict lappend spine_span $net $ty
+            lappend ends $spine
+        }
+        rect metal3 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$ty - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$ends] + 0.2}] [expr {$ty + 0.2}]
     }
+}
+
+# Hold stubs. A stripe's stub leaves 0.6 um below the stripe's contact, where no other terminal's
+# metal2 line is, and the strips with a hold terminal stand at the left end of their rows, so a
+# stub crosses only its own strip's diffusion, gate ends and guard ring.
+set hold_ys {}
+for {set c 0} {$c < $channels} {incr c} {
+    foreach t $channel_terminals($c) {
+        lassign $t net tx ty from
+        if {$net ne $hold_net} { continue }
+        switch $from {
+            m1 {
+                stack_to_m2 m1 $tx $ty
+                rect metal2 [expr {$tx - 0.07}] [expr {$ty - 0.6}] [expr {$tx + 0.07}] [expr {$ty + 0.07}]
+                set ty [expr {$ty - 0.6}]
+                stack_to_m2 m3 $tx $ty
+            }
+            m3 {}
+            m4 { square via3 $tx $ty 0.32 }
+            default { error "hold terminal on $from at $tx $ty is not drawn" }
+        }
+        rect metal3 [expr {$hold_x - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
+        square via3 $hold_x $ty 0.32
+        lappend hold_ys $ty
+    }
+}
+
+# Hold line between its shield lines, up to the top edge
+rect metal4 [expr {$hold_x - 0.3}] [expr {[tcl::mathfunc::min {*}$hold_ys] - 0.3}] [expr {$hold_x + 0.3}] [expr {$top_edge + 0.3}]
+foreach side {-1 1} {
+    set x [expr {$hold_x + $side * $shield_offset}]
+    rect metal4 [expr {$x - 0.3}] [expr {[tcl::mathfunc::min {*}$shield_span] - 0.3}] [expr {$x + 0.3}] [expr {$top_edge + 0.3}]
 }
 
 # Spines, and a port label at each spine's top
@@ -510,6 +591,7 @@ dict for {net xs} $spine_x {
     set y2 [tcl::mathfunc::max {*}$ys]
     rect metal4 [expr {$xs - 0.3}] [expr {$y1 - 0.3}] [expr {$xs + 0.3}] [expr {max($y2, $top_edge) + 0.3}]
 }
+dict set spine_x $hold_net $hold_x
 foreach net $ports {
     incr index
     set xs [dict get $spine_x $net]
