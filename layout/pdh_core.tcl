@@ -589,7 +589,8 @@ dict for {net xs} $spine_x {
     set ys [dict get $spine_span $net]
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [tcl::mathfunc::max {*}$ys]
-    rect metal4 [expr {$xs - 0.3}] [expr {$y1 - 0.3}] [expr {$xs + 0.3}] [expr {max($y2, $top_edge) + 0.3}]
+    if {[lsearch -exact $ports $net] >= 0} { set y2 [expr {max($y2, $top_edge)}] }
+    rect metal4 [expr {$xs - 0.3}] [expr {$y1 - 0.3}] [expr {$xs + 0.3}] [expr {$y2 + 0.3}]
 }
 dict set spine_x $hold_net $hold_x
 foreach net $ports {
