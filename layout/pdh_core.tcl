@@ -107,6 +107,10 @@ set shield_net vssa
 set hold_x -3.0
 set shield_offset 1.0
 
+# Nets whose capacitance the loop feels (the op-amp's high-impedance node, the folding node where
+# Cc enters) get their spine among the rows, at the mean of their terminals, to keep tracks short
+set local_nets {x trim_r}
+
 # GEOMETRY HELPERS
 set unit 0.005
 
@@ -483,17 +487,30 @@ set top_edge $y
 # nets in more than one channel, and every port, get a metal4 spine right of the rows. The hold
 # node has neither track nor spine.
 set net_channels [dict create]
+set net_xs [dict create]
 for {set c 0} {$c < $channels} {incr c} {
     foreach t $channel_terminals($c) {
         dict lappend net_channels [lindex $t 0] $c
+        dict lappend net_xs [lindex $t 0] [lindex $t 1]
     }
 }
 set spine_x [dict create]
 set sx [expr {$right_edge + 4.0}]
+set local_xs {}
 foreach net [lsort [dict keys $net_channels]] {
     set list [lsort -unique [dict get $net_channels $net]]
     dict set net_channels $net $list
-    if {$net ne $hold_net && ([llength $list] > 1 || [lsearch -exact $ports $net] >= 0)} {
+    if {$net eq $hold_net || ([llength $list] < 2 && [lsearch -exact $ports $net] < 0)} { continue }
+    if {[lsearch -exact $local_nets $net] >= 0 && [lsearch -exact $ports $net] < 0} {
+        set sum 0.0
+        foreach tx [dict get $net_xs $net] { set sum [expr {$sum + $tx}] }
+        set x [expr {round($sum / [llength [dict get $net_xs $net]])}]
+        while {[llength [lmap other $local_xs {expr {abs($other - $x) < $spine_pitch ? 1 : [continue]}}]]} {
+            set x [expr {$x + $spine_pitch}]
+        }
+        lappend local_xs $x
+        dict set spine_x $net $x
+    } else {
         dict set spine_x $net $sx
         set sx [expr {$sx + $spine_pitch}]
     }
