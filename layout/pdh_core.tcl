@@ -1,7 +1,8 @@
 # Magic batch script: draws pdh_core from the kit's device generators and writes it to $OUT_DIR.
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pdh_core.tcl
 
-# SIZES (from build/xschem/*.spice: W is the total width, nf the fingers)
+# SIZES (from build/xschem/*.spice: W is the total width, nf the fingers). M8a and M8b are drawn
+# in two fingers around their drain (one in the schematic) to halve the junction on X.
 # name  type  d g s  w l nf
 set opamp_devices {
     MB0  p ib ib vdda       10 2 5
@@ -16,8 +17,8 @@ set opamp_devices {
     MGL  p gb ib vdda       0.42 2 1
     MN1  n pcas nref vssa   1 16 1
     MPC  p pcas pcas vdda   0.42 2 1
-    M8a  p d1 pcas m7a      4 1 1
-    M8b  p x pcas m7b       4 1 1
+    M8a  p d1 pcas m7a      4 1 2
+    M8b  p x pcas m7b       4 1 2
     MN2  n p6 nref vssa     1 16 1
     MP6  p p6 p6 vdda       0.42 8 1
     TGn  n x calb g5        0.42 0.5 1
