@@ -74,6 +74,8 @@ SIGNOFF OPEN means that everything that failed stands in signoff/pending.
     spice/        pdh_core.spice and pdh_top.spice, hand-written levels above the leaf cells
     rtl/          pdh_cal.sv (calibration logic), its synthesis script and make rules
     benches/      plain ngspice decks, their shared fixtures, and inl.py (endpoint-fit INL)
+    layout/       pdh_core.tcl (the drawn core, Magic), its make rules, the core's leakage bench,
+                  coupling.py (coupling of every net to one net, from an extracted netlist)
     signoff/      pdh.toml (benches, cells, project rows), pdh.limits.toml (locked), pending
     tests/        short tests of the project's own measurements
     tools/        netlist_to_spice.py (logic netlist), plot_capture.py, drafting scripts
