@@ -18,6 +18,13 @@ all: netlists logic
 
 include rtl/logic.mk
 
+# The pedestal bench's own build of the logic: pdh_cal inside a wrapper that steps the trim code
+# after CAL (benches/pdh_cal_check.sv). The product's logic is not changed.
+logic: $(LOGIC_DIR)/pdh_cal_check.vvp
+$(LOGIC_DIR)/pdh_cal_check.vvp: benches/pdh_cal_check.sv rtl/pdh_cal.sv
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -s pdh_cal_check -o $@ benches/pdh_cal_check.sv rtl/pdh_cal.sv
+
 tools:
 	$(call need,xschem)
 	$(call need,ngspice)
