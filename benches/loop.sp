@@ -1,25 +1,29 @@
 * loop: phase margin of the peak detector's loop, broken at the op-amp's (-) input
-* The core is assembled from its leaf cells in core_fixture.spice, with the loop opened
-* between SWF's output and the op-amp's (-) input: a 1 TH inductor keeps it closed at dc (so the
-* operating point is the tracking one) and a 1 TF capacitor injects the ac test signal there.
-* TRACK at VIN = 0.8 V with M5 at the maximum charging current, Ch x 0.92 V/us = 9.2 uA, drawn
-* out of H by a bench sink (at dc this stands for Ch charging at the steepest slope); then 10% and
-* 1% of it, and RESET (reset switch on, no sink). Trim code 64.
+* The loop is opened between SWF's output and the op-amp's (-) input: a 1 TH inductor keeps it
+* closed at dc, so that the operating point is the tracking one, and a 1 TF capacitor injects the
+* ac test signal there. TRACK at VIN = 0.8 V with M5 at the maximum charging current, Ch x 0.92
+* V/us = 9.2 uA, drawn out of H by a bench sink; then 10 %, 3 % and 1 % of it, and RESET. Trim
+* code 64.
 .include core_fixture.spice
 .param vdd=3.3
+* the bench sink on H and the mode; the control section changes them between cases
+.param isink_a=9.2u reset_on=0
+
 vdda vdda 0 {vdd}
 ibias vdda ibias_pin 5u
 vbl vbl_src 0 0.3
 rbl vbl_src vbl 50
 vin vin_src 0 0.8
 rsrc vin_src vin 1k
-* mode levels (static: no edges in this bench): TRACK, cal = 0, frz = 0
+
+* MODE LEVELS
 vcal cal 0 0
 vcalb calb 0 {vdd}
-vfrz frz 0 0
-vfrzb frzb 0 {vdd}
-vrst rst 0 0
-* code 64
+vfrz frz 0 {reset_on*vdd}
+vfrzb frzb 0 {(1 - reset_on)*vdd}
+vrst rst 0 {reset_on*vdd}
+
+* CODE 64
 vt6 t6 0 {vdd}
 vtb6 tb6 0 0
 vt5 t5 0 0
@@ -38,17 +42,18 @@ vtb0 tb0 0 {vdd}
 xcore vdda vin vbl vout h swf_out inn ibias_pin cal calb frz frzb rst
 + t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 core_fixture
 
-* the loop break
+* LOOP BREAK
 lbrk swf_out inn 1T
 cinj inn inj 1T
 vinj inj 0 dc 0 ac 1
-* the charging current M5 must supply
-isink h 0 9.2u
+isink h 0 {isink_a}
 
+* Every case re-reads the circuit (alterparam, then reset), so that its operating point is found
+* from scratch and not from the previous case's solution. The time constant at 3 % is the
+* closed loop's group delay at 20 kHz, far below the crossover: the lag of a ramp is its slope
+* times this.
 .control
-op
-let vddv = v(vdda)
-set vddset = $&vddv
+* 100 %
 ac dec 40 100 1g
 let t = -v(swf_out)/v(inn)
 let tdb = db(t)
@@ -58,39 +63,63 @@ meas ac ph100 find tph at=ugf_hz
 let pm_deg = 180 + ph100
 let ugf_mhz = ugf_hz/1e6
 print pm_deg ugf_mhz
-alter isink dc = 0.92u
-op
+
+* 10 %
+alterparam isink_a=0.92u
+reset
 ac dec 40 100 1g
 let t = -v(swf_out)/v(inn)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
-meas ac ugf10 when tdb=0
-meas ac ph10 find tph at=ugf10
+meas ac ugf10_hz when tdb=0
+meas ac ph10 find tph at=ugf10_hz
 let pm10_deg = 180 + ph10
-print pm10_deg
-alter isink dc = 0.092u
-op
+let ugf10_mhz = ugf10_hz/1e6
+print pm10_deg ugf10_mhz
+
+* 3 %
+alterparam isink_a=0.276u
+reset
 ac dec 40 100 1g
 let t = -v(swf_out)/v(inn)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
-meas ac ugf1 when tdb=0
-meas ac ph1 find tph at=ugf1
+meas ac ugf3_hz when tdb=0
+meas ac ph3 find tph at=ugf3_hz
+let pm3_deg = 180 + ph3
+let ugf3_mhz = ugf3_hz/1e6
+print pm3_deg ugf3_mhz
+let cl = t/(1 + t)
+let clph = cph(cl)
+meas ac clph3 find clph at=20e3
+let tau3_ns = -clph3/(2*pi*20e3)*1e9
+print tau3_ns
+
+* 1 %
+alterparam isink_a=0.092u
+reset
+ac dec 40 100 1g
+let t = -v(swf_out)/v(inn)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf1_hz when tdb=0
+meas ac ph1 find tph at=ugf1_hz
 let pm1_deg = 180 + ph1
-print pm1_deg
-* RESET: the reset switch closes H onto VRST, the input switch takes VBL, no sink
-alter isink dc = 0
-alter vrst dc = $vddset
-alter vfrz dc = $vddset
-alter vfrzb dc = 0
-op
+let ugf1_mhz = ugf1_hz/1e6
+print pm1_deg ugf1_mhz
+
+* RESET: H closed onto VRST, VBL on the input, no sink
+alterparam isink_a=0
+alterparam reset_on=1
+reset
 ac dec 40 100 1g
 let t = -v(swf_out)/v(inn)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
-meas ac ugfr when tdb=0
-meas ac phr find tph at=ugfr
+meas ac ugfr_hz when tdb=0
+meas ac phr find tph at=ugfr_hz
 let pm_reset_deg = 180 + phr
-print pm_reset_deg
+let ugfr_mhz = ugfr_hz/1e6
+print pm_reset_deg ugfr_mhz
 .endc
 .end
