@@ -4,15 +4,19 @@
 *      latched (the input is frozen from READY until HOLD_RST);
 *   C  0.5 V pulse with HOLD_RST released in the middle of its rise: C's peak is held;
 *   D  1.0 V pulse, then HOLD_RST 7 us after its peak for the datasheet's minimum of 1 us;
-*   E  50 mV pulse 8 us after D's peak: E's peak (on D's tail) is held.
-* Figures: seq_second_pulse_mv, seq_midrise_mv, seq_after_large_mv (held minus input peak, mV) and
-* seq_ready_latched (1 = READY stayed high from A's READY until HOLD_RST).
+*   E  50 mV pulse 8 us after D's peak: E's peak (on D's tail) is held;
+*   F  15 mV pulse starting 2 us after the 1 us HOLD_RST that follows E falls: held (R3).
+* C, E and F are read 1 us after their own READY, as the ADC reads them.
+* Figures: seq_second_pulse_mv, seq_midrise_mv, seq_after_large_mv, seq_small_after_reset_mv (held
+* minus input peak, mV) and seq_ready_latched (1 = READY stayed high from A's READY until HOLD_RST).
 .include top_fixture.spice
 
 .param vdd=3.3 vdd_dig=1.8
 .param tclk=1u trstn=3u tcal_end={trstn + 34*tclk} tp=2u
-.param ta={tcal_end + 2u} tb={ta + 2.65u} tc={ta + 16u} td={tc + 11u} te={td + 10u}
-.param tstop={te + 4u}
+.param ta={tcal_end + 2u} tb={ta + 2.65u} tc={ta + 16u} td={tc + 11u} te={td + 10u} tf={te + 12u}
+.param tstop={tf + tp + 6u}
+.csparam start_c={tc} start_e={te} start_f={tf} watch_c={tc + 1.2u} watch_e={te} watch_f={tf}
+.csparam rise_time={tp} ready_level={vdd_dig/2}
 
 bsrc vin_src 0 v = 0.3
 + + (time > ta ? 0.5*pow((time-ta)/tp, 4)*exp(4*(1-(time-ta)/tp)) : 0)
@@ -20,11 +24,13 @@ bsrc vin_src 0 v = 0.3
 + + (time > tc ? 0.5*pow((time-tc)/tp, 4)*exp(4*(1-(time-tc)/tp)) : 0)
 + + (time > td ? 1.0*pow((time-td)/tp, 4)*exp(4*(1-(time-td)/tp)) : 0)
 + + (time > te ? 0.05*pow((time-te)/tp, 4)*exp(4*(1-(time-te)/tp)) : 0)
++ + (time > tf ? 0.015*pow((time-tf)/tp, 4)*exp(4*(1-(time-tf)/tp)) : 0)
 vhold hold_src 0 pwl(0 0
 + {ta+12u} 0 {ta+12u+2n} {vdd_dig} {ta+13u} {vdd_dig} {ta+13u+2n} 0
 + {tc-0.5u} 0 {tc-0.5u+2n} {vdd_dig} {tc+1.2u} {vdd_dig} {tc+1.2u+2n} 0
 + {tc+9u} 0 {tc+9u+2n} {vdd_dig} {tc+10u} {vdd_dig} {tc+10u+2n} 0
-+ {td+9u} 0 {td+9u+2n} {vdd_dig} {td+10u} {vdd_dig} {td+10u+2n} 0)
++ {td+9u} 0 {td+9u+2n} {vdd_dig} {td+10u} {vdd_dig} {td+10u+2n} 0
++ {te+9u} 0 {te+9u+2n} {vdd_dig} {te+10u} {vdd_dig} {te+10u+2n} 0)
 
 .tran 10n {tstop} 0 50n
 .save v(vin) v(vout) v(ready) v(xdut.h)
@@ -33,12 +39,27 @@ vhold hold_src 0 pwl(0 0
 .meas tran pka max v(vin) from={ta} to={ta+tp+0.1u}
 .meas tran helda find v(vout) at={ta+7u}
 .meas tran ready_min min v(ready) from={tb} to={ta+12u}
-.meas tran pkc max v(vin) from={tc} to={tc+tp+0.1u}
-.meas tran heldc find v(vout) at={tc+3.5u}
-.meas tran pke max v(vin) from={te} to={te+tp+0.1u}
-.meas tran helde find v(vout) at={te+3.5u}
 .meas tran seq_second_pulse_mv param='(helda - pka)*1000'
 .meas tran seq_ready_latched param='ready_min > vdd_dig/2 ? 1 : 0'
-.meas tran seq_midrise_mv param='(heldc - pkc)*1000'
-.meas tran seq_after_large_mv param='(helde - pke)*1000'
+
+.control
+run
+
+* PEAKS OF C, E AND F, AND READS 1 US AFTER EACH OWN READY: its first rise once the pulse has
+* started and HOLD_RST is low, which also catches a READY that comes before the peak
+foreach pulse c e f
+let start = start_$pulse
+let watch = watch_$pulse
+let window_end = start + rise_time + 0.1u
+meas tran pk_$pulse max v(vin) from=$&start to=$&window_end
+meas tran ready_$pulse when v(ready)=$&ready_level rise=1 td=$&watch
+let read = ready_$pulse + 1u
+meas tran held_$pulse find v(vout) at=$&read
+end
+let seq_midrise_mv = (held_c - pk_c)*1000
+let seq_after_large_mv = (held_e - pk_e)*1000
+let seq_small_after_reset_mv = (held_f - pk_f)*1000
+print seq_midrise_mv seq_after_large_mv seq_small_after_reset_mv
+quit
+.endc
 .end
