@@ -3,7 +3,8 @@
 * co-simulated behind kit buffers on VDDD (spice/pdh_cal_cosim.spice).
 * Prints peak_error_mv (held peak minus input peak), ready_ok, the trim code and the review's
 * diagnostics: H - VBL at CAL exit (R2), V(X) at TRACK entry (R3), the step on H in the 200 ns
-* after the input's peak (R5).
+* after the input's peak (R5), M5's current and the charge it puts on H in the 200 ns after TRACK
+* entry (D4), and the kick on VIN when the input freezes at READY.
 .include top_fixture.spice
 
 .param vdd=3.3 vdd_dig=1.8
@@ -20,6 +21,7 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+2u} {vdd_dig} {th
 .tran 10n {tstop} 0 50n
 .save v(vin) v(vout) v(ready) v(cal_done) v(cal_err) v(xdut.h) v(xdut.xana.xcore.xop.x) v(vbl)
 + v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.cal) v(xdut.rst) i(vdda) i(ibias)
++ v(vin_src) @m.xdut.xana.xcore.xop.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 * the input peak, before READY: the input switch kicks the 1 kOhm source when it freezes the input
 .meas tran vin_peak max v(vin) from={tpulse} to={tpeak + 0.1u}
@@ -59,9 +61,37 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+2u} {vdd_dig} {th
 .meas tran ready_delay_ns param='(t_ready - tpeak)*1e9'
 .meas tran power_uw param='-ivdda*vdd*1e6'
 
+.csparam logic_level={vdd_dig/2}
+
 .control
 run
 wrdata capture.dat v(vin) v(vout) v(ready) v(xdut.h)
+
+* HANDOVER AT TRACK ENTRY: the end of the RESET that follows CAL (D4)
+let m5_id = @m.xdut.xana.xcore.xop.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]
+let track_entry = 0
+meas tran track_entry when v(xdut.rst)=$&logic_level fall=1
+let handover_end = track_entry + 200n
+meas tran m5_id_track find m5_id at=$&track_entry
+meas tran m5_charge_track integ m5_id from=$&track_entry to=$&handover_end
+let m5_track_na = m5_id_track*1e9
+let m5_track_charge_fc = m5_charge_track*1e15
+print m5_track_na m5_track_charge_fc
+
+* KICK ON VIN WHEN THE INPUT FREEZES AT READY, against the source's own voltage
+let freeze = 0
+meas tran freeze when v(ready)=$&logic_level rise=1
+if freeze > 0
+let freeze_end = freeze + 500n
+let vin_error = v(vin) - v(vin_src)
+meas tran kick_high max vin_error from=$&freeze to=$&freeze_end
+meas tran kick_low min vin_error from=$&freeze to=$&freeze_end
+let vin_kick_mv = kick_high*1000
+if abs(kick_low) > abs(kick_high)
+let vin_kick_mv = kick_low*1000
+end
+print vin_kick_mv
+end
 * quit here: otherwise batch mode evaluates the measures a second time and the param ones fail
 quit
 .endc
