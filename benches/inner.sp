@@ -75,11 +75,15 @@ foreach current 9.2e-6 0.92e-6 0.276e-6 0.092e-6
   let t = ({$voltage}.tv*ti - 1)/({$voltage}.tv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
-  meas ac inner_ugf_hz when tdb=0
-  meas ac inner_phase find tph at=inner_ugf_hz
-  let inner_pm_deg = 180 + inner_phase
   echo "inner loop with $current A through M5"
-  print inner_pm_deg
+  if vecmax(tdb) > 0
+    meas ac inner_ugf_hz when tdb=0
+    meas ac inner_phase find tph at=inner_ugf_hz
+    let inner_pm_deg = 180 + inner_phase
+    print inner_pm_deg
+  else
+    echo "loop gain below 1 at every frequency: no crossover, no margin to print"
+  end
 end
 .endc
 .end
