@@ -1,18 +1,20 @@
 * top_fixture: the whole IP (pdh_top) with its bench surroundings, shared by the whole-circuit
 * benches. The including deck defines vin_src (the shaper's output, before its 1 kOhm), hold_src
 * (HOLD_RST before its kit buffer), and the params tclk, trstn and tcal_end.
-* Supplies ramp up together in 1 us; IBIAS 5 uA into the pin; RST_N is released at trstn, after
-* all of them (datasheet order, R7). CLK runs for the whole run: the logic needs it in CAL and from
+* Supplies ramp up in 1 us, VDDA with IBIAS from tvdda and VDDD from tvddd (both 0 unless the deck
+* says otherwise); IBIAS 5 uA into the pin; RST_N is released at trstn, after all of them in the
+* datasheet's order (R7). CLK runs for the whole run: the logic needs it in CAL and from
 * HOLD_RST's rise until TRACK, for the reset taper and the dead time.
 * Gear integration: the kit's logic cells carry no parasitic capacitance, and the default
 * trapezoidal method mis-clocked their flip-flops (docs/failures.md).
 .option method=gear
 .include ../spice/pdh_top.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-vdda vdda 0 pwl(0 0 1u {vdd})
-vddd vddd 0 pwl(0 0 1u {vdd_dig})
+.param tvdda=0 tvddd=0
+vdda vdda 0 pwl(0 0 {tvdda + 1n} 0 {tvdda + 1u} {vdd})
+vddd vddd 0 pwl(0 0 {tvddd + 1n} 0 {tvddd + 1u} {vdd_dig})
 vssd vssd 0 0
-ibias vdda ibias_pin pwl(0 0 1u 5u)
+ibias vdda ibias_pin pwl(0 0 {tvdda + 1n} 0 {tvdda + 1u} 5u)
 * the baseline from a 50 Ohm reference
 vbl vbl_src 0 0.3
 rbl vbl_src vbl 50
