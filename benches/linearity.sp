@@ -47,14 +47,22 @@ vhold hold_src 0 pwl(0 0
 run
 
 * READS, EACH 1 US AFTER ITS OWN READY: the first rise after the pulse starts, which also catches
-* a READY that comes before the peak
+* a READY that comes before the peak. A pulse whose READY does not come before its HOLD_RST is read
+* at that instant, and ready_in_time drops to 0.
 let delay_max = 0
 let margin_min = 1
+let ready_in_time = 1
 foreach k 1 2 3 4 5 6 7 8
 let start = first_start + ($k - 1)*cycle
 let peak = start + rise_time
+let close = peak + hold_delay
+let ready$k = 0
 meas tran ready$k when v(ready)=$&ready_level rise=1 td=$&start
 let read = ready$k + 1u
+if ready$k = 0 or read > close
+let read = close
+let ready_in_time = 0
+end
 meas tran hd$k find v(vout) at=$&read
 if ready$k - peak > delay_max
 let delay_max = ready$k - peak
@@ -65,7 +73,7 @@ end
 end
 let ready_delay_max_us = delay_max*1e6
 let read_margin_us = margin_min*1e6
-print ready_delay_max_us read_margin_us
+print ready_delay_max_us read_margin_us ready_in_time
 quit
 .endc
 .end

@@ -8,7 +8,8 @@
 *   F  15 mV pulse starting 2 us after the 1 us HOLD_RST that follows E falls: held (R3).
 * C, E and F are read 1 us after their own READY, as the ADC reads them.
 * Figures: seq_second_pulse_mv, seq_midrise_mv, seq_after_large_mv, seq_small_after_reset_mv (held
-* minus input peak, mV) and seq_ready_latched (1 = READY stayed high from A's READY until HOLD_RST).
+* minus input peak, mV), seq_ready_latched (1 = READY stayed high from A's READY until HOLD_RST)
+* and seq_ready_in_time (1 = READY came for C, E and F before each one's HOLD_RST).
 .include top_fixture.spice
 
 .param vdd=3.3 vdd_dig=1.8
@@ -16,6 +17,7 @@
 .param ta={tcal_end + 2u} tb={ta + 2.65u} tc={ta + 16u} td={tc + 11u} te={td + 10u} tf={te + 12u}
 .param tstop={tf + tp + 6u}
 .csparam start_c={tc} start_e={te} start_f={tf} watch_c={tc + 1.2u} watch_e={te} watch_f={tf}
+.csparam close_c={tc + 9u} close_e={te + 9u} close_f={tstop - 0.1u}
 .csparam rise_time={tp} ready_level={vdd_dig/2}
 
 bsrc vin_src 0 v = 0.3
@@ -46,20 +48,29 @@ vhold hold_src 0 pwl(0 0
 run
 
 * PEAKS OF C, E AND F, AND READS 1 US AFTER EACH OWN READY: its first rise once the pulse has
-* started and HOLD_RST is low, which also catches a READY that comes before the peak
+* started and HOLD_RST is low, which also catches a READY that comes before the peak. A pulse whose
+* READY does not come before its window closes (its HOLD_RST) is read at the window's end, and
+* seq_ready_in_time drops to 0.
+let seq_ready_in_time = 1
 foreach pulse c e f
 let start = start_$pulse
 let watch = watch_$pulse
+let close = close_$pulse
 let window_end = start + rise_time + 0.1u
 meas tran pk_$pulse max v(vin) from=$&start to=$&window_end
+let ready_$pulse = 0
 meas tran ready_$pulse when v(ready)=$&ready_level rise=1 td=$&watch
 let read = ready_$pulse + 1u
+if ready_$pulse = 0 or read > close
+let read = close
+let seq_ready_in_time = 0
+end
 meas tran held_$pulse find v(vout) at=$&read
 end
 let seq_midrise_mv = (held_c - pk_c)*1000
 let seq_after_large_mv = (held_e - pk_e)*1000
 let seq_small_after_reset_mv = (held_f - pk_f)*1000
-print seq_midrise_mv seq_after_large_mv seq_small_after_reset_mv
+print seq_midrise_mv seq_after_large_mv seq_small_after_reset_mv seq_ready_in_time
 quit
 .endc
 .end
