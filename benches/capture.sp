@@ -81,13 +81,13 @@ print m5_track_na m5_track_charge_fc
 * KICK ON VIN WHEN THE INPUT FREEZES AT READY, against the source's own voltage
 let freeze = 0
 meas tran freeze when v(ready)=$&logic_level rise=1
-if freeze > 0
+if freeze gt 0
 let freeze_end = freeze + 500n
 let vin_error = v(vin) - v(vin_src)
 meas tran kick_high max vin_error from=$&freeze to=$&freeze_end
 meas tran kick_low min vin_error from=$&freeze to=$&freeze_end
 let vin_kick_mv = kick_high*1000
-if abs(kick_low) > abs(kick_high)
+if abs(kick_low) gt abs(kick_high)
 let vin_kick_mv = kick_low*1000
 end
 print vin_kick_mv

@@ -76,7 +76,7 @@ foreach current 9.2e-6 0.92e-6 0.276e-6 0.092e-6
   let tdb = db(t)
   let tph = 180/pi*cph(t)
   echo "inner loop with $current A through M5"
-  if vecmax(tdb) > 0
+  if vecmax(tdb) gt 0
     meas ac inner_ugf_hz when tdb=0
     meas ac inner_phase find tph at=inner_ugf_hz
     let inner_pm_deg = 180 + inner_phase

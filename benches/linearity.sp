@@ -59,15 +59,15 @@ let close = peak + hold_delay
 let ready$k = 0
 meas tran ready$k when v(ready)=$&ready_level rise=1 td=$&start
 let read = ready$k + 1u
-if ready$k = 0 or read > close
+if ready$k eq 0 or read gt close
 let read = close
 let ready_in_time = 0
 end
 meas tran hd$k find v(vout) at=$&read
-if ready$k - peak > delay_max
+if ready$k - peak gt delay_max
 let delay_max = ready$k - peak
 end
-if peak + hold_delay - read < margin_min
+if peak + hold_delay - read lt margin_min
 let margin_min = peak + hold_delay - read
 end
 end

@@ -26,24 +26,24 @@ vhold hold_src 0 0
 run
 meas tran done_level find v(cal_done) at=$&end_time
 meas tran err_level find v(cal_err) at=$&end_time
-let cal_done_end = done_level > logic_level
-let cal_err_end = err_level > logic_level
+let cal_done_end = done_level gt logic_level
+let cal_err_end = err_level gt logic_level
 print cal_done_end cal_err_end
 
 * THE PULSE, READ 1 US AFTER READY
 let ready_at = 0
 let captured = 0
 meas tran ready_at when v(ready)=$&logic_level rise=1 td=$&pulse_start
-if ready_at > 0
+if ready_at gt 0
 let read = ready_at + 1u
 meas tran held find v(vout) at=$&read
 meas tran peak max v(vin) from=$&pulse_start to=$&peak_window_end
 let peak_error_mv = (held - peak)*1000
 print peak_error_mv
-let captured = abs(peak_error_mv) < 1
+let captured = abs(peak_error_mv) lt 1
 end
 
-if order > 0.5
+if order gt 0.5
 let powerup_ok = cal_done_end and not cal_err_end and captured
 else
 let powerup_ok = cal_err_end and not cal_done_end

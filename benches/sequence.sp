@@ -61,7 +61,7 @@ meas tran pk_$pulse max v(vin) from=$&start to=$&window_end
 let ready_$pulse = 0
 meas tran ready_$pulse when v(ready)=$&ready_level rise=1 td=$&watch
 let read = ready_$pulse + 1u
-if ready_$pulse = 0 or read > close
+if ready_$pulse eq 0 or read gt close
 let read = close
 let seq_ready_in_time = 0
 end

@@ -62,7 +62,7 @@ alterparam code = $&trial
 reset
 option temp = -20
 op
-if v(vout) - v(vin) > 0
+if v(vout) - v(vin) gt 0
 let found = trial
 end
 end
@@ -74,7 +74,7 @@ option temp = -20
 op
 let pedestal_low = v(vout) - v(vin)
 let high = found + 1
-if high > 127
+if high gt 127
 let high = 127
 end
 alterparam code = $&high
@@ -82,7 +82,7 @@ reset
 option temp = -20
 op
 let pedestal_high = v(vout) - v(vin)
-if abs(pedestal_high) < abs(pedestal_low)
+if abs(pedestal_high) lt abs(pedestal_low)
 let found = high
 end
 
