@@ -1,26 +1,11 @@
 `timescale 1ns / 1ps
-// pdh_cal: calibration sequencer and READY latch of the peak detect and hold, on VDDD.
-//
-// CAL:   successive approximation of the op-amp's offset trim, 7 bits, MSB first, K clocks a bit.
-//        At a bit's first clock the bit is set to 1 and `preset` is high for that clock only (the
-//        op-amp ties its node X to the replica's trip level); at the end of the K-th clock cal_cmp
-//        is sampled: 1 = the code is still too low, keep the bit; 0 = clear it.
-// RESET: NRST clocks with the reset switch on (cal = 0, rst = 1) after the search, then TRACK and
-//        cal_done = 1. If the search never saw both answers (code 0 or 127: every bit got the same
-//        answer), cal_err = 1 instead and the block stays in RESET until rst_n.
-// TRACK: after cal_done the clock may stop: rst follows hold_rst combinationally.
-// READY: set by a rising ready_raw once cal_done = 1 and not in RESET; cleared by hold_rst (and
-//        rst_n). frz = cal | rst | ready. cal is also high while READY is latched (HOLD): the
-//        op-amp then clamps M5 off and opens Cc, and SWF takes VBL, so nothing moves H.
-//
-// Every register is cleared or set asynchronously by rst_n, so no output is X after reset.
-// cal_cmp is asynchronous to clk: it is sampled by one flip-flop only (the trim bit under decision),
-// so a late edge can make that bit either answer but never two registers disagree. "Both answers
-// seen" is read from the code itself: bit i of the final code is the answer at bit i.
+// Calibration search, reset sequence and READY latch of the peak detect and hold.
 
 module pdh_cal #(
-    parameter int K    = 4,  // clocks a bit (>= 1); the first one is the preset clock
-    parameter int NRST = 4   // clocks of RESET after CAL (>= 1)
+    parameter int K      = 4,  // clocks a bit (>= 2); the first one is the preset clock
+    parameter int NRST   = 2,  // clocks of the strong reset after CAL (>= 1)
+    parameter int NTAPER = 2,  // clocks of the weak leg alone (>= 1)
+    parameter int NDEAD  = 1   // clocks with both legs off before SWI takes VIN (>= 1)
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -31,83 +16,132 @@ module pdh_cal #(
     output logic       cal,
     output logic       preset,
     output logic       rst,
+    output logic       wk,
     output logic       frz,
     output logic       ready,
     output logic       cal_done,
     output logic       cal_err
 );
 
-  localparam int CW = (K > 1) ? $clog2(K) : 1;        // width of the clock-in-bit counter
-  localparam int RW = (NRST > 1) ? $clog2(NRST) : 1;  // width of the RESET counter
+  typedef enum logic [2:0] {
+    S_WAIT  = 3'd0,
+    S_CAL   = 3'd1,
+    S_CLEAR = 3'd2,
+    S_TAPER = 3'd3,
+    S_DEAD  = 3'd4,
+    S_TRACK = 3'd5,
+    S_ERR   = 3'd6
+  } state_t;
 
-  // Sequencer state, one flip-flop a mode so that the outputs come straight from registers.
-  logic          wait_q;   // after rst_n, before the first clock edge (bit 6 not begun)
-  logic          cal_q;    // CAL (includes the wait)
-  logic          seq_rst_q;  // RESET requested by the sequencer: CAL, post-CAL RESET, error
-  logic          done_q;   // CAL ended with a code: TRACK unless hold_rst
-  logic          err_q;    // CAL ended without seeing both answers
+  localparam int CW = (K > 1) ? $clog2(K) : 1;
+  localparam int NMAX = (NRST > NTAPER) ? ((NRST > NDEAD) ? NRST : NDEAD) : ((NTAPER > NDEAD) ? NTAPER : NDEAD);
+  localparam int RW = (NMAX > 1) ? $clog2(NMAX) : 1;
+
+  state_t        state_q;
   logic          preset_q;
-  logic [2:0]    bit_q;    // bit under decision, 6 down to 0
-  logic [CW-1:0] clk_q;    // clock within the bit, 0 .. K-1
-  logic [RW-1:0] rcnt_q;   // clock within the post-CAL RESET, 0 .. NRST-1
+  logic          done_q;
+  logic [2:0]    bit_q;
+  logic [CW-1:0] clk_q;
+  logic [RW-1:0] cnt_q;
   logic [6:0]    trim_q;
 
+  // Both answers seen: bit i of the final code is the answer at bit i
   wire both_seen = (trim_q != 7'd0) && (trim_q != 7'd127);
 
+  // SEQUENCER
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      wait_q    <= 1'b1;
-      cal_q     <= 1'b1;
-      seq_rst_q <= 1'b1;
-      done_q    <= 1'b0;
-      err_q     <= 1'b0;
-      preset_q  <= 1'b0;
-      bit_q     <= 3'd6;
-      clk_q     <= '0;
-      rcnt_q    <= '0;
-      trim_q    <= 7'b1000000;
-    end else if (wait_q) begin
-      // First edge: bit 6 begins (already 1 from code 64), preset for this clock.
-      wait_q   <= 1'b0;
-      preset_q <= 1'b1;
+      state_q  <= S_WAIT;
+      preset_q <= 1'b0;
+      done_q   <= 1'b0;
+      bit_q    <= 3'd6;
       clk_q    <= '0;
-    end else if (cal_q) begin
-      if (clk_q == CW'(K - 1)) begin
-        // End of the bit's K-th clock: decide it, begin the next one.
-        for (int i = 0; i < 7; i++) begin
-          if (i == int'(bit_q)) trim_q[i] <= cal_cmp;
-          else if (i + 1 == int'(bit_q)) trim_q[i] <= 1'b1;
-        end
-        clk_q <= '0;
-        if (bit_q == 3'd0) begin
-          cal_q    <= 1'b0;  // to RESET
-          preset_q <= 1'b0;
-          rcnt_q   <= '0;
-        end else begin
-          bit_q    <= bit_q - 3'd1;
+      cnt_q    <= '0;
+      trim_q   <= 7'b1000000;
+    end else begin
+      case (state_q)
+        S_WAIT: begin
+          state_q  <= S_CAL;
           preset_q <= 1'b1;
+          clk_q    <= '0;
         end
-      end else begin
-        clk_q    <= clk_q + CW'(1);
-        preset_q <= 1'b0;
-      end
-    end else if (seq_rst_q && !err_q) begin
-      // Post-CAL RESET: the code is final now; judge it, then count NRST clocks.
-      if (!both_seen) begin
-        err_q <= 1'b1;  // stays in RESET until rst_n
-      end else if (rcnt_q == RW'(NRST - 1)) begin
-        seq_rst_q <= 1'b0;
-        done_q    <= 1'b1;
-      end else begin
-        rcnt_q <= rcnt_q + RW'(1);
-      end
+
+        S_CAL: begin
+          if (clk_q == CW'(K - 1)) begin
+            for (int i = 0; i < 7; i++) begin
+              if (i == int'(bit_q)) trim_q[i] <= cal_cmp;
+              else if (i + 1 == int'(bit_q)) trim_q[i] <= 1'b1;
+            end
+            clk_q <= '0;
+            if (bit_q == 3'd0) begin
+              state_q  <= S_CLEAR;
+              preset_q <= 1'b0;
+              cnt_q    <= '0;
+            end else begin
+              bit_q    <= bit_q - 3'd1;
+              preset_q <= 1'b1;
+            end
+          end else begin
+            clk_q    <= clk_q + CW'(1);
+            preset_q <= 1'b0;
+          end
+        end
+
+        // The code is final here: it is judged once, then the strong leg holds H for NRST
+        // clocks after CAL, or for as long as HOLD_RST stays high.
+        S_CLEAR: begin
+          if (!done_q && !both_seen) begin
+            state_q <= S_ERR;
+          end else if (hold_rst) begin
+            cnt_q <= '0;
+          end else if (!done_q && cnt_q != RW'(NRST - 1)) begin
+            cnt_q <= cnt_q + RW'(1);
+          end else begin
+            state_q <= S_TAPER;
+            cnt_q   <= '0;
+          end
+        end
+
+        S_TAPER: begin
+          if (hold_rst) begin
+            state_q <= S_CLEAR;
+            cnt_q   <= '0;
+          end else if (cnt_q == RW'(NTAPER - 1)) begin
+            state_q <= S_DEAD;
+            cnt_q   <= '0;
+          end else begin
+            cnt_q <= cnt_q + RW'(1);
+          end
+        end
+
+        S_DEAD: begin
+          if (hold_rst) begin
+            state_q <= S_CLEAR;
+            cnt_q   <= '0;
+          end else if (cnt_q == RW'(NDEAD - 1)) begin
+            state_q <= S_TRACK;
+            done_q  <= 1'b1;
+            cnt_q   <= '0;
+          end else begin
+            cnt_q <= cnt_q + RW'(1);
+          end
+        end
+
+        S_TRACK: begin
+          if (hold_rst) begin
+            state_q <= S_CLEAR;
+            cnt_q   <= '0;
+          end
+        end
+
+        default: state_q <= S_ERR;  // S_ERR holds the strong leg until rst_n
+      endcase
     end
   end
 
-  // READY: a flip-flop clocked by ready_raw with D = 1, held clear while not in TRACK after CAL.
-  // Its clear input changes only with done_q, seq_rst_q (both registers, steady once the clock
-  // stops) and hold_rst, so it cannot glitch in TRACK.
-  wire  ready_en = done_q & ~seq_rst_q & ~hold_rst;
+  // READY: set by a rising ready_raw in TRACK, cleared by hold_rst and outside TRACK. The clear
+  // changes only with a register and hold_rst, so it cannot glitch in TRACK.
+  wire  ready_en = (state_q == S_TRACK) & ~hold_rst;
   logic ready_q;
 
   always_ff @(posedge ready_raw or negedge ready_en) begin
@@ -115,13 +149,20 @@ module pdh_cal #(
     else ready_q <= 1'b1;
   end
 
+  // OUTPUTS
+  // The strong leg follows hold_rst at once and stays on in S_CLEAR until the clock hands H over
+  // to the weak leg, so H is never left to M5 alone between the two. hold_rst is sampled by the
+  // sequencer alone, one decision a clock, so a late edge only shifts the sequence by a clock.
+  wire in_cal = (state_q == S_WAIT) || (state_q == S_CAL);
+
   assign trim     = trim_q;
-  assign cal      = cal_q | ready_q;  // CAL, and HOLD once READY is latched: M5 clamped, Cc open
+  assign cal      = in_cal | ready_q;
   assign preset   = preset_q;
-  assign rst      = seq_rst_q | hold_rst;
+  assign rst      = in_cal | (state_q == S_CLEAR) | (state_q == S_ERR) | hold_rst;
+  assign wk       = (state_q == S_TAPER);
+  assign frz      = (state_q != S_TRACK) | hold_rst | ready_q;
   assign ready    = ready_q;
-  assign frz      = cal_q | rst | ready_q;
   assign cal_done = done_q;
-  assign cal_err  = err_q;
+  assign cal_err  = (state_q == S_ERR);
 
 endmodule
