@@ -54,13 +54,13 @@ C {lab_pin.sym} 580 200 0 0 {name=l21 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 620 230 0 1 {name=l22 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 620 200 0 1 {name=l23 sig_type=std_logic lab=vssa}
 T {NMOS reference diode, long: sinks of low gm against the pair} 660 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 200 0 0 {name=M3a W=4 L=12 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 200 0 0 {name=M3a W=4 L=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l24 sig_type=std_logic lab=trim_l}
 C {lab_pin.sym} 1180 200 0 0 {name=l25 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1220 230 0 1 {name=l26 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 200 0 1 {name=l27 sig_type=std_logic lab=vssa}
-T {folding sink 7 uA: 3 uA left for the folding branch, so the top stack needs little headroom} 1260 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 200 0 0 {name=M3b W=4 L=12 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {folding sink 8.3 uA: 4.2 uA left for the folding branch, above the 2.7 uA that Cc draws at 0.92 V/us, and little enough for the top stack's headroom} 1260 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 200 0 0 {name=M3b W=4 L=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l28 sig_type=std_logic lab=trim_r}
 C {lab_pin.sym} 1780 200 0 0 {name=l29 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1820 230 0 1 {name=l30 sig_type=std_logic lab=vssa}
@@ -113,14 +113,14 @@ C {lab_pin.sym} 1820 630 0 1 {name=l60 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1780 600 0 0 {name=l61 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1820 570 0 1 {name=l62 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1820 600 0 1 {name=l63 sig_type=std_logic lab=vdda}
-T {PMOS cascode bias diode: M7 sits 60 to 80 mV above its Vdsat at every corner, the rest of the headroom goes to M8} 1860 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=M7a W=30 L=2 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {PMOS cascode bias diode: M7 sits 40 to 50 mV above its Vdsat at every corner, the rest of the headroom goes to M8} 1860 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=M7a W=40 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l64 sig_type=std_logic lab=m7a}
 C {lab_pin.sym} -20 800 0 0 {name=l65 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 770 0 1 {name=l66 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 800 0 1 {name=l67 sig_type=std_logic lab=vdda}
-T {top mirror; W/L 15 keeps Vdsat near 0.15 V, L=2 keeps the mirror pole on d1 above 20 MHz} 60 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 800 0 0 {name=M7b W=30 L=2 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {top mirror; W/L 20 keeps Vdsat near 0.15 V, L=2 keeps the mirror pole on d1 above 20 MHz} 60 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 800 0 0 {name=M7b W=40 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 830 0 1 {name=l68 sig_type=std_logic lab=m7b}
 C {lab_pin.sym} 580 800 0 0 {name=l69 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 770 0 1 {name=l70 sig_type=std_logic lab=vdda}
