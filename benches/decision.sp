@@ -78,14 +78,14 @@ alter vdv dc = $tripset
 * from 3 mV above (X high, sense low) to 0.15 mV below: sense must rise
 alter @vstep[pwl] = [ 0 3m 5u 3m 5.002u -0.15m ]
 tran 20n 40u
-meas tran t_up when v(sense)=$s90set rise=1 from=6u
+meas tran t_up when v(sense)=$s90set rise=last from=6u
 let tu = (t_up - 6u)*1e6
 set upset = $&tu
 
 * from 3 mV below (X low, sense high) to 0.15 mV above: sense must fall
 alter @vstep[pwl] = [ 0 -3m 5u -3m 5.002u 0.15m ]
 tran 20n 40u
-meas tran t_down when v(sense)=$s10set fall=1 from=6u
+meas tran t_down when v(sense)=$s10set fall=last from=6u
 let t_down_us = (t_down - 6u)*1e6
 let t_up_us = $upset
 let decision_us = t_up_us
