@@ -15,6 +15,7 @@ module pdh_cal_check #(
     output logic       cal,
     output logic       preset,
     output logic       rst,
+    output logic       wk,
     output logic       frz,
     output logic       ready,
     output logic       cal_done,
@@ -38,7 +39,7 @@ module pdh_cal_check #(
       .ready_raw(ready_raw & (phase_q != 3'd3)),
       .hold_rst(hold_rst | clear_q),
       .trim(found),
-      .cal, .preset, .rst, .frz, .ready, .cal_done, .cal_err
+      .cal, .preset, .rst, .wk, .frz, .ready, .cal_done, .cal_err
   );
 
   function automatic int length(input logic [2:0] phase);
