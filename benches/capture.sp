@@ -11,7 +11,7 @@
 * Timing (bench surroundings in top_fixture.spice): CLK 1 MHz; RST_N released at 3 us; CAL takes
 * 7 bits x K = 4 clocks, then RESET 4 clocks; the clock stops after CAL_DONE.
 * Pulse: CR-RC^4, tp = 2 us, 0.5 V, starting at tpulse.
-.param tclk=1u trstn=3u tcal_end={trstn + 34*tclk} tpulse={tcal_end + 5u} amp=0.5 tp=2u
+.param tclk=1u trstn=20u tcal_end={trstn + 41*tclk} tpulse={tcal_end + 5u} amp=0.5 tp=2u
 .param tpeak={tpulse + tp} tread={tpeak + 1.5u} thold={tpeak + 7u} tstop={thold + 3u}
 
 * the input pulse, before the shaper's 1 kOhm; HOLD_RST 7 us after the peak, for 2 us

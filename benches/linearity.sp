@@ -9,7 +9,7 @@
 .include top_fixture.spice
 
 .param vdd=3.3 vdd_dig=1.8
-.param tclk=1u trstn=3u tcal_end={trstn + 34*tclk} tp=2u tcyc=12u t0={tcal_end + 2u}
+.param tclk=1u trstn=20u tcal_end={trstn + 41*tclk} tp=2u tcyc=12u t0={tcal_end + 2u}
 .param tstop={t0 + 8*tcyc}
 .csparam first_start={t0} rise_time={tp} cycle={tcyc} hold_delay=7u ready_level={vdd_dig/2}
 

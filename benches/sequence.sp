@@ -13,7 +13,7 @@
 .include top_fixture.spice
 
 .param vdd=3.3 vdd_dig=1.8
-.param tclk=1u trstn=3u tcal_end={trstn + 34*tclk} tp=2u
+.param tclk=1u trstn=20u tcal_end={trstn + 41*tclk} tp=2u
 .param ta={tcal_end + 2u} tb={ta + 2.65u} tc={ta + 16u} td={tc + 11u} te={td + 10u} tf={te + 12u}
 .param tstop={tf + tp + 6u}
 .csparam start_c={tc} start_e={te} start_f={tf} watch_c={tc + 1.2u} watch_e={te} watch_f={tf}
