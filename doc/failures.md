@@ -3,7 +3,7 @@
 Each failure met while designing, with its cause and fix. Runs are schematic unless they say
 otherwise; scratch decks are not kept.
 
-## Issue 2: first cut of the whole circuit
+## First cut of the whole circuit
 
 **F1. The trim DAC's currents went nowhere.** The op-amp's first netlist had ports trim_l and
 trim_r, but no device on them: the folding nodes were internal nets f1 and f2. Every trim code
@@ -44,8 +44,8 @@ ideal buffer: 62, 47, 47 and 52 deg at 100%, 10%, 1% and in RESET.
 **F7. The two-stage buffer is too slow for the loop.** The first buffer (two-stage Miller, 2.5 MHz)
 put its pole on the loop's 3 to 4 MHz crossover: 40 deg at full current and -17 deg at 10% in the
 loop bench. Cause: the plan's budget split, read as a follower that must have high gain; inside
-the loop its gain error is corrected, only its speed counts. Fix: a single-stage follower (issue
-work in progress at the time of writing; see the review table for the figure).
+the loop its gain error is corrected, only its speed counts. Fix: a single-stage follower near 13 MHz
+(buffer_phase_margin 67.5 to 70.2 deg in the full run of the first cut).
 
 **F8. ngspice's trapezoidal integration mis-clocked the logic's flip-flops.** The kit's cell netlists
 carry no parasitic capacitance; with the default method the clock-in-bit counter failed to clear
@@ -105,3 +105,82 @@ after the peak, but READY comes up to 3.5 us after so small a peak: the window c
 loop still in TRACK (keep-alive sink on, M5 not yet clamped), and read +15 (tt) and +25 uV/us (ss_cold) at 70 C in run A. Fix: the
 window starts 4.5 us after the peak, 1 us after READY at the latest; -2.6, +1.6 and +1.7 uV/us
 at tt, ss_cold and ff_hot (single runs, schematic).
+
+## Repaired loop, corners and the drawn core
+
+Figures are schematic unless they say extracted, from single runs of
+`signoff sim signoff/pdh.toml BENCH --corner CORNER` unless named otherwise.
+
+**F17. Whole-circuit runs died with a time reversal in the co-simulation (C5).** Reproduced in the
+capture bench at ss with VDDA 3.6 V and -20 C: the error came at 0.524 us, at the first clock edge,
+where the logic leaves its reset while VDDD is still ramping. Cause, read from ngspice's d_cosim
+and dctran sources and confirmed with the RTL printing its own event times: the adc_bridge's
+event falls inside an analog step, Icarus runs it when that step is accepted, and an output that
+comes more than the d_cosim delay (1 ns by default) before the end of the step makes d_cosim cut
+the step back to the output. When the shortened step then fails to converge, ngspice divides it
+by 8 from the last accepted point and lands before the event that Icarus has already run. Fix: the
+co-simulation's outputs carry a fixed 50 ns delay, no less than the benches' largest step, so
+d_cosim never cuts a step back. The reproducing run then finished with no reversal and held the
+peak at -0.45 mV; READY comes 50 ns later than before.
+
+**F18. The systematic +6 mV of untrimmed pedestal (F15) was the top mirror in triode.** The PMOS
+cascode bias left 0.16 V across M7a/M7b, so the two halves of the mirror differed whenever X was
+away from d1. Fix: a new cascode bias and a folding branch of 3 to 4 uA, with every device of the
+X-side stack saturated from M5 at the keep-alive current up to 9.2 uA. The pedestal at code 64 with
+nominal devices is now +0.06, +0.04 and +0.17 mV at tt, ss_cold and ff_hot (capture bench).
+
+**F19. Gain to X of only 600 at ff_hot.** Impact ionisation in M8b at L = 2 and 70 C. Fix: L = 4.
+
+**F20. Low margins at 10 % and in RESET.** The gain-boost amplifiers of the regulated cascodes ran
+at 0.4 uA and put the folding pole, loaded by Cc, near the crossover. Fix: 2 uA each; loop bench
+56.5 / 60.6 / 51.0 deg at 10 % and 62.8 / 66.3 / 58.3 deg in RESET (tt / ss_cold / ff_hot).
+
+**F21. A current floor on M5's drain, tried and dropped.** It made the inner loop unstable at
+baseline, because M6's pole at 0.5 nA sits inside that loop.
+
+**F22. 96 mV of overshoot when TRACK began in the middle of a rise (tt), with READY too early.** The
+3 uA folding branch slewed against the 2.7 uA that Cc draws at 0.92 V/us. Fix: a 4.2 uA branch.
+
+**F23. The trim DAC's bias settles in about 15 us after power-up.** Its gate node carries about
+15 pF of matched devices on 1 uA. With RST_N at 3 us, CAL ran on a drifting DAC and 2 of 3 tt
+samples ended near code 96 with -5 mV of pedestal; with RST_N at 20 us the same die ended at code
+76 with +0.14 mV. Fix for now: the benches and the datasheet release RST_N 20 us after the
+supplies and IBIAS.
+
+**F24. Drawn core: the DAC's bit nets shorted to an op-amp net.** The DAC's d0..d6 and the op-amp's
+d1 had the same name in the flat drawing. Fix: the DAC's nets are bit0..bit6 in the script.
+
+**F25. Drawn core: the pair's dummies were counted as devices.** With their gates on VDDA netgen
+kept them. Fix: every terminal of a dummy on its source net.
+
+**F26. Drawn core: the GDS top cell took the name of its path.** Magic's `save` with a path renamed
+the cell. Fix: the script changes into the output folder first.
+
+**F27. Drawn core: via2 spacing on the diode-connected L = 0.5 devices** (gate and drain lines 0.395
+um apart). Fix: one merged via2 for each cluster of one net.
+
+**F28. Drawn core: capm.11.** Metal3 came within 1.34 um of a MIM. Fix: the top plate's via stack
+2 um further out.
+
+**F29. Drawn core: up to 13.5 fF from swinging nets onto H.** H ran in the channels beside g5 (M5's
+gate, which bypasses the cascode), gb, ib_op, inp and frzb: 1.5 to 4 mV on H for their swings.
+Fix: H on its own metal4 line between two VSSA lines, joined by short stubs, the devices with a
+terminal on H at the ends of their rows. Every coupling from a swinging net to H is now under
+0.05 fF (extracted, layout/coupling.py).
+
+**F30. Drawn core: the swapped-plate fault stopped building** once the script refused a cap whose top
+plate was not H, so the fault errored instead of failing LVS. Fix: plates routed by net name, so
+the fault fails LVS on the swapped plates alone.
+
+**F31. Drawn core: a Tcl error left the old GDS in place**, and extraction read it. Fix: the make rule
+fails unless Magic's log ends with the cell's summary line.
+
+**F32. Benches: `>` and `<` in a control-section `let` are ngspice's redirections.** A flag written
+with them wrote a file instead of comparing. Fix: gt, lt and eq.
+
+**F33. Benches: scratch decks without signoff's .spiceinit gave loop margins up to 40 deg off.**
+The kit needs `ngbehavior=hsa`; with it the loop figures do not depend on the order of the cases.
+
+**F34. Benches: a late READY was taken from the next pulse.** The sequence bench's read found the
+next pulse's READY when one was missing (-35.7 mV at ss_cold). Fix: each READY is searched in its
+own pulse's window, and a missing one is flagged (seq_ready_in_time).
