@@ -49,8 +49,8 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 | cal | 1 in CAL, and in HOLD once READY is latched: M5's gate clamped, SWF to VBL |
 | preset | 1 in the first clock of each bit in CAL |
 | rst | strong reset leg: CAL, the clear after CAL, and HOLD_RST until the next clock after its fall |
-| wk | weak reset leg: on with rst, and alone for the taper |
-| frz | 1 while SWI must take VBL: everywhere but TRACK |
+| wk | weak reset leg, on alone for the taper |
+| frz | 1 while SWI must take VBL: outside TRACK, and once READY is latched |
 | ready | latched peak-ready: set by ready_raw in TRACK, cleared only by hold_rst (and rst_n) |
 | cal_done, cal_err | CAL ended with a code / the search never saw both answers |
 
