@@ -1,78 +1,81 @@
 # Magic batch script: draws pdh_core from the kit's device generators and writes it to $OUT_DIR.
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pdh_core.tcl
 
-# SIZES (from build/xschem/*.spice: W is the total width, nf the fingers). M8a and M8b are drawn
-# in two fingers around their drain (one in the schematic) to halve the junction on X.
-# name  type  d g s  w l nf
+# SIZES (from build/xschem/*.spice: W is the width of one unit, nf its fingers, m the units, the
+# schematic's mult). A device of m units is drawn as m * nf fingers in one strip.
+# name  type  d g s  w l nf m
 set opamp_devices {
-    MB0  p ib ib vdda       10 2 5
-    MT   p tail ib vdda     8 2 4
-    MB1  p nref ib vdda     2 2 1
-    MN0  n nref nref vssa   1 16 1
-    M4a  n d1 ga trim_l     8 1 2
-    M4b  n x gb trim_r      8 1 2
-    MGA  n ga trim_l vssa   2 1 1
-    MGM  p ga ib vdda       0.42 2 1
-    MGB  n gb trim_r vssa   2 1 1
-    MGL  p gb ib vdda       0.42 2 1
-    MN1  n pcas nref vssa   1 16 1
-    MPC  p pcas pcas vdda   0.42 2 1
-    M8a  p d1 pcas m7a      4 1 2
-    M8b  p x pcas m7b       4 1 2
-    MN2  n p6 nref vssa     1 16 1
-    MP6  p p6 p6 vdda       0.42 8 1
-    TGn  n x calb g5        0.42 0.5 1
-    TGp  p x cal g5         0.42 0.5 1
-    CL   p g5 calb vdda     1 0.5 1
-    M5   p n56 g5 vdda      1 0.5 1
-    M6   p h p6 n56         4 1 2
-    M5r  p sn x vdda        0.42 0.5 1
-    Msr  n sn cal sr        1 0.5 1
-    Mtr  n sr nref vssa     0.5 16 1
-    M5p  p vtrip vtrip vdda 0.42 0.5 1
-    Msp  n vtrip cal sp     1 0.5 1
-    Mtp  n sp nref vssa     0.5 16 1
-    Ipp  p presetb preset vdda 1 0.5 1
-    Ipn  n presetb preset vssa 0.5 0.5 1
-    MPS  p x presetb vtrip  0.42 0.5 1
-    I1p  p s1 sn vdda       1 0.5 1
-    I1n  n s1 sn vssa       0.5 0.5 1
-    I2p  p sense s1 vdda    1 0.5 1
-    I2n  n sense s1 vssa    0.5 0.5 1
-    MKB  p kb ib vdda       0.42 20 1
-    MKD  n kb kb vssa       0.42 2 1
-    MK1  n ks kb vssa       0.42 20 1
-    MK2  n h trk ks         0.42 1 1
-    MOC  p oc ib vdda       0.42 9 1
-    MOS  p trim_l calb oc   0.42 0.5 1
-    MOD  p oc cal vdda      0.42 0.5 1
+    MB0  p ib ib vdda       10 2 5 1
+    MT   p tail ib vdda     16 2 8 1
+    MB1  p nref ib vdda     2 2 1 1
+    MN0  n nref nref vssa   1 16 1 1
+    M4a  n d1 ga trim_l     4 1 2 1
+    M4b  n x gb trim_r      4 1 2 1
+    MGA  n ga trim_l vssa   4 1 1 1
+    MGM  p ga ib vdda       4 2 1 1
+    MGB  n gb trim_r vssa   4 1 1 1
+    MGL  p gb ib vdda       4 2 1 1
+    MN1  n pcas nref vssa   1 16 1 1
+    MPC  p pcas pcas vdda   0.42 1.5 1 1
+    M8a  p d1 pcas m7a      24 4 2 1
+    M8b  p x pcas m7b       24 4 2 1
+    MN2  n p6 nref vssa     1 16 1 1
+    MP6  p p6 p6 vdda       0.42 8 1 1
+    TGn  n x calb g5        0.42 0.5 1 1
+    TGp  p x cal g5         0.42 0.5 1 1
+    CL   p g5 calb vdda     0.42 2 1 1
+    M5   p n56 g5 vdda      1 0.5 1 1
+    M6   p h p6 n56         4 1 2 1
+    M5r  p sn x vdda        1 0.5 1 1
+    Msr  n sn cal sr        0.42 0.5 1 1
+    Mtr  n sr kb vssa       0.42 20 1 1
+    M5p  p vtrip vtrip vdda 1 0.5 1 40
+    Msp  n vtrip cal sp     0.42 0.5 1 1
+    Mtp  n sp kb vssa       0.42 2 1 6
+    Ipp  p presetb preset vdda 1 0.5 1 1
+    Ipn  n presetb preset vssa 0.5 0.5 1 1
+    MPS  p x presetb vtrip  0.42 0.5 1 1
+    MZn  n sn preset s1     0.42 0.5 1 1
+    MZp  p sn presetb s1    0.42 0.5 1 1
+    I1p  p s1 sn vdda       1 1 1 1
+    I1n  n s1 sn vssa       0.5 1 1 1
+    I2p  p sense s1 vdda    1 0.5 1 1
+    I2n  n sense s1 vssa    0.5 0.5 1 1
+    MKB  p kb ib vdda       0.42 20 1 1
+    MKD  n kb kb vssa       0.42 2 1 6
+    MK1  n ks kb vssa       0.42 20 1 1
+    MK2  n h trk ks         0.42 1 1 1
 }
 
 # Matched groups drawn interdigitated in one diffusion: name type w l nf source
 # and the two halves as {drain gate} pairs
 set matched_groups {
     pair   p 80 2  8 tail {trim_l inn} {trim_r inp}
-    sinks  n 7  16 1 vssa {trim_l nref} {trim_r nref}
-    mirror p 40 4  4 vdda {m7a d1} {m7b d1}
+    sinks  n 4  10 2 vssa {trim_l nref} {trim_r nref}
+    mirror p 40 2  4 vdda {m7a d1} {m7b d1}
 }
 
 # Input switches (pdh_inswitch), one copy each for SWI and SWF: name type d g s w l nf
 proc inswitch_devices {prefix a b sel selb} {
     return [list \
-        ${prefix}N1 n $a $sel $b 2 0.5 1 \
-        ${prefix}P1 p $a $selb $b 6 0.5 1 \
-        ${prefix}N2 n vbl $selb $b 1 0.5 1 \
-        ${prefix}P2 p vbl $sel $b 1 0.5 1]
+        ${prefix}N1 n $a $sel $b 2 0.5 1 1 \
+        ${prefix}P1 p $a $selb $b 6 0.5 1 1 \
+        ${prefix}N2 n vbl $selb $b 1 0.5 1 1 \
+        ${prefix}P2 p vbl $sel $b 1 0.5 1 1]
 }
 set switch_devices [concat [inswitch_devices SWI vin inp frzb frz] \
                             [inswitch_devices SWF vout swf calb cal]]
 
 # Trim DAC: unit PMOS sources (gate ib, source vdda) counted by drain net, and the steering pairs;
-# the bit nets are renamed from d0 to d6, which the op-amp also uses
-set dac_unit_w 0.42
-set dac_unit_l 4
-set dac_units {bit0 1 bit1 2 bit2 4 bit3 8 bit4 16 bit5 32 bit6 64 ib 167 out_l 1}
-set dac_pairs_per_strip 16
+# the bit nets are renamed from d0 to d6, which the op-amp also uses. The units stand in one array
+# of dac_rows strips of dac_columns drain-sharing pairs; ib, the reference diode, takes the pairs
+# that the bits leave.
+set dac_unit_w 2
+set dac_unit_l 10
+set dac_units {bit6 64 bit5 32 bit4 16 bit3 8 bit2 4 bit1 2 bit0 1 out_l 1}
+set dac_reference {ib 116}
+set dac_rows 16
+set dac_columns 8
 set dac_switches {}
 for {set k 0} {$k < 7} {incr k} {
     set w [expr {$k == 6 ? 0.84 : 0.42}]
@@ -82,7 +85,7 @@ for {set k 0} {$k < 7} {incr k} {
 # Hold and compensation capacitors: name top bottom w l
 set capacitors {
     Ch h vssa 70 70
-    Cc h trim_r 28 28
+    Cc h trim_r 38 38
 }
 
 # Ports in the order of the pdh_core subcircuit
@@ -239,14 +242,18 @@ proc single_stripes {d s nf} {
 }
 
 # Two halves in one diffusion around a shared source: units of two fingers that share a drain,
-# in the order ABBA, or D_A A S B D_B for single fingers. A dummy finger with every terminal on
-# the source ends the strip wherever the end stripe is the source.
+# in the order ABBA, or D_A A S B D_B for one finger a half and D_A A S B D_B B S A D_A for two.
+# A dummy finger with every terminal on the source ends the strip wherever the end stripe is the
+# source.
 proc group_fingers {type nf source half_a half_b} {
     lassign $half_a drain_a gate_a
     lassign $half_b drain_b gate_b
     set body [expr {$type eq "p" ? "vdda" : "vssa"}]
     if {$nf == 1} {
         return [list [list $gate_a $gate_b] [list $drain_a $source $drain_b]]
+    }
+    if {$nf == 2} {
+        return [list [list $gate_a $gate_b $gate_b $gate_a] [list $drain_a $source $drain_b $source $drain_a]]
     }
     if {$nf % 2} { error "group: odd nf > 1 is not drawn" }
     set gates [list $source]
@@ -263,38 +270,96 @@ proc group_fingers {type nf source half_a half_b} {
     return [list $gates $stripes]
 }
 
-# DAC strips: pairs of units share a drain stripe; a lone unit of an odd count ends a strip
-proc dac_strips {units pairs_per_strip} {
-    set pairs {}
-    set singles {}
-    foreach {net count} $units {
-        for {set k 0} {$k < $count / 2} {incr k} { lappend pairs $net }
-        if {$count % 2} { lappend singles $net }
+# Bayer order of an n by n grid (n a power of two): the first 4^k places of the order form an even
+# lattice, and so does every later run of the same length that starts at a multiple of it
+proc bayer {n} {
+    set order {{0 0}}
+    for {set size 1} {$size < $n} {incr size $size} {
+        set next {}
+        foreach place $order {
+            lassign $place r c
+            foreach {qr qc} {0 0 1 1 0 1 1 0} {
+                lappend next [list [expr {$qr * $size + $r}] [expr {$qc * $size + $c}]]
+            }
+        }
+        set order $next
     }
+    return $order
+}
+
+# DAC array. Pairs of units share a drain stripe and fill the pair slots in twos that are point
+# symmetric about the array's centre, so every bit's centroid is the centre: the bits in Bayer
+# order over the lower half, largest first, which spreads each bit evenly; a bit's odd pair
+# next to the centre; a lone unit at a strip end in the middle rows. Dummy pairs take the free
+# slots farthest from the centre, the reference the rest. Each strip ends in a dummy finger
+# where no lone unit stands.
+proc dac_array {units reference rows columns} {
+    if {$rows != 2 * $columns} { error "DAC array: rows must be twice the columns" }
+    set order [bayer $columns]
+    set slots [dict create]
+    set ends [dict create]
+    set next 0
+    set odd {}
+    set lone {}
+    foreach {net count} $units {
+        for {set k 0} {$k < $count / 4} {incr k} {
+            lassign [lindex $order $next] r c
+            incr next
+            dict set slots [list $r $c] $net
+            dict set slots [list [expr {$rows - 1 - $r}] [expr {$columns - 1 - $c}]] $net
+        }
+        if {($count / 2) % 2} { lappend odd $net }
+        if {$count % 2} { lappend lone $net }
+    }
+
+    # Free slots, nearest the centre first; a pair slot is about twice as wide as a row is tall
+    set free {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            if {[dict exists $slots [list $r $c]]} { continue }
+            set distance [expr {hypot(2.0 * ($c - ($columns - 1) / 2.0), $r - ($rows - 1) / 2.0)}]
+            lappend free [list $distance $r $c]
+        }
+    }
+    set free [lsort -real -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $free]]]
+    foreach net $odd {
+        set free [lassign $free first]
+        dict set slots [lrange $first 1 2] $net
+    }
+    lassign $reference reference_net reference_count
+    if {$reference_count % 2} { error "DAC array: the reference needs an even count" }
+    set dummies [expr {[llength $free] - $reference_count / 2}]
+    if {$dummies < 0} { error "DAC array: [expr {-$dummies}] pair slots short" }
+    foreach place [lrange $free 0 end-$dummies] { dict set slots [lrange $place 1 2] $reference_net }
+
+    set middle [expr {$rows / 2}]
+    set end_places [list [list [expr {$middle - 1}] 0] [list $middle 1] [list [expr {$middle - 1}] 1] [list $middle 0]]
+    if {[llength $lone] > [llength $end_places]} { error "DAC array: too many lone units" }
+    foreach net $lone place $end_places {
+        if {$net ne ""} { dict set ends $place $net }
+    }
+
     set strips {}
-    while {[llength $pairs] || [llength $singles]} {
-        set chunk [lrange $pairs 0 [expr {$pairs_per_strip - 1}]]
-        set pairs [lrange $pairs $pairs_per_strip end]
-        set gates {}
-        set stripes {}
-        if {[llength $singles]} {
-            set lone [lindex $singles 0]
-            set singles [lrange $singles 1 end]
-            lappend gates ib
-            lappend stripes $lone vdda
+    for {set r 0} {$r < $rows} {incr r} {
+        if {[dict exists $ends [list $r 0]]} {
+            set gates [list ib]
+            set stripes [list [dict get $ends [list $r 0]] vdda]
         } else {
-            lappend gates vdda
-            lappend stripes vdda vdda
+            set gates [list vdda]
+            set stripes [list vdda vdda]
         }
-        foreach net $chunk {
-            lappend gates ib ib
-            lappend stripes $net vdda
+        for {set c 0} {$c < $columns} {incr c} {
+            if {[dict exists $slots [list $r $c]]} {
+                lappend gates ib ib
+                lappend stripes [dict get $slots [list $r $c]] vdda
+            } else {
+                lappend gates vdda vdda
+                lappend stripes vdda vdda
+            }
         }
-        if {[llength $singles]} {
-            set lone [lindex $singles 0]
-            set singles [lrange $singles 1 end]
+        if {[dict exists $ends [list $r 1]]} {
             lappend gates ib
-            lappend stripes $lone
+            lappend stripes [dict get $ends [list $r 1]]
         } else {
             lappend gates vdda
             lappend stripes vdda
@@ -325,9 +390,10 @@ foreach {name type w l nf source half_a half_b} $matched_groups {
     if {$type eq "p"} { lappend strips_p $strip } else { lappend strips_n $strip }
 }
 
-foreach {name type d g s w l nf} [concat $opamp_devices $switch_devices] {
-    set gates [lrepeat $nf $g]
-    set strip [draw_strip $type [expr {double($w) / $nf}] $l $gates [single_stripes $d $s $nf]]
+foreach {name type d g s w l nf m} [concat $opamp_devices $switch_devices] {
+    set fingers [expr {$nf * $m}]
+    set gates [lrepeat $fingers $g]
+    set strip [draw_strip $type [expr {double($w) / $nf}] $l $gates [single_stripes $d $s $fingers]]
     lset strip 1 [rename_nets [lindex $strip 1] core_name]
     if {$type eq "p"} { lappend strips_p $strip } else { lappend strips_n $strip }
 }
@@ -337,7 +403,7 @@ foreach {name type d g s w l nf} $dac_switches {
     lset strip 1 [rename_nets [lindex $strip 1] dac_name]
     lappend strips_dac $strip
 }
-foreach spec [dac_strips $dac_units $dac_pairs_per_strip] {
+foreach spec [dac_array $dac_units $dac_reference $dac_rows $dac_columns] {
     lassign $spec gates stripes
     set strip [draw_strip p $dac_unit_w $dac_unit_l $gates $stripes]
     lset strip 1 [rename_nets [lindex $strip 1] dac_name]
