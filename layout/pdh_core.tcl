@@ -410,17 +410,22 @@ foreach spec [dac_array $dac_units $dac_reference $dac_rows $dac_columns] {
     lappend strips_dac $strip
 }
 
-# Strips with a hold terminal go to the left end of their first row, next to the hold line
-proc hold_first {strips} {
-    set first {}
-    set rest {}
+# Strips with a hold terminal go to the left end of their first row, next to the hold line, and
+# the strips on X follow them
+proc lead_strips {strips nets} {
+    set groups [lrepeat [expr {[llength $nets] + 1}] {}]
     foreach s $strips {
-        if {[lsearch -exact -index 0 [lindex $s 1] $::hold_net] >= 0} { lappend first $s } else { lappend rest $s }
+        set k 0
+        foreach net $nets {
+            if {[lsearch -exact -index 0 [lindex $s 1] $net] >= 0} { break }
+            incr k
+        }
+        lset groups $k [concat [lindex $groups $k] [list $s]]
     }
-    return [concat $first $rest]
+    return [concat {*}$groups]
 }
-set strips_n [hold_first $strips_n]
-set strips_p [hold_first $strips_p]
+set strips_n [lead_strips $strips_n [list $hold_net x]]
+set strips_p [lead_strips $strips_p [list $hold_net x]]
 
 # Capacitors: the top plate on metal4, the bottom plate on metal3
 set cap_cells {}
@@ -505,7 +510,9 @@ proc pack_rows {strips} {
     if {[llength $row]} { lappend rows $row }
     return $rows
 }
-set rows [concat [pack_rows $strips_n] [pack_rows $strips_p] [pack_rows $strips_dac]]
+# The NMOS rows stand in reverse, so that the first of them, with X's strips, lies just below the
+# first PMOS row, with X's other strips
+set rows [concat [lreverse [pack_rows $strips_n]] [pack_rows $strips_p] [pack_rows $strips_dac]]
 
 # Tracks of a channel from the bottom, in name order; the hold node has none
 proc channel_nets {terminals} {
