@@ -7,7 +7,7 @@
 * to c + 1 and c - 1 for tstep each, and takes code 64 through tclear of HOLD_RST for tsettle more;
 * the three lengths must match the parameters of benches/pdh_cal_check.sv. Each value is read
 * 50 ns before the next step.
-.param tclk=1u trstn=3u tcal_end={trstn + 34*tclk} tdone={trstn + 32.5*tclk}
+.param tclk=1u trstn=20u tcal_end={trstn + 41*tclk} tdone={trstn + 40.5*tclk}
 .param tsettle={28*tclk} tstep={16*tclk} tclear={1*tclk}
 .param tread0={tdone + tsettle - 50n} tread1={tread0 + tstep} tread2={tread1 + tstep}
 .param tread3={tread2 + tclear + tsettle} tstop={tread3 + 0.1u}
