@@ -4,7 +4,7 @@
 * inductor, so that the operating point is the tracking one, and held open above dc by a 1 TF
 * capacitor to ground on the op-amp's (-) input.
 * Cc sits inside the op-amp, between ports, with no net of its own to cut: the bench sets the
-* cell's own Cc to 1 zF and puts the same kit MIM (28 x 28 um) outside, from H to ccb, with the
+* cell's own Cc to 1 zF and puts the same kit MIM (38 x 38 um) outside, from H to ccb, with the
 * injection between ccb and the folding node trim_r.
 * Loop gain by double injection (Middlebrook), as in the buffer bench: a series voltage
 * between ccb and trim_r, then a current into ccb; T = (Tv Ti - 1)/(Tv + Ti + 2) stays exact
@@ -52,7 +52,7 @@ cout inn 0 1T
 isink h 0 {isink_a}
 
 * INNER LOOP BREAK
-xccext h ccb sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1 m=1
+xccext h ccb sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1 m=1
 vi xcore.xana.xcore.trim_r ccb dc 0 ac 1
 ii 0 ccb dc 0 ac 0
 
