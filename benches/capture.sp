@@ -8,9 +8,9 @@
 .include top_fixture.spice
 
 .param vdd=3.3 vdd_dig=1.8
-* Timing (bench surroundings in top_fixture.spice): CLK 1 MHz; RST_N released at 3 us; CAL takes
-* 7 bits x K = 4 clocks, then RESET 4 clocks; the clock stops after CAL_DONE.
-* Pulse: CR-RC^4, tp = 2 us, 0.5 V, starting at tpulse.
+* Timing (bench surroundings in top_fixture.spice): CLK 1 MHz; RST_N released at 20 us; CAL takes
+* 7 bits x K = 5 clocks, then the strong reset 2 clocks, the weak leg 2 and a dead clock, so TRACK
+* begins 41 clocks after RST_N. Pulse: CR-RC^4, tp = 2 us, 0.5 V, starting at tpulse.
 .param tclk=1u trstn=20u tcal_end={trstn + 41*tclk} tpulse={tcal_end + 5u} amp=0.5 tp=2u
 .param tpeak={tpulse + tp} tread={tpeak + 1.5u} thold={tpeak + 7u} tstop={thold + 3u}
 
@@ -20,8 +20,9 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+2u} {vdd_dig} {th
 
 .tran 10n {tstop} 0 50n
 .save v(vin) v(vout) v(ready) v(cal_done) v(cal_err) v(xdut.h) v(xdut.xana.xcore.xop.x) v(vbl)
-+ v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.cal) v(xdut.rst) i(vdda) i(ibias)
-+ v(vin_src) @m.xdut.xana.xcore.xop.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]
++ v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.cal) v(xdut.rst) v(xdut.wk)
++ v(xdut.frz) i(vdda) i(ibias) v(vin_src) @m.xdut.xana.xcore.xop.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xana.xcore.xop.xm6.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 * the input peak, before READY: the input switch kicks the 1 kOhm source when it freezes the input
 .meas tran vin_peak max v(vin) from={tpulse} to={tpeak + 0.1u}
@@ -44,7 +45,7 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+2u} {vdd_dig} {th
 .meas tran t_ready when v(ready)={vdd_dig/2} rise=1
 .meas tran h_calx find v(xdut.h) when v(xdut.cal)={vdd_dig/2} fall=1
 .meas tran vbl_calx find v(vbl) when v(xdut.cal)={vdd_dig/2} fall=1
-.meas tran x_track find v(xdut.xana.xcore.xop.x) when v(xdut.rst)={vdd_dig/2} fall=1
+.meas tran x_track find v(xdut.xana.xcore.xop.x) when v(xdut.frz)={vdd_dig/2} fall=1
 
 * Power over one capture cycle, TRACK entry to the end: IBIAS is fed from VDDA, so VDDA's current
 * holds it; VDDD (the logic) is excluded
@@ -67,13 +68,15 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+2u} {vdd_dig} {th
 run
 wrdata capture.dat v(vin) v(vout) v(ready) v(xdut.h)
 
-* HANDOVER AT TRACK ENTRY: the end of the RESET that follows CAL (D4)
-let m5_id = @m.xdut.xana.xcore.xop.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]
+* HANDOVER AT TRACK ENTRY: FRZ falls after the dead clock that ends the reset after CAL (D4).
+* M5's current reaches H through its cascode M6, so the charge is M6's drain current into H.
+let m5_id = -@m.xdut.xana.xcore.xop.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]
+let m6_into_h = -@m.xdut.xana.xcore.xop.xm6.msky130_fd_pr__pfet_g5v0d10v5[id]
 let track_entry = 0
-meas tran track_entry when v(xdut.rst)=$&logic_level fall=1
+meas tran track_entry when v(xdut.frz)=$&logic_level fall=1
 let handover_end = track_entry + 200n
 meas tran m5_id_track find m5_id at=$&track_entry
-meas tran m5_charge_track integ m5_id from=$&track_entry to=$&handover_end
+meas tran m5_charge_track integ m6_into_h from=$&track_entry to=$&handover_end
 let m5_track_na = m5_id_track*1e9
 let m5_track_charge_fc = m5_charge_track*1e15
 print m5_track_na m5_track_charge_fc
