@@ -5,19 +5,24 @@
 *   C  0.5 V pulse with HOLD_RST released in the middle of its rise: C's peak is held;
 *   D  1.0 V pulse, then HOLD_RST 7 us after its peak for the datasheet's minimum of 1 us;
 *   E  50 mV pulse 8 us after D's peak: E's peak (on D's tail) is held;
-*   F  15 mV pulse starting 2 us after the 1 us HOLD_RST that follows E falls: held (R3).
-* C, E and F are read 1 us after their own READY, as the ADC reads them.
-* Figures: seq_second_pulse_mv, seq_midrise_mv, seq_after_large_mv, seq_small_after_reset_mv (held
-* minus input peak, mV), seq_ready_latched (1 = READY stayed high from A's READY until HOLD_RST)
-* and seq_ready_in_time (1 = READY came for C, E and F before each one's HOLD_RST).
+*   F  15 mV pulse starting 2 us after the 1 us HOLD_RST that follows E falls: held (R3);
+*   G  0.5 V pulse starting 2.5 us after a 1 us HOLD_RST falls, so that TRACK begins (3 to 4 us
+*      after the fall, at the end of the reset's taper and dead clock) in the middle of its rise.
+* C, E, F and G are read 1 us after their own READY, as the ADC reads them.
+* Figures: seq_second_pulse_mv, seq_midrise_mv, seq_after_large_mv, seq_small_after_reset_mv,
+* seq_track_midrise_mv (held minus input peak, mV), seq_ready_latched (1 = READY stayed high from
+* A's READY until HOLD_RST) and seq_ready_in_time (1 = READY came for C, E and F before each one's
+* HOLD_RST).
 .include top_fixture.spice
 
 .param vdd=3.3 vdd_dig=1.8
 .param tclk=1u trstn=20u tcal_end={trstn + 41*tclk} tp=2u
 .param ta={tcal_end + 2u} tb={ta + 2.65u} tc={ta + 16u} td={tc + 11u} te={td + 10u} tf={te + 12u}
-.param tstop={tf + tp + 6u}
-.csparam start_c={tc} start_e={te} start_f={tf} watch_c={tc + 1.2u} watch_e={te} watch_f={tf}
-.csparam close_c={tc + 9u} close_e={te + 9u} close_f={tstop - 0.1u}
+.param tg={tf + 11.5u} tstop={tg + tp + 6u}
+.csparam start_c={tc} start_e={te} start_f={tf} start_g={tg}
+.csparam watch_c={tc + 1.2u} watch_e={te} watch_f={tf} watch_g={tg}
+.csparam close_c={tc + 9u} close_e={te + 9u} close_f={tf + tp + 5.9u} close_g={tstop - 0.1u}
+.csparam track_g={tg - 2.5u}
 .csparam rise_time={tp} ready_level={vdd_dig/2}
 
 bsrc vin_src 0 v = 0.3
@@ -27,15 +32,17 @@ bsrc vin_src 0 v = 0.3
 + + (time > td ? 1.0*pow((time-td)/tp, 4)*exp(4*(1-(time-td)/tp)) : 0)
 + + (time > te ? 0.05*pow((time-te)/tp, 4)*exp(4*(1-(time-te)/tp)) : 0)
 + + (time > tf ? 0.015*pow((time-tf)/tp, 4)*exp(4*(1-(time-tf)/tp)) : 0)
++ + (time > tg ? 0.5*pow((time-tg)/tp, 4)*exp(4*(1-(time-tg)/tp)) : 0)
 vhold hold_src 0 pwl(0 0
 + {ta+12u} 0 {ta+12u+2n} {vdd_dig} {ta+13u} {vdd_dig} {ta+13u+2n} 0
 + {tc-0.5u} 0 {tc-0.5u+2n} {vdd_dig} {tc+1.2u} {vdd_dig} {tc+1.2u+2n} 0
 + {tc+9u} 0 {tc+9u+2n} {vdd_dig} {tc+10u} {vdd_dig} {tc+10u+2n} 0
 + {td+9u} 0 {td+9u+2n} {vdd_dig} {td+10u} {vdd_dig} {td+10u+2n} 0
-+ {te+9u} 0 {te+9u+2n} {vdd_dig} {te+10u} {vdd_dig} {te+10u+2n} 0)
++ {te+9u} 0 {te+9u+2n} {vdd_dig} {te+10u} {vdd_dig} {te+10u+2n} 0
++ {tg-3.5u} 0 {tg-3.5u+2n} {vdd_dig} {tg-2.5u} {vdd_dig} {tg-2.5u+2n} 0)
 
 .tran 10n {tstop} 0 50n
-.save v(vin) v(vout) v(ready) v(xdut.h)
+.save v(vin) v(vout) v(ready) v(xdut.h) v(xdut.frz)
 
 * input peaks before READY: the input switch kicks the 1 kOhm source when it freezes the input
 .meas tran pka max v(vin) from={ta} to={ta+tp+0.1u}
@@ -47,12 +54,11 @@ vhold hold_src 0 pwl(0 0
 .control
 run
 
-* PEAKS OF C, E AND F, AND READS 1 US AFTER EACH OWN READY: its first rise once the pulse has
+* PEAKS OF C, E, F AND G, AND READS 1 US AFTER EACH OWN READY: its first rise once the pulse has
 * started and HOLD_RST is low, which also catches a READY that comes before the peak. A pulse whose
 * READY does not come before its window closes (its HOLD_RST) is read at the window's end, and
-* seq_ready_in_time drops to 0.
-let seq_ready_in_time = 1
-foreach pulse c e f
+* counts as late.
+foreach pulse c e f g
 let start = start_$pulse
 let watch = watch_$pulse
 let close = close_$pulse
@@ -61,16 +67,30 @@ meas tran pk_$pulse max v(vin) from=$&start to=$&window_end
 let ready_$pulse = 0
 meas tran ready_$pulse when v(ready)=$&ready_level rise=1 td=$&watch
 let read = ready_$pulse + 1u
+let late_$pulse = 0
 if ready_$pulse eq 0 or read gt close
 let read = close
-let seq_ready_in_time = 0
+let late_$pulse = 1
 end
 meas tran held_$pulse find v(vout) at=$&read
 end
 let seq_midrise_mv = (held_c - pk_c)*1000
 let seq_after_large_mv = (held_e - pk_e)*1000
 let seq_small_after_reset_mv = (held_f - pk_f)*1000
-print seq_midrise_mv seq_after_large_mv seq_small_after_reset_mv seq_ready_in_time
+let seq_track_midrise_mv = (held_g - pk_g)*1000
+let seq_ready_in_time = 1
+if late_c + late_e + late_f gt 0
+let seq_ready_in_time = 0
+end
+print seq_midrise_mv seq_after_large_mv seq_small_after_reset_mv seq_track_midrise_mv
+print seq_ready_in_time
+
+* TRACK ENTRY OF G against its pulse's start
+let track_entry_g = 0
+let after_release = track_g + 1u
+meas tran track_entry_g when v(xdut.frz)=$&ready_level fall=1 td=$&after_release
+let track_g_us = (track_entry_g - start_g)*1e6
+print track_g_us
 quit
 .endc
 .end
