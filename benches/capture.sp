@@ -69,9 +69,10 @@ run
 wrdata capture.dat v(vin) v(vout) v(ready) v(xdut.h)
 
 * HANDOVER AT TRACK ENTRY: FRZ falls after the dead clock that ends the reset after CAL (D4).
-* M5's current reaches H through its cascode M6, so the charge is M6's drain current into H.
-let m5_id = -@m.xdut.xana.xcore.xop.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]
-let m6_into_h = -@m.xdut.xana.xcore.xop.xm6.msky130_fd_pr__pfet_g5v0d10v5[id]
+* M5's current reaches H through its cascode M6, so the charge is M6's drain current into H. The
+* kit's PMOS reads a positive id when it conducts.
+let m5_id = @m.xdut.xana.xcore.xop.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]
+let m6_into_h = @m.xdut.xana.xcore.xop.xm6.msky130_fd_pr__pfet_g5v0d10v5[id]
 let track_entry = 0
 meas tran track_entry when v(xdut.frz)=$&logic_level fall=1
 let handover_end = track_entry + 200n
