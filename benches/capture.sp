@@ -12,11 +12,11 @@
 * 7 bits x K = 5 clocks, then the strong reset 2 clocks, the weak leg 2 and a dead clock, so TRACK
 * begins 41 clocks after RST_N. Pulse: CR-RC^4, tp = 2 us, 0.5 V, starting at tpulse.
 .param tclk=1u trstn=20u tcal_end={trstn + 41*tclk} tpulse={tcal_end + 5u} amp=0.5 tp=2u
-.param tpeak={tpulse + tp} tread={tpeak + 1.5u} thold={tpeak + 7u} tstop={thold + 3u}
+.param tpeak={tpulse + tp} tread={tpeak + 1.5u} thold={tpeak + 7u} tstop={thold + 6u}
 
-* the input pulse, before the shaper's 1 kOhm; HOLD_RST 7 us after the peak, for 2 us
+* the input pulse, before the shaper's 1 kOhm; HOLD_RST 7 us after the peak, for 5 us
 bsrc vin_src 0 v = 0.3 + (time > tpulse ? amp*pow((time-tpulse)/tp, 4)*exp(4*(1-(time-tpulse)/tp)) : 0)
-vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+2u} {vdd_dig} {thold+2u+2n} 0)
+vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+5u} {vdd_dig} {thold+5u+2n} 0)
 
 .tran 10n {tstop} 0 50n
 .save v(vin) v(vout) v(ready) v(cal_done) v(cal_err) v(xdut.h) v(xdut.xana.xcore.xop.x) v(vbl)

@@ -10,12 +10,12 @@
 .param vdd=3.3 vdd_dig=1.8
 .param tclk=1u trstn=20u tcal_end={trstn + 41*tclk} tp=2u
 .param tp1={tcal_end + 2u} tpk1={tp1 + tp} ta1={tpk1 + 4.5u} tb1={ta1 + 10u}
-.param thold={tb1 + 0.5u} tp2={thold + 3u} tpk2={tp2 + tp} ta2={tpk2 + 4.5u} tb2={ta2 + 10u}
+.param thold={tb1 + 0.5u} tp2={thold + 6u} tpk2={tp2 + tp} ta2={tpk2 + 4.5u} tb2={ta2 + 10u}
 .param tstop={tb2 + 0.2u}
 
 bsrc vin_src 0 v = 0.3 + (time > tp1 ? 1.0*pow((time-tp1)/tp, 4)*exp(4*(1-(time-tp1)/tp)) : 0)
 + + (time > tp2 ? 0.015*pow((time-tp2)/tp, 4)*exp(4*(1-(time-tp2)/tp)) : 0)
-vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+2u} {vdd_dig} {thold+2u+2n} 0)
+vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+5u} {vdd_dig} {thold+5u+2n} 0)
 
 .tran 10n {tstop} 0 50n
 .save v(vin) v(vout) v(ready) v(xdut.h)

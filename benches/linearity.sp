@@ -1,7 +1,8 @@
 * linearity: held peak against input peak over eight amplitudes, after calibration
 * Whole circuit on transistors: CAL, then CR-RC^4 pulses (tp = 2 us) of 1000, 15, 600, 50, 800, 150,
 * 450 and 300 mV, not in rising order (R6); each held value is read 1 us after its own READY, as the
-* ADC reads it, HOLD_RST comes 7 us after the peak for 2 us, and the next pulse starts 1 us later.
+* ADC reads it, HOLD_RST comes 5 us after the peak for the datasheet's minimum of 5 us, and the next
+* pulse starts 1 us after it falls, when TRACK has begun.
 * The deck prints each input peak (pk1..pk8, up to 0.1 us after the peak, before READY freezes the
 * input and its switch kicks the source) and held value (hd1..hd8); the post script benches/inl.py
 * fits the endpoints and prints inl_mv, and max_error_mv, the largest |held - input peak| of the
@@ -9,9 +10,9 @@
 .include top_fixture.spice
 
 .param vdd=3.3 vdd_dig=1.8
-.param tclk=1u trstn=20u tcal_end={trstn + 41*tclk} tp=2u tcyc=12u t0={tcal_end + 2u}
+.param tclk=1u trstn=20u tcal_end={trstn + 41*tclk} tp=2u tcyc=13u t0={tcal_end + 2u}
 .param tstop={t0 + 8*tcyc}
-.csparam first_start={t0} rise_time={tp} cycle={tcyc} hold_delay=7u ready_level={vdd_dig/2}
+.csparam first_start={t0} rise_time={tp} cycle={tcyc} hold_delay=5u ready_level={vdd_dig/2}
 
 bsrc vin_src 0 v = 0.3
 + + (time > (t0+0*tcyc) ? 1.0*pow((time-(t0+0*tcyc))/tp, 4)*exp(4*(1-(time-(t0+0*tcyc))/tp)) : 0)
@@ -23,14 +24,14 @@ bsrc vin_src 0 v = 0.3
 + + (time > (t0+6*tcyc) ? 0.45*pow((time-(t0+6*tcyc))/tp, 4)*exp(4*(1-(time-(t0+6*tcyc))/tp)) : 0)
 + + (time > (t0+7*tcyc) ? 0.3*pow((time-(t0+7*tcyc))/tp, 4)*exp(4*(1-(time-(t0+7*tcyc))/tp)) : 0)
 vhold hold_src 0 pwl(0 0
-+ {t0+0*tcyc+tp+7u} 0 {t0+0*tcyc+tp+7u+2n} {vdd_dig} {t0+0*tcyc+tp+7u+2u} {vdd_dig} {t0+0*tcyc+tp+7u+2u+2n} 0
-+ {t0+1*tcyc+tp+7u} 0 {t0+1*tcyc+tp+7u+2n} {vdd_dig} {t0+1*tcyc+tp+7u+2u} {vdd_dig} {t0+1*tcyc+tp+7u+2u+2n} 0
-+ {t0+2*tcyc+tp+7u} 0 {t0+2*tcyc+tp+7u+2n} {vdd_dig} {t0+2*tcyc+tp+7u+2u} {vdd_dig} {t0+2*tcyc+tp+7u+2u+2n} 0
-+ {t0+3*tcyc+tp+7u} 0 {t0+3*tcyc+tp+7u+2n} {vdd_dig} {t0+3*tcyc+tp+7u+2u} {vdd_dig} {t0+3*tcyc+tp+7u+2u+2n} 0
-+ {t0+4*tcyc+tp+7u} 0 {t0+4*tcyc+tp+7u+2n} {vdd_dig} {t0+4*tcyc+tp+7u+2u} {vdd_dig} {t0+4*tcyc+tp+7u+2u+2n} 0
-+ {t0+5*tcyc+tp+7u} 0 {t0+5*tcyc+tp+7u+2n} {vdd_dig} {t0+5*tcyc+tp+7u+2u} {vdd_dig} {t0+5*tcyc+tp+7u+2u+2n} 0
-+ {t0+6*tcyc+tp+7u} 0 {t0+6*tcyc+tp+7u+2n} {vdd_dig} {t0+6*tcyc+tp+7u+2u} {vdd_dig} {t0+6*tcyc+tp+7u+2u+2n} 0
-+ {t0+7*tcyc+tp+7u} 0 {t0+7*tcyc+tp+7u+2n} {vdd_dig} {t0+7*tcyc+tp+7u+2u} {vdd_dig} {t0+7*tcyc+tp+7u+2u+2n} 0)
++ {t0+0*tcyc+tp+5u} 0 {t0+0*tcyc+tp+5u+2n} {vdd_dig} {t0+0*tcyc+tp+10u} {vdd_dig} {t0+0*tcyc+tp+10u+2n} 0
++ {t0+1*tcyc+tp+5u} 0 {t0+1*tcyc+tp+5u+2n} {vdd_dig} {t0+1*tcyc+tp+10u} {vdd_dig} {t0+1*tcyc+tp+10u+2n} 0
++ {t0+2*tcyc+tp+5u} 0 {t0+2*tcyc+tp+5u+2n} {vdd_dig} {t0+2*tcyc+tp+10u} {vdd_dig} {t0+2*tcyc+tp+10u+2n} 0
++ {t0+3*tcyc+tp+5u} 0 {t0+3*tcyc+tp+5u+2n} {vdd_dig} {t0+3*tcyc+tp+10u} {vdd_dig} {t0+3*tcyc+tp+10u+2n} 0
++ {t0+4*tcyc+tp+5u} 0 {t0+4*tcyc+tp+5u+2n} {vdd_dig} {t0+4*tcyc+tp+10u} {vdd_dig} {t0+4*tcyc+tp+10u+2n} 0
++ {t0+5*tcyc+tp+5u} 0 {t0+5*tcyc+tp+5u+2n} {vdd_dig} {t0+5*tcyc+tp+10u} {vdd_dig} {t0+5*tcyc+tp+10u+2n} 0
++ {t0+6*tcyc+tp+5u} 0 {t0+6*tcyc+tp+5u+2n} {vdd_dig} {t0+6*tcyc+tp+10u} {vdd_dig} {t0+6*tcyc+tp+10u+2n} 0
++ {t0+7*tcyc+tp+5u} 0 {t0+7*tcyc+tp+5u+2n} {vdd_dig} {t0+7*tcyc+tp+10u} {vdd_dig} {t0+7*tcyc+tp+10u+2n} 0)
 
 .tran 10n {tstop} 0 50n
 .save v(vin) v(vout) v(ready)

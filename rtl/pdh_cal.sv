@@ -3,9 +3,8 @@
 
 module pdh_cal #(
     parameter int K      = 5,  // clocks a bit (>= 2); the first one is the preset clock
-    parameter int NRST   = 2,  // clocks of the strong reset after CAL (>= 1)
-    parameter int NTAPER = 2,  // clocks of the weak leg alone (>= 1)
-    parameter int NDEAD  = 1   // clocks with both legs off before SWI takes VIN (>= 1)
+    parameter int NRST   = 2,  // clocks of the strong reset (>= 1)
+    parameter int NTAPER = 2   // clocks of the weak leg alone before it may open (>= 1)
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -28,13 +27,13 @@ module pdh_cal #(
     S_CAL   = 3'd1,
     S_CLEAR = 3'd2,
     S_TAPER = 3'd3,
-    S_DEAD  = 3'd4,
+    S_WEAK  = 3'd4,
     S_TRACK = 3'd5,
     S_ERR   = 3'd6
   } state_t;
 
   localparam int CW = (K > 1) ? $clog2(K) : 1;
-  localparam int NMAX = (NRST > NTAPER) ? ((NRST > NDEAD) ? NRST : NDEAD) : ((NTAPER > NDEAD) ? NTAPER : NDEAD);
+  localparam int NMAX = (NRST > NTAPER) ? NRST : NTAPER;
   localparam int RW = (NMAX > 1) ? $clog2(NMAX) : 1;
 
   state_t        state_q;
@@ -87,43 +86,35 @@ module pdh_cal #(
           end
         end
 
-        // The code is final here: it is judged once, then the strong leg holds H for NRST
-        // clocks after CAL, or for as long as HOLD_RST stays high.
+        // The code is final here: it is judged once. Then the strong leg holds H for NRST clocks
+        // and the weak leg alone for NTAPER more, after CAL and after every HOLD_RST rise alike, so
+        // a HOLD_RST as long as both hides the taper.
         S_CLEAR: begin
           if (!done_q && !both_seen) begin
             state_q <= S_ERR;
-          end else if (hold_rst) begin
-            cnt_q <= '0;
-          end else if (!done_q && cnt_q != RW'(NRST - 1)) begin
-            cnt_q <= cnt_q + RW'(1);
-          end else begin
+          end else if (cnt_q == RW'(NRST - 1)) begin
             state_q <= S_TAPER;
             cnt_q   <= '0;
+          end else begin
+            cnt_q <= cnt_q + RW'(1);
           end
         end
 
         S_TAPER: begin
-          if (hold_rst) begin
-            state_q <= S_CLEAR;
-            cnt_q   <= '0;
-          end else if (cnt_q == RW'(NTAPER - 1)) begin
-            state_q <= S_DEAD;
+          if (cnt_q == RW'(NTAPER - 1)) begin
+            state_q <= S_WEAK;
             cnt_q   <= '0;
           end else begin
             cnt_q <= cnt_q + RW'(1);
           end
         end
 
-        S_DEAD: begin
-          if (hold_rst) begin
-            state_q <= S_CLEAR;
-            cnt_q   <= '0;
-          end else if (cnt_q == RW'(NDEAD - 1)) begin
+        // The weak leg stays on while HOLD_RST does and opens as it falls; SWI takes VIN at the
+        // next clock, so the leg is always off first.
+        S_WEAK: begin
+          if (!hold_rst) begin
             state_q <= S_TRACK;
             done_q  <= 1'b1;
-            cnt_q   <= '0;
-          end else begin
-            cnt_q <= cnt_q + RW'(1);
           end
         end
 
@@ -150,16 +141,17 @@ module pdh_cal #(
   end
 
   // OUTPUTS
-  // The strong leg follows hold_rst at once and stays on in S_CLEAR until the clock hands H over
-  // to the weak leg, so H is never left to M5 alone between the two. hold_rst is sampled by the
-  // sequencer alone, one decision a clock, so a late edge only shifts the sequence by a clock.
+  // The strong leg follows a rising hold_rst at once and stays on in S_CLEAR until the clock hands
+  // H over to the weak leg, so H is never left to M5 alone between the two. hold_rst is sampled by
+  // the sequencer alone, one decision a clock, so a late edge only shifts the sequence by a clock.
   wire in_cal = (state_q == S_WAIT) || (state_q == S_CAL);
 
   assign trim     = trim_q;
   assign cal      = in_cal | ready_q;
   assign preset   = preset_q;
-  assign rst      = in_cal | (state_q == S_CLEAR) | (state_q == S_ERR) | hold_rst;
-  assign wk       = (state_q == S_TAPER);
+  assign rst      = in_cal | (state_q == S_CLEAR) | (state_q == S_ERR) |
+                    (hold_rst & (state_q != S_TAPER) & (state_q != S_WEAK));
+  assign wk       = (state_q == S_TAPER) | ((state_q == S_WEAK) & hold_rst);
   assign frz      = (state_q != S_TRACK) | hold_rst | ready_q;
   assign ready    = ready_q;
   assign cal_done = done_q;
