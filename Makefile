@@ -1,7 +1,3 @@
-# pdh: self-calibrating peak detect and hold, SKY130.
-#   make          netlists of the xschem leaf cells and the logic's kit-cell netlist, into build/
-#   make demo     the main job: the whole circuit at typical calibrates and captures a 0.5 V pulse
-#   make test     unit tests of the project's own measurements, then signoff run on every configuration
 SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
 PDK_ROOT ?= /opt/pdk
@@ -30,6 +26,10 @@ tools:
 	$(call need,xschem)
 	$(call need,ngspice)
 	$(call need,yosys)
+	$(call need,iverilog)
+	$(call need,magic)
+	$(call need,netgen)
+	$(call need,klayout)
 	$(call need,signoff)
 	@test -f $(XSCHEMRC) || { echo "make: the kit's xschemrc is missing: $(XSCHEMRC)" >&2; exit 2; }
 
