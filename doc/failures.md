@@ -184,3 +184,42 @@ The kit needs `ngbehavior=hsa`; with it the loop figures do not depend on the or
 **F34. Benches: a late READY was taken from the next pulse.** The sequence bench's read found the
 next pulse's READY when one was missing (-35.7 mV at ss_cold). Fix: each READY is searched in its
 own pulse's window, and a missing one is flagged (seq_ready_in_time).
+
+**F35. The inner-loop bench prints 336 to 351 deg at 100 % of the charging current.** The broken
+loop's phase starts at +180 deg there (about 0 deg at the other currents) and the bench takes
+180 deg plus the phase with no wrap. Read by hand from the same runs, the margin at 100 % is -4.9
+(tt), +3.4 (ss_cold) and -10.1 deg (ff_hot): the local loop X, M5, H, Cc crosses near 34 MHz,
+where the folding node's pole is thought to take the phase (not shown). Trials in scratch decks:
+40 kOhm of kit poly in M5's source gives 60 deg at tt but leaves M5 in triode at ss_cold; with M6's
+gate bias at L = 20 as well, 50, 46 and 44 deg; a resistor in series with Cc costs margin at 3 %.
+None is in the circuit; the row stays open.
+
+**F36. A taper after HOLD_RST's fall lost the pulse that follows a minimum HOLD_RST.** The first
+reset sequence began its 2 clocks of weak leg and a dead clock only when HOLD_RST fell, so TRACK
+came 3 to 4 us later and a 50 mV pulse starting at the release peaked before TRACK: -25.5 mV at tt
+(sequence bench), a row that the first cut had met. Fix, as the second review proposed: the strong
+leg clears for 2 clocks from HOLD_RST's rise, the weak leg holds alone for 2 more, it opens as
+HOLD_RST falls, and TRACK begins at the next clock; the minimum HOLD_RST becomes 5 us. The same case
+now reads +0.23 to +0.30 mV at the three corners.
+
+**F37 to F39. max_error at ff_hot, 1.058 mV against 1.0.** The error grows with amplitude (+0.15 mV
+at 15 mV, +1.06 mV at 1.0 V at ff_hot), so most of it is the loop's turn-off overshoot near the
+peak, where the margin at 3 % of the charging current is 34 deg at ff_hot. The first cut met the row
+only because a CAL-only current pre-compensated the overshoot, and the review had that current
+removed (C1). Attempts, each with the linearity bench at the three corners:
+- F37: Cc from 38 to 42 um square. The margin at 3 % rose to 46 deg at ff_hot, but the held values
+  broke by -83 to -127 mV. The cause was not looked into (the folding branch slewing against the
+  larger Cc is suspected); dropped.
+- F38: Cc at 46 um square: 55 deg at 3 %, the held values off by -104 to -168 mV. Dropped.
+- F39: a rounding unit in the trim DAC (one unit onto out_l in CAL only, half a step, so the search
+  ends on the nearest code rather than the one below the null): the nominal code stayed 64 at
+  ff_hot and max_error read 1.053 mV; two mismatch samples at ff_hot and tt moved by one code or
+  none. Not kept, because it would change the drawn DAC for no shown gain.
+What remains is the loop's low-current margin itself (C8, D3): a faster second pole near the peak,
+which needs the op-amp's currents and Cc raised together and the drawn core to follow.
+
+**F40. A limit cycle at baseline keeps the pedestal's slope above 10 uV/us at tt and ss_cold.** VOUT
+falls through the keep-alive sink at about 26 uV/us and M5 lifts it by about 0.13 mV every 8 us, so
+the pedestal read depends on the phase of the cycle by up to 0.07 mV and the slope row cannot be
+met by waiting. ff_hot settles. Not mended: the loop's gain and response with M5 at the keep-alive
+current set it.
