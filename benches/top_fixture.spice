@@ -6,7 +6,7 @@
 * datasheet's order (R7). CLK runs for the whole run: the logic needs it in CAL and from
 * HOLD_RST's rise until TRACK, for the reset taper and the dead time.
 * Gear integration: the kit's logic cells carry no parasitic capacitance, and the default
-* trapezoidal method mis-clocked their flip-flops (docs/failures.md).
+* trapezoidal method mis-clocked their flip-flops (design failures, F8).
 .option method=gear
 .include ../spice/pdh_top.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -1,39 +1,189 @@
-Design review: cases from the second review of the plan
-=======================================================
+Design review findings
+======================
 
-The second review of the plan (issue 4) read the plan and the specification without simulating.
-Each case below held for the plan as written; this is what the project took from it, in its own
-words, and where it now stands. Figures are schematic, from the runs named in docs/review.md.
+Every fault found in the plan (R1 to R8), in the second review of the plan (cases 1 to 5), in the
+review of the first cut (C1 to C8) and in the review of revision 2 (D1 to D5), with its failing
+case, its severity, the fix or the reason for none, and the test or run that covers it today.
 
-1. Leakage that raises H at baseline can fire READY with no pulse
------------------------------------------------------------------
-M5 only ever raises H, so any net upward leakage at baseline integrates until VOUT passes VIN by
-the comparator's threshold. The op-amp now carries a keep-alive sink of about 2 nA on H, on in
-TRACK only: M5 always conducts a little at baseline, the loop corrects whatever leaks, and X stays
-in M5's conduction range. No row yet checks the sign of the net leakage with M5 off.
+Figures are schematic unless a row says extracted. "Run C" is `signoff run signoff/pdh.toml` at
+tt, ss_cold and ff_hot with 10 mismatch samples a corner for the pedestal rows (7 min 39 s on 8
+cores, 52 core-minutes); the commit it ran is named in the README. Single runs are
+`signoff sim signoff/pdh.toml BENCH --corner CORNER`. Runs made by hand outside CI are in
+doc/runs.md.
 
-2. A trim found cold no longer cancels the offset hot
------------------------------------------------------
-The trim is a fixed current, whose input-referred value follows 1/gm of the pair; the pair's own
-offset hardly moves with temperature. Nothing built yet: no re-calibration request is specified
-and no row calibrates at one temperature and reads at another. Listed in signoff/pending.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 25 20 18
 
-3. The compensation loop through the buffer was not covered by the margin bench
--------------------------------------------------------------------------------
-With Cc from VOUT, a second loop runs through the buffer. The op-amp now takes Cc from H into
-the folding node, so the buffer is outside the compensation loop, and the loop bench's break at
-the op-amp's (-) input cuts the only loop that passes through the buffer. The inner loop (X, M5,
-H, Cc, folding node) is local; its own margin is not printed yet.
-
-4. The reset switch cannot both release quietly and clear 1 V fast
-------------------------------------------------------------------
-The reset switch is about 18 kOhm on and its gate falls through an RC of about 0.8 us, so the
-loop takes over M5's current as the switch opens. The sequence bench holds a 50 mV pulse 8 us
-after a 1.0 V peak, after the 1 us minimum HOLD_RST, at typical only; a HOLD_RST released in the
-middle of a pulse's rise still loses the peak by several mV, because the switch is still partly
-on. Both stay open until the corners issue.
-
-5. An error proportional to amplitude passes the INL row
---------------------------------------------------------
-The endpoint fit removes a gain error. The linearity bench now also prints the largest held minus
-input peak over its eight amplitudes, held to 1 mV at every corner as a project row.
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - status (run C)
+   * - R1
+     - CAL at 1 MHz with X left at a rail after each decision and Cc on X: the last bits follow X's
+       history and the code ends steps off
+     - high
+     - Cc on the regulated folding node, not on X; X and the sense node preset at each bit's first
+       clock; K = 5 from the decision time
+     - pedestal_code_error (static check of c - 1, c, c + 1 on the same die); decision deck
+     - code_error +1 in some samples at every corner (pending: the search truncates and a limit
+       cycle moves each read, F40); decision time 1.64 us worst (ff_hot), doc/runs.md
+   * - R2
+     - open-loop M5 overpowers the reset switch in CAL; READY with no pulse
+     - high
+     - M5's gate clamped in CAL and HOLD; CAL leaves through the strong leg, the taper and a dead
+       clock
+     - capture h_minus_vbl_calx_mv and function_ready; pedestal_ready_quiet
+     - met: READY quiet in 30 of 30 samples
+   * - R3
+     - a positive buffer offset leaves M5 off at baseline; X at a rail after reset loses a 15 mV
+       pulse
+     - high
+     - RESET closes the loop against the switch to VRST = VBL - 20 mV; keep-alive sink in TRACK
+     - capture x_track_v; seq_small_after_reset
+     - met: 15 mV pulse 2 us after HOLD_RST held within +0.11 to +0.14 mV
+   * - R4
+     - Miller compensation on X loses the loop near the peak
+     - high
+     - indirect Miller from H into the folding node
+     - loop: phase_margin and the 10 %, 3 %, 1 %, RESET rows; max_error
+     - phase_margin 61.0 to 68.2 deg (met); 10 % 51 to 61, RESET 58 to 66 (met, stretch); 3 % 34
+       to 47 and 1 % 17 to 28 deg (missed, stretch)
+   * - R5
+     - a wide output device kicks H when the loop opens
+     - medium
+     - fixed-gate cascode M6, M5 W = 1 L = 0.5
+     - capture h_step_mv; loop cgd_m5_ff, cgd_m6_ff
+     - step on H 0.74 to 0.76 mV in the 200 ns after the peak (part of the overshoot, F37); Cgd
+       of M5 0.21 to 0.22 fF, of M6 0.82 to 0.88 fF
+   * - R6
+     - reset mid-tail holds a ghost peak; a second pulse before reset moves H
+     - high
+     - READY latched in the logic, input frozen from READY until TRACK, release at least 7 us
+       after a full-scale peak, amplitudes not in rising order
+     - sequence rows at every corner
+     - second pulse and READY latch met; mid-rise cases missed (pending)
+   * - R7
+     - logic up before VDDA: CAL on a dead comparator ends at a rail with CAL_DONE
+     - high
+     - RST_N released 20 us after the supplies and IBIAS; CAL_ERR when the search saw one answer
+     - powerup deck in both orders (by hand); logic bench with cal_cmp stuck (not built)
+     - doc/runs.md; logic bench pending
+   * - R8
+     - whole-circuit runs do not fit CI
+     - medium
+     - RTL in d_cosim with kit buffers at the boundary; one device a DAC bit
+     - run times
+     - capture 35 s alone at tt; run C 7 min 39 s on 8 cores, 52 core-minutes
+   * - case 1
+     - upward leakage at baseline integrates until READY fires
+     - high
+     - keep-alive sink of 0.4 to 0.6 nA in TRACK, above the leakage at 70 C
+     - leak_downward; core_h_leak on the extracted core; pedestal_ready_quiet
+     - met: 334 to 448 pA out of H with M5 clamped; extracted core +6.9 to +8.5 pA in HOLD
+   * - case 2
+     - a trim found cold no longer cancels hot
+     - medium
+     - the README's rule for rerunning CAL, from the measured shift
+     - temperature_shift (DC, 30 samples)
+     - -0.56 to +0.53 mV from -20 to 70 C
+   * - case 3
+     - the compensation loop through the buffer is not covered
+     - medium
+     - Cc from H, so the buffer is outside that loop; the local loop gets its own row
+     - inner_phase_margin
+     - missed: 39.7 deg at 10 %, and about 0 deg at 100 % once the phase is unwrapped (F35)
+   * - case 4
+     - the reset switch cannot release quietly and clear 1 V fast
+     - high
+     - strong and weak legs, the taper inside a HOLD_RST of at least 5 us, no gate RC
+     - seq_after_large at every corner; handover rows
+     - met: +0.23 to +0.30 mV; M5 at 0.04 nA or less and 0.04 fC at TRACK entry
+   * - case 5
+     - a gain error passes the INL row
+     - medium
+     - max_error row beside the INL
+     - linearity
+     - INL 0.17 to 0.22 mV (met); max_error 1.058 mV at ff_hot (missed, pending, F37 to F39)
+   * - C1
+     - gain at X too low, so the offset CAL nulls differs from the one TRACK settles at
+     - high
+     - every X-side device saturated over X's range; replica trips at the keep-alive current; the
+       CAL-only current removed; the top mirror's triode that made +6 mV of systematic offset found
+       (F18)
+     - calpoint; pedestal
+     - met: 0.001 to 0.023 mV; pedestal -0.004 to +0.37 mV over 30 samples (stretch 0.5 met)
+   * - C2
+     - the untrimmed copy ran at half bias and the pedestal was read before the loop settled
+     - high
+     - the untrimmed value read on the same die at code 64; the slope at the read printed
+     - pedestal_untrimmed; pedestal_settled
+     - untrimmed -1.96 to +4.50 mV; slope missed at tt and ss_cold (limit cycle, F40)
+   * - C3
+     - releasing the reset switch at 0.8 uA puts 3.5 mV on H; the slow gate RC drained H
+     - high
+     - two-leg switch with no gate RC, taper, TRACK after the weak leg opens
+     - handover_current, handover_charge; sequence cases
+     - met (see case 4)
+   * - C4
+     - 309 unit instances made every run slow; unit sigma near 9 %
+     - medium
+     - one device a bit with mult = m; units of 20 um2 for a mid-scale DNL sigma near 0.3 LSB
+     - trimdac; pedestal_code_error
+     - met: bit errors 1.08 to 1.15 %; 23 devices
+   * - C5
+     - runs die in the co-simulation with a time reversal
+     - high
+     - cause found (F17); logic outputs delayed by the benches' largest step
+     - every whole-circuit run
+     - no run of run C died
+   * - C6
+     - the linearity bench read small pulses in TRACK
+     - medium
+     - each value read 1 us after its own READY
+     - linearity, sequence
+     - met: reads 2.1 to 2.3 us before each window closes
+   * - C7
+     - the keep-alive sink costs the small pulses
+     - medium
+     - sink of 0.4 to 0.6 nA, under the 0.86 nA budget
+     - max_error at 15 mV; leak_downward
+     - +0.15 mV at 15 mV (ff_hot)
+   * - C8
+     - low margin at low current, and Cc is not the cure
+     - high
+     - faster boost amplifiers (F20); C_X kept small; Cc raised and dropped (F37, F38)
+     - loop rows; max_error
+     - open: 3 % and 1 % margins missed (stretch), max_error pending
+   * - D1
+     - a replica at the keep-alive current decides too slowly
+     - high
+     - X preset to a trip diode of 40 copies of M5 and the first sense inverter auto-zeroed
+     - decision deck
+     - 1.64 us worst at ff_hot, so K = 5 at 1 MHz and CAL in 35 us
+   * - D2
+     - the taper and dead time need a clock the plan let stop
+     - high
+     - CLK must run from HOLD_RST's rise until TRACK; the benches give it for the whole run
+     - sequence, capture
+     - met with the clock running; a stopped clock is for the logic bench (not built)
+   * - D3
+     - the lag budget was wrong by 2x
+     - medium
+     - tau taken at 3 % and printed
+     - loop_tau_3pct; max_error
+     - tau 40.8 to 45.4 ns (missed, stretch)
+   * - D4
+     - the hand-over budget was wrong by 10x
+     - high
+     - taper to 40 nA through 0.5 MOhm before the weak leg opens
+     - handover rows
+     - met
+   * - D5
+     - CI time on the extracted core
+     - medium
+     - shorter runs (one device a DAC bit)
+     - run times
+     - schematic only so far: the extracted core is not in the whole-circuit benches (pending)

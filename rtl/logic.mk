@@ -22,8 +22,7 @@ $(LOGIC_DIR)/pdh_cal.spice: $(LOGIC_DIR)/pdh_cal.v tools/netlist_to_spice.py
 	  --kit-spice $(LOGIC_SPICE) --liberty $(LOGIC_LIB)
 
 # The RTL compiled for Icarus, which ngspice's d_cosim runs inside the whole-circuit benches
-# (spice/pdh_cal_cosim.spice): the plan's stand-in for the kit-cell netlist when a whole-circuit
-# run exceeds its time ceiling (docs/review.md, R8).
+# (spice/pdh_cal_cosim.spice) in place of the kit-cell netlist, whose runs were too slow.
 logic: $(LOGIC_DIR)/pdh_cal.vvp
 $(LOGIC_DIR)/pdh_cal.vvp: rtl/pdh_cal.sv
 	@command -v iverilog >/dev/null || { echo "make: iverilog is needed for the logic's co-simulation and was not found on PATH" >&2; exit 2; }

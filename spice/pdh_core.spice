@@ -1,5 +1,3 @@
-* pdh_core: op-amp, hold capacitor Ch, trim DAC, and the input switches SWI and SWF; the cell that
-* is drawn in Magic. Until it is drawn, H carries an estimated wire load.
 * SWF's output (swf) and the op-amp's (-) input (inn) are separate ports, tied in pdh_analog, so
 * that the loop bench can break the loop there on the drawn core too.
 .subckt pdh_core vdda vssa vin vbl vout swf inn h ib_op ib_dac
@@ -12,6 +10,7 @@ xop vdda vssa inp inn h ib_op trim_l trim_r cal calb preset frzb sense pdh_opamp
 xdac vdda vssa ib_dac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 trim_l trim_r pdh_trimdac
 * Ch: 10 pF of MIM, 70 um square, bottom plate to vssa; kT/C is 20 uV
 xch h vssa sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
-* estimated wire load on H until drawn: 60 um of metal to the buffer, the reset switch and Cc
+* estimated wire load on H for the schematic runs (the drawn core replaces it): 60 um of metal to
+* the buffer, the reset switch and Cc
 cwh h vssa 15f
 .ends

@@ -1,57 +1,72 @@
 # pdh: self-calibrating peak detect and hold, SKY130
 
-pdh is product IP for the spectroscopy channel of a handheld gamma-ray spectrometer: it captures
+pdh is product IP for the spectroscopy channel of a handheld gamma-ray spectrometer. It captures
 the peak of a 2 us semi-Gaussian (CR-RC^4) shaper pulse, 15 mV to 1.0 V above a 0.3 V baseline,
 and holds it to 1 mV (one LSB of the 10-bit ADC that follows) until the ADC has read it. At
 start-up a successive-approximation search nulls the op-amp's offset with the output buffer
 inside the loop. All analog blocks are 3.3 V g5v0d10v5 devices; the calibration logic is
 sky130_fd_sc_hd at 1.8 V. In the whole-circuit benches the logic's RTL runs in Icarus inside
-ngspice (XSPICE d_cosim) behind kit buffers, the plan's fall-back for run time (docs/review.md, R8);
-every analog block is transistors.
+ngspice (XSPICE d_cosim) behind kit buffers; every analog block is transistors.
 
 ```
  VIN --+--[SWI]--(+) OPAMP (folded cascode, PMOS pair) X --[M5]--[M6]--+-- H --[Ch 10 pF]-- VSSA
        |   VBL--'   trim DAC -> folding nodes    Cc: H -> folding node |
-       |          (-)<--[SWF]--+                 M5 clamp, X preset,   +--[RST]-- VRST = VBL - 20 mV
+       |          (-)<--[SWF]--+                 M5 clamp, X preset,   +--[RST strong | weak]-- VRST
        |                       |                 replica sense (CAL)   |   keep-alive sink (TRACK)
        |                       +---------------------------------------+--[BUF]--+-- VOUT -> ADC
        +---------------------------(+)[CMP](-)-----------------------------------+
-                                       ready_raw -> pdh_cal (SAR, modes, READY latch) -> READY
+                                       ready_raw -> pdh_cal (SAR, reset taper, READY latch) -> READY
 ```
 
-Blocks and ports: docs/blocks.md. Requirements and the plan are the specification and the
-architecture of the project's shared documents; the design review's findings and where each is
-answered: docs/review.md; design failures and their fixes: docs/failures.md.
+Blocks, ports and the logic's signals: doc/blocks.md. The design review's findings and where each
+is answered: doc/design_review.rst. Design failures and their fixes: doc/failures.md. Runs made by
+hand outside CI (decision time, power-up orders, crossings): doc/runs.md.
 
 ## Results
 
-All figures schematic (no block is drawn yet), from the runs named under the table
-(issue 2, first cut). `make test` writes the full table with every corner into
-build/signoff/pdh/spec/table.md; what is not met yet is listed, with its figure, in signoff/pending.
+All figures are schematic: the core is drawn and passes its own sign-off (signoff/pdh_core.toml,
+DRC, LVS and its leakage row on the extracted core), but the whole-circuit benches do not simulate
+its extraction yet. Run C is `signoff run signoff/pdh.toml` on the commit "Results of run C in
+README, review table and pending list": tt, ss_cold and ff_hot, 10 mismatch samples a corner for the
+pedestal rows, 7 min 39 s on 8 cores (52 core-minutes). The full table with every corner is
+written into build/signoff/pdh/spec/table.md; what is not met stands in signoff/pending.
 
-| row | limit | figure (worst of tt, ss_cold, ff_hot) | status |
+| row | limit | tt / ss_cold / ff_hot | status |
 |---|---|---|---|
-| function_tt: held - peak, 0.5 V, tt | +-1.0 mV | -0.09 mV | met |
-| function: the same, every corner | +-1.0 mV | -0.17 to +0.50 mV | met |
-| function_ready | 1 | 1 | met |
-| inl: endpoint fit, 8 amplitudes | 1.0 mV | 0.12 to 0.49 mV | met |
-| max_error (project): held - peak, 8 amplitudes | +-1.0 mV | -0.56 to +0.94 mV | met |
-| pedestal, after CAL, 10 samples a corner | +-1.5 mV | -0.56 to +3.4 mV (28 of 30 runs; 2 died in the co-simulation) | missed, pending |
-| droop at 70 C, 10 us | +-10 uV/us | +1.6 to +1.7 uV/us (schematic; extracted core not drawn) | met on the schematic |
-| noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 47.6 to 54.8 uV | met |
-| phase_margin at 9.2 uA | 45 deg | 52.2 to 59.4 deg | met |
-| phase margin at 10%, 1%, RESET (stretch) | 45 deg | 31 / 19 / 35 deg worst | missed (stretch) |
-| power at tt | 300 uW | 207 uW | met |
-| buffer_phase_margin | 60 deg | 67.5 to 70.2 deg | met |
-| pedestal_ready_quiet (project) | 1 | READY fired in 1 of 28 finished samples | missed, pending |
-| sequence (project, tt): second pulse, READY latched, 50 mV after 1.0 V | +-1.0 mV, 1 | -0.07 mV, 1, -0.41 mV | met |
-| sequence: HOLD_RST released mid-rise | +-1.0 mV | -10.5 mV | missed, pending |
-| model_match, logic_bench, logic_reset, flow_* | | not built (issue 3) | pending |
+| function (held - peak, 0.5 V) | +-1.0 mV | +0.63 / +0.49 / +0.77 mV | met |
+| function_ready | 1 | 1 / 1 / 1 | met |
+| inl (endpoint fit, 8 amplitudes) | 1.0 mV | 0.20 / 0.17 / 0.22 mV | met |
+| pedestal after CAL, 10 samples a corner | +-1.5 mV (stretch 0.5) | +0.01..+0.37 / +0.02..+0.33 / -0.004..+0.36 mV | met, stretch met |
+| pedestal before trim | reported | -1.75..+4.10 / -1.96..+4.50 / -1.73..+3.79 mV | |
+| droop at 70 C, 10 us | +-10 uV/us (stretch 2) | +1.08 / +0.87 / +1.26 uV/us | met on the schematic (extracted core pending) |
+| noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 34.1 / 31.4 / 36.2 uV | met |
+| phase_margin at 9.2 uA | 45 deg | 65.0 / 68.2 / 61.0 deg | met |
+| power at tt | 300 uW | 204 uW | met |
+| buffer_phase_margin | 60 deg | 68.8 / 67.5 / 70.2 deg | met |
+| max_error (project): held - peak, 8 amplitudes | +-1.0 mV | +0.81 / +0.62 / +1.06 mV | missed at ff_hot, pending |
+| CAL against TRACK offset (project, C1) | +-0.2 mV | 0.002 / 0.001 / 0.023 mV | met |
+| trim DAC bits (project, C4) | 2 % | 1.11 / 1.08 / 1.15 % | met |
+| hand-over at TRACK entry (project, D4) | 50 nA, 2 fC | 0.0004 / 0.0000 / 0.04 nA; 0.03 / 0.03 / 0.04 fC | met |
+| sequence (project): second pulse, READY latch, 50 mV after 1.0 V, 15 mV after HOLD_RST | +-1.0 mV | every case within +0.11 to +0.79 mV | met |
+| sequence: mid-rise cases | +-1.0 mV | -37 to -414 mV | missed, pending |
+| pedestal settled, code error (project) | 10 uV/us, 0 | limit cycle at tt and ss_cold; +1 in some samples | missed, pending |
+| inner loop margin (project) | 45 deg | 41.5 / 44.9 / 39.7 deg at 10 %, about 0 at 100 % | missed, pending |
+| model_match, logic_bench, logic_reset, flow_* | | not built | pending |
 
-Run B: `signoff run signoff/pdh.toml` of the commit "Trim DAC of identical unit devices ...", all
-rows at tt, ss_cold and ff_hot with 30 pedestal samples, 30 min 34 s on 8 cores (220 core-minutes),
-schematic, with the logic's RTL co-simulated. Picture of the capture run at tt (`signoff sim
-signoff/pdh.toml capture --corner tt`, schematic, before the DAC change): docs/plots/capture_tt.png.
+## Timing
+
+| quantity | value |
+|---|---|
+| CLK | 1 MHz; it must run during CAL and from HOLD_RST's rise until TRACK, and may stop in TRACK and HOLD |
+| RST_N release | at least 20 us after VDDA, VDDD and IBIAS are up (the trim DAC's bias settles in about 15 us) |
+| CAL | 7 bits of 5 clocks, then 2 clocks of strong reset, 2 of weak leg and one dead clock: TRACK and CAL_DONE 41 clocks after RST_N |
+| HOLD_RST | at least 5 us; released at least 7 us after the peak of a full-scale pulse, and after the ADC has read |
+| after HOLD_RST rises | strong leg at once, then 2 clocks of strong leg and 2 of weak leg from the next clock |
+| after HOLD_RST falls | the weak leg opens at once; TRACK begins at the next clock (0 to 1 us) |
+| pulses held | a pulse whose peak comes after TRACK entry; TRACK in the middle of a rise is not yet held (pending) |
+| READY | about 0.4 us after a 0.5 V peak, up to 1.9 us after the smallest peaks (linearity bench) |
+| read | at least 1 us after READY |
+| rerunning CAL | the trimmed pedestal moves by at most 0.56 mV from -20 to 70 C (30 samples), so the 1.5 mV row holds over the whole range without a new CAL; to keep the 0.5 mV stretch, pulse RST_N after a change of more than 20 C |
 
 ## The two commands
 
@@ -60,23 +75,27 @@ signoff/pdh.toml capture --corner tt`, schematic, before the DAC change): docs/p
     make test     # the project's own tests, then `signoff run` on every configuration in signoff/
 
 Both build what they need first (`make`: xschem netlists of the leaf cells, the logic synthesised
-by Yosys onto sky130_fd_sc_hd and written as a kit-cell SPICE netlist). `.ci/run` installs the
-Python packages and calls `make test`.
+by Yosys onto sky130_fd_sc_hd and written as a kit-cell SPICE netlist, its Icarus builds, and the
+drawn core from Magic). `.ci/run` installs the Python packages and calls `make test`.
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`), with
-ngspice, xschem and Yosys, and the SKY130 kit in $PDK_ROOT. signoff judges every figure against
-the locked rows in signoff/pdh.limits.toml; only a last line of SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+ngspice, xschem, Yosys, Icarus, Magic, netgen and KLayout, and the SKY130 kit in $PDK_ROOT. signoff
+judges every figure against the locked rows in signoff/pdh.limits.toml; only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending.
 
 ## Layout of the repository
 
     xschem/       leaf cells (schematic and symbol), the source of each block
-    spice/        pdh_core.spice and pdh_top.spice, hand-written levels above the leaf cells
+    spice/        pdh_core, pdh_analog and pdh_top, hand-written levels above the leaf cells, and
+                  the co-simulated logic's boundary
     rtl/          pdh_cal.sv (calibration logic), its synthesis script and make rules
-    benches/      plain ngspice decks, their shared fixtures, and inl.py (endpoint-fit INL)
     layout/       pdh_core.tcl (the drawn core, Magic), its make rules, the core's leakage bench,
                   coupling.py (coupling of every net to one net, from an extracted netlist)
-    signoff/      pdh.toml (benches, cells, project rows), pdh.limits.toml (locked), pending
-    tests/        short tests of the project's own measurements
-    tools/        netlist_to_spice.py (logic netlist), plot_capture.py, drafting scripts
-    docs/         blocks, review table, failures
+    benches/      plain ngspice decks, their fixtures, inl.py (endpoint-fit INL), the pedestal
+                  bench's logic wrapper, and crossings.toml for the by-hand crossings
+    signoff/      pdh.toml and pdh_core.toml (benches, cells, rows, faults), pdh.limits.toml
+                  (locked), pending
+    tests/        short tests of the project's own measurements, their cases, and the faults
+    tools/        netlist_to_spice.py (logic netlist), plot_capture.py
+    doc/          blocks, design review, failures, runs, plots

@@ -1,0 +1,55 @@
+# Runs made by hand, outside CI
+
+These benches are too long for CI or have no row of their own. Each was run once on commit d808111
+(schematic, nominal devices unless a sample is named), and the figures below are copied from what
+it printed.
+
+## CAL decision time (R1, D1)
+
+`signoff sim signoff/pdh.toml decision --corner tt,ss_cold,ff_hot` starts X from each rail with the
+input half a step (0.15 mV) from the null and prints the time the sense output needs to settle.
+
+| corner | from below (us) | from above (us) | decision_us |
+|---|---|---|---|
+| tt | 0.11 | 0.45 | 0.45 |
+| ss_cold | 0.13 | 0.001 | 0.13 |
+| ff_hot | 0.12 | 1.64 | 1.64 |
+
+We chose K = 5 clocks a bit at 1 MHz: the 4 us after the preset clock is twice the worst 1.64 us at
+ff_hot. CAL then takes 35 clocks, and TRACK begins 41 clocks after RST_N.
+
+## Power-up in both orders (R7)
+
+`signoff sim signoff/pdh.toml powerup --corner ss_cold,ff_hot --at vdda_first=0,1`.
+
+| corner | order | CAL_DONE | CAL_ERR | held - peak, 0.5 V pulse |
+|---|---|---|---|---|
+| ss_cold | VDDD and RST_N before VDDA | 0 | 1 | no pulse held (READY never rises) |
+| ss_cold | VDDA first | 1 | 0 | +0.49 mV |
+| ff_hot | VDDD and RST_N before VDDA | 0 | 1 | no pulse held (READY never rises) |
+| ff_hot | VDDA first | 1 | 0 | +0.77 mV |
+
+With the logic released before VDDA the search sees one answer only, CAL_ERR rises and CAL_DONE
+stays low, as the datasheet order requires; powerup_ok is 1 in all four runs.
+
+## Crossings
+
+`signoff sim benches/crossings.toml capture loop inner buffer leak temperature --corner
+ss_cold_hv,ff_hot_lv,tt_rc_high,tt_rc_low --samples 0`: ss at VDDA 3.6 V and -20 C, ff at 3.0 V and
+70 C, and tt with resistors and capacitors both high and both low.
+
+| bench, figure | ss_cold_hv | ff_hot_lv | tt_rc_high | tt_rc_low |
+|---|---|---|---|---|
+| capture, held - peak (mV) | +0.43 | +0.85 | +0.54 | +0.69 |
+| capture, ready_ok | 1 | 1 | 1 | 1 |
+| loop, pm at 9.2 uA (deg) | 68.3 | 60.4 | 67.8 | 61.7 |
+| loop, pm at 3 % (deg) | 46.8 | 33.7 | 45.9 | 36.1 |
+| loop, pm at 1 % (deg) | 28.4 | 16.6 | 26.9 | 19.0 |
+| inner, lowest printed margin (deg) | 47.5 | 34.0 | 37.7 | 45.9 |
+| buffer, pm (deg) | 67.2 | 70.5 | 67.9 | 70.0 |
+| leak, net current out of H (pA) | 470 | 318 | 399 | 399 |
+| temperature, shift -20 to 70 C (mV) | +0.006 | +0.031 | +0.013 | +0.013 |
+
+Every run finished; the capture at ss with 3.6 V, which died in the co-simulation before its fix
+(doc/failures.md F17), now completes. The crossings add no new miss: the 3 % and 1 % margins and
+the inner loop's margin are short there as at the corners, and are open rows.
