@@ -6,8 +6,8 @@ review of the first cut (C1 to C8) and in the review of revision 2 (D1 to D5), w
 case, its severity, the fix or the reason for none, and the test or run that covers it today.
 
 Figures are schematic unless a row says extracted. "Run C" is `signoff run signoff/pdh.toml` at
-tt, ss_cold and ff_hot with 10 mismatch samples a corner for the pedestal rows (7 min 39 s on 8
-cores, 52 core-minutes); the commit it ran is named in the README. Single runs are
+tt, ss_cold and ff_hot with 10 mismatch samples a corner for the pedestal rows (6 min 40 s on 8
+cores, 46 core-minutes); the commit it ran is named in the README. Single runs are
 `signoff sim signoff/pdh.toml BENCH --corner CORNER`. Runs made by hand outside CI are in
 doc/runs.md.
 
@@ -28,8 +28,8 @@ doc/runs.md.
      - Cc on the regulated folding node, not on X; X and the sense node preset at each bit's first
        clock; K = 5 from the decision time
      - pedestal_code_error (static check of c - 1, c, c + 1 on the same die); decision deck
-     - code_error +1 in some samples at every corner (pending: the search truncates and a limit
-       cycle moves each read, F40); decision time 1.64 us worst (ff_hot), doc/runs.md
+     - code_error +1 in 17 of 30 samples (pending: the search truncates and a limit cycle moves
+       each read, F40); decision time 1.64 us worst (ff_hot), doc/runs.md
    * - R2
      - open-loop M5 overpowers the reset switch in CAL; READY with no pulse
      - high
@@ -76,7 +76,7 @@ doc/runs.md.
      - medium
      - RTL in d_cosim with kit buffers at the boundary; one device a DAC bit
      - run times
-     - capture 35 s alone at tt; run C 7 min 39 s on 8 cores, 52 core-minutes
+     - capture 35 s alone at tt; run C 6 min 40 s on 8 cores, 46 core-minutes
    * - case 1
      - upward leakage at baseline integrates until READY fires
      - high

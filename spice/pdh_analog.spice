@@ -1,5 +1,3 @@
-* pdh_analog: every analog block of the IP on VDDA, with its mode and trim inputs at VDDA levels.
-* pdh_top adds the level shifters and the logic; the block benches drive these inputs directly.
 .include pdh_core.spice
 
 .subckt pdh_analog vdda vssa vin vbl vout swf inn h ibias

@@ -1,6 +1,5 @@
-* pdh_top: the whole IP. Analog blocks on VDDA (pdh_analog), the calibration logic on VDDD, and
-* the level shifters between them. The logic is its RTL co-simulated (pdh_cal_cosim.spice);
-* build/logic/pdh_cal.spice is the same subcircuit as sky130_fd_sc_hd cells, from `make logic`.
+* The logic runs as its co-simulated RTL; build/logic/pdh_cal.spice is the same subcircuit as kit
+* cells.
 .include pdh_cal_cosim.spice
 .include pdh_analog.spice
 

@@ -28,8 +28,12 @@ All figures are schematic: the core is drawn and passes its own sign-off (signof
 DRC, LVS and its leakage row on the extracted core), but the whole-circuit benches do not simulate
 its extraction yet. Run C is `signoff run signoff/pdh.toml` on the commit "Results of run C in
 README, review table and pending list": tt, ss_cold and ff_hot, 10 mismatch samples a corner for the
-pedestal rows, 7 min 39 s on 8 cores (52 core-minutes). The full table with every corner is
+pedestal rows, 6 min 40 s on 8 cores (46 core-minutes). The full table with every corner is
 written into build/signoff/pdh/spec/table.md; what is not met stands in signoff/pending.
+
+Pictures: doc/plots/capture_tt.png is the capture at tt drawn by tools/plot_capture.py from
+`make demo` on the same commit (schematic); doc/plots/pdh_core_layout.png is the drawn core, drawn
+by layout/plot_layout.py from build/layout/pdh_core.gds.
 
 | row | limit | tt / ss_cold / ff_hot | status |
 |---|---|---|---|
@@ -49,7 +53,7 @@ written into build/signoff/pdh/spec/table.md; what is not met stands in signoff/
 | hand-over at TRACK entry (project, D4) | 50 nA, 2 fC | 0.0004 / 0.0000 / 0.04 nA; 0.03 / 0.03 / 0.04 fC | met |
 | sequence (project): second pulse, READY latch, 50 mV after 1.0 V, 15 mV after HOLD_RST | +-1.0 mV | every case within +0.11 to +0.79 mV | met |
 | sequence: mid-rise cases | +-1.0 mV | -37 to -414 mV | missed, pending |
-| pedestal settled, code error (project) | 10 uV/us, 0 | limit cycle at tt and ss_cold; +1 in some samples | missed, pending |
+| pedestal settled, code error (project) | 10 uV/us, 0 | limit cycle at tt and ss_cold; +1 in 17 of 30 samples | missed, pending |
 | inner loop margin (project) | 45 deg | 41.5 / 44.9 / 39.7 deg at 10 %, about 0 at 100 % | missed, pending |
 | model_match, logic_bench, logic_reset, flow_* | | not built | pending |
 
