@@ -7,7 +7,7 @@ case, its severity, the fix or the reason for none, and the test or run that cov
 
 Figures are schematic unless a row says extracted. "Run C" is `signoff run signoff/pdh.toml` at
 tt, ss_cold and ff_hot with 10 mismatch samples a corner for the pedestal rows (6 min 40 s on 8
-cores, 46 core-minutes); the commit it ran is named in the README. Single runs are
+cores, 46 core-minutes) on the circuits and benches of commit d808111. Single runs are
 `signoff sim signoff/pdh.toml BENCH --corner CORNER`. Runs made by hand outside CI are in
 doc/runs.md.
 
