@@ -26,9 +26,10 @@ hand outside CI (decision time, power-up orders, crossings): doc/runs.md.
 
 All figures are schematic: the core is drawn and passes its own sign-off (signoff/pdh_core.toml,
 DRC, LVS and its leakage row on the extracted core), but the whole-circuit benches do not simulate
-its extraction yet. Run C is `signoff run signoff/pdh.toml` on the circuits and benches of commit d808111 (later
-commits change only comments, documents and a fault patch's context): tt, ss_cold and ff_hot, 10 mismatch samples a corner for the
-pedestal rows, 6 min 40 s on 8 cores (46 core-minutes). The full table with every corner is
+its extraction yet. Run C is `signoff run signoff/pdh.toml` on the circuits and benches of commit
+d808111 (later commits change only comments, documents and a fault patch's context): tt, ss_cold
+and ff_hot, 10 mismatch samples a corner for the pedestal rows, 6 min 40 s on 8 cores (46
+core-minutes). The full table with every corner is
 written into build/signoff/pdh/spec/table.md; what is not met stands in signoff/pending.
 
 Pictures: doc/plots/capture_tt.png is the capture at tt drawn by tools/plot_capture.py from

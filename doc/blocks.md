@@ -48,7 +48,7 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 | trim[6:0] | trim code, 64 at reset |
 | cal | 1 in CAL, and in HOLD once READY is latched: M5's gate clamped, SWF to VBL |
 | preset | 1 in the first clock of each bit in CAL |
-| rst | strong reset leg: CAL, the clear after CAL, and HOLD_RST until the next clock after its fall |
+| rst | strong reset leg: CAL, the clear after CAL, and from HOLD_RST's rise for 2 clocks after the next clock |
 | wk | weak reset leg, on alone for the taper |
 | frz | 1 while SWI must take VBL: outside TRACK, and once READY is latched |
 | ready | latched peak-ready: set by ready_raw in TRACK, cleared only by hold_rst (and rst_n) |
@@ -59,8 +59,9 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 | phase | clocks | note |
 |---|---|---|
 | CAL | 7 bits x K = 5 | X and the sense node preset in each bit's first clock; the decision at the end of the fifth |
-| strong reset after CAL | NRST = 2 | H pulled to VRST, the loop closed against the switch |
+| strong reset | NRST = 2 | after CAL, and from the first clock after HOLD_RST rises (the strong leg is on at once) |
 | taper | NTAPER = 2 | weak leg alone: M5 brought down to the 40 nA that 20 mV drives through 0.5 MOhm |
-| dead time | NDEAD = 1 | both legs off before SWI turns to VIN |
+| weak leg held | until HOLD_RST falls | the weak leg opens as HOLD_RST falls, or at once after CAL |
+| dead time | up to the next clock | both legs off before SWI turns to VIN |
 | TRACK entry | 41 after RST_N | CAL_DONE rises |
-| after HOLD_RST falls | 3 to 4 us | strong leg until the next clock, then the taper and the dead time |
+| minimum HOLD_RST | 5 us | covers the strong reset and the taper, so TRACK begins 0 to 1 us after HOLD_RST falls |
