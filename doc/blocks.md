@@ -44,7 +44,7 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 | clk, rst_n | clock (1 MHz nominal) and asynchronous reset, active low |
 | cal_cmp | the op-amp's sense through pdh_lsdn and an inverter: 1 = code still too low, keep the bit |
 | ready_raw | the comparator through pdh_lsdn and an inverter: 1 = input below the held value |
-| hold_rst | 1 = clear the held value (RESET); its fall starts the taper |
+| hold_rst | 1 = clear the held value (RESET); its fall opens the weak leg and starts TRACK at the next clock |
 | trim[6:0] | trim code, 64 at reset |
 | cal | 1 in CAL, and in HOLD once READY is latched: M5's gate clamped, SWF to VBL |
 | preset | 1 in the first clock of each bit in CAL |
