@@ -10,7 +10,7 @@
 *   G  0.5 V pulse whose HOLD_RST falls 0.8 us after it starts, so that TRACK begins (at the next
 *      clock) about 1 us into its rise.
 * Every HOLD_RST but C's lasts the datasheet's minimum of 5 us, which covers the clear and the
-* taper, so TRACK begins at the first clock after it falls. C's lasts 1.7 us and is released 2.5 us
+* taper, so TRACK begins at the first clock after it falls. C's lasts 1.7 us and is released 0.8 us
 * before its peak, less than the datasheet allows, so TRACK comes after that peak.
 * C, E, F and G are read 1 us after their own READY, as the ADC reads them.
 * Figures: seq_second_pulse_mv, seq_midrise_mv, seq_after_large_mv, seq_small_after_reset_mv,
