@@ -9,7 +9,7 @@ Figures are schematic unless a row says extracted. "Run C" is `signoff run signo
 tt, ss_cold and ff_hot with 10 mismatch samples a corner for the pedestal rows (6 min 40 s on 8
 cores, 46 core-minutes) on the circuits and benches of commit d808111. Single runs are
 `signoff sim signoff/pdh.toml BENCH --corner CORNER`. Runs made by hand outside CI are in
-doc/runs.md.
+doc/runs.md and doc/crossings.md.
 
 .. list-table::
    :header-rows: 1

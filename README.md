@@ -20,7 +20,8 @@ ngspice (XSPICE d_cosim) behind kit buffers; every analog block is transistors.
 
 Blocks, ports and the logic's signals: doc/blocks.md. The design review's findings and where each
 is answered: doc/design_review.rst. Design failures and their fixes: doc/failures.md. Runs made by
-hand outside CI (decision time, power-up orders, crossings): doc/runs.md.
+hand outside CI (decision time, power-up orders): doc/runs.md. The crossings of supply,
+temperature and passives outside the three corners: doc/crossings.md.
 
 ## Results
 
