@@ -43,6 +43,7 @@ module pdh_cal #(
   logic [CW-1:0] clk_q;
   logic [RW-1:0] cnt_q;
   logic [6:0]    trim_q;
+  logic          armed_q;  // READY may be set
 
   // Both answers seen: bit i of the final code is the answer at bit i
   wire both_seen = (trim_q != 7'd0) && (trim_q != 7'd127);
@@ -57,7 +58,9 @@ module pdh_cal #(
       clk_q    <= '0;
       cnt_q    <= '0;
       trim_q   <= 7'b1000000;
+      armed_q  <= 1'b0;
     end else begin
+      armed_q <= 1'b0;
       case (state_q)
         S_WAIT: begin
           state_q  <= S_CAL;
@@ -110,11 +113,15 @@ module pdh_cal #(
         end
 
         // The weak leg stays on while HOLD_RST does and opens as it falls; SWI takes VIN at the
-        // next clock, so the leg is always off first.
+        // next clock, so the leg is always off first. READY is armed one clock into TRACK, because
+        // a TRACK that begins in the middle of a rise catches up with an overshoot that trips the
+        // comparator before the peak. The TRACK after CAL is armed at once, so that CLK may stop
+        // as CAL_DONE rises.
         S_WEAK: begin
           if (!hold_rst) begin
             state_q <= S_TRACK;
             done_q  <= 1'b1;
+            armed_q <= !done_q;
           end
         end
 
@@ -122,6 +129,8 @@ module pdh_cal #(
           if (hold_rst) begin
             state_q <= S_CLEAR;
             cnt_q   <= '0;
+          end else begin
+            armed_q <= 1'b1;
           end
         end
 
@@ -130,12 +139,14 @@ module pdh_cal #(
     end
   end
 
-  // READY: set by a rising ready_raw in TRACK, cleared by hold_rst and outside TRACK. The clear
-  // changes only with a register and hold_rst, so it cannot glitch in TRACK.
+  // READY: set by ready_raw once armed in TRACK, also when ready_raw is already high as the arm
+  // comes, and cleared by hold_rst and outside TRACK. The clear changes only with a register and
+  // hold_rst, so it cannot glitch in TRACK.
   wire  ready_en = (state_q == S_TRACK) & ~hold_rst;
+  wire  ready_set = ready_raw & armed_q;
   logic ready_q;
 
-  always_ff @(posedge ready_raw or negedge ready_en) begin
+  always_ff @(posedge ready_set or negedge ready_en) begin
     if (!ready_en) ready_q <= 1'b0;
     else ready_q <= 1'b1;
   end
