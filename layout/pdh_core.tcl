@@ -51,7 +51,7 @@ set opamp_devices {
 # and the two halves as {drain gate} pairs
 set matched_groups {
     pair   p 80 2  8 tail {trim_l inn} {trim_r inp}
-    sinks  n 4  10 2 vssa {trim_l nref} {trim_r nref}
+    sinks  n 4  8  2 vssa {trim_l nref} {trim_r nref}
     mirror p 40 2  4 vdda {m7a d1} {m7b d1}
 }
 

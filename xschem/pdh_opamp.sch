@@ -54,13 +54,13 @@ C {lab_pin.sym} 580 200 0 0 {name=l21 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 620 230 0 1 {name=l22 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 620 200 0 1 {name=l23 sig_type=std_logic lab=vssa}
 T {NMOS reference diode, long: sinks of low gm against the pair} 660 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 200 0 0 {name=M3a W=4 L=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 200 0 0 {name=M3a W=4 L=8 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l24 sig_type=std_logic lab=trim_l}
 C {lab_pin.sym} 1180 200 0 0 {name=l25 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1220 230 0 1 {name=l26 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 200 0 1 {name=l27 sig_type=std_logic lab=vssa}
-T {folding sink 8.3 uA: 4.2 uA left for the folding branch, above the 2.7 uA that Cc draws at 0.92 V/us, and little enough for the top stack's headroom} 1260 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 200 0 0 {name=M3b W=4 L=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {folding sink near 10.4 uA, above the tail and the trim DAC's share together: with less, a full swing of the pair cut the folding cascode off and the node saturated, which delayed the catch-up of a mid-rise TRACK and overshot it} 1260 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 200 0 0 {name=M3b W=4 L=8 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l28 sig_type=std_logic lab=trim_r}
 C {lab_pin.sym} 1780 200 0 0 {name=l29 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1820 230 0 1 {name=l30 sig_type=std_logic lab=vssa}
