@@ -62,13 +62,13 @@ by layout/plot_layout.py from build/layout/pdh_core.gds.
 
 | quantity | value |
 |---|---|
-| CLK | 1 MHz; it must run during CAL and from HOLD_RST's rise until TRACK, and may stop in TRACK and HOLD |
+| CLK | 1 MHz; it must run during CAL and from HOLD_RST's rise until one clock into TRACK, and may stop after that and in HOLD |
 | RST_N release | at least 20 us after VDDA, VDDD and IBIAS are up (the trim DAC's bias settles in about 15 us) |
 | CAL | 7 bits of 5 clocks, then 2 clocks of strong reset, 2 of weak leg and one dead clock: TRACK and CAL_DONE 41 clocks after RST_N |
 | HOLD_RST | at least 5 us; released at least 7 us after the peak of a full-scale pulse, and after the ADC has read |
 | after HOLD_RST rises | strong leg at once, then 2 clocks of strong leg and 2 of weak leg from the next clock |
-| after HOLD_RST falls | the weak leg opens at once; TRACK begins at the next clock (0 to 1 us) |
-| pulses held | a pulse whose peak comes after TRACK entry; TRACK in the middle of a rise is not yet held (pending) |
+| after HOLD_RST falls | the weak leg opens at once; TRACK begins at the next clock (0 to 1 us), and READY is armed one clock later |
+| pulses held | a pulse whose peak comes after TRACK entry; a TRACK that begins 1 us into a 0.5 V rise is held (sequence case G) |
 | READY | about 0.4 us after a 0.5 V peak, up to 1.9 us after the smallest peaks (linearity bench) |
 | read | at least 1 us after READY |
 | rerunning CAL | the trimmed pedestal moves by at most 0.56 mV from -20 to 70 C (30 samples), so the 1.5 mV row holds over the whole range without a new CAL; to keep the 0.5 mV stretch, pulse RST_N after a change of more than 20 C |

@@ -51,7 +51,7 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 | rst | strong reset leg: CAL, the clear after CAL, and from HOLD_RST's rise for 2 clocks after the next clock |
 | wk | weak reset leg, on alone for the taper |
 | frz | 1 while SWI must take VBL: outside TRACK, and once READY is latched |
-| ready | latched peak-ready: set by ready_raw in TRACK, cleared only by hold_rst (and rst_n) |
+| ready | latched peak-ready: set by ready_raw in TRACK once armed, cleared only by hold_rst (and rst_n); armed one clock into TRACK after HOLD_RST, at once after CAL |
 | cal_done, cal_err | CAL ended with a code / the search never saw both answers |
 
 ## Timing at 1 MHz
@@ -63,5 +63,6 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 | taper | NTAPER = 2 | weak leg alone: M5 brought down to the 40 nA that 20 mV drives through 0.5 MOhm |
 | weak leg held | until HOLD_RST falls | the weak leg opens as HOLD_RST falls, or at once after CAL |
 | dead time | up to the next clock | both legs off before SWI turns to VIN |
+| READY armed | 1 | after HOLD_RST only: a rising ready_raw before it is ignored, and a ready_raw already high sets READY as the arm comes |
 | TRACK entry | 41 after RST_N | CAL_DONE rises |
 | minimum HOLD_RST | 5 us | covers the strong reset and the taper, so TRACK begins 0 to 1 us after HOLD_RST falls |

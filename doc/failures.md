@@ -223,3 +223,38 @@ falls through the keep-alive sink at about 26 uV/us and M5 lifts it by about 0.1
 the pedestal read depends on the phase of the cycle by up to 0.07 mV and the slope row cannot be
 met by waiting. ff_hot settles. Not mended: the loop's gain and response with M5 at the keep-alive
 current set it.
+
+## Sequence cases
+
+**F41. READY latched on the catch-up of a mid-rise TRACK (sequence case G).** TRACK began 1.05 us
+into a 0.5 V rise with VIN 258 mV above H. X fell to 0.88 V, M5 carried 30 uA and H rose at
+2.6 V/us. VOUT passed VIN 170 ns after TRACK entry, but X stayed low for 45 ns more, so VOUT went
+130 mV above VIN. The comparator tripped, READY froze the input 0.7 us before the peak, and the
+held value read -56 mV at tt (scratch copy of the case, single run). Fix in the logic: after
+HOLD_RST, READY is armed at the first clock in TRACK, and a ready_raw that is already high sets
+it then. The TRACK after CAL is armed at once, so CLK may still stop as CAL_DONE rises. With this
+alone the case read +7.1 mV at tt and +0.49 mV at ss_cold (sequence bench). At tt a second
+catch-up overshot the peak (F42).
+
+**F42. A folding node saturated on a full swing of the pair.** The folding sinks carried 8.3 uA,
+less than the 8 uA tail together with up to 1.2 uA from the trim DAC. During the catch-up the
+whole tail went into trim_l, its regulated cascode cut off, and trim_l rose from 0.85 to 1.8 V.
+X could not recover until trim_l came back, which caused the 45 ns delay of F41. With M5 off after
+the overshoot, trim_r climbed to 1.02 V and pulled H down through Cc by 30 mV as it relaxed. That
+opened a second gap of 36 mV, and the second catch-up ended 6.6 mV above the peak. In a scratch
+copy, wider sinks kept both nodes within 20 mV of their level and left a single overshoot of
+36 mV, which VIN then passed. Fix: sinks at L = 8 instead of 10, about 10.4 uA (scaled from the
+8.3 uA, not measured). Sequence bench: seq_track_midrise +0.47 (tt) and +0.38 mV (ff_hot), with
+the other cases within -0.20 to +0.49 mV. The loop bench at tt gives 63.3 deg at full current,
+54.2 at 10 %, 38.9 at 3 %, 22.9 at 1 % and 61.4 in RESET, with tau 45.0 ns at 3 %. The linearity
+bench at ff_hot gives inl 0.19 and max_error 0.683 mV (single runs, schematic).
+
+**F43. A HOLD_RST of 1.7 us released 0.8 us before the peak (sequence case C) cannot be held.**
+At 1 MHz the clear and the taper end 2 + 2 clocks after the first clock that follows HOLD_RST's
+rise, which is 4 to 5 us after the rise. For TRACK to begin as HOLD_RST falls, the clear and the
+taper would have to fit in 1.7 us minus up to 1 us of clock phase, so no clocked taper fits. An
+untapered release opens the strong leg at about 0.8 uA of M5 current (3.5 mV, C3), and clearing a
+held 1.3 V to 1 mV on the 5 kOhm leg alone takes about 0.45 us. Even with a taper that cost no
+time at all, TRACK would begin 1.2 us into the rise with VIN 340 mV above H. That is a larger gap
+than case G, 0.8 us before the peak. Not attempted in a circuit. The row stays open. The case is
+shorter and later than the datasheet's minimum HOLD_RST allows.
