@@ -36,7 +36,7 @@ vtb0 tb0 0 {vdd}
 vpre preset 0 pwl(0 0 5u 0 5.002u {vdd} 6u {vdd} 6.002u 0)
 
 xana vdda 0 vin vbl vout swf inn h ibias_pin t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0
-+ cal calb preset frz frzb rst wk sense ready_a pdh_analog
++ 0 vdda cal calb preset frz frzb rst wk sense ready_a pdh_analog
 cadc vout 0 2p
 
 * the offset at the op-amp's (-) input: the trip offset (vdv, found first) plus a step (vstep)

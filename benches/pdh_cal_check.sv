@@ -12,6 +12,7 @@ module pdh_cal_check #(
     input  logic       ready_raw,
     input  logic       hold_rst,
     output logic [6:0] trim,
+    output logic       trim_half,
     output logic       cal,
     output logic       preset,
     output logic       rst,
@@ -39,6 +40,7 @@ module pdh_cal_check #(
       .ready_raw(ready_raw & (phase_q != 3'd3)),
       .hold_rst(hold_rst | clear_q),
       .trim(found),
+      .trim_half,
       .cal, .preset, .rst, .wk, .frz, .ready, .cal_done, .cal_err
   );
 

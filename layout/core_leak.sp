@@ -24,12 +24,12 @@ vtbl tblow 0 0
 vtb tbhigh 0 {vdd}
 
 xhigh vdda vssa vin vbl vout_h swf_h swf_h h_h ib_op ib_dac t6 tlow tlow tlow tlow tlow tlow
-+ tblow tbhigh tbhigh tbhigh tbhigh tbhigh tbhigh cal calb preset frz frzb sense_h pdh_core
++ tblow tbhigh tbhigh tbhigh tbhigh tbhigh tbhigh tlow tbhigh cal calb preset frz frzb sense_h pdh_core
 vhigh h_h 0 1.3
 vouth vout_h 0 1.3
 
 xlow vdda vssa vin vbl vout_l swf_l swf_l h_l ib_op2 ib_dac2 t6 tlow tlow tlow tlow tlow tlow
-+ tblow tbhigh tbhigh tbhigh tbhigh tbhigh tbhigh cal calb preset frz frzb sense_l pdh_core
++ tblow tbhigh tbhigh tbhigh tbhigh tbhigh tbhigh tlow tbhigh cal calb preset frz frzb sense_l pdh_core
 vlow h_l 0 0.315
 voutl vout_l 0 0.315
 

@@ -69,10 +69,12 @@ set switch_devices [concat [inswitch_devices SWI vin inp frzb frz] \
 # Trim DAC: unit PMOS sources (gate ib, source vdda) counted by drain net, and the steering pairs;
 # the bit nets are renamed from d0 to d6, which the op-amp also uses. The units stand in one array
 # of dac_rows strips of dac_columns drain-sharing pairs; ib, the reference diode, takes the pairs
-# that the bits leave.
+# that the bits leave. The two half units (the fixed one on out_l and the steered one on bith) are
+# two units in series each, drawn at strip ends.
 set dac_unit_w 2
 set dac_unit_l 10
-set dac_units {bit6 64 bit5 32 bit4 16 bit3 8 bit2 4 bit1 2 bit0 1 out_l 1}
+set dac_units {bit6 64 bit5 32 bit4 16 bit3 8 bit2 4 bit1 2 bit0 1}
+set dac_halves {out_l bith}
 set dac_reference {ib 116}
 set dac_rows 16
 set dac_columns 8
@@ -81,6 +83,7 @@ for {set k 0} {$k < 7} {incr k} {
     set w [expr {$k == 6 ? 0.84 : 0.42}]
     lappend dac_switches DSL$k p out_l t$k bit$k $w 0.5 1 DSR$k p out_r tb$k bit$k $w 0.5 1
 }
+lappend dac_switches DSLH p out_l thalf bith 0.42 0.5 1 DSRH p out_r tbhalf bith 0.42 0.5 1
 
 # Hold and compensation capacitors: name top bottom w l
 set capacitors {
@@ -90,7 +93,7 @@ set capacitors {
 
 # Ports in the order of the pdh_core subcircuit
 set ports {vdda vssa vin vbl vout swf inn h ib_op ib_dac t6 t5 t4 t3 t2 t1 t0
-           tb6 tb5 tb4 tb3 tb2 tb1 tb0 cal calb preset frz frzb sense}
+           tb6 tb5 tb4 tb3 tb2 tb1 tb0 thalf tbhalf cal calb preset frz frzb sense}
 
 # Nets of the op-amp and the DAC that are core ports under another name
 array set core_name {ib ib_op trk frzb}
@@ -290,10 +293,10 @@ proc bayer {n} {
 # DAC array. Pairs of units share a drain stripe and fill the pair slots in twos that are point
 # symmetric about the array's centre, so every bit's centroid is the centre: the bits in Bayer
 # order over the lower half, largest first, which spreads each bit evenly; a bit's odd pair
-# next to the centre; a lone unit at a strip end in the middle rows. Dummy pairs take the free
-# slots farthest from the centre, the reference the rest. Each strip ends in a dummy finger
-# where no lone unit stands.
-proc dac_array {units reference rows columns} {
+# next to the centre; a lone unit at a strip end in the middle rows, then each half unit, two
+# fingers in series with the drain outermost. Dummy pairs take the free slots farthest from the
+# centre, the reference the rest. Each strip ends in a dummy finger where no unit stands.
+proc dac_array {units halves reference rows columns} {
     if {$rows != 2 * $columns} { error "DAC array: rows must be twice the columns" }
     set order [bayer $columns]
     set slots [dict create]
@@ -334,16 +337,18 @@ proc dac_array {units reference rows columns} {
 
     set middle [expr {$rows / 2}]
     set end_places [list [list [expr {$middle - 1}] 0] [list $middle 1] [list [expr {$middle - 1}] 1] [list $middle 0]]
-    if {[llength $lone] > [llength $end_places]} { error "DAC array: too many lone units" }
-    foreach net $lone place $end_places {
-        if {$net ne ""} { dict set ends $place $net }
+    set end_units [concat [lmap net $lone {list $net}] [lmap net $halves {list $net mid_$net}]]
+    if {[llength $end_units] > [llength $end_places]} { error "DAC array: too many units at strip ends" }
+    foreach unit $end_units place $end_places {
+        if {$unit ne ""} { dict set ends $place $unit }
     }
 
     set strips {}
     for {set r 0} {$r < $rows} {incr r} {
         if {[dict exists $ends [list $r 0]]} {
-            set gates [list ib]
-            set stripes [list [dict get $ends [list $r 0]] vdda]
+            set end [dict get $ends [list $r 0]]
+            set gates [lrepeat [llength $end] ib]
+            set stripes [concat $end vdda]
         } else {
             set gates [list vdda]
             set stripes [list vdda vdda]
@@ -358,8 +363,9 @@ proc dac_array {units reference rows columns} {
             }
         }
         if {[dict exists $ends [list $r 1]]} {
-            lappend gates ib
-            lappend stripes [dict get $ends [list $r 1]]
+            set end [dict get $ends [list $r 1]]
+            lappend gates {*}[lrepeat [llength $end] ib]
+            lappend stripes {*}[lreverse $end]
         } else {
             lappend gates vdda
             lappend stripes vdda
@@ -403,10 +409,12 @@ foreach {name type d g s w l nf} $dac_switches {
     lset strip 1 [rename_nets [lindex $strip 1] dac_name]
     lappend strips_dac $strip
 }
-foreach spec [dac_array $dac_units $dac_reference $dac_rows $dac_columns] {
+# The middle stripe of a half unit joins nothing else, so it gets no terminal to route
+foreach spec [dac_array $dac_units $dac_halves $dac_reference $dac_rows $dac_columns] {
     lassign $spec gates stripes
     set strip [draw_strip p $dac_unit_w $dac_unit_l $gates $stripes]
-    lset strip 1 [rename_nets [lindex $strip 1] dac_name]
+    set terminals [lmap t [lindex $strip 1] {expr {[string match mid_* [lindex $t 0]] ? [continue] : $t}}]
+    lset strip 1 [rename_nets $terminals dac_name]
     lappend strips_dac $strip
 }
 

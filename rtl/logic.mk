@@ -2,7 +2,7 @@
 # kit-cell SPICE subcircuit that pdh_top includes. Included by the top Makefile; run from its folder.
 LOGIC_DIR    := build/logic
 LOGIC_PORTS  := vddd vssd clk rst_n cal_cmp ready_raw hold_rst trim6 trim5 trim4 trim3 trim2 trim1 trim0 \
-                cal preset rst wk frz ready cal_done cal_err
+                trim_half cal preset rst wk frz ready cal_done cal_err
 LOGIC_KIT    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LOGIC_LIB    := $(LOGIC_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_SPICE  := $(LOGIC_KIT)/spice/sky130_fd_sc_hd.spice

@@ -2,7 +2,7 @@
 // Calibration search, reset sequence and READY latch of the peak detect and hold.
 
 module pdh_cal #(
-    parameter int K      = 5,  // clocks a bit (>= 2); the first one is the preset clock
+    parameter int K      = 5,  // clocks a decision (>= 2); the first one is the preset clock
     parameter int NRST   = 2,  // clocks of the strong reset (>= 1)
     parameter int NTAPER = 2   // clocks of the weak leg alone before it may open (>= 1)
 ) (
@@ -12,6 +12,7 @@ module pdh_cal #(
     input  logic       ready_raw,
     input  logic       hold_rst,
     output logic [6:0] trim,
+    output logic       trim_half,
     output logic       cal,
     output logic       preset,
     output logic       rst,
@@ -43,10 +44,9 @@ module pdh_cal #(
   logic [CW-1:0] clk_q;
   logic [RW-1:0] cnt_q;
   logic [6:0]    trim_q;
+  logic          half_q;   // rounding step
+  logic          span_q;   // the search saw both answers
   logic          armed_q;  // READY may be set
-
-  // Both answers seen: bit i of the final code is the answer at bit i
-  wire both_seen = (trim_q != 7'd0) && (trim_q != 7'd127);
 
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_n) begin
@@ -58,6 +58,8 @@ module pdh_cal #(
       clk_q    <= '0;
       cnt_q    <= '0;
       trim_q   <= 7'b1000000;
+      half_q   <= 1'b0;
+      span_q   <= 1'b0;
       armed_q  <= 1'b0;
     end else begin
       armed_q <= 1'b0;
@@ -68,20 +70,28 @@ module pdh_cal #(
           clk_q    <= '0;
         end
 
+        // Seven sign decisions leave the code c just below the null. An eighth at c with the half
+        // unit steered (c + 1/2) rounds it: c + 1 when the code is still too low there, saturated at
+        // 127. The half unit is a ratio-matched DAC step, on for this decision only, and not an
+        // offset current sized to cancel an error.
         S_CAL: begin
           if (clk_q == CW'(K - 1)) begin
-            for (int i = 0; i < 7; i++) begin
-              if (i == int'(bit_q)) trim_q[i] <= cal_cmp;
-              else if (i + 1 == int'(bit_q)) trim_q[i] <= 1'b1;
-            end
             clk_q <= '0;
-            if (bit_q == 3'd0) begin
+            if (half_q) begin
+              if (cal_cmp && trim_q != 7'd127) trim_q <= trim_q + 7'd1;
+              span_q   <= (cal_cmp || trim_q != 7'd0) && (!cal_cmp || trim_q != 7'd127);
+              half_q   <= 1'b0;
               state_q  <= S_CLEAR;
               preset_q <= 1'b0;
               cnt_q    <= '0;
             end else begin
-              bit_q    <= bit_q - 3'd1;
+              for (int i = 0; i < 7; i++) begin
+                if (i == int'(bit_q)) trim_q[i] <= cal_cmp;
+                else if (i + 1 == int'(bit_q)) trim_q[i] <= 1'b1;
+              end
               preset_q <= 1'b1;
+              if (bit_q == 3'd0) half_q <= 1'b1;
+              else bit_q <= bit_q - 3'd1;
             end
           end else begin
             clk_q    <= clk_q + CW'(1);
@@ -93,7 +103,7 @@ module pdh_cal #(
         // and the weak leg alone for NTAPER more, after CAL and after every HOLD_RST rise alike, so
         // a HOLD_RST as long as both hides the taper.
         S_CLEAR: begin
-          if (!done_q && !both_seen) begin
+          if (!done_q && !span_q) begin
             state_q <= S_ERR;
           end else if (cnt_q == RW'(NRST - 1)) begin
             state_q <= S_TAPER;
@@ -157,15 +167,16 @@ module pdh_cal #(
   // the sequencer alone, one decision a clock, so a late edge only shifts the sequence by a clock.
   wire in_cal = (state_q == S_WAIT) || (state_q == S_CAL);
 
-  assign trim     = trim_q;
-  assign cal      = in_cal | ready_q;
-  assign preset   = preset_q;
-  assign rst      = in_cal | (state_q == S_CLEAR) | (state_q == S_ERR) |
-                    (hold_rst & (state_q != S_TAPER) & (state_q != S_WEAK));
-  assign wk       = (state_q == S_TAPER) | ((state_q == S_WEAK) & hold_rst);
-  assign frz      = (state_q != S_TRACK) | hold_rst | ready_q;
-  assign ready    = ready_q;
-  assign cal_done = done_q;
-  assign cal_err  = (state_q == S_ERR);
+  assign trim      = trim_q;
+  assign trim_half = half_q;
+  assign cal       = in_cal | ready_q;
+  assign preset    = preset_q;
+  assign rst       = in_cal | (state_q == S_CLEAR) | (state_q == S_ERR) |
+                     (hold_rst & (state_q != S_TAPER) & (state_q != S_WEAK));
+  assign wk        = (state_q == S_TAPER) | ((state_q == S_WEAK) & hold_rst);
+  assign frz       = (state_q != S_TRACK) | hold_rst | ready_q;
+  assign ready     = ready_q;
+  assign cal_done  = done_q;
+  assign cal_err   = (state_q == S_ERR);
 
 endmodule

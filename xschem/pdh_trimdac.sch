@@ -22,20 +22,16 @@ C {ipin.sym} -300 60 0 0 {name=p13 lab=tb3}
 C {ipin.sym} -300 80 0 0 {name=p14 lab=tb2}
 C {ipin.sym} -300 100 0 0 {name=p15 lab=tb1}
 C {ipin.sym} -300 120 0 0 {name=p16 lab=tb0}
-C {iopin.sym} -300 140 0 0 {name=p17 lab=out_l}
-C {iopin.sym} -300 160 0 0 {name=p18 lab=out_r}
+C {ipin.sym} -300 140 0 0 {name=p17 lab=thalf}
+C {ipin.sym} -300 160 0 0 {name=p18 lab=tbhalf}
+C {iopin.sym} -300 180 0 0 {name=p19 lab=out_l}
+C {iopin.sym} -300 200 0 0 {name=p20 lab=out_r}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=R0 W=2 L=10 nf=1 mult=116 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l0 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vdda}
 T {reference diode: 116 units at 1 uA, so a unit carries 9 to 9.7 nA; every current here is a count of this one unit, each bit one device with mult = m} 60 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MH W=2 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 30 0 1 {name=l4 sig_type=std_logic lab=out_l}
-C {lab_pin.sym} 580 0 0 0 {name=l5 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 620 -30 0 1 {name=l6 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 620 0 0 1 {name=l7 sig_type=std_logic lab=vdda}
-T {one fixed unit on out_l: code 64 gives exactly equal currents} 660 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=B6 W=2 L=10 nf=1 mult=64 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l8 sig_type=std_logic lab=d6}
 C {lab_pin.sym} 1180 0 0 0 {name=l9 sig_type=std_logic lab=ib}
@@ -162,3 +158,39 @@ C {lab_pin.sym} 1180 1000 0 0 {name=l89 sig_type=std_logic lab=tb0}
 C {lab_pin.sym} 1220 970 0 1 {name=l90 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 1220 1000 0 1 {name=l91 sig_type=std_logic lab=vdda}
 T {bit 0 to out_r while t0 = 1} 1260 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1200 0 0 {name=MF1 W=2 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 1 {name=l92 sig_type=std_logic lab=mf}
+C {lab_pin.sym} -20 1200 0 0 {name=l93 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 1170 0 1 {name=l94 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 20 1200 0 1 {name=l95 sig_type=std_logic lab=vdda}
+T {fixed half unit on out_l, upper device: two units in series give 0.50 to 0.51 of a unit with a sigma of 3.2 pct (0.02 LSB of the half step); a single W=1 L=10 device carries 1.01 units, because of the narrow-width shift (200-device checks at tt)} 60 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1200 0 0 {name=MF2 W=2 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1230 0 1 {name=l96 sig_type=std_logic lab=out_l}
+C {lab_pin.sym} 580 1200 0 0 {name=l97 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 620 1170 0 1 {name=l98 sig_type=std_logic lab=mf}
+C {lab_pin.sym} 620 1200 0 1 {name=l99 sig_type=std_logic lab=vdda}
+T {fixed half unit, lower device} 660 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1200 0 0 {name=MS1 W=2 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1230 0 1 {name=l100 sig_type=std_logic lab=ms}
+C {lab_pin.sym} 1180 1200 0 0 {name=l101 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1220 1170 0 1 {name=l102 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1220 1200 0 1 {name=l103 sig_type=std_logic lab=vdda}
+T {steered half unit, upper device: with the fixed half, exactly the old fixed unit on out_l while thalf = 0, so code 64 stays exactly zero} 1260 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1200 0 0 {name=MS2 W=2 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 1230 0 1 {name=l104 sig_type=std_logic lab=dh}
+C {lab_pin.sym} 1780 1200 0 0 {name=l105 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1820 1170 0 1 {name=l106 sig_type=std_logic lab=ms}
+C {lab_pin.sym} 1820 1200 0 1 {name=l107 sig_type=std_logic lab=vdda}
+T {steered half unit, lower device} 1860 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1400 0 0 {name=SHl W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1430 0 1 {name=l108 sig_type=std_logic lab=out_l}
+C {lab_pin.sym} -20 1400 0 0 {name=l109 sig_type=std_logic lab=thalf}
+C {lab_pin.sym} 20 1370 0 1 {name=l110 sig_type=std_logic lab=dh}
+C {lab_pin.sym} 20 1400 0 1 {name=l111 sig_type=std_logic lab=vdda}
+T {half unit to out_l while thalf = 0} 60 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1400 0 0 {name=SHr W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1430 0 1 {name=l112 sig_type=std_logic lab=out_r}
+C {lab_pin.sym} 580 1400 0 0 {name=l113 sig_type=std_logic lab=tbhalf}
+C {lab_pin.sym} 620 1370 0 1 {name=l114 sig_type=std_logic lab=dh}
+C {lab_pin.sym} 620 1400 0 1 {name=l115 sig_type=std_logic lab=vdda}
+T {half unit to out_r while thalf = 1: half a step, a ratio-matched DAC step for the rounding decision of CAL, not an offset current sized to cancel an error} 660 1360 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 380 {}
+B 4 -60 -20 60 420 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdda dir=inout}
 L 4 -80 0 -60 0 {}
 T {vdda} -55 -6 0 0 0.15 0.15 {}
@@ -59,11 +59,17 @@ T {tb1} -55 294 0 0 0.15 0.15 {}
 B 5 -82.5 317.5 -77.5 322.5 {name=tb0 dir=in}
 L 4 -80 320 -60 320 {}
 T {tb0} -55 314 0 0 0.15 0.15 {}
-B 5 -82.5 337.5 -77.5 342.5 {name=out_l dir=inout}
+B 5 -82.5 337.5 -77.5 342.5 {name=thalf dir=in}
 L 4 -80 340 -60 340 {}
-T {out_l} -55 334 0 0 0.15 0.15 {}
-B 5 -82.5 357.5 -77.5 362.5 {name=out_r dir=inout}
+T {thalf} -55 334 0 0 0.15 0.15 {}
+B 5 -82.5 357.5 -77.5 362.5 {name=tbhalf dir=in}
 L 4 -80 360 -60 360 {}
-T {out_r} -55 354 0 0 0.15 0.15 {}
+T {tbhalf} -55 354 0 0 0.15 0.15 {}
+B 5 -82.5 377.5 -77.5 382.5 {name=out_l dir=inout}
+L 4 -80 380 -60 380 {}
+T {out_l} -55 374 0 0 0.15 0.15 {}
+B 5 -82.5 397.5 -77.5 402.5 {name=out_r dir=inout}
+L 4 -80 400 -60 400 {}
+T {out_r} -55 394 0 0 0.15 0.15 {}
 T {@symname} -55 -40 0 0 0.2 0.2 {}
-T {@name} -55 385 0 0 0.2 0.2 {}
+T {@name} -55 425 0 0 0.2 0.2 {}
