@@ -7,10 +7,13 @@
 * to c + 1 and c - 1 for tstep each, and takes code 64 through tclear of HOLD_RST for tsettle more;
 * the three lengths must match the parameters of benches/pdh_cal_check.sv. Each value is read
 * 50 ns before the next step.
-.param tclk=1u trstn=20u tcal_end={trstn + 41*tclk} tdone={trstn + 40.5*tclk}
+.param tclk=1u trstn=20u tcal_end={trstn + 46*tclk} tdone={trstn + 45.5*tclk}
 .param tsettle={28*tclk} tstep={16*tclk} tclear={1*tclk}
 .param tread0={tdone + tsettle - 50n} tread1={tread0 + tstep} tread2={tread1 + tstep}
 .param tread3={tread2 + tclear + tsettle} tstop={tread3 + 0.1u}
+* the rounding decision, the eighth of CAL, ends 5 clocks before tdone: the code before rounding is
+* read half a clock earlier, with the half unit steered
+.param tsearch={tdone - 5.5*tclk}
 
 * no pulse: the input sits at the baseline; HOLD_RST stays low
 vin_src vin_src 0 0.3
@@ -21,7 +24,7 @@ bcode code 0 v = 64*u(v(trim6) - vdd_dig/2) + 32*u(v(trim5) - vdd_dig/2) + 16*u(
 + + 8*u(v(trim3) - vdd_dig/2) + 4*u(v(trim2) - vdd_dig/2) + 2*u(v(trim1) - vdd_dig/2) + u(v(trim0) - vdd_dig/2)
 
 .tran 10n {tstop} 0 50n
-.save v(vin) v(vout) v(ready) v(xdut.h) v(code) v(cal_done) v(xdut.rst)
+.save v(vin) v(vout) v(ready) v(xdut.h) v(code) v(cal_done) v(xdut.rst) v(xdut.trim_half)
 
 * READ AT THE FOUND CODE
 .meas tran t_done when v(cal_done)={vdd_dig/2} rise=1
@@ -32,6 +35,11 @@ bcode code 0 v = 64*u(v(trim6) - vdd_dig/2) + 32*u(v(trim5) - vdd_dig/2) + 16*u(
 .meas tran ready_base max v(ready) from={tcal_end} to={tread0}
 .meas tran done_end find v(cal_done) at={tread0}
 .meas tran code0 find v(code) at={tread0}
+
+* ROUNDING STEP
+.meas tran code_search find v(code) at={tsearch}
+.meas tran half_search find v(xdut.trim_half) at={tsearch}
+.meas tran half_after max v(xdut.trim_half) from={tcal_end} to={tread3}
 
 * STATIC CHECK ON THE SAME DIE: c + 1, c - 1, then code 64 (untrimmed)
 .meas tran vo_up find v(vout) at={tread1}
@@ -56,10 +64,14 @@ bcode code 0 v = 64*u(v(trim6) - vdd_dig/2) + 32*u(v(trim5) - vdd_dig/2) + 16*u(
 .meas tran buffer_offset_mv param='(vo - hh)*1000'
 .meas tran trim_code param='floor(code0 + 0.5)'
 .meas tran t_done_us param='t_done*1e6'
+.meas tran search_code param='floor(code_search + 0.5)'
+.meas tran rounded_up param='floor(code0 + 0.5) - floor(code_search + 0.5)'
+.meas tran half_seen param='half_search > vdd_dig/2 ? 1 : 0'
 .meas tran ready_quiet param='(ready_base < vdd_dig/2) && (done_end > vdd_dig/2) ? 1 : 0'
 * 0 when the found code has the smallest pedestal of c - 1, c and c + 1, -1 or +1 when a
-* neighbour is smaller; 9 when the codes at the reads are not c, c + 1, c - 1 and 64
-.meas tran codes_seen param='(abs(code1 - min(code0 + 1, 127)) < 0.5) && (abs(code2 - max(code0 - 1, 0)) < 0.5) && (abs(code3 - 64) < 0.5) ? 1 : 0'
+* neighbour is smaller; 9 when the codes at the reads are not c, c + 1, c - 1 and 64, or the half
+* unit is still steered after CAL
+.meas tran codes_seen param='(abs(code1 - min(code0 + 1, 127)) < 0.5) && (abs(code2 - max(code0 - 1, 0)) < 0.5) && (abs(code3 - 64) < 0.5) && (half_after < vdd_dig/2) ? 1 : 0'
 .meas tran code_error param='codes_seen < 0.5 ? 9 : (abs(vo_down - vi) < abs(vo - vi)) && (abs(vo_down - vi) <= abs(vo_up - vi)) ? -1 : (abs(vo_up - vi) < abs(vo - vi)) ? 1 : 0'
 
 .control

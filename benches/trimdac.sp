@@ -1,4 +1,4 @@
-* trimdac: each bit's current against its count of units, nominal devices
+* trimdac: each bit's current and the half unit's against their count of units, nominal devices
 .param vdd=3.3
 vdda vdda 0 {vdd}
 ibias vdda ibias_pin 5u
@@ -29,11 +29,14 @@ vtb3 tb3 0 {vdd}
 vtb2 tb2 0 {vdd}
 vtb1 tb1 0 {vdd}
 vtb0 tb0 0 {vdd}
+vth thalf 0 0
+vtbh tbhalf 0 {vdd}
 
-xdac vdda 0 ib_dac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 out_l out_r pdh_trimdac
+xdac vdda 0 ib_dac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 thalf tbhalf out_l out_r
++ pdh_trimdac
 
 .control
-* code 0: every unit on out_l, bits and the fixed unit, 128 units
+* code 0: every unit on out_l, bits and both half units, 128 units
 op
 let vddv = v(vdda)
 set vddset = $&vddv
@@ -56,8 +59,19 @@ foreach k 0 1 2 3 4 5 6
   alter vt$k dc = 0
   alter vtb$k dc = $vddset
 end
+
+* the steered half unit alone on out_r
+alter vth dc = $vddset
+alter vtbh dc = 0
+op
+let half_err_pct = 100*(i(vor)/($unitset*0.5) - 1)
+let aerr = abs(half_err_pct)
+let worst = $worstset
+if aerr > worst
+  set worstset = $&aerr
+end
 let unit_na = $unitset*1e9
 let dac_bit_err_pct = $worstset
-print unit_na dac_bit_err_pct
+print unit_na half_err_pct dac_bit_err_pct
 .endc
 .end
