@@ -64,7 +64,7 @@ by layout/plot_layout.py from build/layout/pdh_core.gds.
 |---|---|
 | CLK | 1 MHz; it must run during CAL and from HOLD_RST's rise until one clock into TRACK, and may stop after that and in HOLD |
 | RST_N release | at least 20 us after VDDA, VDDD and IBIAS are up (the trim DAC's bias settles in about 15 us) |
-| CAL | 7 bits of 5 clocks, then 2 clocks of strong reset, 2 of weak leg and one dead clock: TRACK and CAL_DONE 41 clocks after RST_N |
+| CAL | 7 bits and a rounding decision of 5 clocks each, then 2 clocks of strong reset, 2 of weak leg and one dead clock: TRACK and CAL_DONE 46 clocks after RST_N |
 | HOLD_RST | at least 5 us; released at least 7 us after the peak of a full-scale pulse, and after the ADC has read |
 | after HOLD_RST rises | strong leg at once, then 2 clocks of strong leg and 2 of weak leg from the next clock |
 | after HOLD_RST falls | the weak leg opens at once; TRACK begins at the next clock (0 to 1 us), and READY is armed one clock later |

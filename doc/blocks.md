@@ -25,7 +25,7 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 | cell | ports (in order) | function |
 |---|---|---|
 | pdh_opamp | vdda vssa inp inn h ib trim_l trim_r cal calb preset trk sense | folded cascode with a PMOS pair (tail 8 uA) and regulated NMOS cascodes; node X drives M5 through a transmission gate, M6 (fixed-gate PMOS cascode) from M5 to h; Cc (2.9 pF) from h into trim_r; cal = 1 clamps M5's gate to vdda and lets only the replica see X; preset = 1 ties X to the trip level and auto-zeroes the first sense inverter; sense = 1 when X is below the trip level (code still too low); trk = 1 turns on the keep-alive sink of 0.4 to 0.6 nA on h |
-| pdh_trimdac | vdda vssa ib t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 out_l out_r | 7-bit current steering into the folding nodes; bit k is one device of 2^k units (W=2 L=10, about 9.4 nA each, mult = m); tN = 1 steers bit N to out_r; one fixed unit on out_l, so code 64 is exactly zero; a step is 0.28 to 0.29 mV at the input |
+| pdh_trimdac | vdda vssa ib t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 thalf tbhalf out_l out_r | 7-bit current steering into the folding nodes; bit k is one device of 2^k units (W=2 L=10, about 9.4 nA each, mult = m); tN = 1 steers bit N to out_r; two half units (each two units in series) on out_l, one fixed and one steered to out_r by thalf = 1, so code 64 is exactly zero with thalf = 0 and thalf = 1 adds half a step; a step is 0.28 to 0.29 mV at the input |
 | pdh_inswitch | vdda vssa a b vbl sel selb | sel = 1: b = a; sel = 0: b = vbl (SWI on VIN, SWF on VOUT) |
 | pdh_rstsw | h vrst rst wk vssa | NMOS reset switch to vrst: a strong leg (rst, about 5 kOhm) and a weak leg (wk, 0.5 MOhm of poly with its switch on the vrst side) |
 | pdh_vrst | vdda vssa vbl ib vrst | vrst = vbl - 20 mV from a kit resistor and a bias current |
@@ -34,8 +34,8 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 | pdh_lsup | vdda vddd vss in out outb | cross-coupled 1.8 to 3.3 V shifter |
 | pdh_lsdn | vddd vss in out | g5v0d10v5 inverter on vddd: out = not in |
 | pdh_bias | vdda vssa ibias ib_op ib_dac ib_buf ib_cmp ib_vrst | NMOS mirror of the bench's IBIAS |
-| pdh_core | vdda vssa vin vbl vout swf inn h ib_op ib_dac t6..t0 tb6..tb0 cal calb preset frz frzb sense | op-amp, Ch (10 pF), trim DAC, SWI and SWF; swf (SWF's output) and inn are tied in pdh_analog, so that the loop bench can break the loop there on the drawn core too |
-| pdh_analog | vdda vssa vin vbl vout swf inn h ibias t6..t0 tb6..tb0 cal calb preset frz frzb rst wk sense ready_a | pdh_core, buffer, comparator, reset switch, VRST and bias |
+| pdh_core | vdda vssa vin vbl vout swf inn h ib_op ib_dac t6..t0 tb6..tb0 thalf tbhalf cal calb preset frz frzb sense | op-amp, Ch (10 pF), trim DAC, SWI and SWF; swf (SWF's output) and inn are tied in pdh_analog, so that the loop bench can break the loop there on the drawn core too |
+| pdh_analog | vdda vssa vin vbl vout swf inn h ibias t6..t0 tb6..tb0 thalf tbhalf cal calb preset frz frzb rst wk sense ready_a | pdh_core, buffer, comparator, reset switch, VRST and bias |
 
 ## Signals of the logic (rtl/pdh_cal.sv, on VDDD)
 
@@ -46,8 +46,9 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 | ready_raw | the comparator through pdh_lsdn and an inverter: 1 = input below the held value |
 | hold_rst | 1 = clear the held value (RESET); its fall opens the weak leg and starts TRACK at the next clock |
 | trim[6:0] | trim code, 64 at reset |
+| trim_half | 1 in the rounding decision of CAL alone: steers the half unit to out_r (thalf) |
 | cal | 1 in CAL, and in HOLD once READY is latched: M5's gate clamped, SWF to VBL |
-| preset | 1 in the first clock of each bit in CAL |
+| preset | 1 in the first clock of each decision in CAL |
 | rst | strong reset leg: CAL, the clear after CAL, and from HOLD_RST's rise for 2 clocks after the next clock |
 | wk | weak reset leg, on alone for the taper |
 | frz | 1 while SWI must take VBL: outside TRACK, and once READY is latched |
@@ -58,11 +59,11 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 
 | phase | clocks | note |
 |---|---|---|
-| CAL | 7 bits x K = 5 | X and the sense node preset in each bit's first clock; the decision at the end of the fifth |
+| CAL | 8 decisions x K = 5 | 7 bits, MSB first, then the rounding decision at the found code with trim_half = 1, which adds 1 to the code (at most 127) when the code is still too low; X and the sense node preset in each decision's first clock, the decision at the end of the fifth |
 | strong reset | NRST = 2 | after CAL, and from the first clock after HOLD_RST rises (the strong leg is on at once) |
 | taper | NTAPER = 2 | weak leg alone: M5 brought down to the 40 nA that 20 mV drives through 0.5 MOhm |
 | weak leg held | until HOLD_RST falls | the weak leg opens as HOLD_RST falls, or at once after CAL |
 | dead time | up to the next clock | both legs off before SWI turns to VIN |
 | READY armed | 1 | after HOLD_RST only: a rising ready_raw before it is ignored, and a ready_raw already high sets READY as the arm comes |
-| TRACK entry | 41 after RST_N | CAL_DONE rises |
+| TRACK entry | 46 after RST_N | CAL_DONE rises |
 | minimum HOLD_RST | 5 us | covers the strong reset and the taper, so TRACK begins 0 to 1 us after HOLD_RST falls |
