@@ -60,18 +60,14 @@ foreach k 0 1 2 3 4 5 6
   alter vtb$k dc = $vddset
 end
 
-* the steered half unit alone on out_r
+* the steered half unit alone on out_r, against half a unit and in steps of two units
 alter vth dc = $vddset
 alter vtbh dc = 0
 op
 let half_err_pct = 100*(i(vor)/($unitset*0.5) - 1)
-let aerr = abs(half_err_pct)
-let worst = $worstset
-if aerr > worst
-  set worstset = $&aerr
-end
+let half_err_lsb = (i(vor) - $unitset*0.5)/($unitset*2)
 let unit_na = $unitset*1e9
 let dac_bit_err_pct = $worstset
-print unit_na half_err_pct dac_bit_err_pct
+print unit_na half_err_pct half_err_lsb dac_bit_err_pct
 .endc
 .end
