@@ -26,7 +26,8 @@ doc/runs.md.
        history and the code ends steps off
      - high
      - Cc on the regulated folding node, not on X; X and the sense node preset at each bit's first
-       clock; K = 5 from the decision time
+       clock; K = 5 from the decision time; an eighth decision at the found code with a half unit
+       of the DAC steered rounds the code to the nearest
      - pedestal_code_error (static check of c - 1, c, c + 1 on the same die); decision deck
      - code_error +1 in 17 of 30 samples (pending: the search truncates and a limit cycle moves
        each read, F40); decision time 1.64 us worst (ff_hot), doc/runs.md
