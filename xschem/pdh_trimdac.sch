@@ -37,7 +37,7 @@ C {lab_pin.sym} 1220 30 0 1 {name=l8 sig_type=std_logic lab=d6}
 C {lab_pin.sym} 1180 0 0 0 {name=l9 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1220 -30 0 1 {name=l10 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1220 0 0 1 {name=l11 sig_type=std_logic lab=vdda}
-T {bit 6: 64 units; 20 um2 a unit for a unit sigma near 2.6 pct, a mid-scale DNL sigma near 0.3 LSB} 1260 -40 0 0 0.2 0.2 {}
+T {bit 6: 64 units of 20 um2; checks at tt give a unit sigma of 4.7 pct (200 devices) and a DNL sigma of 0.6 LSB from 63 to 64 (60 DACs), twice the 0.3 LSB first estimated} 1260 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=B5 W=2 L=10 nf=1 mult=32 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 1 {name=l12 sig_type=std_logic lab=d5}
 C {lab_pin.sym} 1780 0 0 0 {name=l13 sig_type=std_logic lab=ib}
