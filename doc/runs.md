@@ -15,8 +15,9 @@ input half a step (0.15 mV) from the null and prints the time the sense output n
 | ss_cold | 0.13 | 0.001 | 0.13 |
 | ff_hot | 0.12 | 1.64 | 1.64 |
 
-We chose K = 5 clocks a bit at 1 MHz: the 4 us after the preset clock is twice the worst 1.64 us at
-ff_hot. CAL then takes 35 clocks, and TRACK begins 41 clocks after RST_N.
+We chose K = 5 clocks a decision at 1 MHz: the 4 us after the preset clock is twice the worst
+1.64 us at ff_hot. CAL then takes 7 bits and the rounding decision, 40 clocks, and TRACK begins 46
+clocks after RST_N.
 
 ## Power-up in both orders (R7)
 
