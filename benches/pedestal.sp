@@ -8,7 +8,7 @@
 * the three lengths must match the parameters of benches/pdh_cal_check.sv. Each value is read
 * 50 ns before the next step.
 .param tclk=1u trstn=20u tcal_end={trstn + 46*tclk} tdone={trstn + 45.5*tclk}
-.param tsettle={28*tclk} tstep={16*tclk} tclear={1*tclk}
+.param tsettle={28*tclk} tstep={32*tclk} tclear={1*tclk}
 .param tread0={tdone + tsettle - 50n} tread1={tread0 + tstep} tread2={tread1 + tstep}
 .param tread3={tread2 + tclear + tsettle} tstop={tread3 + 0.1u}
 * the rounding decision, the eighth of CAL, ends 5 clocks before tdone: the code before rounding is
