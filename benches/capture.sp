@@ -3,8 +3,9 @@
 * co-simulated behind kit buffers on VDDD (spice/pdh_cal_cosim.spice).
 * Prints peak_error_mv (held peak minus input peak), ready_ok, the trim code and the review's
 * diagnostics: H - VBL at CAL exit (R2), V(X) at TRACK entry (R3), the step on H in the 200 ns
-* after the input's peak (R5), M5's current and the charge it puts on H in the 200 ns after TRACK
-* entry (D4), and the kick on VIN when the input freezes at READY.
+* after the input's peak (R5), M5's current when the weak reset leg hands H over to the loop and the
+* charge that the hand-over leaves on Ch by 200 ns after TRACK entry (D4), and the kick on VIN when
+* the input freezes at READY.
 .include top_fixture.spice
 
 .param vdd=3.3 vdd_dig=1.8
@@ -19,10 +20,10 @@ bsrc vin_src 0 v = 0.3 + (time > tpulse ? amp*pow((time-tpulse)/tp, 4)*exp(4*(1-
 vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+5u} {vdd_dig} {thold+5u+2n} 0)
 
 .tran 10n {tstop} 0 50n
-.save v(vin) v(vout) v(ready) v(cal_done) v(cal_err) v(xdut.h) v(xdut.xana.xcore.xop.x) v(vbl)
+* X is probed by its name in the extracted core (xop/x is written xop_x there).
+.save v(vin) v(vout) v(ready) v(cal_done) v(cal_err) v(xdut.h) v(xdut.xana.xcore.xop_x) v(vbl)
 + v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.cal) v(xdut.rst) v(xdut.wk)
-+ v(xdut.frz) i(vdda) i(ibias) v(vin_src) @m.xdut.xana.xcore.xop.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xana.xcore.xop.xm6.msky130_fd_pr__pfet_g5v0d10v5[id]
++ v(xdut.frz) i(vdda) i(ibias) v(vin_src) @m.xdut.xana.xrst.xmwk.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 * the input peak, before READY: the input switch kicks the 1 kOhm source when it freezes the input
 .meas tran vin_peak max v(vin) from={tpulse} to={tpeak + 0.1u}
@@ -45,7 +46,7 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+5u} {vdd_dig} {th
 .meas tran t_ready when v(ready)={vdd_dig/2} rise=1
 .meas tran h_calx find v(xdut.h) when v(xdut.cal)={vdd_dig/2} fall=1
 .meas tran vbl_calx find v(vbl) when v(xdut.cal)={vdd_dig/2} fall=1
-.meas tran x_track find v(xdut.xana.xcore.xop.x) when v(xdut.frz)={vdd_dig/2} fall=1
+.meas tran x_track find v(xdut.xana.xcore.xop_x) when v(xdut.frz)={vdd_dig/2} fall=1
 
 * Power over one capture cycle, TRACK entry to the end: IBIAS is fed from VDDA, so VDDA's current
 * holds it; VDDD (the logic) is excluded
@@ -68,18 +69,31 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+5u} {vdd_dig} {th
 run
 wrdata capture.dat v(vin) v(vout) v(ready) v(xdut.h)
 
-* HANDOVER AT TRACK ENTRY: FRZ falls after the dead clock that ends the reset after CAL (D4).
-* M5's current reaches H through its cascode M6, so the charge is M6's drain current into H. The
-* kit's PMOS reads a positive id when it conducts.
-let m5_id = @m.xdut.xana.xcore.xop.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]
-let m6_into_h = @m.xdut.xana.xcore.xop.xm6.msky130_fd_pr__pfet_g5v0d10v5[id]
+* HANDOVER AFTER CAL (D4): the weak leg opens, a dead clock follows, then FRZ falls and TRACK
+* begins. The extracted core keeps no device names, so M5 is read through what is outside it.
+* While the weak leg is on, M5's current leaves through the leg (the reset switch's MWK, outside the
+* core) or charges Ch, so M5's current at the hand-over is the leg's mean current over the 500 ns
+* before it opens plus Ch times the mean slope of H there. The window ends 10 ns early, before the
+* up-shifter moves the leg's gate, and the means ride over the loop's ripple on H during the taper.
+* The charge is Ch's nominal 10 pF times the step of H from its mean in that window to 200 ns after
+* TRACK entry, so it covers the dead clock. The kit's NMOS reads a positive id when it conducts from
+* H to VRST.
+let ch_nominal = 10e-12
+let leg_current = @m.xdut.xana.xrst.xmwk.msky130_fd_pr__nfet_g5v0d10v5[id]
+let leg_open = 0
 let track_entry = 0
+meas tran leg_open when v(xdut.wk)=$&logic_level fall=1
 meas tran track_entry when v(xdut.frz)=$&logic_level fall=1
+let window_end = leg_open - 10n
+let window_start = window_end - 500n
 let handover_end = track_entry + 200n
-meas tran m5_id_track find m5_id at=$&track_entry
-meas tran m5_charge_track integ m6_into_h from=$&track_entry to=$&handover_end
-let m5_track_na = m5_id_track*1e9
-let m5_track_charge_fc = m5_charge_track*1e15
+meas tran leg_current_mean avg leg_current from=$&window_start to=$&window_end
+meas tran h_window_start find v(xdut.h) at=$&window_start
+meas tran h_window_end find v(xdut.h) at=$&window_end
+meas tran h_window_mean avg v(xdut.h) from=$&window_start to=$&window_end
+meas tran h_handover_end find v(xdut.h) at=$&handover_end
+let m5_track_na = (leg_current_mean + ch_nominal*(h_window_end - h_window_start)/500n)*1e9
+let m5_track_charge_fc = ch_nominal*(h_handover_end - h_window_mean)*1e15
 print m5_track_na m5_track_charge_fc
 
 * KICK ON VIN WHEN THE INPUT FREEZES AT READY, against the source's own voltage

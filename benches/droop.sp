@@ -4,7 +4,6 @@
 * and the window starts at least 1 us after it); HOLD_RST; a 15 mV pulse (H holds 0.315 V) and its
 * 10 us of hold; held_both checks that READY is high at the start of both windows.
 * droop_uv_per_us is the one of the two with the larger magnitude, with its sign.
-* Schematic: the core is not drawn yet, so the extracted droop that the row asks for is pending.
 .include top_fixture.spice
 
 .param vdd=3.3 vdd_dig=1.8

@@ -3,10 +3,12 @@
 * baseline and the keep-alive sink on (frz = 0), and H held at 0.3 V by a bench source. The current
 * that source gives is the net of every leakage on H and the keep-alive sink: it must flow out of H
 * (downward), or H creeps up until READY fires with no pulse. The row sets 70 C.
-* Figures (fA): leak_down_fa, the net downward current; keepalive_fa, the sink's own current;
-* m6_drain_fa, the current that M6's drain puts into H from the clamped M5 (positive: into H).
+* Figures (fA): leak_down_fa, the net downward current; keepalive_fa, the sink's own current, read
+* as the change when frz turns the sink off; rest_up_fa, the net current into H with the sink off,
+* from every other device on H (M6's drain from the clamped M5 among them). The extracted core keeps
+* no device names, so both are read at the bench source.
 .include core_fixture.spice
-.param vdd=3.3
+.param vdd=3.3 sink_on=1
 
 vdda vdda 0 {vdd}
 ibias vdda ibias_pin 5u
@@ -18,8 +20,8 @@ rsrc vin_src vin 1k
 * MODE LEVELS: M5 clamped and SWF on VBL (cal), input switch on VIN and keep-alive on (no frz)
 vcal cal 0 {vdd}
 vcalb calb 0 0
-vfrz frz 0 0
-vfrzb frzb 0 {vdd}
+vfrz frz 0 {(1 - sink_on)*vdd}
+vfrzb frzb 0 {sink_on*vdd}
 vrst rst 0 0
 
 * CODE 64
@@ -46,8 +48,15 @@ vh h 0 0.3
 .control
 op
 let leak_down_fa = -i(vh)*1e15
-let keepalive_fa = @m.xcore.xana.xcore.xop.xmk2.msky130_fd_pr__nfet_g5v0d10v5[id]*1e15
-let m6_drain_fa = @m.xcore.xana.xcore.xop.xm6.msky130_fd_pr__pfet_g5v0d10v5[id]*1e15
-print leak_down_fa keepalive_fa m6_drain_fa
+set leak_down = "$&leak_down_fa"
+print leak_down_fa
+
+* SINK OFF: frz = 1 also moves SWI to VBL, which is the input's level here
+alterparam sink_on=0
+reset
+op
+let rest_up_fa = i(vh)*1e15
+let keepalive_fa = $leak_down + rest_up_fa
+print keepalive_fa rest_up_fa
 .endc
 .end

@@ -51,10 +51,8 @@ isink h 0 {isink_a}
 * Every case re-reads the circuit (alterparam, then reset), so that its operating point is found
 * from scratch and not from the previous case's solution. The time constant at 3 % is the
 * closed loop's group delay at 20 kHz, far below the crossover: the lag of a ramp is its slope
-* times this. Beside it, the gate-drain overlap capacitances of M5 and M6 from the operating point,
-* which carry X's swing onto H when the loop opens at the peak (R5; the step itself is in the
-* capture bench). The intrinsic part is near zero in saturation and with M5 off, so the overlap is
-* the part that counts.
+* times this. The step that X's swing puts on H through M5 and M6 when the loop opens at the peak
+* (R5) is measured in the capture bench, on the extracted core with its wiring.
 .control
 * 100 %
 ac dec 40 100 1g
@@ -97,10 +95,6 @@ let clph = cph(cl)
 meas ac clph3 find clph at=20e3
 let tau3_ns = -clph3/(2*pi*20e3)*1e9
 print tau3_ns
-op
-let cgd_m5_ff = @m.xcore.xana.xcore.xop.xm5.msky130_fd_pr__pfet_g5v0d10v5[cgdo]*1e15
-let cgd_m6_ff = @m.xcore.xana.xcore.xop.xm6.msky130_fd_pr__pfet_g5v0d10v5[cgdo]*1e15
-print cgd_m5_ff cgd_m6_ff
 
 * 1 %
 alterparam isink_a=0.092u

@@ -55,9 +55,10 @@ doc/runs.md.
      - a wide output device kicks H when the loop opens
      - medium
      - fixed-gate cascode M6, M5 W = 1 L = 0.5
-     - capture h_step_mv; loop cgd_m5_ff, cgd_m6_ff
+     - capture h_step_mv
      - step on H 0.74 to 0.76 mV in the 200 ns after the peak (part of the overshoot, F37); Cgd
-       of M5 0.21 to 0.22 fF, of M6 0.82 to 0.88 fF
+       of M5 0.21 to 0.22 fF, of M6 0.82 to 0.88 fF, read from the schematic's operating point in
+       run C
    * - R6
      - reset mid-tail holds a ghost peak; a second pulse before reset moves H
      - high

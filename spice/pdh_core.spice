@@ -10,7 +10,4 @@ xop vdda vssa inp inn h ib_op trim_l trim_r cal calb preset frzb sense pdh_opamp
 xdac vdda vssa ib_dac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 trim_l trim_r pdh_trimdac
 * Ch: 10 pF of MIM, 70 um square, bottom plate to vssa; kT/C is 20 uV
 xch h vssa sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
-* estimated wire load on H for the schematic runs (the drawn core replaces it): 60 um of metal to
-* the buffer, the reset switch and Cc
-cwh h vssa 15f
 .ends
