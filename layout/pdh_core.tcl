@@ -514,13 +514,31 @@ proc pack_rows {strips} {
 # first PMOS row, with X's other strips
 set rows [concat [lreverse [pack_rows $strips_n]] [pack_rows $strips_p] [pack_rows $strips_dac]]
 
-# Tracks of a channel from the bottom, in name order; the hold node has none
+# Nets that must not feel a switching net: the auto-zeroed sense node and the replica sink's node
+# behind its switch, the first sense inverter's output, the trip level and the trip sink's node.
+# In every channel they take the bottom tracks, where their own metal2
+# lines are short, each between two VSSA shield tracks; their spines stand next to the rows, each
+# between two VSSA shield spines, so that their tracks cross no other spine.
+set guarded_nets {sn sr s1 vtrip sp}
+set shield_track "-"
+
 proc channel_nets {terminals} {
     return [lsort -unique [lmap t $terminals {expr {[lindex $t 0] eq $::hold_net ? [continue] : [lindex $t 0]}}]]
 }
 
+# Tracks of a channel from the bottom: the guarded nets between shield tracks, then the other nets
+# in name order; the hold node has none
+proc channel_tracks {terminals} {
+    set nets [channel_nets $terminals]
+    set guarded [lmap net $::guarded_nets {expr {[lsearch -exact $nets $net] >= 0 ? $net : [continue]}}]
+    set tracks {}
+    foreach net $guarded { lappend tracks $::shield_track $net }
+    if {[llength $guarded]} { lappend tracks $::shield_track }
+    return [concat $tracks [lmap net $nets {expr {[lsearch -exact $guarded $net] >= 0 ? [continue] : $net}}]]
+}
+
 proc channel_height {terminals} {
-    return [expr {[llength [channel_nets $terminals]] * $::track_pitch + 2 * $::channel_margin}]
+    return [expr {[llength [channel_tracks $terminals]] * $::track_pitch + 2 * $::channel_margin}]
 }
 
 # Channel 0 lies above the capacitors; row r sits above channel r and feeds channel r + 1
@@ -541,7 +559,10 @@ foreach row $rows {
         lassign $s cell terminals guard
         lassign $guard x1 y1 x2 y2
         set ox [expr {$x - $x1 + 1.0}]
-        set oy [expr {$y - $y1 + 1.0}]
+
+        # Every strip hangs from the top of its row: its terminals' metal2 lines then climb only
+        # their own strip to the channel, and do not run side by side over a tall row's height
+        set oy [expr {$y + $row_height - 1.0 - $y2}]
         place $cell $guard $ox $oy
         foreach t $terminals {
             lassign $t net tx ty from
@@ -571,9 +592,25 @@ for {set c 0} {$c < $channels} {incr c} {
 set spine_x [dict create]
 set sx [expr {$right_edge + 4.0}]
 set local_xs {}
+
+# Guarded spines first, each between shield spines
+dict for {net list} $net_channels { dict set net_channels $net [lsort -unique $list] }
+set shield_xs {}
+foreach net $guarded_nets {
+    if {![dict exists $net_channels $net]} { continue }
+    if {[llength [dict get $net_channels $net]] < 2 && [lsearch -exact $ports $net] < 0} { continue }
+    if {![llength $shield_xs]} {
+        lappend shield_xs $sx
+        set sx [expr {$sx + $spine_pitch}]
+    }
+    dict set spine_x $net $sx
+    lappend shield_xs [expr {$sx + $spine_pitch}]
+    set sx [expr {$sx + 2 * $spine_pitch}]
+}
+
 foreach net [lsort [dict keys $net_channels]] {
-    set list [lsort -unique [dict get $net_channels $net]]
-    dict set net_channels $net $list
+    set list [dict get $net_channels $net]
+    if {[dict exists $spine_x $net]} { continue }
     if {$net eq $hold_net || ([llength $list] < 2 && [lsearch -exact $ports $net] < 0)} { continue }
     if {[lsearch -exact $local_nets $net] >= 0 && [lsearch -exact $ports $net] < 0} {
         set sum 0.0
@@ -596,11 +633,19 @@ foreach net $ports {
 
 set spine_span [dict create]
 set shield_span {}
+set shield_ties {}
+set shield_track_ys {}
 for {set c 0} {$c < $channels} {incr c} {
     set track 0
-    foreach net [channel_nets $channel_terminals($c)] {
+    set shield_ys {}
+    set guarded_left {}
+    foreach net [channel_tracks $channel_terminals($c)] {
         set ty [expr {$channel_y($c) + $channel_margin + $track * $track_pitch}]
         incr track
+        if {$net eq $shield_track} {
+            lappend shield_ys $ty
+            continue
+        }
         set xs {}
         foreach t $channel_terminals($c) {
             lassign $t tnet tx ty0 from
@@ -639,7 +684,35 @@ for {set c 0} {$c < $channels} {incr c} {
         }
         rect metal3 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$ty - 0.2}] \
             [expr {[tcl::mathfunc::max {*}$ends] + 0.2}] [expr {$ty + 0.2}]
+        if {[lsearch -exact $guarded_nets $net] >= 0} { lappend guarded_left [tcl::mathfunc::min {*}$ends] }
+        if {$net eq $shield_net} { lappend shield_ties [list $ty [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]] }
     }
+
+    # Shield tracks reach 1 um past the guarded tracks on the left and the last shield spine on
+    # the right, with a via onto every shield spine
+    if {![llength $shield_ys]} { continue }
+    if {![llength $shield_xs]} { error "channel $c: shield tracks but no shield spines" }
+    set left [expr {[tcl::mathfunc::min {*}$guarded_left] - 1.0}]
+    foreach ty $shield_ys {
+        rect metal3 [expr {$left - 0.2}] [expr {$ty - 0.2}] [expr {[lindex $shield_xs end] + 0.2}] [expr {$ty + 0.2}]
+        foreach x $shield_xs { square via3 $x $ty 0.32 }
+        lappend shield_track_ys $ty
+    }
+}
+
+# Shield spines span the shield tracks and join every VSSA track that crosses them
+if {[llength $shield_xs]} {
+    set y1 [tcl::mathfunc::min {*}$shield_track_ys]
+    set y2 [tcl::mathfunc::max {*}$shield_track_ys]
+    set tied 0
+    foreach tie $shield_ties {
+        lassign $tie ty left right
+        if {$ty < $y1 || $ty > $y2 || $left > [lindex $shield_xs 0] || $right < [lindex $shield_xs end]} { continue }
+        foreach x $shield_xs { square via3 $x $ty 0.32 }
+        incr tied
+    }
+    if {!$tied} { error "shield spines: no VSSA track crosses them" }
+    foreach x $shield_xs { rect metal4 [expr {$x - 0.3}] [expr {$y1 - 0.3}] [expr {$x + 0.3}] [expr {$y2 + 0.3}] }
 }
 
 # Hold stubs. A stripe's stub leaves 0.6 um below the stripe's contact, where no other terminal's
