@@ -7,7 +7,10 @@
 * HOLD_RST's rise until TRACK, for the reset taper and the dead time.
 * Gear integration: the kit's logic cells carry no parasitic capacitance, and the default
 * trapezoidal method mis-clocked their flip-flops (design failures, F8).
-.option method=gear
+* KLU: the extracted core's separate fingers and wiring capacitors make the matrix large enough
+* that the default sparse solver's factor and solve take a fifth of the run. No deck on this
+* fixture runs .noise, which KLU breaks.
+.option method=gear klu
 .include ../spice/pdh_top.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param tvdda=0 tvddd=0
