@@ -113,7 +113,7 @@ set shield_offset 1.0
 
 # Nets whose capacitance the loop feels (the op-amp's high-impedance node, the folding node where
 # Cc enters) get their spine among the rows, at the mean of their terminals, to keep tracks short
-set local_nets {x trim_r}
+set local_nets {x g5 trim_r}
 
 # GEOMETRY HELPERS
 set unit 0.005
@@ -424,8 +424,8 @@ proc lead_strips {strips nets} {
     }
     return [concat {*}$groups]
 }
-set strips_n [lead_strips $strips_n [list $hold_net x]]
-set strips_p [lead_strips $strips_p [list $hold_net x]]
+set strips_n [lead_strips $strips_n [list $hold_net x g5]]
+set strips_p [lead_strips $strips_p [list $hold_net x g5]]
 
 # Capacitors: the top plate on metal4, the bottom plate on metal3
 set cap_cells {}
