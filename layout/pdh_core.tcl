@@ -6,32 +6,32 @@
 # name  type  d g s  w l nf m
 set opamp_devices {
     MB0  p ib ib vdda       10 2 5 1
-    MT   p tail ib vdda     16 2 8 1
+    MT   p tail ib vdda     20 2 8 1
     MB1  p nref ib vdda     2 2 1 1
     MN0  n nref nref vssa   1 16 1 1
     M4a  n d1 ga trim_l     4 1 2 1
     M4b  n x gb trim_r      4 1 2 1
     MGA  n ga trim_l vssa   4 1 1 1
-    MGM  p ga ib vdda       4 2 1 1
+    MGM  p ga ib vdda       12 2 2 1
     MGB  n gb trim_r vssa   4 1 1 1
-    MGL  p gb ib vdda       4 2 1 1
+    MGL  p gb ib vdda       12 2 2 1
     MN1  n pcas nref vssa   1 16 1 1
-    MPC  p pcas pcas vdda   0.42 1.5 1 1
-    M8a  p d1 pcas m7a      24 4 2 1
-    M8b  p x pcas m7b       24 4 2 1
+    MPC  p pcas pcas vdda   0.42 3 1 1
+    M8a  p d1 pcas m7a      48 4 4 1
+    M8b  p x pcas m7b       48 4 4 1
     MN2  n p6 nref vssa     1 16 1 1
-    MP6  p p6 p6 vdda       0.42 8 1 1
+    MP6  p p6 p6 vdda       0.42 16 1 1
     TGn  n x calb g5        0.42 0.5 1 1
     TGp  p x cal g5         0.42 0.5 1 1
     CL   p g5 calb vdda     0.42 2 1 1
-    M5   p n56 g5 vdda      1 0.5 1 1
-    M6   p h p6 n56         4 1 2 1
-    M5r  p sn x vdda        1 0.5 1 1
+    M5   p n56 g5 vdda      2 1 1 1
+    M6   p h p6 n56         2 1 1 1
+    M5r  p sn x vdda        2 1 1 1
     Msr  n sn cal sr        0.42 0.5 1 1
     Mtr  n sr kb vssa       0.42 20 1 1
-    M5p  p vtrip vtrip vdda 1 0.5 1 40
+    M5p  p vtrip vtrip vdda 2 1 1 1
     Msp  n vtrip cal sp     0.42 0.5 1 1
-    Mtp  n sp kb vssa       0.42 2 1 6
+    Mtp  n sp nref vssa     4 16 1 1
     Ipp  p presetb preset vdda 1 0.5 1 1
     Ipn  n presetb preset vssa 0.5 0.5 1 1
     MPS  p x presetb vtrip  0.42 0.5 1 1
@@ -45,14 +45,21 @@ set opamp_devices {
     MKD  n kb kb vssa       0.42 2 1 6
     MK1  n ks kb vssa       0.42 20 1 1
     MK2  n h trk ks         0.42 1 1 1
+    MGR  p vc ib vdda       2 2 1 1
+    MC2  n vc vc cs         4 1 1 1
+    MC1  n cs cs vssa       4 1 1 1
+    MLa  p ga vssa vc       0.42 2.5 1 1
+    MLb  p gb vssa vc       0.42 2.5 1 1
+    MS   n n56 nref vssa    4 16 1 1
+    Mts  n sr nref vssa     4 16 1 1
 }
 
 # Matched groups drawn interdigitated in one diffusion: name type w l nf source
 # and the two halves as {drain gate} pairs
 set matched_groups {
     pair   p 80 2  8 tail {trim_l inn} {trim_r inp}
-    sinks  n 4  10 2 vssa {trim_l nref} {trim_r nref}
-    mirror p 40 2  4 vdda {m7a d1} {m7b d1}
+    sinks  n 8  10 4 vssa {trim_l nref} {trim_r nref}
+    mirror p 40 1  4 vdda {m7a d1} {m7b d1}
 }
 
 # Input switches (pdh_inswitch), one copy each for SWI and SWF: name type d g s w l nf
@@ -113,7 +120,7 @@ set shield_offset 1.0
 
 # Nets whose capacitance the loop feels (the op-amp's high-impedance node, the folding node where
 # Cc enters) get their spine among the rows, at the mean of their terminals, to keep tracks short
-set local_nets {x g5 trim_r}
+set local_nets {x g5 trim_r gb ga n56 vc}
 
 # GEOMETRY HELPERS
 set unit 0.005
@@ -424,8 +431,8 @@ proc lead_strips {strips nets} {
     }
     return [concat {*}$groups]
 }
-set strips_n [lead_strips $strips_n [list $hold_net x g5]]
-set strips_p [lead_strips $strips_p [list $hold_net x g5]]
+set strips_n [lead_strips $strips_n [list $hold_net n56 x g5 gb ga vc]]
+set strips_p [lead_strips $strips_p [list $hold_net n56 x g5 gb ga vc]]
 
 # Capacitors: the top plate on metal4, the bottom plate on metal3
 set cap_cells {}

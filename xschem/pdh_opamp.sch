@@ -24,12 +24,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vdda}
 T {bias diode: pdh_bias sinks 5 uA, 1 uA a 2 um finger} 60 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MT W=16 L=2 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MT W=20 L=2 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l4 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=l5 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 620 -30 0 1 {name=l6 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 0 0 1 {name=l7 sig_type=std_logic lab=vdda}
-T {tail 8 uA: gm1 near 68 uS, so Cc can be 2.9 pF at the same crossover and the second pole rises with Cc} 660 -40 0 0 0.2 0.2 {}
+T {tail 10 uA: gm1 near 76 uS, so the loop time constant Cc/gm1 near 3 pct stays at 40 ns} 660 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=M1 W=80 L=2 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l8 sig_type=std_logic lab=trim_l}
 C {lab_pin.sym} 1180 0 0 0 {name=l9 sig_type=std_logic lab=inn}
@@ -54,13 +54,13 @@ C {lab_pin.sym} 580 200 0 0 {name=l21 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 620 230 0 1 {name=l22 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 620 200 0 1 {name=l23 sig_type=std_logic lab=vssa}
 T {NMOS reference diode, long: sinks of low gm against the pair} 660 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 200 0 0 {name=M3a W=4 L=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 200 0 0 {name=M3a W=8 L=10 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l24 sig_type=std_logic lab=trim_l}
 C {lab_pin.sym} 1180 200 0 0 {name=l25 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1220 230 0 1 {name=l26 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 200 0 1 {name=l27 sig_type=std_logic lab=vssa}
-T {folding sink 8.3 uA: 4.2 uA left for the folding branch, above the 2.7 uA that Cc draws at 0.92 V/us, and little enough for the top stack's headroom} 1260 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 200 0 0 {name=M3b W=4 L=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {folding sink 14.6 uA: 9.4 uA left in each folding branch, three times the 2.7 uA that Cc draws at 0.92 V/us} 1260 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 200 0 0 {name=M3b W=8 L=10 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l28 sig_type=std_logic lab=trim_r}
 C {lab_pin.sym} 1780 200 0 0 {name=l29 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1820 230 0 1 {name=l30 sig_type=std_logic lab=vssa}
@@ -84,55 +84,55 @@ C {lab_pin.sym} 1180 400 0 0 {name=l41 sig_type=std_logic lab=trim_l}
 C {lab_pin.sym} 1220 430 0 1 {name=l42 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 400 0 1 {name=l43 sig_type=std_logic lab=vssa}
 T {gain boost of M4a} 1260 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 400 0 0 {name=MGM W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 400 0 0 {name=MGM W=12 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 430 0 1 {name=l44 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 1780 400 0 0 {name=l45 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1820 370 0 1 {name=l46 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1820 400 0 1 {name=l47 sig_type=std_logic lab=vdda}
-T {boost load 2 uA: at 0.4 uA the boost was slow and the folding pole with Cc cost 20 deg at 1 pct} 1860 360 0 0 0.2 0.2 {}
+T {boost current 4.8 uA: the boost bandwidth, gm of MGA over the gate load, keeps trim_r low-impedance for Cc up to the local crossover} 1860 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=MGB W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l48 sig_type=std_logic lab=gb}
 C {lab_pin.sym} -20 600 0 0 {name=l49 sig_type=std_logic lab=trim_r}
 C {lab_pin.sym} 20 630 0 1 {name=l50 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 20 600 0 1 {name=l51 sig_type=std_logic lab=vssa}
 T {gain boost of M4b, twin of MGA} 60 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 600 0 0 {name=MGL W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 600 0 0 {name=MGL W=12 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 630 0 1 {name=l52 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 580 600 0 0 {name=l53 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 620 570 0 1 {name=l54 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 600 0 1 {name=l55 sig_type=std_logic lab=vdda}
-T {boost load 2 uA} 660 560 0 0 0.2 0.2 {}
+T {boost current 4.8 uA} 660 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 600 0 0 {name=MN1 W=1 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l56 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1180 600 0 0 {name=l57 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1220 630 0 1 {name=l58 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 600 0 1 {name=l59 sig_type=std_logic lab=vssa}
 T {PMOS cascode bias current} 1260 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 600 0 0 {name=MPC W=0.42 L=1.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 600 0 0 {name=MPC W=0.42 L=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 630 0 1 {name=l60 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1780 600 0 0 {name=l61 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1820 570 0 1 {name=l62 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1820 600 0 1 {name=l63 sig_type=std_logic lab=vdda}
-T {PMOS cascode bias diode: M7 sits 40 to 50 mV above its Vdsat at every corner, the rest of the headroom goes to M8} 1860 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=M7a W=40 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {PMOS cascode bias diode: M7 sits 0.15 V above its Vdsat at every corner} 1860 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=M7a W=40 L=1 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l64 sig_type=std_logic lab=m7a}
 C {lab_pin.sym} -20 800 0 0 {name=l65 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 770 0 1 {name=l66 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 800 0 1 {name=l67 sig_type=std_logic lab=vdda}
-T {top mirror; W/L 20 keeps Vdsat near 0.15 V, L=2 keeps the mirror pole on d1 above 20 MHz} 60 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 800 0 0 {name=M7b W=40 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {top mirror; L=1 keeps the gate load on d1 small, so the mirror pole stays far above the crossover} 60 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 800 0 0 {name=M7b W=40 L=1 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 830 0 1 {name=l68 sig_type=std_logic lab=m7b}
 C {lab_pin.sym} 580 800 0 0 {name=l69 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 770 0 1 {name=l70 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 800 0 1 {name=l71 sig_type=std_logic lab=vdda}
 T {top mirror, X side} 660 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 800 0 0 {name=M8a W=24 L=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 800 0 0 {name=M8a W=48 L=4 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 830 0 1 {name=l72 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1180 800 0 0 {name=l73 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1220 770 0 1 {name=l74 sig_type=std_logic lab=m7a}
 C {lab_pin.sym} 1220 800 0 1 {name=l75 sig_type=std_logic lab=vdda}
 T {mirror cascode} 1260 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 800 0 0 {name=M8b W=24 L=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 800 0 0 {name=M8b W=48 L=4 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 830 0 1 {name=l76 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1780 800 0 0 {name=l77 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1820 770 0 1 {name=l78 sig_type=std_logic lab=m7b}
@@ -144,12 +144,12 @@ C {lab_pin.sym} -20 1000 0 0 {name=l81 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 20 1030 0 1 {name=l82 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 20 1000 0 1 {name=l83 sig_type=std_logic lab=vssa}
 T {M6 gate bias current} 60 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1000 0 0 {name=MP6 W=0.42 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1000 0 0 {name=MP6 W=0.42 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 1030 0 1 {name=l84 sig_type=std_logic lab=p6}
 C {lab_pin.sym} 580 1000 0 0 {name=l85 sig_type=std_logic lab=p6}
 C {lab_pin.sym} 620 970 0 1 {name=l86 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 1000 0 1 {name=l87 sig_type=std_logic lab=vdda}
-T {M6 gate near vdda - 2.2 V: M5 and M6 saturated with H at 1.3 V and vdda at 3.0 V} 660 960 0 0 0.2 0.2 {}
+T {M6 gate near vdda - 2.5 V: M5 keeps 0.4 V above its Vdsat at full current, M6 stays saturated with H at 1.3 V} 660 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1000 0 0 {name=Cc model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 970 0 0 {name=l88 sig_type=std_logic lab=h}
 C {lab_pin.sym} 1200 1030 0 0 {name=l89 sig_type=std_logic lab=trim_r}
@@ -172,24 +172,24 @@ C {lab_pin.sym} 580 1200 0 0 {name=l99 sig_type=std_logic lab=calb}
 C {lab_pin.sym} 620 1170 0 1 {name=l100 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 1200 0 1 {name=l101 sig_type=std_logic lab=vdda}
 T {clamps M5's gate to vdda in CAL and HOLD; long, so it leaks little into g5 when off} 660 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1200 0 0 {name=M5 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1200 0 0 {name=M5 W=2 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1230 0 1 {name=l102 sig_type=std_logic lab=n56}
 C {lab_pin.sym} 1180 1200 0 0 {name=l103 sig_type=std_logic lab=g5}
 C {lab_pin.sym} 1220 1170 0 1 {name=l104 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1220 1200 0 1 {name=l105 sig_type=std_logic lab=vdda}
-T {output device: 9.2 uA with X near 1.5 V at ss_cold; 0.5 um2 of gate keeps X light} 1260 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1200 0 0 {name=M6 W=4 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {output device: L=1, so its own output conductance stays small against gm of M6 at 1 pct of the charging current} 1260 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1200 0 0 {name=M6 W=2 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 1230 0 1 {name=l106 sig_type=std_logic lab=h}
 C {lab_pin.sym} 1780 1200 0 0 {name=l107 sig_type=std_logic lab=p6}
 C {lab_pin.sym} 1820 1170 0 1 {name=l108 sig_type=std_logic lab=n56}
 C {lab_pin.sym} 1820 1200 0 1 {name=l109 sig_type=std_logic lab=vdda}
-T {fixed-gate cascode: X's swing at loop opening never reaches H; nf=2 halves the drain junction on H} 1860 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1400 0 0 {name=M5r W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {fixed-gate cascode: X swing at loop opening never reaches H; one narrow finger keeps n56 light, whose pole gm6/C sets the margin at 1 pct} 1860 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1400 0 0 {name=M5r W=2 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l110 sig_type=std_logic lab=sn}
 C {lab_pin.sym} -20 1400 0 0 {name=l111 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 1370 0 1 {name=l112 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 1400 0 1 {name=l113 sig_type=std_logic lab=vdda}
-T {replica of M5 on X for CAL: it trips where M5 carries the keep-alive current, the current TRACK settles at with the input at baseline} 60 1360 0 0 0.2 0.2 {}
+T {replica of M5 on X for CAL: it trips where M5 carries the standing current and the keep-alive current, as TRACK settles with the input at baseline} 60 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1400 0 0 {name=Msr W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 1 {name=l114 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 580 1400 0 0 {name=l115 sig_type=std_logic lab=cal}
@@ -202,24 +202,24 @@ C {lab_pin.sym} 1180 1400 0 0 {name=l119 sig_type=std_logic lab=kb}
 C {lab_pin.sym} 1220 1430 0 1 {name=l120 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 1400 0 1 {name=l121 sig_type=std_logic lab=vssa}
 T {replica sink, twin of the keep-alive sink MK1} 1260 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1400 0 0 {name=M5p W=1 L=0.5 nf=1 mult=40 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1400 0 0 {name=M5p W=2 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 1430 0 1 {name=l122 sig_type=std_logic lab=vtrip}
 C {lab_pin.sym} 1780 1400 0 0 {name=l123 sig_type=std_logic lab=vtrip}
 C {lab_pin.sym} 1820 1370 0 1 {name=l124 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1820 1400 0 1 {name=l125 sig_type=std_logic lab=vdda}
-T {trip diode: 40 copies of M5 at 0.9 nA each, about 2 times the replica's density, and 35 nA to preset X} 1860 1360 0 0 0.2 0.2 {}
+T {trip diode: one copy of M5 at the standing current, which also presets X} 1860 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1600 0 0 {name=Msp W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l126 sig_type=std_logic lab=vtrip}
 C {lab_pin.sym} -20 1600 0 0 {name=l127 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 20 1630 0 1 {name=l128 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 20 1600 0 1 {name=l129 sig_type=std_logic lab=vssa}
 T {trip sink switch} 60 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1600 0 0 {name=Mtp W=0.42 L=2 nf=1 mult=6 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1600 0 0 {name=Mtp W=4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 1 {name=l130 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 580 1600 0 0 {name=l131 sig_type=std_logic lab=kb}
+C {lab_pin.sym} 580 1600 0 0 {name=l131 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 620 1630 0 1 {name=l132 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 620 1600 0 1 {name=l133 sig_type=std_logic lab=vssa}
-T {trip sink, 6 units of the keep-alive diode} 660 1560 0 0 0.2 0.2 {}
+T {trip sink, twin of the standing sink MS} 660 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1600 0 0 {name=Ipp W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1630 0 1 {name=l134 sig_type=std_logic lab=presetb}
 C {lab_pin.sym} 1180 1600 0 0 {name=l135 sig_type=std_logic lab=preset}
@@ -310,3 +310,45 @@ C {capa.sym} 600 2400 0 0 {name=Cwf2 value=10f m=1}
 C {lab_pin.sym} 600 2370 0 0 {name=l190 sig_type=std_logic lab=trim_r}
 C {lab_pin.sym} 600 2430 0 0 {name=l191 sig_type=std_logic lab=vssa}
 T {estimated wire load on trim_r: across the input pair, to the trim DAC and Cc} 660 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2400 0 0 {name=MGR W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 1 {name=l192 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1180 2400 0 0 {name=l193 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1220 2430 0 1 {name=l194 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1220 2400 0 1 {name=l195 sig_type=std_logic lab=vdda}
+T {cascode gate replica current} 1260 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2400 0 0 {name=MC2 W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 2370 0 1 {name=l196 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1780 2400 0 0 {name=l197 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1820 2430 0 1 {name=l198 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 1820 2400 0 1 {name=l199 sig_type=std_logic lab=vssa}
+T {cascode gate replica: vc is near the level that ga and gb settle at} 1860 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2600 0 0 {name=MC1 W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=l200 sig_type=std_logic lab=cs}
+C {lab_pin.sym} -20 2600 0 0 {name=l201 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 20 2630 0 1 {name=l202 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 2600 0 1 {name=l203 sig_type=std_logic lab=vssa}
+T {boost input replica} 60 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2600 0 0 {name=MLa W=0.42 L=2.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 2570 0 1 {name=l204 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 580 2600 0 0 {name=l205 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 620 2630 0 1 {name=l206 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 620 2600 0 1 {name=l207 sig_type=std_logic lab=vdda}
+T {boost load to vc, near 200 kOhm: twin of MLb} 660 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2600 0 0 {name=MLb W=0.42 L=2.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 2570 0 1 {name=l208 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1180 2600 0 0 {name=l209 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1220 2630 0 1 {name=l210 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 1220 2600 0 1 {name=l211 sig_type=std_logic lab=vdda}
+T {boost load to vc, near 200 kOhm: the boost gain flattens near 7 above a few MHz, which damps the boost loop, whose source node carries Cc (with a plain current-source load it rang near 20 MHz)} 1260 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2600 0 0 {name=MS W=4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 2570 0 1 {name=l212 sig_type=std_logic lab=n56}
+C {lab_pin.sym} 1780 2600 0 0 {name=l213 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1820 2630 0 1 {name=l214 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1820 2600 0 1 {name=l215 sig_type=std_logic lab=vssa}
+T {standing sink of 4 uA on M5 in every mode: gm5 and the loop second pole vary by less than 2 between full and keep-alive current; with M5 clamped it holds n56 low, below the gate of M6} 1860 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2800 0 0 {name=Mts W=4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 1 {name=l216 sig_type=std_logic lab=sr}
+C {lab_pin.sym} -20 2800 0 0 {name=l217 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 20 2830 0 1 {name=l218 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 2800 0 1 {name=l219 sig_type=std_logic lab=vssa}
+T {replica sink, twin of the standing sink MS} 60 2760 0 0 0.2 0.2 {}
