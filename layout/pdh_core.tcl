@@ -17,8 +17,8 @@ set opamp_devices {
     MGL  p gb ib vdda       12 2 2 1
     MN1  n pcas nref vssa   1 16 1 1
     MPC  p pcas pcas vdda   0.42 3 1 1
-    M8a  p d1 pcas m7a      48 4 4 1
-    M8b  p x pcas m7b       48 4 4 1
+    M8a  p d1 pcas m7a      24 4 2 1
+    M8b  p x pcas m7b       24 4 2 1
     MN2  n p6 nref vssa     1 16 1 1
     MP6  p p6 p6 vdda       0.42 16 1 1
     TGn  n x calb g5        0.42 0.5 1 1

@@ -126,18 +126,18 @@ C {lab_pin.sym} 580 800 0 0 {name=l69 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 770 0 1 {name=l70 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 800 0 1 {name=l71 sig_type=std_logic lab=vdda}
 T {top mirror, X side} 660 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 800 0 0 {name=M8a W=48 L=4 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 800 0 0 {name=M8a W=24 L=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 830 0 1 {name=l72 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1180 800 0 0 {name=l73 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1220 770 0 1 {name=l74 sig_type=std_logic lab=m7a}
 C {lab_pin.sym} 1220 800 0 1 {name=l75 sig_type=std_logic lab=vdda}
 T {mirror cascode} 1260 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 800 0 0 {name=M8b W=48 L=4 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 800 0 0 {name=M8b W=24 L=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 830 0 1 {name=l76 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1780 800 0 0 {name=l77 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1820 770 0 1 {name=l78 sig_type=std_logic lab=m7b}
 C {lab_pin.sym} 1820 800 0 1 {name=l79 sig_type=std_logic lab=vdda}
-T {cascode into X; saturated with M5 at the keep-alive current at ff_hot (0.35 V of headroom); L=4, because at L=2 its impact-ionisation current at 70 C cut the gain to X to 600} 1860 760 0 0 0.2 0.2 {}
+T {cascode into X; narrow for a light X, since X stays at least 0.6 V below its headroom limit once M5 carries the standing current; L=4, because at L=2 its impact-ionisation current at 70 C cut the gain to X to 600} 1860 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1000 0 0 {name=MN2 W=1 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l80 sig_type=std_logic lab=p6}
 C {lab_pin.sym} -20 1000 0 0 {name=l81 sig_type=std_logic lab=nref}
