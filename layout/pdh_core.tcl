@@ -45,13 +45,11 @@ set opamp_devices {
     MKD  n kb kb vssa       0.42 2 1 6
     MK1  n ks kb vssa       0.42 20 1 1
     MK2  n h trk ks         0.42 1 1 1
-    MGR  p vc ib vdda       2 2 1 1
-    MC2  n vc vc cs         4 1 1 1
-    MC1  n cs cs vssa       4 1 1 1
-    MLa  p ga vssa vc       0.42 2.5 1 1
-    MLb  p gb vssa vc       0.42 2.5 1 1
+    MLa  p ga vssa za       0.42 2.5 1 1
+    MLb  p gb vssa zb       0.42 2.5 1 1
     MS   n n56 nref vssa    4 16 1 1
     Mts  n sr nref vssa     4 16 1 1
+    MP6c p p6 calb vdda     0.42 0.5 1 1
 }
 
 # Matched groups drawn interdigitated in one diffusion: name type w l nf source
@@ -93,6 +91,8 @@ for {set k 0} {$k < 7} {incr k} {
 set capacitors {
     Ch h vssa 70 70
     Cc h trim_r 38 38
+    Cza za vssa 16 16
+    Czb zb vssa 16 16
 }
 
 # Ports in the order of the pdh_core subcircuit
@@ -120,7 +120,7 @@ set shield_offset 1.0
 
 # Nets whose capacitance the loop feels (the op-amp's high-impedance node, the folding node where
 # Cc enters) get their spine among the rows, at the mean of their terminals, to keep tracks short
-set local_nets {x g5 trim_r gb ga n56 vc}
+set local_nets {x g5 trim_r gb ga n56}
 
 # GEOMETRY HELPERS
 set unit 0.005
@@ -431,8 +431,8 @@ proc lead_strips {strips nets} {
     }
     return [concat {*}$groups]
 }
-set strips_n [lead_strips $strips_n [list $hold_net n56 x g5 gb ga vc]]
-set strips_p [lead_strips $strips_p [list $hold_net n56 x g5 gb ga vc]]
+set strips_n [lead_strips $strips_n [list $hold_net n56 x g5 gb ga]]
+set strips_p [lead_strips $strips_p [list $hold_net n56 x g5 gb ga]]
 
 # Capacitors: the top plate on metal4, the bottom plate on metal3
 set cap_cells {}

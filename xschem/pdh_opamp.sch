@@ -310,36 +310,26 @@ C {capa.sym} 600 2400 0 0 {name=Cwf2 value=10f m=1}
 C {lab_pin.sym} 600 2370 0 0 {name=l190 sig_type=std_logic lab=trim_r}
 C {lab_pin.sym} 600 2430 0 0 {name=l191 sig_type=std_logic lab=vssa}
 T {estimated wire load on trim_r: across the input pair, to the trim DAC and Cc} 660 2360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2400 0 0 {name=MGR W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 2370 0 1 {name=l192 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1180 2400 0 0 {name=l193 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1220 2430 0 1 {name=l194 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 1220 2400 0 1 {name=l195 sig_type=std_logic lab=vdda}
-T {cascode gate replica current} 1260 2360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2400 0 0 {name=MC2 W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 2370 0 1 {name=l196 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 1780 2400 0 0 {name=l197 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 1820 2430 0 1 {name=l198 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 1820 2400 0 1 {name=l199 sig_type=std_logic lab=vssa}
-T {cascode gate replica: vc is near the level that ga and gb settle at} 1860 2360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2600 0 0 {name=MC1 W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 2570 0 1 {name=l200 sig_type=std_logic lab=cs}
-C {lab_pin.sym} -20 2600 0 0 {name=l201 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 20 2630 0 1 {name=l202 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 20 2600 0 1 {name=l203 sig_type=std_logic lab=vssa}
-T {boost input replica} 60 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2400 0 0 {name=Cza model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2370 0 0 {name=l224 sig_type=std_logic lab=za}
+C {lab_pin.sym} 1200 2430 0 0 {name=l225 sig_type=std_logic lab=vssa}
+T {blocks dc through MLa} 1260 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2400 0 0 {name=Czb model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 2370 0 0 {name=l226 sig_type=std_logic lab=zb}
+C {lab_pin.sym} 1800 2430 0 0 {name=l227 sig_type=std_logic lab=vssa}
+T {blocks dc through MLb, so the boost keeps its full gain at dc (trim_r then holds against X) and is flat near 7 above 2 MHz} 1860 2360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2600 0 0 {name=MLa W=0.42 L=2.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 2570 0 1 {name=l204 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 620 2570 0 1 {name=l204 sig_type=std_logic lab=za}
 C {lab_pin.sym} 580 2600 0 0 {name=l205 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 620 2630 0 1 {name=l206 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 620 2600 0 1 {name=l207 sig_type=std_logic lab=vdda}
-T {boost load to vc, near 200 kOhm: twin of MLb} 660 2560 0 0 0.2 0.2 {}
+T {boost load in series with Cza: twin of MLb} 660 2560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2600 0 0 {name=MLb W=0.42 L=2.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 2570 0 1 {name=l208 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1220 2570 0 1 {name=l208 sig_type=std_logic lab=zb}
 C {lab_pin.sym} 1180 2600 0 0 {name=l209 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 2630 0 1 {name=l210 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 1220 2600 0 1 {name=l211 sig_type=std_logic lab=vdda}
-T {boost load to vc, near 200 kOhm: the boost gain flattens near 7 above a few MHz, which damps the boost loop, whose source node carries Cc (with a plain current-source load it rang near 20 MHz)} 1260 2560 0 0 0.2 0.2 {}
+T {boost load near 200 kOhm in series with Czb: the boost gain flattens near 7 above 2 MHz, which damps the boost loop, whose source node carries Cc (with a plain current-source load it rang near 20 MHz)} 1260 2560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2600 0 0 {name=MS W=4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 2570 0 1 {name=l212 sig_type=std_logic lab=n56}
 C {lab_pin.sym} 1780 2600 0 0 {name=l213 sig_type=std_logic lab=nref}
@@ -352,3 +342,10 @@ C {lab_pin.sym} -20 2800 0 0 {name=l217 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 20 2830 0 1 {name=l218 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 20 2800 0 1 {name=l219 sig_type=std_logic lab=vssa}
 T {replica sink, twin of the standing sink MS} 60 2760 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2800 0 0 {name=MP6c W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 2770 0 1 {name=l220 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 580 2800 0 0 {name=l221 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 620 2830 0 1 {name=l222 sig_type=std_logic lab=p6}
+C {lab_pin.sym} 620 2800 0 1 {name=l223 sig_type=std_logic lab=vdda}
+T {ties the gate of M6 to vdda while M5 is clamped: MS holds n56 low then, and with its gate at the bias M6 would leak H into MS from H near 0.8 V above the gate} 660 2760 0 0 0.2 0.2 {}
