@@ -63,14 +63,14 @@ ccmp vout 0 0.2p
 * Wiring of the drawn core's extraction, in place of the cell's own estimates (set to 1 zF
 * below): totals to ground, except the part between H and trim_r, which lies beside Cc. The
 * boost outputs ga and gb and M5's drain n56 are in the local loop too.
-cwx xop.x 0 37.9f
-cwg xop.g5 0 19.6f
-cwl trim_l 0 239.0f
-cwr trim_r 0 161.1f
-cwhr h ccb 125.9f
-cwgb xop.gb 0 22.4f
-cwga xop.ga 0 20.5f
-cwn xop.n56 0 14.1f
+cwx xop.x 0 41.5f
+cwg xop.g5 0 19.3f
+cwl trim_l 0 237.8f
+cwr trim_r 0 159.8f
+cwhr h ccb 126.0f
+cwgb xop.gb 0 25.5f
+cwga xop.ga 0 19.6f
+cwn xop.n56 0 14.2f
 
 * OUTER LOOP: CLOSED AT DC ONLY
 lout swf_out inn 1T

@@ -50,6 +50,7 @@ set opamp_devices {
     MS   n n56 nref vssa    4 16 1 1
     Mts  n sr nref vssa     4 16 1 1
     MP6c p p6 calb vdda     0.42 0.5 1 1
+    MXL  n vdda gb x        0.42 1 1 1
 }
 
 # Matched groups drawn interdigitated in one diffusion: name type w l nf source

@@ -349,3 +349,9 @@ C {lab_pin.sym} 580 2800 0 0 {name=l221 sig_type=std_logic lab=calb}
 C {lab_pin.sym} 620 2830 0 1 {name=l222 sig_type=std_logic lab=p6}
 C {lab_pin.sym} 620 2800 0 1 {name=l223 sig_type=std_logic lab=vdda}
 T {ties the gate of M6 to vdda while M5 is clamped: MS holds n56 low then, and with its gate at the bias M6 would leak H into MS from H near 0.8 V above the gate} 660 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2800 0 0 {name=MXL W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 2770 0 1 {name=l228 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1180 2800 0 0 {name=l229 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 1220 2830 0 1 {name=l230 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1220 2800 0 1 {name=l231 sig_type=std_logic lab=vssa}
+T {keeps X above trim_r when the loop is open: in HOLD X runs to a rail with the residual offset, and at the low rail M4b left saturation, trim_r fell 5 mV and Cc carried it onto H (130 uV/us of droop); it follows gb, so it holds X about 0.3 V above trim_r and is off over the tracking range} 1260 2760 0 0 0.2 0.2 {}
