@@ -46,13 +46,15 @@ vt1 t1 0 0
 vtb1 tb1 0 {vdd}
 vt0 t0 0 0
 vtb0 tb0 0 {vdd}
+vthalf thalf 0 0
+vtbhalf tbhalf 0 {vdd}
 
 * OP-AMP AND ITS SURROUNDINGS
 xbias vdda 0 ibias_pin ib_op ib_dac ib_buf ib_cmp ib_vrst pdh_bias
 xswi vdda 0 vin inp vbl frzb frz pdh_inswitch
 xswf vdda 0 vout swf_out vbl calb cal pdh_inswitch
 xop vdda 0 inp inn h ib_op trim_l trim_r cal calb preset frzb sense pdh_opamp
-xdac vdda 0 ib_dac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 trim_l trim_r pdh_trimdac
+xdac vdda 0 ib_dac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 thalf tbhalf trim_l trim_r pdh_trimdac
 xch h 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
 xbuf vdda 0 h vout vout ib_buf pdh_buffer
 xrst h vrst rst wk 0 pdh_rstsw
@@ -120,5 +122,15 @@ foreach current 9.2e-6 0.92e-6 0.276e-6 0.092e-6
     echo "loop gain below 1 at every frequency: no crossover, no margin to print"
   end
 end
+
+* CGD OF M5 AND M6 AT FULL CURRENT (R5)
+* The overlap capacitances carry X's swing onto H when the loop opens at the peak; the intrinsic
+* part is near zero in saturation and with M5 off. The step itself is in the capture bench.
+alterparam isink_a = 9.2e-6
+reset
+op
+let cgd_m5_ff = @m.xop.xm5.msky130_fd_pr__pfet_g5v0d10v5[cgdo]*1e15
+let cgd_m6_ff = @m.xop.xm6.msky130_fd_pr__pfet_g5v0d10v5[cgdo]*1e15
+print cgd_m5_ff cgd_m6_ff
 .endc
 .end

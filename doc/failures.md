@@ -258,3 +258,109 @@ held 1.3 V to 1 mV on the 5 kOhm leg alone takes about 0.45 us. Even with a tape
 time at all, TRACK would begin 1.2 us into the rise with VIN 340 mV above H. That is a larger gap
 than case G, 0.8 us before the peak. Not attempted in a circuit. The row stays open. The case is
 shorter and later than the datasheet's minimum HOLD_RST allows.
+
+## Loop at full and low current
+
+Figures in this section are single `signoff sim signoff/pdh.toml BENCH --corner C` runs on the
+commits of the loop redesign, schematic unless they say extracted. Extracted loop figures come from
+the loop deck on the extraction of the drawn core of the same commit.
+
+**F44. The drawn core's X side carries far more than its estimate.** M5's gate net g5 ran across the
+full 170 um row (110 fF) and X had 38 fF, against 5 fF estimated, so the second pole gm5 Cc/(C_X C_H)
+fell below the outer crossover at low current. Extracted loop at tt: 46.3 / 24.2 / 9.2 / -3.9 deg at
+100 / 10 / 3 / 1 % of the charging current. Fix: g5 routed beside X (20 fF), which gave 57.2 / 37.0 /
+18.9 / 6.4 deg; the rest came with F53.
+
+**F45. The local loop had no margin at full current.** On the inner bench rebuilt around the op-amp's
+own cell with the extracted wiring (and its phase folded, F35) the margin at 100 % was -22.1, -6.8 and
+-30.0 deg at tt, ss_cold and ff_hot. It is not trim_r's wiring: removing all 158 fF moved tt from -22.1
+to -21.8 deg. Cc's current enters the regulated cascode M4b, and with a current-source load the boost
+amplifier integrates, so the two integrators rang at sqrt(gm4 GBW / C) near 15 to 30 MHz with a
+damping near 0.1, where the local loop crosses at full current. Fix in F51.
+
+**F46. Wider folding sinks alone.** M3 at W = 6.4 um gave the local loop 73 deg at 100 % but lowered
+every outer margin (41.2 / 25.4 / 15.6 / 13.3 deg, tau3 51.5 ns, lumped extracted wiring), because the
+top mirror went into triode (F50). Not kept in that form.
+
+**F47. A plain cascode on M4 instead of the regulated one.** Local loop 40.6 deg at 100 %, outer 45 /
+16 / 9.5 / 4.9 deg: Cc in series with 1/gm4 makes a pole near 5 MHz. Dropped.
+
+**F48. An RC on the boost output with the 1.6 uA boost.** 26 to 49 deg at 100 %: the boost was too slow
+for its gain to flatten. Dropped.
+
+**F49. A series resistor with Cc** (1 to 10 kOhm, ideal, scratch only). 20 to 30 deg at 100 %, and the
+outer margin at 10 % fell to 56 deg. Dropped.
+
+**F50. More current in M4 alone.** The outer margins fell to 37 / 21 / 8 / 5.5 deg, because M7 went
+into triode (VDS 0.04 V). Fix: M7 at L = 1 and its cascode bias diode MPC at L = 3.
+
+**F51. The boost's own wiring.** 75 fF of extracted wiring on gb took the local loop at 100 % to
+11.8 deg. Fix: a boost load whose gain flattens near 7 above 2 MHz (MLa and MLb, a PMOS of about
+200 kOhm in series with a 16 um MIM), 4.8 uA of boost current, and gb routed locally (150 to 25 fF).
+Local loop after the redesign: 54.9 / 61.7 / 57.7 / 50.9 deg at tt, 55.2 / 63.1 / 58.7 / 51.3 at ff_hot.
+
+**F52. Degenerating M5** (20 to 40 kOhm). Outer margin at 100 % fell to 43 deg and M5 went into triode
+at ss_cold. Dropped.
+
+**F53. M5's current followed the pulse over 30 : 1, and the outer loop's second pole with it.** Fix: a
+standing sink MS of 4 uA on M5's drain in every mode, so that M5 never runs below it and only the excess
+reaches H through M6; the replica and the trip reference carry twins of it, so that CAL trips where
+TRACK settles. Lumped extracted wiring at tt: 10 / 3 / 1 % margins from 37.5 / 24.2 / 15.0 to 51.3 /
+48.8 / 44.2 deg. Kept.
+
+**F54. M5 at W = 3 um.** Outer margins up 3 to 4 deg, but the local loop fell to 26 deg at 100 %.
+Dropped.
+
+**F55. Cc of 37 or 40 um with an 11 uA tail, or a pair of W = 160 um.** Each only moved the trade
+between tau3 and the ff_hot margins. Dropped.
+
+**F56. Boost loads tied to a replica of the cascode gate.** The boost's gain at dc fell to 7 and one tt
+pedestal sample read 1.34 mV. Replaced by the MIM in series (F51), which keeps the full gain at dc.
+
+**F57. Droop of -130 uV/us in HOLD.** With the loop open X sat at its low rail, pushed M4 into triode,
+trim_r fell 5 mV and Cc carried it onto H. Fix: MXL, an NMOS follower from gb that holds X above trim_r
+(+0.95 uV/us at tt, 70 C). MP6c, which ties M6's gate high while M5 is clamped, did not change the
+droop and is kept only as protection.
+
+**F58. 35 fF on n56 cost 9 deg at 1 %.** The node's pole gm6 / C_n56 sets the margin at low current.
+Fix: MS as one W = 4 finger, M6 one narrow finger, and strip order (14 fF).
+
+**F59. A source switch for M5 instead of the gate transmission gate** (scratch only). ff_hot 51.0 and
+45.6 deg at 3 and 1 %, but the local loop fell to 36.5 deg at 100 %. Not done.
+
+## Rounding of the trim code
+
+**F64. A half unit of W = 1 um carries a whole unit.** The narrow-width shift gives 1.01 units (200
+devices at tt). Fix: two units in series, 0.50 to 0.51 of a unit, sigma 3.2 %; the half step's sigma is
+0.017 to 0.021 LSB over 60 DACs.
+
+**F65. Drawn core: metal3 minimum area (met3.6).** The middle stripe of each half unit got a terminal
+and a zero-length track. Fix: that stripe gets no terminal.
+
+**F66. The trimdac row read 3.69 % once it held the half unit to 2 % of its own current.** The bits'
+row is unchanged, and a new row trimdac_half judges the half unit in steps (limit 0.05 LSB).
+
+**F67. Code errors remain after rounding** (`--samples 2`, five seeds at tt and ss_cold, three at
+ff_hot, before the loop redesign). 0 misses in 10 at tt, 3 in 10 at ss_cold, 4 in 6 at ff_hot. At
+ss_cold the misses are near-ties (the pedestal at c against its nearer neighbour: +0.115 / -0.108,
++0.124 / -0.120, -0.173 / +0.127 mV). At ff_hot CAL's null lay 0.1 to 1.6 steps above TRACK's,
+because the offset CAL nulls against the offset TRACK settles at (calpoint) had grown from 0.023 to
+0.189 mV with the L = 8 folding sinks of F42. The loop redesign brings calpoint to 0.0003 to 0.0005 mV.
+
+**F68. The static check's neighbour reads still moved by up to 28 uV/us.** Fix: 32 clocks at each
+neighbour code instead of 16; the reads then move by 1 uV/us or less in 7 of 8 samples, and every
+verdict on the same dice is unchanged.
+
+**F69. The DAC unit's sigma is 4.7 %, not the 2.6 % the schematic claimed.** The DNL sigma from code 63
+to 64 is 0.61 LSB (60 DACs) against a 0.3 LSB budget, and the mean step there is 20 % small. Not
+mended; the comment beside bit 6 gives the measured figures.
+
+## The drawn core in the whole-circuit benches
+
+**F60. The hand-over charge was read a clock late.** The capture bench integrated M6's drain current
+from TRACK entry, one dead clock after the weak reset leg had opened, so it read 0.04 fC and missed
+the step that the leg's opening leaves on H. The extracted core keeps no device names either. Fix: the
+bench reads the weak leg's own current (MWK, outside the core) over the 500 ns before it opens, and
+the charge as 10 pF times the step of H from that window's mean to 200 ns after TRACK entry. On the
+schematic of the loop redesign this reads 0.77 to 5.79 fC against the 2 fC row (run D), so the row is
+open.
