@@ -180,7 +180,7 @@ doc/runs.md and doc/crossings.md.
    * - D4
      - the hand-over budget was wrong by 10x
      - high
-     - taper to 40 nA through 0.5 MOhm before the weak leg opens
+     - taper to 8 nA through 2.5 MOhm before the weak leg opens
      - handover rows
      - met
    * - D5

@@ -27,7 +27,7 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 | pdh_opamp | vdda vssa inp inn h ib trim_l trim_r cal calb preset trk sense | folded cascode with a PMOS pair (tail 10 uA, 9.4 uA in each folding branch) and regulated NMOS cascodes, whose boost amplifiers have a gain that is flat above a few MHz (a PMOS load in series with a MIM); node X drives M5 through a transmission gate, M6 (fixed-gate PMOS cascode) from M5 to h; a standing sink of 4 uA on M5's drain in every mode, so M5 never runs below it and only the excess reaches h; Cc (2.9 pF) from h into trim_r; cal = 1 clamps M5's gate to vdda and lets only the replica see X, which trips at the standing current; preset = 1 ties X to the trip level and auto-zeroes the first sense inverter; sense = 1 when X is below the trip level (code still too low); trk = 1 turns on the keep-alive sink of 0.4 to 0.6 nA on h |
 | pdh_trimdac | vdda vssa ib t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 thalf tbhalf out_l out_r | 7-bit current steering into the folding nodes; bit k is one device of 2^k units (W=2 L=10, about 9.4 nA each, mult = m); tN = 1 steers bit N to out_r; two half units (each two units in series) on out_l, one fixed and one steered to out_r by thalf = 1, so code 64 is exactly zero with thalf = 0 and thalf = 1 adds half a step; a step is 0.28 to 0.29 mV at the input |
 | pdh_inswitch | vdda vssa a b vbl sel selb | sel = 1: b = a; sel = 0: b = vbl (SWI on VIN, SWF on VOUT) |
-| pdh_rstsw | h vrst rst wk vssa | NMOS reset switch to vrst: a strong leg (rst, about 5 kOhm) and a weak leg (wk, 0.5 MOhm of poly with its switch on the vrst side) |
+| pdh_rstsw | h vrst rst wk vssa | NMOS reset switch to vrst: a strong leg (rst, about 5 kOhm) and a weak leg (wk, 2.5 MOhm of poly with its switch on the vrst side) |
 | pdh_vrst | vdda vssa vbl ib vrst | vrst = vbl - 20 mV from a kit resistor and a bias current |
 | pdh_buffer | vdda vssa in fb out ib | single-stage PMOS-input follower; fb is tied to out in pdh_analog and is a port so that the buffer bench can break the loop |
 | pdh_comp | vdda vssa inp inn out ib | continuous-time comparator: out = 1 when inp < inn - Vthr, Vthr 5 to 8 mV built in |
@@ -61,7 +61,7 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 |---|---|---|
 | CAL | 8 decisions x K = 5 | 7 bits, MSB first, then the rounding decision at the found code with trim_half = 1, which adds 1 to the code (at most 127) when the code is still too low; X and the sense node preset in each decision's first clock, the decision at the end of the fifth |
 | strong reset | NRST = 2 | after CAL, and from the first clock after HOLD_RST rises (the strong leg is on at once) |
-| taper | NTAPER = 2 | weak leg alone: M5 brought down to the 40 nA that 20 mV drives through 0.5 MOhm |
+| taper | NTAPER = 2 | weak leg alone: the current into H brought down to the 8 nA that 20 mV drives through 2.5 MOhm |
 | weak leg held | until HOLD_RST falls | the weak leg opens as HOLD_RST falls, or at once after CAL |
 | dead time | up to the next clock | both legs off before SWI turns to VIN |
 | READY armed | 1 | after HOLD_RST only: a rising ready_raw before it is ignored, and a ready_raw already high sets READY as the arm comes |

@@ -364,3 +364,15 @@ bench reads the weak leg's own current (MWK, outside the core) over the 500 ns b
 the charge as 10 pF times the step of H from that window's mean to 200 ns after TRACK entry. On the
 schematic of the loop redesign this reads 0.77 to 5.79 fC against the 2 fC row (run D), so the row is
 open.
+
+**F61. A weak leg of res_xhigh_po held H at 4.97 V.** A first try at a 2.6 MOhm weak leg used the kit's
+res_xhigh_po_0p35 in the same five segments. Under signoff's compatibility mode one pedestal sample at
+tt ended with H at 4.97 V, above VDDA, and CAL at code 95; the same deck run without that mode stopped
+on an out-of-range power in the resistor's body expression and otherwise read 0.81 mV at code 100. Fix:
+the weak leg stays on res_high_po_0p35, five times longer (F62).
+
+**F62. The hand-over charge with the weak leg at 0.5 MOhm** (F60: up to 5.79 fC). 20 mV across
+0.5 MOhm left 32 to 41 nA in M5's branch into H when the leg opened. Fix: the weak leg at 2.5 MOhm
+(five res_high_po_0p35 segments of L = 450 um), so 8 nA at most. Capture at tt, ss_cold and ff_hot:
+1.48, 2.13 and 0.78 nA, -1.16, -1.79 and -0.34 fC; pedestal at tt (two samples) 0.40 and 0.11 mV;
+sequence and linearity at tt unchanged within 0.1 mV (single runs, schematic).
