@@ -5,9 +5,10 @@ Every fault found in the plan (R1 to R8), in the second review of the plan (case
 review of the first cut (C1 to C8) and in the review of revision 2 (D1 to D5), with its failing
 case, its severity, the fix or the reason for none, and the test or run that covers it today.
 
-Figures are schematic unless a row says extracted. "Run C" is `signoff run signoff/pdh.toml` at
-tt, ss_cold and ff_hot with 10 mismatch samples a corner for the pedestal rows (6 min 40 s on 8
-cores, 46 core-minutes) on the circuits and benches of commit d808111. Single runs are
+Figures are schematic unless a row says extracted. "Run E" is `signoff run signoff/pdh.toml -j 5`
+at tt, ss_cold and ff_hot with 10 mismatch samples a corner for the pedestal rows (11 min 16 s on 5
+cores, 53 core-minutes) on commit 239ae5c, after the loop redesign, the rounding decision and the
+2.5 MOhm weak leg. Single runs are
 `signoff sim signoff/pdh.toml BENCH --corner CORNER`. Runs made by hand outside CI are in
 doc/runs.md and doc/crossings.md.
 
@@ -20,7 +21,7 @@ doc/runs.md and doc/crossings.md.
      - severity
      - fix, or reason for none
      - test or run
-     - status (run C)
+     - status (run E)
    * - R1
      - CAL at 1 MHz with X left at a rail after each decision and Cc on X: the last bits follow X's
        history and the code ends steps off
@@ -29,8 +30,9 @@ doc/runs.md and doc/crossings.md.
        clock; K = 5 from the decision time; an eighth decision at the found code with a half unit
        of the DAC steered rounds the code to the nearest
      - pedestal_code_error (static check of c - 1, c, c + 1 on the same die); decision deck
-     - code_error +1 in 17 of 30 samples (pending: the search truncates and a limit cycle moves
-       each read, F40); decision time 1.64 us worst (ff_hot), doc/runs.md
+     - code_error +1 in 13 of 30 samples (pending: the dice whose H is still falling at the read,
+       F40, F67); decision time 1.64 us worst before the loop redesign (doc/runs.md), 0.07 us after
+       it (single runs, F53)
    * - R2
      - open-loop M5 overpowers the reset switch in CAL; READY with no pulse
      - high
@@ -44,29 +46,30 @@ doc/runs.md and doc/crossings.md.
      - high
      - RESET closes the loop against the switch to VRST = VBL - 20 mV; keep-alive sink in TRACK
      - capture x_track_v; seq_small_after_reset
-     - met: 15 mV pulse 2 us after HOLD_RST held within +0.11 to +0.14 mV
+     - met: 15 mV pulse 2 us after HOLD_RST held within -0.16 to -0.10 mV
    * - R4
      - Miller compensation on X loses the loop near the peak
      - high
      - indirect Miller from H into the folding node
      - loop: phase_margin and the 10 %, 3 %, 1 %, RESET rows; max_error
-     - phase_margin 61.0 to 68.2 deg (met); 10 % 51 to 61, RESET 58 to 66 (met, stretch); 3 % 34
-       to 47 and 1 % 17 to 28 deg (missed, stretch)
+     - phase_margin 62.6 to 68.6 deg (met); 10 %, 3 %, 1 % and RESET 56.9 deg or more (met,
+       stretch), with a standing sink on M5 (F53); extracted core lower (pending, extracted-core)
    * - R5
      - a wide output device kicks H when the loop opens
      - medium
-     - fixed-gate cascode M6, M5 W = 1 L = 0.5
-     - capture h_step_mv
-     - step on H 0.74 to 0.76 mV in the 200 ns after the peak (part of the overshoot, F37); Cgd
-       of M5 0.21 to 0.22 fF, of M6 0.82 to 0.88 fF, read from the schematic's operating point in
-       run C
+     - fixed-gate cascode M6, M5 W = 2 L = 1
+     - capture h_step_mv; inner (Cgd from .op)
+     - step on H 0.44 to 0.55 mV in the 200 ns after the peak; Cgd of M5 and M6 0.42 to 0.45 fF
+       each (inner bench, single runs on 6bff7c9, whose op-amp is that of 239ae5c)
    * - R6
      - reset mid-tail holds a ghost peak; a second pulse before reset moves H
      - high
      - READY latched in the logic, input frozen from READY until TRACK, release at least 7 us
        after a full-scale peak, amplitudes not in rising order
      - sequence rows at every corner
-     - second pulse and READY latch met; mid-rise cases missed (pending)
+     - second pulse, READY latch and TRACK mid-rise met (READY armed a clock into TRACK, F41,
+       F42); HOLD_RST of 1.7 us released before the peak missed, a case outside the datasheet
+       (pending, F43)
    * - R7
      - logic up before VDDA: CAL on a dead comparator ends at a rail with CAL_DONE
      - high
@@ -78,37 +81,39 @@ doc/runs.md and doc/crossings.md.
      - medium
      - RTL in d_cosim with kit buffers at the boundary; one device a DAC bit
      - run times
-     - capture 35 s alone at tt; run C 6 min 40 s on 8 cores, 46 core-minutes
+     - capture about 40 s alone at tt (schematic); run E 11 min 16 s on 5 cores, 53 core-minutes
    * - case 1
      - upward leakage at baseline integrates until READY fires
      - high
      - keep-alive sink of 0.4 to 0.6 nA in TRACK, above the leakage at 70 C
      - leak_downward; core_h_leak on the extracted core; pedestal_ready_quiet
-     - met: 334 to 448 pA out of H with M5 clamped; extracted core +6.9 to +8.5 pA in HOLD
+     - met: 337 to 451 pA out of H with M5 clamped; extracted core +6.9 to +8.5 pA in HOLD
    * - case 2
      - a trim found cold no longer cancels hot
      - medium
      - the README's rule for rerunning CAL, from the measured shift
      - temperature_shift (DC, 30 samples)
-     - -0.56 to +0.53 mV from -20 to 70 C
+     - -1.89 to +1.99 mV from -20 to 70 C (-0.56 to +0.53 before the loop redesign): CAL
+       after a change of more than 20 C
    * - case 3
      - the compensation loop through the buffer is not covered
      - medium
      - Cc from H, so the buffer is outside that loop; the local loop gets its own row
      - inner_phase_margin
-     - missed: 39.7 deg at 10 %, and about 0 deg at 100 % once the phase is unwrapped (F35)
+     - met: 51.0 deg or more at 100 to 1 % on the op-amp's cell with the extracted wiring, after
+       the flat-gain boost (F45, F51)
    * - case 4
      - the reset switch cannot release quietly and clear 1 V fast
      - high
      - strong and weak legs, the taper inside a HOLD_RST of at least 5 us, no gate RC
      - seq_after_large at every corner; handover rows
-     - met: +0.23 to +0.30 mV; M5 at 0.04 nA or less and 0.04 fC at TRACK entry
+     - met: -0.12 to -0.07 mV; 0.8 to 2.1 nA and -1.79 to -0.34 fC at the hand-over (F60, F62)
    * - case 5
      - a gain error passes the INL row
      - medium
      - max_error row beside the INL
      - linearity
-     - INL 0.17 to 0.22 mV (met); max_error 1.058 mV at ff_hot (missed, pending, F37 to F39)
+     - INL 0.040 to 0.050 mV, max_error -0.12 to +0.15 mV (met after the loop redesign)
    * - C1
      - gain at X too low, so the offset CAL nulls differs from the one TRACK settles at
      - high
@@ -116,13 +121,14 @@ doc/runs.md and doc/crossings.md.
        CAL-only current removed; the top mirror's triode that made +6 mV of systematic offset found
        (F18)
      - calpoint; pedestal
-     - met: 0.001 to 0.023 mV; pedestal -0.004 to +0.37 mV over 30 samples (stretch 0.5 met)
+     - met: 0.0003 to 0.0005 mV; pedestal -0.10 to +1.00 mV over 30 samples (stretch 0.5 missed:
+       dice left above target after the hand-over, F40)
    * - C2
      - the untrimmed copy ran at half bias and the pedestal was read before the loop settled
      - high
      - the untrimmed value read on the same die at code 64; the slope at the read printed
      - pedestal_untrimmed; pedestal_settled
-     - untrimmed -1.96 to +4.50 mV; slope missed at tt and ss_cold (limit cycle, F40)
+     - untrimmed -6.9 to +15.2 mV; slope missed in 20 of 30 samples (pending, F40)
    * - C3
      - releasing the reset switch at 0.8 uA puts 3.5 mV on H; the slow gate RC drained H
      - high
@@ -134,13 +140,14 @@ doc/runs.md and doc/crossings.md.
      - medium
      - one device a bit with mult = m; units of 20 um2 for a mid-scale DNL sigma near 0.3 LSB
      - trimdac; pedestal_code_error
-     - met: bit errors 1.08 to 1.15 %; 23 devices
+     - met: bit errors 1.11 to 1.16 %, half unit within 0.011 LSB; 28 devices, one a bit; the unit's
+       sigma is 4.7 %, so the mid-scale DNL sigma is 0.61 LSB (F69)
    * - C5
      - runs die in the co-simulation with a time reversal
      - high
      - cause found (F17); logic outputs delayed by the benches' largest step
      - every whole-circuit run
-     - no run of run C died
+     - no run of run E died; one try of a res_xhigh_po weak leg gave a non-physical H (F61)
    * - C6
      - the linearity bench read small pulses in TRACK
      - medium
@@ -152,23 +159,27 @@ doc/runs.md and doc/crossings.md.
      - medium
      - sink of 0.4 to 0.6 nA, under the 0.86 nA budget
      - max_error at 15 mV; leak_downward
-     - +0.15 mV at 15 mV (ff_hot)
+     - max_error met at every corner (run E)
    * - C8
      - low margin at low current, and Cc is not the cure
      - high
-     - faster boost amplifiers (F20); C_X kept small; Cc raised and dropped (F37, F38)
+     - standing 4 uA sink on M5's drain, so gm5 varies by less than 2 (F53); flat-gain boost
+       (F51); g5 and n56 routed locally (F44, F58)
      - loop rows; max_error
-     - open: 3 % and 1 % margins missed (stretch), max_error pending
+     - met on the schematic; extracted core lower at ff_hot (pending, extracted-core)
    * - D1
      - a replica at the keep-alive current decides too slowly
      - high
-     - X preset to a trip diode of 40 copies of M5 and the first sense inverter auto-zeroed
+     - X preset to a trip diode and the first sense inverter auto-zeroed; the replica and the trip
+       diode at the standing current after the loop redesign
      - decision deck
-     - 1.64 us worst at ff_hot, so K = 5 at 1 MHz and CAL in 35 us
+     - 1.64 us worst at ff_hot before the redesign, so K = 5 at 1 MHz; CAL of eight decisions in
+       40 us
    * - D2
      - the taper and dead time need a clock the plan let stop
      - high
-     - CLK must run from HOLD_RST's rise until TRACK; the benches give it for the whole run
+     - CLK must run from HOLD_RST's rise until one clock into TRACK; the benches give it for the
+       whole run
      - sequence, capture
      - met with the clock running; a stopped clock is for the logic bench (not built)
    * - D3
@@ -176,7 +187,7 @@ doc/runs.md and doc/crossings.md.
      - medium
      - tau taken at 3 % and printed
      - loop_tau_3pct; max_error
-     - tau 40.8 to 45.4 ns (missed, stretch)
+     - tau 34.2 to 40.1 ns (missed at ss_cold by 0.1 ns, stretch)
    * - D4
      - the hand-over budget was wrong by 10x
      - high
@@ -188,4 +199,5 @@ doc/runs.md and doc/crossings.md.
      - medium
      - shorter runs (one device a DAC bit)
      - run times
-     - schematic only so far: the extracted core is not in the whole-circuit benches (pending)
+     - schematic sign-off; the extracted core runs by hand (benches/extracted.toml) and misses
+       rows that the schematic meets (pending, extracted-core)

@@ -25,38 +25,41 @@ temperature and passives outside the three corners: doc/crossings.md.
 
 ## Results
 
-All figures are schematic: the core is drawn and passes its own sign-off (signoff/pdh_core.toml,
-DRC, LVS and its leakage row on the extracted core), but the whole-circuit benches do not simulate
-its extraction yet. Run C is `signoff run signoff/pdh.toml` on the circuits and benches of commit
-d808111 (later commits change only comments, documents and a fault patch's context): tt, ss_cold
-and ff_hot, 10 mismatch samples a corner for the pedestal rows, 6 min 40 s on 8 cores (46
-core-minutes). The full table with every corner is
-written into build/signoff/pdh/spec/table.md; what is not met stands in signoff/pending.
+All figures are schematic. The core is drawn and passes its own sign-off (signoff/pdh_core.toml:
+DRC, LVS and its leakage row on the extracted core), but signoff/pdh.toml still simulates the
+schematic core, because its extraction misses rows that the schematic meets (signoff/pending,
+extracted-core; by-hand runs with benches/extracted.toml). Run E is `signoff run signoff/pdh.toml
+-j 5` on commit 239ae5c: tt, ss_cold and ff_hot, 10 mismatch samples a corner for the pedestal
+rows, 11 min 16 s on 5 cores (53 core-minutes). The full table with every corner is written into
+build/signoff/pdh/spec/table.md; what is not met stands in signoff/pending.
 
 Pictures: doc/plots/capture_tt.png is the capture at tt drawn by tools/plot_capture.py from
-`make demo` on the same commit (schematic); doc/plots/pdh_core_layout.png is the drawn core, drawn
-by layout/plot_layout.py from build/layout/pdh_core.gds.
+`make demo` on commit d808111 (schematic, before the loop redesign); doc/plots/pdh_core_layout.png
+is the drawn core, drawn by layout/plot_layout.py from build/layout/pdh_core.gds.
 
 | row | limit | tt / ss_cold / ff_hot | status |
 |---|---|---|---|
-| function (held - peak, 0.5 V) | +-1.0 mV | +0.63 / +0.49 / +0.77 mV | met |
+| function (held - peak, 0.5 V) | +-1.0 mV | -0.02 / -0.07 / +0.04 mV | met |
 | function_ready | 1 | 1 / 1 / 1 | met |
-| inl (endpoint fit, 8 amplitudes) | 1.0 mV | 0.20 / 0.17 / 0.22 mV | met |
-| pedestal after CAL, 10 samples a corner | +-1.5 mV (stretch 0.5) | +0.01..+0.37 / +0.02..+0.33 / -0.004..+0.36 mV | met, stretch met |
-| pedestal before trim | reported | -1.75..+4.10 / -1.96..+4.50 / -1.73..+3.79 mV | |
-| droop at 70 C, 10 us | +-10 uV/us (stretch 2) | +1.08 / +0.87 / +1.26 uV/us | met on the schematic (extracted core pending) |
-| noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 34.1 / 31.4 / 36.2 uV | met |
-| phase_margin at 9.2 uA | 45 deg | 65.0 / 68.2 / 61.0 deg | met |
-| power at tt | 300 uW | 204 uW | met |
+| inl (endpoint fit, 8 amplitudes) | 1.0 mV | 0.040 / 0.045 / 0.050 mV | met |
+| pedestal after CAL, 10 samples a corner | +-1.5 mV (stretch 0.5) | -0.10..+1.00 / +0.005..+1.00 / -0.05..+0.99 mV | met; stretch missed |
+| pedestal before trim | reported | -6.2..+13.5 / -6.9..+15.2 / -4.7..+10.3 mV | |
+| droop at 70 C, 10 us | +-10 uV/us (stretch 2) | -0.29 / -0.24 / -0.44 uV/us | met on the schematic (extracted core pending) |
+| noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 40.9 / 38.3 / 41.8 uV | met |
+| phase_margin at 9.2 uA | 45 deg | 67.4 / 68.6 / 62.6 deg | met |
+| power at tt | 300 uW | 281 uW | met |
 | buffer_phase_margin | 60 deg | 68.8 / 67.5 / 70.2 deg | met |
-| max_error (project): held - peak, 8 amplitudes | +-1.0 mV | +0.81 / +0.62 / +1.06 mV | missed at ff_hot, pending |
-| CAL against TRACK offset (project, C1) | +-0.2 mV | 0.002 / 0.001 / 0.023 mV | met |
-| trim DAC bits (project, C4) | 2 % | 1.11 / 1.08 / 1.15 % | met |
-| hand-over at TRACK entry (project, D4) | 50 nA, 2 fC | 0.0004 / 0.0000 / 0.04 nA; 0.03 / 0.03 / 0.04 fC | met |
-| sequence (project): second pulse, READY latch, 50 mV after 1.0 V, 15 mV after HOLD_RST | +-1.0 mV | every case within +0.11 to +0.79 mV | met |
-| sequence: mid-rise cases | +-1.0 mV | -37 to -414 mV | missed, pending |
-| pedestal settled, code error (project) | 10 uV/us, 0 | limit cycle at tt and ss_cold; +1 in 17 of 30 samples | missed, pending |
-| inner loop margin (project) | 45 deg | 41.5 / 44.9 / 39.7 deg at 10 %, about 0 at 100 % | missed, pending |
+| loop margin at 10 %, 3 %, 1 %, RESET (project, stretch) | 45 deg | 56.9 deg or more | met |
+| loop tau at 3 % (project, stretch) | 40 ns | 38.4 / 40.1 / 34.2 ns | missed at ss_cold by 0.1 ns |
+| inner loop margin at 100 to 1 % (project) | 45 deg | 51.0 / 51.0 / 51.4 deg at worst | met |
+| max_error (project): held - peak, 8 amplitudes | +-1.0 mV | -0.12 / -0.10 / +0.15 mV | met |
+| CAL against TRACK offset (project, C1) | +-0.2 mV | 0.0004 / 0.0005 / 0.0003 mV | met |
+| trim DAC bits, half unit (project, C4, R1) | 2 %, 0.05 LSB | 1.13 / 1.11 / 1.16 %; 0.009 / 0.008 / 0.011 LSB | met |
+| hand-over after CAL (project, D4) | 50 nA, 2 fC | 1.5 / 2.1 / 0.8 nA; -1.16 / -1.79 / -0.34 fC | met |
+| sequence (project): second pulse, READY latch, TRACK mid-rise, 50 mV after 1.0 V, 15 mV after HOLD_RST | +-1.0 mV | every case within -0.16 to +0.03 mV | met |
+| sequence: HOLD_RST of 1.7 us released before the peak, READY in time | +-1.0 mV, 1 | -405 to -423 mV; 0 | missed (a case outside the datasheet), pending |
+| pedestal settled, code error (project) | 10 uV/us, 0 | 20 of 30 samples outside (-61 to +17 uV/us); +1 in 13 of 30 | missed, pending |
+| temperature shift, -20 to 70 C (project, reported) | | -1.89 to +1.99 mV over 30 samples | |
 | model_match, logic_bench, logic_reset, flow_* | | not built | pending |
 
 ## Timing
@@ -70,9 +73,9 @@ by layout/plot_layout.py from build/layout/pdh_core.gds.
 | after HOLD_RST rises | strong leg at once, then 2 clocks of strong leg and 2 of weak leg from the next clock |
 | after HOLD_RST falls | the weak leg opens at once; TRACK begins at the next clock (0 to 1 us), and READY is armed one clock later |
 | pulses held | a pulse whose peak comes after TRACK entry; a TRACK that begins 1 us into a 0.5 V rise is held (sequence case G) |
-| READY | about 0.4 us after a 0.5 V peak, up to 1.9 us after the smallest peaks (linearity bench) |
+| READY | about 0.44 us after a 0.5 V peak, up to 2.0 us after a 15 mV peak (capture and linearity, run E) |
 | read | at least 1 us after READY |
-| rerunning CAL | the trimmed pedestal moves by at most 0.56 mV from -20 to 70 C (30 samples), so the 1.5 mV row holds over the whole range without a new CAL; to keep the 0.5 mV stretch, pulse RST_N after a change of more than 20 C |
+| rerunning CAL | the trimmed pedestal moves by up to 1.99 mV from -20 to 70 C (30 samples, run E), about 22 uV/C at worst; pulse RST_N after a temperature change of more than 20 C, which keeps the 1.5 mV row with the worst trimmed pedestal of 1.0 mV |
 
 ## The two commands
 
