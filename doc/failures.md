@@ -377,12 +377,13 @@ the weak leg stays on res_high_po_0p35, five times longer (F62).
 1.48, 2.13 and 0.78 nA, -1.16, -1.79 and -0.34 fC; pedestal at tt (two samples) 0.40 and 0.11 mV;
 sequence and linearity at tt unchanged within 0.1 mV (single runs, schematic).
 
-**F63. Dice with a positive untrimmed offset are left above their target after CAL.** Run E: every
-sample whose untrimmed pedestal is positive (+2.2 to +15.2 mV) reads its trimmed pedestal at +0.15 to
-+1.00 mV with VOUT falling at 24 to 61 uV/us, the keep-alive sink's rate on 10 pF, while those with a
-negative offset read -0.10 to +0.12 mV with a slope within 0.5 uV/us. H is therefore above the
-loop's target when TRACK begins, and the loop, which can only charge H, waits for the sink. The
-2.5 MOhm weak leg (F62) did not change this (tt sample 1: +0.40 mV, -31 uV/us). The cause is not yet
-found: the offset's sign decides which side of the DAC carries the trim current, so the next check is
-the folding nodes and M5's current through the taper on two such dice. It also costs the pedestal
-stretch (0.5 mV), met before the loop redesign and missed in run E.
+**F63. Dice with a positive untrimmed offset are left above their target after CAL.** Run E: the 18
+samples whose untrimmed pedestal is positive (+0.25 to +15.2 mV) read their trimmed pedestal at -0.06
+to +1.00 mV with VOUT falling at 25 to 61 uV/us, near the keep-alive sink's rate on 10 pF, and hold 11
+of the 13 code errors. The 12 with a negative offset read -0.10 to +0.12 mV with slopes of -4.3 to
++17.1 uV/us. H is therefore above the loop's target when TRACK begins on the first group, and the
+loop, which can only charge H, waits for the sink. The 2.5 MOhm weak leg (F62) did not change this
+(tt sample 1: +0.40 mV, -31 uV/us). The cause is not yet found: the offset's sign decides which side
+of the DAC carries the trim current, so the next check is the folding nodes and M5's current through
+the taper on two such dice. It also costs the pedestal stretch (0.5 mV), met before the loop
+redesign and missed in run E.
