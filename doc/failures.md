@@ -383,7 +383,16 @@ to +1.00 mV with VOUT falling at 25 to 61 uV/us, near the keep-alive sink's rate
 of the 13 code errors. The 12 with a negative offset read -0.10 to +0.12 mV with slopes of -4.3 to
 +17.1 uV/us. H is therefore above the loop's target when TRACK begins on the first group, and the
 loop, which can only charge H, waits for the sink. The 2.5 MOhm weak leg (F62) did not change this
-(tt sample 1: +0.40 mV, -31 uV/us). The cause is not yet found: the offset's sign decides which side
-of the DAC carries the trim current, so the next check is the folding nodes and M5's current through
-the taper on two such dice. It also costs the pedestal stretch (0.5 mV), met before the loop
-redesign and missed in run E.
+(tt sample 1: +0.40 mV, -31 uV/us). A rerun of that sample with the inner nodes saved shows two
+steps up on H. When the strong leg opens it carries 2.45 uA, and H steps up by 1.3 mV, which the
+2.5 MOhm leg bleeds at only 0.7 mV/us, so H is still 0.39 mV above the target when the weak leg opens.
+With H above the target M5 is off, the standing sink pulls M5's drain n56 to 0 V and M6 is cut off.
+When the keep-alive sink has brought H down, M5 turns on from there, n56 has to climb 2.2 V before M6
+conducts, and the turn-on overshoots by 1.4 mV (296.2 to 297.6 mV at 68 us). That kick, not the
+offset itself, is what leaves these dice above the target. It is 10 times the 0.13 mV kick before
+the standing sink was added. A try with VRST at VBL - 4 mV (one 2 uA sink unit) and the 0.5 MOhm
+leg gave a smaller first step (hand-over 0.88 nA, 0.92 fC at tt), but both tt samples still fell at
+30 and 31 uV/us, and the loop bench's RESET case lost its crossover. It was not kept. The fix still
+to be made is to keep n56 just below M6's turn-on while M5 is off (a clamp from a replica of M6's
+gate bias), so that the turn-on starts from the edge of conduction. The kick also costs the pedestal
+stretch (0.5 mV), which was met before the loop redesign and is missed in run E.
