@@ -1,34 +1,41 @@
 # Runs made by hand, outside CI
 
-These benches are too long for CI or have no row of their own. Each was run once on commit d808111
-(schematic, nominal devices unless a sample is named), and the figures below are copied from what
-it printed.
+These benches are too long for CI or have no row of their own. Each was run on commit 2c70462
+(schematic, nominal devices), after the loop redesign, and the figures below are copied from what
+it printed. The first decision-time run, on commit d808111 before the redesign, is kept beside it,
+because K was chosen from it.
 
 ## CAL decision time (R1, D1)
 
-`signoff sim signoff/pdh.toml decision --corner tt,ss_cold,ff_hot` starts X from each rail with the
-input half a step (0.15 mV) from the null and prints the time the sense output needs to settle.
+`signoff sim signoff/pdh.toml decision --corner tt,ss_cold,ff_hot -j 3` (8 s) starts X from each
+rail with the input half a step (0.15 mV) from the null and prints the time the sense output needs
+to settle.
 
-| corner | from below (us) | from above (us) | decision_us |
-|---|---|---|---|
-| tt | 0.11 | 0.45 | 0.45 |
-| ss_cold | 0.13 | 0.001 | 0.13 |
-| ff_hot | 0.12 | 1.64 | 1.64 |
+| corner | from below (us) | from above (us) | decision_us | d808111, decision_us |
+|---|---|---|---|---|
+| tt | 0.002 | 0.047 | 0.047 | 0.45 |
+| ss_cold | 0.001 | 0.033 | 0.033 | 0.13 |
+| ff_hot | 0.002 | 0.068 | 0.068 | 1.64 |
 
-We chose K = 5 clocks a decision at 1 MHz: the 4 us after the preset clock is twice the worst
-1.64 us at ff_hot. CAL then takes 7 bits and the rounding decision, 40 clocks, and TRACK begins 46
-clocks after RST_N.
+We chose K = 5 clocks a decision at 1 MHz from the first run: the 4 us after the preset clock is
+twice the worst 1.64 us at ff_hot. CAL then takes 7 bits and the rounding decision, 40 clocks, and
+TRACK begins 46 clocks after RST_N. With the trip diode and the replica at the standing current the
+decision is 25 times faster, so K could fall to 2, as the review asked (K <= 4), once the extracted
+core's decision time is known; the extraction of the older op-amp had decided slowly (33 us from
+above at tt) because of the wiring on the sense node.
 
 ## Power-up in both orders (R7)
 
-`signoff sim signoff/pdh.toml powerup --corner ss_cold,ff_hot --at vdda_first=0,1`.
+`signoff sim signoff/pdh.toml powerup --corner ss_cold,ff_hot --at vdda_first=0,1 -j 4` (50 s).
 
 | corner | order | CAL_DONE | CAL_ERR | held - peak, 0.5 V pulse |
 |---|---|---|---|---|
 | ss_cold | VDDD and RST_N before VDDA | 0 | 1 | no pulse held (READY never rises) |
-| ss_cold | VDDA first | 1 | 0 | +0.49 mV |
+| ss_cold | VDDA first | 1 | 0 | -0.07 mV |
 | ff_hot | VDDD and RST_N before VDDA | 0 | 1 | no pulse held (READY never rises) |
-| ff_hot | VDDA first | 1 | 0 | +0.77 mV |
+| ff_hot | VDDA first | 1 | 0 | +0.04 mV |
 
 With the logic released before VDDA the search sees one answer only, CAL_ERR rises and CAL_DONE
 stays low, as the datasheet order requires; powerup_ok is 1 in all four runs.
+
+Crossings are in their own note.
