@@ -31,8 +31,8 @@ doc/runs.md and doc/crossings.md.
        of the DAC steered rounds the code to the nearest
      - pedestal_code_error (static check of c - 1, c, c + 1 on the same die); decision deck
      - code_error +1 in 13 of 30 samples (pending: the dice whose H is still falling at the read,
-       F40, F67); decision time 1.64 us worst before the loop redesign (doc/runs.md), 0.07 us after
-       it (single runs, F53)
+       F40, F67); decision time 1.64 us worst before the loop redesign, 0.07 us after it
+       (doc/runs.md)
    * - R2
      - open-loop M5 overpowers the reset switch in CAL; READY with no pulse
      - high
@@ -173,8 +173,8 @@ doc/runs.md and doc/crossings.md.
      - X preset to a trip diode and the first sense inverter auto-zeroed; the replica and the trip
        diode at the standing current after the loop redesign
      - decision deck
-     - 1.64 us worst at ff_hot before the redesign, so K = 5 at 1 MHz; CAL of eight decisions in
-       40 us
+     - 1.64 us worst at ff_hot before the redesign, so K = 5 at 1 MHz and CAL of eight decisions
+       in 40 us; 0.07 us worst after it, so K could fall to 2 (the review's K <= 4 is not yet met)
    * - D2
      - the taper and dead time need a clock the plan let stop
      - high
