@@ -51,6 +51,10 @@ set opamp_devices {
     Mts  n sr nref vssa     4 16 1 1
     MP6c p p6 calb vdda     0.42 0.5 1 1
     MXL  n vdda gb x        0.42 1 1 1
+    MCB  p vc ib vdda       0.42 20 1 1
+    MCD  n vc vc ca         4.2 1 1 1
+    MCR  p vssa p6 ca       2 1 1 1
+    MNC  n vdda vc n56      0.42 1 1 1
 }
 
 # Matched groups drawn interdigitated in one diffusion: name type w l nf source

@@ -355,3 +355,27 @@ C {lab_pin.sym} 1180 2800 0 0 {name=l229 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 1220 2830 0 1 {name=l230 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1220 2800 0 1 {name=l231 sig_type=std_logic lab=vssa}
 T {keeps X above trim_r when the loop is open: in HOLD X runs to a rail with the residual offset, and at the low rail M4b left saturation, trim_r fell 5 mV and Cc carried it onto H (130 uV/us of droop); it follows gb, so it holds X about 0.3 V above trim_r and is off over the tracking range} 1260 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3000 0 0 {name=MCB W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 1 {name=l300 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 3000 0 0 {name=l301 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 3030 0 1 {name=l302 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 20 3000 0 1 {name=l303 sig_type=std_logic lab=vdda}
+T {clamp bias, twin of MKB: about 20 nA} 60 2960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 3000 0 0 {name=MCD W=4.2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 2970 0 1 {name=l304 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 580 3000 0 0 {name=l305 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 620 3030 0 1 {name=l306 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 620 3000 0 1 {name=l307 sig_type=std_logic lab=vssa}
+T {clamp level shifter: ten times MNC, so MNC carries under 0.1 uA while M5 conducts} 660 2960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 3000 0 0 {name=MCR W=2 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 2970 0 1 {name=l308 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 1180 3000 0 0 {name=l309 sig_type=std_logic lab=p6}
+C {lab_pin.sym} 1220 3030 0 1 {name=l310 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1220 3000 0 1 {name=l311 sig_type=std_logic lab=vdda}
+T {replica of M6 at the clamp bias: ca sits at M6's source voltage for about 20 nA} 1260 2960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 3000 0 0 {name=MNC W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 2970 0 1 {name=l312 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1780 3000 0 0 {name=l313 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1820 3030 0 1 {name=l314 sig_type=std_logic lab=n56}
+C {lab_pin.sym} 1820 3000 0 1 {name=l315 sig_type=std_logic lab=vssa}
+T {n56 clamp: with M5 off it feeds MS, so n56 stops a few hundred mV below M6's turn-on instead of falling to 0 V, and M5's turn-on from off no longer kicks H by about 1.4 mV} 1860 2960 0 0 0.2 0.2 {}
