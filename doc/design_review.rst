@@ -5,10 +5,10 @@ Every fault found in the plan (R1 to R8), in the second review of the plan (case
 review of the first cut (C1 to C8) and in the review of revision 2 (D1 to D5), with its failing
 case, its severity, the fix or the reason for none, and the test or run that covers it today.
 
-Figures are schematic unless a row says extracted. "Run E" is `signoff run signoff/pdh.toml -j 5`
-at tt, ss_cold and ff_hot with 10 mismatch samples a corner for the pedestal rows (11 min 16 s on 5
-cores, 53 core-minutes) on commit 239ae5c, after the loop redesign, the rounding decision and the
-2.5 MOhm weak leg. Single runs are
+Figures are schematic unless a row says extracted. "Run F" is `signoff run signoff/pdh.toml -j 5`
+at tt, ss_cold and ff_hot with 10 mismatch samples a corner for the pedestal rows (11 min 21 s on 5
+cores, 53 core-minutes) on commit 6df8234, after the loop redesign, the rounding decision, the
+2.5 MOhm weak leg and the clamp on M5's drain. Single runs are
 `signoff sim signoff/pdh.toml BENCH --corner CORNER`. Runs made by hand outside CI are in
 doc/runs.md and doc/crossings.md.
 
@@ -21,7 +21,7 @@ doc/runs.md and doc/crossings.md.
      - severity
      - fix, or reason for none
      - test or run
-     - status (run E)
+     - status (run F)
    * - R1
      - CAL at 1 MHz with X left at a rail after each decision and Cc on X: the last bits follow X's
        history and the code ends steps off
@@ -30,8 +30,8 @@ doc/runs.md and doc/crossings.md.
        clock; K = 5 from the decision time; an eighth decision at the found code with a half unit
        of the DAC steered rounds the code to the nearest
      - pedestal_code_error (static check of c - 1, c, c + 1 on the same die); decision deck
-     - code_error +1 in 13 of 30 samples (pending: the dice whose H is still falling at the read,
-       F40, F67); decision time 1.64 us worst before the loop redesign, 0.07 us after it
+     - code_error +-1 in 5 of 30 samples (pending: reads taken in the loop's small cycle at
+       baseline, F63, F67); decision time 1.64 us worst before the loop redesign, 0.07 us after it
        (doc/runs.md)
    * - R2
      - open-loop M5 overpowers the reset switch in CAL; READY with no pulse
@@ -46,13 +46,13 @@ doc/runs.md and doc/crossings.md.
      - high
      - RESET closes the loop against the switch to VRST = VBL - 20 mV; keep-alive sink in TRACK
      - capture x_track_v; seq_small_after_reset
-     - met: 15 mV pulse 2 us after HOLD_RST held within -0.16 to -0.10 mV
+     - met: 15 mV pulse 2 us after HOLD_RST held within -0.14 to -0.10 mV
    * - R4
      - Miller compensation on X loses the loop near the peak
      - high
      - indirect Miller from H into the folding node
      - loop: phase_margin and the 10 %, 3 %, 1 %, RESET rows; max_error
-     - phase_margin 62.6 to 68.6 deg (met); 10 %, 3 %, 1 % and RESET 56.9 deg or more (met,
+     - phase_margin 62.6 to 68.6 deg (met); 10 %, 3 %, 1 % and RESET 56.7 deg or more (met,
        stretch), with a standing sink on M5 (F53); extracted core lower (pending, extracted-core)
    * - R5
      - a wide output device kicks H when the loop opens
@@ -81,7 +81,7 @@ doc/runs.md and doc/crossings.md.
      - medium
      - RTL in d_cosim with kit buffers at the boundary; one device a DAC bit
      - run times
-     - capture about 40 s alone at tt (schematic); run E 11 min 16 s on 5 cores, 53 core-minutes
+     - capture about 40 s alone at tt (schematic); run F 11 min 21 s on 5 cores, 53 core-minutes
    * - case 1
      - upward leakage at baseline integrates until READY fires
      - high
@@ -93,27 +93,27 @@ doc/runs.md and doc/crossings.md.
      - medium
      - the README's rule for rerunning CAL, from the measured shift
      - temperature_shift (DC, 30 samples)
-     - -1.89 to +1.99 mV from -20 to 70 C (-0.56 to +0.53 before the loop redesign): CAL
+     - -1.85 to +1.98 mV from -20 to 70 C (-0.56 to +0.53 before the loop redesign): CAL
        after a change of more than 20 C
    * - case 3
      - the compensation loop through the buffer is not covered
      - medium
      - Cc from H, so the buffer is outside that loop; the local loop gets its own row
      - inner_phase_margin
-     - met: 51.0 deg or more at 100 to 1 % on the op-amp's cell with the extracted wiring, after
+     - met: 48.7 deg or more at 100 to 1 % on the op-amp's cell with the extracted wiring, after
        the flat-gain boost (F45, F51)
    * - case 4
      - the reset switch cannot release quietly and clear 1 V fast
      - high
      - strong and weak legs, the taper inside a HOLD_RST of at least 5 us, no gate RC
      - seq_after_large at every corner; handover rows
-     - met: -0.12 to -0.07 mV; 0.8 to 2.1 nA and -1.79 to -0.34 fC at the hand-over (F60, F62)
+     - met: -0.10 to -0.06 mV; 0.7 to 2.1 nA and -1.79 to -0.35 fC at the hand-over (F60, F62)
    * - case 5
      - a gain error passes the INL row
      - medium
      - max_error row beside the INL
      - linearity
-     - INL 0.040 to 0.050 mV, max_error -0.12 to +0.15 mV (met after the loop redesign)
+     - INL 0.038 to 0.045 mV, max_error -0.12 to +0.23 mV (met after the loop redesign)
    * - C1
      - gain at X too low, so the offset CAL nulls differs from the one TRACK settles at
      - high
@@ -121,14 +121,15 @@ doc/runs.md and doc/crossings.md.
        CAL-only current removed; the top mirror's triode that made +6 mV of systematic offset found
        (F18)
      - calpoint; pedestal
-     - met: 0.0003 to 0.0005 mV; pedestal -0.10 to +1.00 mV over 30 samples (stretch 0.5 missed:
-       dice left above target after the hand-over, F40)
+     - met: 0.0001 to 0.0004 mV; pedestal -0.13 to +0.11 mV over 30 samples (stretch 0.5 met
+       with the clamp on M5's drain, F63)
    * - C2
      - the untrimmed copy ran at half bias and the pedestal was read before the loop settled
      - high
      - the untrimmed value read on the same die at code 64; the slope at the read printed
      - pedestal_untrimmed; pedestal_settled
-     - untrimmed -6.9 to +15.2 mV; slope missed in 20 of 30 samples (pending, F40)
+     - untrimmed -6.8 to +14.0 mV; slope missed in 18 of 30 samples, in a cycle of about 0.1 mV
+       at baseline (pending, F63)
    * - C3
      - releasing the reset switch at 0.8 uA puts 3.5 mV on H; the slow gate RC drained H
      - high
@@ -147,7 +148,7 @@ doc/runs.md and doc/crossings.md.
      - high
      - cause found (F17); logic outputs delayed by the benches' largest step
      - every whole-circuit run
-     - no run of run E died; one try of a res_xhigh_po weak leg gave a non-physical H (F61)
+     - no run of run F died; one try of a res_xhigh_po weak leg gave a non-physical H (F61)
    * - C6
      - the linearity bench read small pulses in TRACK
      - medium
@@ -159,7 +160,7 @@ doc/runs.md and doc/crossings.md.
      - medium
      - sink of 0.4 to 0.6 nA, under the 0.86 nA budget
      - max_error at 15 mV; leak_downward
-     - max_error met at every corner (run E)
+     - max_error met at every corner (run F)
    * - C8
      - low margin at low current, and Cc is not the cure
      - high

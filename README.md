@@ -28,9 +28,9 @@ temperature and passives outside the three corners: doc/crossings.md.
 All figures are schematic. The core is drawn and passes its own sign-off (signoff/pdh_core.toml:
 DRC, LVS and its leakage row on the extracted core), but signoff/pdh.toml still simulates the
 schematic core, because its extraction misses rows that the schematic meets (signoff/pending,
-extracted-core; by-hand runs with benches/extracted.toml). Run E is `signoff run signoff/pdh.toml
--j 5` on commit 239ae5c: tt, ss_cold and ff_hot, 10 mismatch samples a corner for the pedestal
-rows, 11 min 16 s on 5 cores (53 core-minutes). The full table with every corner is written into
+extracted-core; by-hand runs with benches/extracted.toml). Run F is `signoff run signoff/pdh.toml
+-j 5` on commit 6df8234: tt, ss_cold and ff_hot, 10 mismatch samples a corner for the pedestal
+rows, 11 min 21 s on 5 cores (53 core-minutes). The full table with every corner is written into
 build/signoff/pdh/spec/table.md; what is not met stands in signoff/pending.
 
 Pictures: doc/plots/capture_tt.png is the capture at tt drawn by tools/plot_capture.py from
@@ -39,27 +39,27 @@ is the drawn core, drawn by layout/plot_layout.py from build/layout/pdh_core.gds
 
 | row | limit | tt / ss_cold / ff_hot | status |
 |---|---|---|---|
-| function (held - peak, 0.5 V) | +-1.0 mV | -0.02 / -0.07 / +0.04 mV | met |
+| function (held - peak, 0.5 V) | +-1.0 mV | +0.02 / -0.03 / +0.07 mV | met |
 | function_ready | 1 | 1 / 1 / 1 | met |
-| inl (endpoint fit, 8 amplitudes) | 1.0 mV | 0.040 / 0.045 / 0.050 mV | met |
-| pedestal after CAL, 10 samples a corner | +-1.5 mV (stretch 0.5) | -0.10..+1.00 / +0.005..+1.00 / -0.05..+0.99 mV | met; stretch missed |
-| pedestal before trim | reported | -6.2..+13.5 / -6.9..+15.2 / -4.7..+10.3 mV | |
+| inl (endpoint fit, 8 amplitudes) | 1.0 mV | 0.038 / 0.045 / 0.041 mV | met |
+| pedestal after CAL, 10 samples a corner | +-1.5 mV (stretch 0.5) | -0.13..+0.07 / -0.11..+0.11 / -0.13..+0.11 mV | met, stretch met |
+| pedestal before trim | reported | -6.0..+12.2 / -6.8..+14.0 / -4.6..+9.0 mV | |
 | droop at 70 C, 10 us | +-10 uV/us (stretch 2) | -0.29 / -0.24 / -0.44 uV/us | met on the schematic (extracted core pending) |
 | noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 40.9 / 38.3 / 41.8 uV | met |
 | phase_margin at 9.2 uA | 45 deg | 67.4 / 68.6 / 62.6 deg | met |
-| power at tt | 300 uW | 281 uW | met |
+| power at tt | 300 uW | 293 uW | met |
 | buffer_phase_margin | 60 deg | 68.8 / 67.5 / 70.2 deg | met |
-| loop margin at 10 %, 3 %, 1 %, RESET (project, stretch) | 45 deg | 56.9 deg or more | met |
+| loop margin at 10 %, 3 %, 1 %, RESET (project, stretch) | 45 deg | 56.7 deg or more | met |
 | loop tau at 3 % (project, stretch) | 40 ns | 38.4 / 40.1 / 34.2 ns | missed at ss_cold by 0.1 ns |
-| inner loop margin at 100 to 1 % (project) | 45 deg | 51.0 / 51.0 / 51.4 deg at worst | met |
-| max_error (project): held - peak, 8 amplitudes | +-1.0 mV | -0.12 / -0.10 / +0.15 mV | met |
-| CAL against TRACK offset (project, C1) | +-0.2 mV | 0.0004 / 0.0005 / 0.0003 mV | met |
+| inner loop margin at 100 to 1 % (project) | 45 deg | 49.4 / 48.7 / 51.4 deg at worst | met |
+| max_error (project): held - peak, 8 amplitudes | +-1.0 mV | -0.12 / -0.10 / +0.23 mV | met |
+| CAL against TRACK offset (project, C1) | +-0.2 mV | -0.0001 / +0.0004 / -0.0003 mV | met |
 | trim DAC bits, half unit (project, C4, R1) | 2 %, 0.05 LSB | 1.13 / 1.11 / 1.16 %; 0.009 / 0.008 / 0.011 LSB | met |
-| hand-over after CAL (project, D4) | 50 nA, 2 fC | 1.5 / 2.1 / 0.8 nA; -1.16 / -1.79 / -0.34 fC | met |
-| sequence (project): second pulse, READY latch, TRACK mid-rise, 50 mV after 1.0 V, 15 mV after HOLD_RST | +-1.0 mV | every case within -0.16 to +0.03 mV | met |
-| sequence: HOLD_RST of 1.7 us released before the peak, READY in time | +-1.0 mV, 1 | -405 to -423 mV; 0 | missed (a case outside the datasheet), pending |
-| pedestal settled, code error (project) | 10 uV/us, 0 | 20 of 30 samples outside (-61 to +17 uV/us); +1 in 13 of 30 | missed, pending |
-| temperature shift, -20 to 70 C (project, reported) | | -1.89 to +1.99 mV over 30 samples | |
+| hand-over after CAL (project, D4) | 50 nA, 2 fC | 1.4 / 2.1 / 0.7 nA; -1.17 / -1.79 / -0.35 fC | met |
+| sequence (project): second pulse, READY latch, TRACK mid-rise, 50 mV after 1.0 V, 15 mV after HOLD_RST | +-1.0 mV | every case within -0.14 to +0.07 mV | met |
+| sequence: HOLD_RST of 1.7 us released before the peak, READY in time | +-1.0 mV, 1 | -406 to -423 mV; 0 | missed (a case outside the datasheet), pending |
+| pedestal settled, code error (project) | 10 uV/us, 0 | 18 of 30 samples outside (-36 to +44 uV/us); +-1 in 5 of 30 | missed, pending |
+| temperature shift, -20 to 70 C (project, reported) | | -1.85 to +1.98 mV over 30 samples | |
 | model_match, logic_bench, logic_reset, flow_* | | not built | pending |
 
 ## Timing
@@ -73,9 +73,9 @@ is the drawn core, drawn by layout/plot_layout.py from build/layout/pdh_core.gds
 | after HOLD_RST rises | strong leg at once, then 2 clocks of strong leg and 2 of weak leg from the next clock |
 | after HOLD_RST falls | the weak leg opens at once; TRACK begins at the next clock (0 to 1 us), and READY is armed one clock later |
 | pulses held | a pulse whose peak comes after TRACK entry; a TRACK that begins 1 us into a 0.5 V rise is held (sequence case G) |
-| READY | about 0.44 us after a 0.5 V peak, up to 2.0 us after a 15 mV peak (capture and linearity, run E) |
+| READY | about 0.44 us after a 0.5 V peak, up to 2.0 us after a 15 mV peak (capture and linearity, run F) |
 | read | at least 1 us after READY |
-| rerunning CAL | the trimmed pedestal moves by up to 1.99 mV from -20 to 70 C (30 samples, run E), about 22 uV/C at worst; pulse RST_N after a temperature change of more than 20 C, which keeps the 1.5 mV row with the worst trimmed pedestal of 1.0 mV |
+| rerunning CAL | the trimmed pedestal moves by up to 1.98 mV from -20 to 70 C (30 samples, run F), about 22 uV/C at worst; pulse RST_N after a temperature change of more than 20 C, which keeps the 1.5 mV row (0.44 mV of drift on a trimmed pedestal of 0.13 mV at worst) |
 
 ## The two commands
 
