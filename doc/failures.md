@@ -377,22 +377,23 @@ the weak leg stays on res_high_po_0p35, five times longer (F62).
 1.48, 2.13 and 0.78 nA, -1.16, -1.79 and -0.34 fC; pedestal at tt (two samples) 0.40 and 0.11 mV;
 sequence and linearity at tt unchanged within 0.1 mV (single runs, schematic).
 
-**F63. Dice with a positive untrimmed offset are left above their target after CAL.** Run E: the 18
+**F63. Dice with a positive untrimmed offset were left above their target after CAL.** Run E: the 18
 samples whose untrimmed pedestal is positive (+0.25 to +15.2 mV) read their trimmed pedestal at -0.06
-to +1.00 mV with VOUT falling at 25 to 61 uV/us, near the keep-alive sink's rate on 10 pF, and hold 11
-of the 13 code errors. The 12 with a negative offset read -0.10 to +0.12 mV with slopes of -4.3 to
-+17.1 uV/us. H is therefore above the loop's target when TRACK begins on the first group, and the
-loop, which can only charge H, waits for the sink. The 2.5 MOhm weak leg (F62) did not change this
-(tt sample 1: +0.40 mV, -31 uV/us). A rerun of that sample with the inner nodes saved shows two
-steps up on H. When the strong leg opens it carries 2.45 uA, and H steps up by 1.3 mV, which the
-2.5 MOhm leg bleeds at only 0.7 mV/us, so H is still 0.39 mV above the target when the weak leg opens.
-With H above the target M5 is off, the standing sink pulls M5's drain n56 to 0 V and M6 is cut off.
-When the keep-alive sink has brought H down, M5 turns on from there, n56 has to climb 2.2 V before M6
-conducts, and the turn-on overshoots by 1.4 mV (296.2 to 297.6 mV at 68 us). That kick, not the
-offset itself, is what leaves these dice above the target. It is 10 times the 0.13 mV kick before
-the standing sink was added. A try with VRST at VBL - 4 mV (one 2 uA sink unit) and the 0.5 MOhm
-leg gave a smaller first step (hand-over 0.88 nA, 0.92 fC at tt), but both tt samples still fell at
-30 and 31 uV/us, and the loop bench's RESET case lost its crossover. It was not kept. The fix still
-to be made is to keep n56 just below M6's turn-on while M5 is off (a clamp from a replica of M6's
-gate bias), so that the turn-on starts from the edge of conduction. The kick also costs the pedestal
-stretch (0.5 mV), which was met before the loop redesign and is missed in run E.
+to +1.00 mV with VOUT falling at 25 to 61 uV/us, near the keep-alive sink's rate on 10 pF, and held
+11 of the 13 code errors. The 12 with a negative offset read -0.10 to +0.12 mV with slopes of -4.3 to
++17.1 uV/us. The 2.5 MOhm weak leg (F62) did not change this (tt sample 1: +0.40 mV, -31 uV/us). A
+rerun of that sample with the inner nodes saved shows two steps up on H. When the strong leg opens
+it carries 2.45 uA, and H steps up by 1.3 mV, which the weak leg bleeds at 0.7 mV/us. With H above
+the target M5 is off, the standing sink pulls M5's drain n56 to 0 V and M6 is cut off. When the
+keep-alive sink has brought H down, M5 turns on from there, n56 has to climb 2.2 V before M6 conducts,
+and the turn-on overshoots by 1.4 mV (296.2 to 297.6 mV at 68 us). That kick, ten times the 0.13 mV
+of the first cut, is what left these dice above the target. A try with VRST at VBL - 4 mV (one 2 uA
+sink unit) and the 0.5 MOhm leg gave a smaller first step (hand-over 0.88 nA, 0.92 fC at tt), but
+both tt samples still fell at 30 and 31 uV/us, and the loop bench's RESET case lost its crossover. It
+was not kept. Fix: a clamp keeps n56 a few hundred mV below M6's turn-on while M5 is off (MNC, an
+NMOS follower whose gate sits at the source voltage of a replica of M6 at 20 nA, MCR, shifted up by
+MCD, ten times MNC's width). In the same sample n56 now stops at 1.53 V, the turn-on kick is 0.18 mV
+and the pedestal reads +0.07 mV. Run F: pedestal -0.13 to +0.11 mV over 30 samples (stretch met),
+code errors 5 of 30, power 293 uW. VOUT still runs in a cycle of about 0.1 mV at baseline, so the
+slope row misses in 18 of 30 samples (-36 to +44 uV/us). The three attempts at that row are the weak
+leg, VRST and the clamp.
