@@ -34,7 +34,7 @@ rows, 11 min 21 s on 5 cores (53 core-minutes). The full table with every corner
 build/signoff/pdh/spec/table.md; what is not met stands in signoff/pending.
 
 Pictures: doc/plots/capture_tt.png is the capture at tt drawn by tools/plot_capture.py from
-`make demo` on commit d808111 (schematic, before the loop redesign); doc/plots/pdh_core_layout.png
+`make demo` on commit 9a258ad (schematic); doc/plots/pdh_core_layout.png
 is the drawn core, drawn by layout/plot_layout.py from build/layout/pdh_core.gds.
 
 | row | limit | tt / ss_cold / ff_hot | status |
