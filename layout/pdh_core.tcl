@@ -542,15 +542,40 @@ proc channel_nets {terminals} {
     return [lsort -unique [lmap t $terminals {expr {[lindex $t 0] eq $::hold_net ? [continue] : [lindex $t 0]}}]]
 }
 
-# Tracks of a channel from the bottom: the guarded nets between shield tracks, then the other nets
-# in name order; the hold node has none
+# Net classes. Tracks and spines are grouped so that no switching net runs beside a folding
+# node, an input, a bias or X: in plain name order thalf ran beside trim_l, sense beside swf and
+# tail, and frzb beside inp and d1, and their edges moved the CAL decisions and H at TRACK entry.
+set signal_nets {vin inp inn swf vout}
+set switching_nets {cal calb preset presetb frz frzb sense thalf tbhalf
+                    t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6}
+
+proc net_class {net} {
+    if {[lsearch -exact $::switching_nets $net] >= 0} { return 2 }
+    if {[lsearch -exact $::signal_nets $net] >= 0} { return 1 }
+    return 0
+}
+
+# Tracks of a channel from the bottom: the guarded nets between shield tracks, then the quiet
+# nets, the signal nets and the switching nets, each group in name order and the groups apart by
+# a shield track; the hold node has none
 proc channel_tracks {terminals} {
     set nets [channel_nets $terminals]
     set guarded [lmap net $::guarded_nets {expr {[lsearch -exact $nets $net] >= 0 ? $net : [continue]}}]
     set tracks {}
     foreach net $guarded { lappend tracks $::shield_track $net }
     if {[llength $guarded]} { lappend tracks $::shield_track }
-    return [concat $tracks [lmap net $nets {expr {[lsearch -exact $guarded $net] >= 0 ? [continue] : $net}}]]
+    set groups {{} {} {}}
+    foreach net $nets {
+        if {[lsearch -exact $guarded $net] >= 0} { continue }
+        set k [net_class $net]
+        lset groups $k [concat [lindex $groups $k] [list $net]]
+    }
+    foreach group $groups {
+        if {![llength $group]} { continue }
+        if {[llength $tracks] && [lindex $tracks end] ne $::shield_track} { lappend tracks $::shield_track }
+        lappend tracks {*}$group
+    }
+    return $tracks
 }
 
 proc channel_height {terminals} {
@@ -606,6 +631,10 @@ for {set c 0} {$c < $channels} {incr c} {
     }
 }
 set spine_x [dict create]
+proc compare_nets {a b} {
+    set order [expr {[net_class $a] - [net_class $b]}]
+    return [expr {$order ? $order : [string compare $a $b]}]
+}
 set sx [expr {$right_edge + 4.0}]
 set local_xs {}
 
@@ -624,7 +653,10 @@ foreach net $guarded_nets {
     set sx [expr {$sx + 2 * $spine_pitch}]
 }
 
-foreach net [lsort [dict keys $net_channels]] {
+# Spines right of the rows by class as well, with a VSSA fence spine between classes
+set fence_xs {}
+set last_class -1
+foreach net [lsort -command compare_nets [dict keys $net_channels]] {
     set list [dict get $net_channels $net]
     if {[dict exists $spine_x $net]} { continue }
     if {$net eq $hold_net || ([llength $list] < 2 && [lsearch -exact $ports $net] < 0)} { continue }
@@ -638,6 +670,11 @@ foreach net [lsort [dict keys $net_channels]] {
         lappend local_xs $x
         dict set spine_x $net $x
     } else {
+        if {$last_class >= 0 && [net_class $net] != $last_class} {
+            lappend fence_xs $sx
+            set sx [expr {$sx + $spine_pitch}]
+        }
+        set last_class [net_class $net]
         dict set spine_x $net $sx
         set sx [expr {$sx + $spine_pitch}]
     }
@@ -654,7 +691,8 @@ set shield_track_ys {}
 for {set c 0} {$c < $channels} {incr c} {
     set track 0
     set shield_ys {}
-    set guarded_left {}
+    set track_left {}
+    set track_right {}
     foreach net [channel_tracks $channel_terminals($c)] {
         set ty [expr {$channel_y($c) + $channel_margin + $track * $track_pitch}]
         incr track
@@ -700,18 +738,20 @@ for {set c 0} {$c < $channels} {incr c} {
         }
         rect metal3 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$ty - 0.2}] \
             [expr {[tcl::mathfunc::max {*}$ends] + 0.2}] [expr {$ty + 0.2}]
-        if {[lsearch -exact $guarded_nets $net] >= 0} { lappend guarded_left [tcl::mathfunc::min {*}$ends] }
+        lappend track_left [tcl::mathfunc::min {*}$xs]
+        lappend track_right [tcl::mathfunc::max {*}$ends]
         if {$net eq $shield_net} { lappend shield_ties [list $ty [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]] }
     }
 
-    # Shield tracks reach 1 um past the guarded tracks on the left and the last shield spine on
-    # the right, with a via onto every shield spine
+    # Shield tracks reach 1 um past every track of the channel on the left and past its last
+    # spine and fence on the right, with a via onto every shield spine and fence
     if {![llength $shield_ys]} { continue }
     if {![llength $shield_xs]} { error "channel $c: shield tracks but no shield spines" }
-    set left [expr {[tcl::mathfunc::min {*}$guarded_left] - 1.0}]
+    set left [expr {[tcl::mathfunc::min {*}$track_left] - 1.0}]
+    set right [tcl::mathfunc::max {*}$track_right [lindex $shield_xs end] {*}$fence_xs]
     foreach ty $shield_ys {
-        rect metal3 [expr {$left - 0.2}] [expr {$ty - 0.2}] [expr {[lindex $shield_xs end] + 0.2}] [expr {$ty + 0.2}]
-        foreach x $shield_xs { square via3 $x $ty 0.32 }
+        rect metal3 [expr {$left - 0.2}] [expr {$ty - 0.2}] [expr {$right + 0.2}] [expr {$ty + 0.2}]
+        foreach x [concat $shield_xs $fence_xs] { square via3 $x $ty 0.32 }
         lappend shield_track_ys $ty
     }
 }
@@ -729,6 +769,11 @@ if {[llength $shield_xs]} {
     }
     if {!$tied} { error "shield spines: no VSSA track crosses them" }
     foreach x $shield_xs { rect metal4 [expr {$x - 0.3}] [expr {$y1 - 0.3}] [expr {$x + 0.3}] [expr {$y2 + 0.3}] }
+}
+
+# Fences run from the lowest shield track to the top edge, beside the port spines
+foreach x $fence_xs {
+    rect metal4 [expr {$x - 0.3}] [expr {[tcl::mathfunc::min {*}$shield_track_ys] - 0.3}] [expr {$x + 0.3}] [expr {$top_edge + 0.3}]
 }
 
 # Hold stubs. A stripe's stub leaves 0.6 um below the stripe's contact, where no other terminal's
