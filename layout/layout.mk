@@ -18,3 +18,12 @@ build/layout/pdh_core.gds: layout/pdh_core.tcl
 build/layout/pdh_core_lvs.spice: spice/pdh_core.spice $(CORE_CELLS:%=build/xschem/%.spice)
 	@mkdir -p build/layout
 	cat $^ | grep -v -i '^c' > $@
+
+# The extraction with parallel transistors merged, for the whole-circuit runs on the drawn core
+# (benches/extracted.toml). Kept out of the layout target, which the layout fault rebuilds.
+.PHONY: merged
+merged: build/layout/pdh_core_merged.spice
+
+build/layout/pdh_core_merged.spice: build/layout/pdh_core.gds build/layout/pdh_core_lvs.spice layout/merge_devices.py layout/coupling.py
+	signoff extract signoff/pdh_core.toml pdh_core
+	python3 layout/merge_devices.py build/extracted/pdh_core.spice $@

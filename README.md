@@ -97,7 +97,9 @@ signoff/pending.
                   the co-simulated logic's boundary
     rtl/          pdh_cal.sv (calibration logic), its synthesis script and make rules
     layout/       pdh_core.tcl (the drawn core, Magic), its make rules, the core's leakage bench,
-                  coupling.py (coupling of every net to one net, from an extracted netlist)
+                  coupling.py (coupling of every net to one net, from an extracted netlist),
+                  merge_devices.py (parallel transistors of the extraction merged, for the
+                  whole-circuit runs on the drawn core)
     benches/      plain ngspice decks, their fixtures, inl.py (endpoint-fit INL), the pedestal
                   bench's logic wrapper, and crossings.toml for the by-hand crossings
     signoff/      pdh.toml and pdh_core.toml (benches, cells, rows, faults), pdh.limits.toml
