@@ -123,8 +123,9 @@ set hold_x -3.0
 set shield_offset 1.0
 
 # Nets whose capacitance the loop feels (the op-amp's high-impedance node, the folding node where
-# Cc enters) get their spine among the rows, at the mean of their terminals, to keep tracks short
-set local_nets {x g5 trim_r gb ga n56}
+# Cc enters, the keep-alive sink's middle node) get their spine among the rows, at the mean of their
+# terminals, to keep tracks short
+set local_nets {x g5 trim_r gb ga n56 ks}
 
 # GEOMETRY HELPERS
 set unit 0.005
@@ -440,8 +441,8 @@ proc lead_strips {strips nets} {
     }
     return [concat {*}$groups]
 }
-set strips_n [lead_strips $strips_n [list $hold_net n56 x g5 gb ga]]
-set strips_p [lead_strips $strips_p [list $hold_net n56 x g5 gb ga]]
+set strips_n [lead_strips $strips_n [list $hold_net ks n56 x g5 gb ga]]
+set strips_p [lead_strips $strips_p [list $hold_net ks n56 x g5 gb ga]]
 
 # Capacitors: the top plate on metal4, the bottom plate on metal3
 set cap_cells {}
@@ -555,18 +556,26 @@ proc net_class {net} {
     return 0
 }
 
-# Tracks of a channel from the bottom: the guarded nets between shield tracks, then the quiet
-# nets, the signal nets and the switching nets, each group in name order and the groups apart by
-# a shield track; the hold node has none
+# The nets of the output stage's local loop take the lowest tracks, next to the row that feeds
+# the channel, so that their metal2 lines do not climb past the other tracks: X and g5 carried
+# 54 fF of wiring, which cost 19 deg of the outer loop's margin at 1 % at ff_hot. The keep-alive
+# sink's middle node ks joins them, with its two devices side by side: it waits near 1.2 V while
+# the sink is off and shares its charge with H as TRACK begins (64 fF of wiring put 6 mV on H).
+set loop_nets {x g5 n56 gb ga ks}
+
+# Tracks of a channel from the bottom: the loop nets, the guarded nets between shield tracks,
+# then the quiet nets, the signal nets and the switching nets, each group in name order and the
+# groups apart by a shield track; the hold node has none
 proc channel_tracks {terminals} {
     set nets [channel_nets $terminals]
+    set loop [lmap net $::loop_nets {expr {[lsearch -exact $nets $net] >= 0 ? $net : [continue]}}]
     set guarded [lmap net $::guarded_nets {expr {[lsearch -exact $nets $net] >= 0 ? $net : [continue]}}]
-    set tracks {}
+    set tracks $loop
     foreach net $guarded { lappend tracks $::shield_track $net }
     if {[llength $guarded]} { lappend tracks $::shield_track }
     set groups {{} {} {}}
     foreach net $nets {
-        if {[lsearch -exact $guarded $net] >= 0} { continue }
+        if {[lsearch -exact [concat $loop $guarded] $net] >= 0} { continue }
         set k [net_class $net]
         lset groups $k [concat [lindex $groups $k] [list $net]]
     }
