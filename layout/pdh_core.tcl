@@ -127,8 +127,9 @@ set hold_x -3.0
 set shield_offset 1.0
 
 # Nets whose capacitance the loop feels (the op-amp's high-impedance node, the folding node where
-# Cc enters) get their spine among the rows, at the mean of their terminals, to keep tracks short
-set local_nets {x g5 trim_r gb ga n56}
+# Cc enters, the keep-alive sink's middle node) get their spine among the rows, at the mean of their
+# terminals, to keep tracks short
+set local_nets {x g5 trim_r gb ga n56 ks}
 
 # GEOMETRY HELPERS
 set unit 0.005
@@ -444,8 +445,8 @@ proc lead_strips {strips nets} {
     }
     return [concat {*}$groups]
 }
-set strips_n [lead_strips $strips_n [list $hold_net n56 x g5 gb ga]]
-set strips_p [lead_strips $strips_p [list $hold_net n56 x g5 gb ga]]
+set strips_n [lead_strips $strips_n [list $hold_net ks n56 x g5 gb ga]]
+set strips_p [lead_strips $strips_p [list $hold_net ks n56 x g5 gb ga]]
 
 # Capacitors: the top plate on metal4, the bottom plate on metal3
 set cap_cells {}
@@ -546,15 +547,48 @@ proc channel_nets {terminals} {
     return [lsort -unique [lmap t $terminals {expr {[lindex $t 0] eq $::hold_net ? [continue] : [lindex $t 0]}}]]
 }
 
-# Tracks of a channel from the bottom: the guarded nets between shield tracks, then the other nets
-# in name order; the hold node has none
+# Net classes. Tracks and spines are grouped so that no switching net runs beside a folding
+# node, an input, a bias or X: in plain name order thalf ran beside trim_l, sense beside swf and
+# tail, and frzb beside inp and d1, and their edges moved the CAL decisions and H at TRACK entry.
+set signal_nets {vin inp inn swf vout}
+set switching_nets {cal calb preset presetb frz frzb sense thalf tbhalf
+                    t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6}
+
+proc net_class {net} {
+    if {[lsearch -exact $::switching_nets $net] >= 0} { return 2 }
+    if {[lsearch -exact $::signal_nets $net] >= 0} { return 1 }
+    return 0
+}
+
+# The nets of the output stage's local loop take the lowest tracks, next to the row that feeds
+# the channel, so that their metal2 lines do not climb past the other tracks: X and g5 carried
+# 54 fF of wiring, which cost 19 deg of the outer loop's margin at 1 % at ff_hot. The keep-alive
+# sink's middle node ks joins them, with its two devices side by side: it waits near 1.2 V while
+# the sink is off and shares its charge with H as TRACK begins (64 fF of wiring put 6 mV on H).
+set loop_nets {x g5 n56 gb ga ks}
+
+# Tracks of a channel from the bottom: the loop nets, the guarded nets between shield tracks,
+# then the quiet nets, the signal nets and the switching nets, each group in name order and the
+# groups apart by a shield track; the hold node has none
 proc channel_tracks {terminals} {
     set nets [channel_nets $terminals]
+    set loop [lmap net $::loop_nets {expr {[lsearch -exact $nets $net] >= 0 ? $net : [continue]}}]
     set guarded [lmap net $::guarded_nets {expr {[lsearch -exact $nets $net] >= 0 ? $net : [continue]}}]
-    set tracks {}
+    set tracks $loop
     foreach net $guarded { lappend tracks $::shield_track $net }
     if {[llength $guarded]} { lappend tracks $::shield_track }
-    return [concat $tracks [lmap net $nets {expr {[lsearch -exact $guarded $net] >= 0 ? [continue] : $net}}]]
+    set groups {{} {} {}}
+    foreach net $nets {
+        if {[lsearch -exact [concat $loop $guarded] $net] >= 0} { continue }
+        set k [net_class $net]
+        lset groups $k [concat [lindex $groups $k] [list $net]]
+    }
+    foreach group $groups {
+        if {![llength $group]} { continue }
+        if {[llength $tracks] && [lindex $tracks end] ne $::shield_track} { lappend tracks $::shield_track }
+        lappend tracks {*}$group
+    }
+    return $tracks
 }
 
 proc channel_height {terminals} {
@@ -610,6 +644,10 @@ for {set c 0} {$c < $channels} {incr c} {
     }
 }
 set spine_x [dict create]
+proc compare_nets {a b} {
+    set order [expr {[net_class $a] - [net_class $b]}]
+    return [expr {$order ? $order : [string compare $a $b]}]
+}
 set sx [expr {$right_edge + 4.0}]
 set local_xs {}
 
@@ -628,7 +666,10 @@ foreach net $guarded_nets {
     set sx [expr {$sx + 2 * $spine_pitch}]
 }
 
-foreach net [lsort [dict keys $net_channels]] {
+# Spines right of the rows by class as well, with a VSSA fence spine between classes
+set fence_xs {}
+set last_class -1
+foreach net [lsort -command compare_nets [dict keys $net_channels]] {
     set list [dict get $net_channels $net]
     if {[dict exists $spine_x $net]} { continue }
     if {$net eq $hold_net || ([llength $list] < 2 && [lsearch -exact $ports $net] < 0)} { continue }
@@ -642,6 +683,11 @@ foreach net [lsort [dict keys $net_channels]] {
         lappend local_xs $x
         dict set spine_x $net $x
     } else {
+        if {$last_class >= 0 && [net_class $net] != $last_class} {
+            lappend fence_xs $sx
+            set sx [expr {$sx + $spine_pitch}]
+        }
+        set last_class [net_class $net]
         dict set spine_x $net $sx
         set sx [expr {$sx + $spine_pitch}]
     }
@@ -658,7 +704,8 @@ set shield_track_ys {}
 for {set c 0} {$c < $channels} {incr c} {
     set track 0
     set shield_ys {}
-    set guarded_left {}
+    set track_left {}
+    set track_right {}
     foreach net [channel_tracks $channel_terminals($c)] {
         set ty [expr {$channel_y($c) + $channel_margin + $track * $track_pitch}]
         incr track
@@ -704,18 +751,20 @@ for {set c 0} {$c < $channels} {incr c} {
         }
         rect metal3 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$ty - 0.2}] \
             [expr {[tcl::mathfunc::max {*}$ends] + 0.2}] [expr {$ty + 0.2}]
-        if {[lsearch -exact $guarded_nets $net] >= 0} { lappend guarded_left [tcl::mathfunc::min {*}$ends] }
+        lappend track_left [tcl::mathfunc::min {*}$xs]
+        lappend track_right [tcl::mathfunc::max {*}$ends]
         if {$net eq $shield_net} { lappend shield_ties [list $ty [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]] }
     }
 
-    # Shield tracks reach 1 um past the guarded tracks on the left and the last shield spine on
-    # the right, with a via onto every shield spine
+    # Shield tracks reach 1 um past every track of the channel on the left and past its last
+    # spine and fence on the right, with a via onto every shield spine and fence
     if {![llength $shield_ys]} { continue }
     if {![llength $shield_xs]} { error "channel $c: shield tracks but no shield spines" }
-    set left [expr {[tcl::mathfunc::min {*}$guarded_left] - 1.0}]
+    set left [expr {[tcl::mathfunc::min {*}$track_left] - 1.0}]
+    set right [tcl::mathfunc::max {*}$track_right [lindex $shield_xs end] {*}$fence_xs]
     foreach ty $shield_ys {
-        rect metal3 [expr {$left - 0.2}] [expr {$ty - 0.2}] [expr {[lindex $shield_xs end] + 0.2}] [expr {$ty + 0.2}]
-        foreach x $shield_xs { square via3 $x $ty 0.32 }
+        rect metal3 [expr {$left - 0.2}] [expr {$ty - 0.2}] [expr {$right + 0.2}] [expr {$ty + 0.2}]
+        foreach x [concat $shield_xs $fence_xs] { square via3 $x $ty 0.32 }
         lappend shield_track_ys $ty
     }
 }
@@ -733,6 +782,11 @@ if {[llength $shield_xs]} {
     }
     if {!$tied} { error "shield spines: no VSSA track crosses them" }
     foreach x $shield_xs { rect metal4 [expr {$x - 0.3}] [expr {$y1 - 0.3}] [expr {$x + 0.3}] [expr {$y2 + 0.3}] }
+}
+
+# Fences run from the lowest shield track to the top edge, beside the port spines
+foreach x $fence_xs {
+    rect metal4 [expr {$x - 0.3}] [expr {[tcl::mathfunc::min {*}$shield_track_ys] - 0.3}] [expr {$x + 0.3}] [expr {$top_edge + 0.3}]
 }
 
 # Hold stubs. A stripe's stub leaves 0.6 um below the stripe's contact, where no other terminal's
