@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 need = @command -v $(1) >/dev/null || { echo "make: $(1) is needed and was not found on PATH" >&2; exit 2; }
 
 .PHONY: all netlists demo test unit signoff clean tools
-all: netlists logic layout
+all: netlists logic layout merged
 
 include rtl/logic.mk
 include layout/layout.mk

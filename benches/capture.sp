@@ -20,7 +20,7 @@ bsrc vin_src 0 v = 0.3 + (time > tpulse ? amp*pow((time-tpulse)/tp, 4)*exp(4*(1-
 vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+5u} {vdd_dig} {thold+5u+2n} 0)
 
 .tran 10n {tstop} 0 50n
-.save v(vin) v(vout) v(ready) v(cal_done) v(cal_err) v(xdut.h) v(xdut.xana.xcore.xop.x) v(vbl)
+.save v(vin) v(vout) v(ready) v(cal_done) v(cal_err) v(xdut.h) v(xdut.xana.xcore.xop_x) v(vbl)
 + v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.cal) v(xdut.rst) v(xdut.wk)
 + v(xdut.frz) i(vdda) i(ibias) v(vin_src) @m.xdut.xana.xrst.xmwk.msky130_fd_pr__nfet_g5v0d10v5[id]
 
@@ -45,7 +45,7 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+5u} {vdd_dig} {th
 .meas tran t_ready when v(ready)={vdd_dig/2} rise=1
 .meas tran h_calx find v(xdut.h) when v(xdut.cal)={vdd_dig/2} fall=1
 .meas tran vbl_calx find v(vbl) when v(xdut.cal)={vdd_dig/2} fall=1
-.meas tran x_track find v(xdut.xana.xcore.xop.x) when v(xdut.frz)={vdd_dig/2} fall=1
+.meas tran x_track find v(xdut.xana.xcore.xop_x) when v(xdut.frz)={vdd_dig/2} fall=1
 
 * Power over one capture cycle, TRACK entry to the end: IBIAS is fed from VDDA, so VDDA's current
 * holds it; VDDD (the logic) is excluded

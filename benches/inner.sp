@@ -53,7 +53,7 @@ vtbhalf tbhalf 0 {vdd}
 xbias vdda 0 ibias_pin ib_op ib_dac ib_buf ib_cmp ib_vrst pdh_bias
 xswi vdda 0 vin inp vbl frzb frz pdh_inswitch
 xswf vdda 0 vout swf_out vbl calb cal pdh_inswitch
-xop vdda 0 inp inn h ib_op trim_l trim_r cal calb preset frzb sense pdh_opamp
+xop vdda 0 inp inn h ib_op trim_l trim_r cal calb preset frzb sense x pdh_opamp
 xdac vdda 0 ib_dac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 thalf tbhalf trim_l trim_r pdh_trimdac
 xch h 0 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
 xbuf vdda 0 h vout vout ib_buf pdh_buffer
@@ -65,7 +65,7 @@ ccmp vout 0 0.2p
 * Wiring of the drawn core's extraction, in place of the cell's own estimates (set to 1 zF
 * below): totals to ground, except the part between H and trim_r, which lies beside Cc. The
 * boost outputs ga and gb and M5's drain n56 are in the local loop too.
-cwx xop.x 0 41.5f
+cwx x 0 41.5f
 cwg xop.g5 0 19.3f
 cwl trim_l 0 237.8f
 cwr trim_r 0 159.8f

@@ -6,7 +6,9 @@
 xswi vdda vssa vin inp vbl frzb frz pdh_inswitch
 * SWF: VOUT, so the buffer's offset is inside the loop, except in CAL and HOLD
 xswf vdda vssa vout swf vbl calb cal pdh_inswitch
-xop vdda vssa inp inn h ib_op trim_l trim_r cal calb preset frzb sense pdh_opamp
+* X is brought out as xop_x, the name the extraction gives it, so that a bench probes one name
+* on the schematic and on the drawn core.
+xop vdda vssa inp inn h ib_op trim_l trim_r cal calb preset frzb sense xop_x pdh_opamp
 xdac vdda vssa ib_dac t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 thalf tbhalf trim_l trim_r
 + pdh_trimdac
 * Ch: 10 pF of MIM, 70 um square, bottom plate to vssa; kT/C is 20 uV

@@ -18,6 +18,7 @@ C {ipin.sym} -300 -20 0 0 {name=p9 lab=calb}
 C {ipin.sym} -300 0 0 0 {name=p10 lab=preset}
 C {ipin.sym} -300 20 0 0 {name=p11 lab=trk}
 C {iopin.sym} -300 40 0 0 {name=p12 lab=sense}
+C {iopin.sym} -300 60 0 0 {name=p13 lab=x}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MB0 W=10 L=2 nf=5 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l0 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=ib}

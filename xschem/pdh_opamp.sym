@@ -47,5 +47,8 @@ T {trk} -55 214 0 0 0.15 0.15 {}
 B 5 -82.5 237.5 -77.5 242.5 {name=sense dir=inout}
 L 4 -80 240 -60 240 {}
 T {sense} -55 234 0 0 0.15 0.15 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=x dir=inout}
+L 4 -80 260 -60 260 {}
+T {x} -55 254 0 0 0.15 0.15 {}
 T {@symname} -55 -40 0 0 0.2 0.2 {}
-T {@name} -55 265 0 0 0.2 0.2 {}
+T {@name} -55 285 0 0 0.2 0.2 {}
