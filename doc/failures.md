@@ -397,3 +397,48 @@ and the pedestal reads +0.07 mV. Run F: pedestal -0.13 to +0.11 mV over 30 sampl
 code errors 5 of 30, power 293 uW. VOUT still runs in a cycle of about 0.1 mV at baseline, so the
 slope row misses in 18 of 30 samples (-36 to +44 uV/us). The three attempts at that row are the weak
 leg, VRST and the clamp.
+
+Figures in the notes below are extracted, from `signoff sim` runs of single benches on the drawn
+core of the commit named, before the sign-off moved to the extraction.
+
+**F70. CAL ran to code 127 on the first extraction.** The channel tracks were in name order, so the
+auto-zeroed sense node sn ran beside sense (27.2 fF) and presetb (18.6 fF), and sr beside sense and
+swf. Each preset release kicked sn up by 0.11 V (11 fC), against a "code too high" signalled only by
+the replica's sink. Fix (6779aab): the sense nets on guarded tracks and spines between VSSA shields,
+and strips hung from the top of their row; sn to sense 0.14 fF, to presetb 0.77 fF. CAL then found
+code 64, 64 and 66 at tt, ss_cold and ff_hot.
+
+**F71. The CAL decision from above took 33 us at tt on that extraction and never settled at
+ff_hot** (97 fF on sn and 50 fF on sr against about 10 fF on the schematic). The loop redesign's
+trip diode at the standing current cured it: 0.15 us at every corner on the drawn core of 8551f7e.
+
+**F72. Droop of +283 uV/us at 70 C on the extraction of the first loop.** In HOLD, H followed trim_r
+through Cc while X still moved. It went with the loop redesign and MXL (F57): +0.06 to -0.20 uV/us
+on the drawn core of 8551f7e.
+
+**F73. CAL ended at code 60 on the extraction of the redesigned loop.** sense ran beside swf (20 fF)
+and tail (11 fF), and presetb beside pcas, tail and X; each sense edge pushed the (-) input and X
+oscillated near the null, and each preset release kicked X by 125 mV. Fix (d87b400): tracks and
+spines grouped into quiet, signal and switching nets with a VSSA shield between the groups (every
+such coupling 2.6 fF or less).
+
+**F74. Every small pulse after a HOLD_RST was lost on that drawing.** H stood about 14 mV high at
+TRACK entry: frzb ran beside inp (38 fF) and d1 (13 fF), and calb beside d1 (31 fF). The grouping of
+F73 removed these; part of the 14 mV was F76.
+
+**F75. The loop's margin at 1 % fell to 36 deg at ff_hot on the extraction.** X and g5 climbed on
+metal2 past a 30-track channel and carried 37 and 17 fF. Fix (8551f7e): the loop's nets on the
+lowest tracks; 44.4 deg at ff_hot, 50.1 at tt (a stretch row).
+
+**F76. A 15 mV pulse read +1.5 to +1.6 mV at ff_hot.** ks, between the keep-alive sink's switch MK2
+and its source MK1, ran across the whole core (64 fF). It waits near 1.2 V while the sink is off, so
+at TRACK entry it put 5 to 7 mV of charge-sharing on H, which the one-way output cannot take back.
+Fix (8551f7e): MK1 beside MK2, ks local (3.3 fF); max_error at ff_hot 0.37 mV.
+
+**F77. Whole-circuit runs on Magic's netlist were slow** (capture 105 s at tt, up to 321 s before
+F73 had halved the time steps). Magic extracts 420 transistors, every finger and DAC unit and 45
+dummies with every terminal on VDDA, against 87 in the schematic. Fix (c1c21de):
+layout/merge_devices.py merges parallel copies into one instance of mult = m (the kit scales the
+mismatch by mult, so the statistics are those of separate units) and drops the shorted dummies,
+keeping every capacitor; the capture at tt reads the same to five digits in 59 s. signoff takes it
+as the project's own extraction (`extracted` key), which it checks against the schematic.
