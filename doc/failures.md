@@ -410,7 +410,8 @@ code 64, 64 and 66 at tt, ss_cold and ff_hot.
 
 **F71. The CAL decision from above took 33 us at tt on that extraction and never settled at
 ff_hot** (97 fF on sn and 50 fF on sr against about 10 fF on the schematic). The loop redesign's
-trip diode at the standing current cured it: 0.15 us at every corner on the drawn core of 8551f7e.
+trip diode at the standing current cured it: 0.14 to 0.15 us at the three corners on the drawn
+cores of d87b400 and 8551f7e.
 
 **F72. Droop of +283 uV/us at 70 C on the extraction of the first loop.** In HOLD, H followed trim_r
 through Cc while X still moved. It went with the loop redesign and MXL (F57): +0.06 to -0.20 uV/us
