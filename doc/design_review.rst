@@ -200,5 +200,6 @@ doc/runs.md and doc/crossings.md.
      - medium
      - shorter runs (one device a DAC bit)
      - run times
-     - schematic sign-off; the extracted core runs by hand (benches/extracted.toml) and misses
-       rows that the schematic meets (pending, extracted-core)
+     - schematic sign-off; on the merged extraction (run G, benches/extracted.toml) a capture run
+       takes 47 to 78 s and every transistor row is met except the pedestal rows, where two of 30
+       samples end CAL at code 127 (pending, extracted-core, F77)

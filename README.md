@@ -27,8 +27,10 @@ temperature and passives outside the three corners: doc/crossings.md.
 
 All figures are schematic. The core is drawn and passes its own sign-off (signoff/pdh_core.toml:
 DRC, LVS and its leakage row on the extracted core), but signoff/pdh.toml still simulates the
-schematic core, because its extraction misses rows that the schematic meets (signoff/pending,
-extracted-core; by-hand runs with benches/extracted.toml). Run F is `signoff run signoff/pdh.toml
+schematic core. Run G (`signoff run` with the drawn core's merged extraction, commit 29692af, the
+configuration now kept as benches/extracted.toml) met every transistor row at the three corners
+except the pedestal rows, where two of the 30 samples end CAL at code 127; signoff/pending,
+extracted-core, gives its figures. Run F is `signoff run signoff/pdh.toml
 -j 5` on commit 6df8234: tt, ss_cold and ff_hot, 10 mismatch samples a corner for the pedestal
 rows, 11 min 21 s on 5 cores (53 core-minutes). The full table with every corner is written into
 build/signoff/pdh/spec/table.md; what is not met stands in signoff/pending.
