@@ -445,8 +445,9 @@ proc lead_strips {strips nets} {
     }
     return [concat {*}$groups]
 }
-set strips_n [lead_strips $strips_n [list $hold_net ks n56 x g5 gb ga]]
-set strips_p [lead_strips $strips_p [list $hold_net ks n56 x g5 gb ga]]
+set lead_nets [list $hold_net ks n56 x g5 gb ga]
+set strips_n [lead_strips $strips_n $lead_nets]
+set strips_p [lead_strips $strips_p $lead_nets]
 
 # Capacitors: the top plate on metal4, the bottom plate on metal3
 set cap_cells {}
@@ -570,10 +571,15 @@ set loop_nets {x g5 n56 gb ga ks}
 # Tracks of a channel from the bottom: the loop nets, the guarded nets between shield tracks,
 # then the quiet nets, the signal nets and the switching nets, each group in name order and the
 # groups apart by a shield track; the hold node has none
+# The names of a list that are among the nets, in the list's order
+proc present {names nets} {
+    return [lmap net $names {expr {[lsearch -exact $nets $net] >= 0 ? $net : [continue]}}]
+}
+
 proc channel_tracks {terminals} {
     set nets [channel_nets $terminals]
-    set loop [lmap net $::loop_nets {expr {[lsearch -exact $nets $net] >= 0 ? $net : [continue]}}]
-    set guarded [lmap net $::guarded_nets {expr {[lsearch -exact $nets $net] >= 0 ? $net : [continue]}}]
+    set loop [present $::loop_nets $nets]
+    set guarded [present $::guarded_nets $nets]
     set tracks $loop
     foreach net $guarded { lappend tracks $::shield_track $net }
     if {[llength $guarded]} { lappend tracks $::shield_track }
