@@ -6,6 +6,9 @@
 * code 64.
 .include core_fixture.spice
 .param vdd=3.3
+* KLU for the ac solves: with the 1 TH and 1 TF of the break, Sparse 1.3 returned alternating
+* garbage on the drawn core's extraction
+.option klu
 * the bench sink on H and the mode; the control section changes them between cases
 .param isink_a=9.2u reset_on=0
 

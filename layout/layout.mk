@@ -20,7 +20,7 @@ build/layout/pdh_core_lvs.spice: spice/pdh_core.spice $(CORE_CELLS:%=build/xsche
 	cat $^ | grep -v -i '^c' > $@
 
 # The extraction with parallel transistors merged, for the whole-circuit runs on the drawn core
-# (benches/extracted.toml). Kept out of the layout target, which the layout fault of pdh_core.toml rebuilds.
+# (the pdh_core cell of signoff/pdh.toml). Kept out of the layout target, which the layout fault of pdh_core.toml rebuilds.
 .PHONY: merged
 merged: build/layout/pdh_core_merged.spice
 

@@ -62,7 +62,7 @@ set opamp_devices {
 set matched_groups {
     pair   p 80 2  8 tail {trim_l inn} {trim_r inp}
     sinks  n 8  10 4 vssa {trim_l nref} {trim_r nref}
-    mirror p 40 1  4 vdda {m7a d1} {m7b d1}
+    mirror p 40 2  4 vdda {m7a d1} {m7b d1}
 }
 
 # Input switches (pdh_inswitch), one copy each for SWI and SWF: name type d g s w l nf

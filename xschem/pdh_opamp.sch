@@ -115,13 +115,13 @@ C {lab_pin.sym} 1780 600 0 0 {name=l61 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1820 570 0 1 {name=l62 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1820 600 0 1 {name=l63 sig_type=std_logic lab=vdda}
 T {PMOS cascode bias diode: M7 sits 0.15 V above its Vdsat at every corner} 1860 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=M7a W=40 L=1 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=M7a W=40 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l64 sig_type=std_logic lab=m7a}
 C {lab_pin.sym} -20 800 0 0 {name=l65 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 770 0 1 {name=l66 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 800 0 1 {name=l67 sig_type=std_logic lab=vdda}
-T {top mirror; L=1 keeps the gate load on d1 small, so the mirror pole stays far above the crossover} 60 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 800 0 0 {name=M7b W=40 L=1 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {top mirror; L=2 halves its share of the input offset, W/L kept for M7's headroom} 60 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 800 0 0 {name=M7b W=40 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 830 0 1 {name=l68 sig_type=std_logic lab=m7b}
 C {lab_pin.sym} 580 800 0 0 {name=l69 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 770 0 1 {name=l70 sig_type=std_logic lab=vdda}
