@@ -1,0 +1,57 @@
+# Worst slack of the routed logic at the slow and fast corners, and its violations; run by
+# flow/run_flow.sh with openroad on the results of the stock flow.
+source $::env(SCRIPTS_DIR)/util.tcl
+source $::env(SCRIPTS_DIR)/read_liberty.tcl
+
+set results $::env(RESULTS_DIR)
+read_db $results/6_final.odb
+read_sdc $results/6_final.sdc
+read_spef $results/6_final.spef
+
+# SLACK
+# A slack of 1e30 means that nothing was timed (a lost clock), and must fail.
+set setup [worst_slack -max]
+set hold [worst_slack -min]
+foreach corner $::env(CORNERS) {
+  puts [format "corner %s: setup %.3f ns, hold %.3f ns" $corner \
+          [worst_slack -max -corner $corner] [worst_slack -min -corner $corner]]
+}
+if { abs($setup) > 1e6 || abs($hold) > 1e6 } {
+  puts stderr "flow: no timed path in the routed design"
+  exit 1
+}
+
+# VIOLATIONS
+# Markers that detailed routing left in the database, nets with no wire, and antenna violations.
+# A database with no DRC category was never routed, and must fail.
+set block [ord::get_db_block]
+set category [$block findMarkerCategory DRC]
+if { $category eq "NULL" } {
+  puts stderr "flow: the routed design has no DRC markers category"
+  exit 1
+}
+set drc [$category getMarkerCount]
+
+set unrouted 0
+set checked 0
+foreach net [$block getNets] {
+  if { [$net getSigType] ne "SIGNAL" || [llength [$net getITerms]] + [llength [$net getBTerms]] < 2 } {
+    continue
+  }
+  incr checked
+  if { [$net getWire] eq "NULL" } {
+    incr unrouted
+  }
+}
+
+if { $checked == 0 } {
+  puts stderr "flow: the routed design has no signal nets"
+  exit 1
+}
+
+set antenna [check_antennas]
+puts "drc markers $drc, unrouted nets $unrouted, antenna nets $antenna"
+
+puts [format "setup_slack_ns = %.3f" $setup]
+puts [format "hold_slack_ns = %.3f" $hold]
+puts "violations = [expr {$drc + $unrouted + $antenna}]"
