@@ -8,8 +8,65 @@ read_db $results/6_final.odb
 read_sdc $results/6_final.sdc
 read_spef $results/6_final.spef
 
+# CLOCKS
+# Every clock must have a source pin, and every register must be clocked by one, apart from the
+# READY latch, whose clock comes from ready_raw through a gate. A clock lost in the SDC leaves the
+# registers untimed while the port-to-port paths still show a slack, so it must fail here.
+set block [ord::get_db_block]
+
+proc reaches_port { net port depth } {
+  foreach bterm [$net getBTerms] {
+    if { [$bterm getName] eq $port } {
+      return 1
+    }
+  }
+  if { $depth == 0 } {
+    return 0
+  }
+  foreach iterm [$net getITerms] {
+    if { ![$iterm isOutputSignal] } {
+      continue
+    }
+    foreach input [[$iterm getInst] getITerms] {
+      if { [$input isInputSignal] && [$input getNet] ne "NULL" &&
+           [reaches_port [$input getNet] $port [expr {$depth - 1}]] } {
+        return 1
+      }
+    }
+  }
+  return 0
+}
+
+foreach clock [all_clocks] {
+  if { [llength [get_property $clock sources]] == 0 } {
+    puts stderr "flow: clock [get_name $clock] has no source pin"
+    exit 1
+  }
+}
+
+set clocked {}
+foreach register [all_registers -edge_triggered -clock [all_clocks]] {
+  lappend clocked [get_full_name $register]
+}
+if { [llength $clocked] == 0 } {
+  puts stderr "flow: no register is clocked"
+  exit 1
+}
+foreach register [all_registers -edge_triggered] {
+  set name [get_full_name $register]
+  if { [lsearch -exact $clocked $name] >= 0 } {
+    continue
+  }
+  set pin [[$block findInst $name] findITerm CLK]
+  if { $pin eq "NULL" || [$pin getNet] eq "NULL" || ![reaches_port [$pin getNet] ready_raw 4] } {
+    puts stderr "flow: register $name has no clock"
+    exit 1
+  }
+  puts "asynchronous register $name, clocked from ready_raw"
+}
+
 # SLACK
-# A slack of 1e30 means that nothing was timed (a lost clock), and must fail.
+# A slack of 1e30 means that nothing was timed, and must fail.
 set setup [worst_slack -max]
 set hold [worst_slack -min]
 foreach corner $::env(CORNERS) {
@@ -24,7 +81,6 @@ if { abs($setup) > 1e6 || abs($hold) > 1e6 } {
 # VIOLATIONS
 # Markers that detailed routing left in the database, nets with no wire, and antenna violations.
 # A database with no DRC category was never routed, and must fail.
-set block [ord::get_db_block]
 set category [$block findMarkerCategory DRC]
 if { $category eq "NULL" } {
   puts stderr "flow: the routed design has no DRC markers category"
