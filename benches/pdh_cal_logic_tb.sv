@@ -135,16 +135,20 @@ module pdh_cal_logic_tb;
   // Baseline for a while, then a pulse whose peak must be held: READY after the peak and within
   // 3 us of it, VOUT within TOLERANCE of the peak 1 us after READY.
   task automatic capture(input real amplitude, output real held);
-    real start, peak_time;
     #(5.0 * PERIOD);
-    start = $realtime;
-    peak_time = start + PEAKING;
-    pulse_start[0] = start;
+    pulse_start[0] = $realtime;
     pulse_amplitude[0] = amplitude;
+    judge(held);
+  endtask
+
+  // The pulse set in pulse_start[0] and pulse_amplitude[0] must be held as above.
+  task automatic judge(output real held);
+    real amplitude = pulse_amplitude[0];
+    real peak_time = pulse_start[0] + PEAKING;
     ready_quiet = 1'b0;
     fork
       @(posedge ready);
-      #(PEAKING + 3000.0);
+      #(peak_time + 3000.0 - $realtime);
     join_any
     disable fork;
     held = 0.0;
@@ -242,6 +246,30 @@ module pdh_cal_logic_tb;
     #(10.0 * PERIOD);
     pulse_amplitude[0] = 0.0;
     capture(0.3, held);
+    clear(pulse_start[0] + PEAKING);
+
+    // READY is armed one clock into TRACK: a ready_raw already high as HOLD_RST falls sets it at
+    // the second clock after the fall, and not before
+    #(5.0 * PERIOD);
+    ready_quiet = 1'b0;
+    hold_rst = 1'b1;
+    #(5000.0) hold_rst = 1'b0;
+    force dut.ready_raw = 1'b1;
+    @(posedge clk);
+    #(PERIOD - 10.0) if (ready) fail("READY set before the clock that arms it");
+    #(20.0) if (!ready) fail("READY not set by a ready_raw already high as it is armed");
+    force dut.ready_raw = 1'b0;
+    #1 release dut.ready_raw;
+    clear(0.0);
+
+    // HOLD_RST of 5 us released 0.8 us into a 0.5 V rise: TRACK begins about 1 us into the rise,
+    // and the peak is held
+    #(5.0 * PERIOD);
+    hold_rst = 1'b1;
+    pulse_start[0] = $realtime + 5000.0 - 800.0;
+    pulse_amplitude[0] = 0.5;
+    #(5000.0) hold_rst = 1'b0;
+    judge(held);
     clear(pulse_start[0] + PEAKING);
     end_case();
 
