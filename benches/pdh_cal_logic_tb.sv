@@ -106,6 +106,13 @@ module pdh_cal_logic_tb;
     return 8 * dut.logic_cal.K + dut.logic_cal.NRST + dut.logic_cal.NTAPER + 2;
   endfunction
 
+  // The shortest HOLD_RST that ends in the weak leg: the clock that samples its rise, the strong
+  // reset and the taper, and never less than the datasheet's 5 us
+  function automatic real hold_length;
+    real clocks = (1 + dut.logic_cal.NRST + dut.logic_cal.NTAPER) * PERIOD;
+    return (clocks > 5000.0) ? clocks : 5000.0;
+  endfunction
+
   // STEPS
   // RST_N low for three clocks, released between edges, then CAL: CAL_DONE must rise at exactly
   // cal_clocks() rising edges after the release, with READY low throughout.
@@ -164,14 +171,15 @@ module pdh_cal_logic_tb;
     end
   endtask
 
-  // HOLD_RST of 5 us, 7 us after the last peak: READY must fall with it and stay low after it.
+  // HOLD_RST of hold_length(), 7 us after the last peak: READY must fall with it and stay low
+  // after it.
   task automatic clear(input real last_peak);
     if ($realtime < last_peak + 7000.0) #(last_peak + 7000.0 - $realtime);
     ready_kept = 1'b0;
     ready_quiet = 1'b1;
     hold_rst = 1'b1;
     #2 if (ready) fail("READY not cleared by HOLD_RST");
-    #(5000.0 - 2.0) hold_rst = 1'b0;
+    #(hold_length() - 2.0) hold_rst = 1'b0;
     pulse_amplitude = '{0.0, 0.0};
     repeat (4) @(negedge clk);
   endtask
@@ -253,7 +261,7 @@ module pdh_cal_logic_tb;
     #(5.0 * PERIOD);
     ready_quiet = 1'b0;
     hold_rst = 1'b1;
-    #(5000.0) hold_rst = 1'b0;
+    #(hold_length()) hold_rst = 1'b0;
     force dut.ready_raw = 1'b1;
     @(posedge clk);
     #(PERIOD - 10.0) if (ready) fail("READY set before the clock that arms it");
@@ -262,13 +270,13 @@ module pdh_cal_logic_tb;
     #1 release dut.ready_raw;
     clear(0.0);
 
-    // HOLD_RST of 5 us released 0.8 us into a 0.5 V rise: TRACK begins about 1 us into the rise,
-    // and the peak is held
+    // HOLD_RST released 0.8 us into a 0.5 V rise: TRACK begins about 1 us into the rise, and the
+    // peak is held
     #(5.0 * PERIOD);
     hold_rst = 1'b1;
-    pulse_start[0] = $realtime + 5000.0 - 800.0;
+    pulse_start[0] = $realtime + hold_length() - 800.0;
     pulse_amplitude[0] = 0.5;
-    #(5000.0) hold_rst = 1'b0;
+    #(hold_length()) hold_rst = 1'b0;
     judge(held);
     clear(pulse_start[0] + PEAKING);
     end_case();
