@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 need = @command -v $(1) >/dev/null || { echo "make: $(1) is needed and was not found on PATH" >&2; exit 2; }
 
-.PHONY: all netlists demo test unit signoff clean tools
+.PHONY: all netlists demo test unit signoff clean tools flow logic-bench
 all: netlists logic layout merged
 
 include rtl/logic.mk
@@ -21,6 +21,13 @@ logic: $(LOGIC_DIR)/pdh_cal_check.vvp
 $(LOGIC_DIR)/pdh_cal_check.vvp: benches/pdh_cal_check.sv rtl/pdh_cal.sv
 	@mkdir -p $(LOGIC_DIR)
 	iverilog -g2012 -s pdh_cal_check -o $@ benches/pdh_cal_check.sv rtl/pdh_cal.sv
+
+# The logic's own runs: the stock OpenROAD flow into build/flow, the Icarus benches into build/logic_bench
+flow:
+	bash flow/run_flow.sh
+
+logic-bench:
+	bash benches/logic_bench.sh
 
 tools:
 	$(call need,xschem)

@@ -62,7 +62,11 @@ is the drawn core, drawn by layout/plot_layout.py from build/layout/pdh_core.gds
 | sequence: HOLD_RST of 1.7 us released before the peak, READY in time | +-1.0 mV, 1 | -406 to -423 mV; 0 | missed (a case outside the datasheet), pending |
 | pedestal settled, code error (project) | 10 uV/us, 0 | 18 of 30 samples outside (-36 to +44 uV/us); +-1 in 5 of 30 | missed, pending |
 | temperature shift, -20 to 70 C (project, reported) | | -1.85 to +1.98 mV over 30 samples | |
-| model_match, logic_bench, logic_reset, flow_* | | not built | pending |
+| model_match | | not built | pending |
+| logic_bench: failures of the Icarus testbench, RTL inside the model, 8 cases | 0 | 0 | met |
+| logic_reset: output bits unknown after RST_N in Icarus | 0 | 0 | met |
+| flow_setup, flow_hold: routed worst slack at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate, CLK constrained at 10 MHz | 0 ns | +36.5 ns, +0.088 ns | met |
+| flow_routed: routing, DRC and antenna violations | 0 | 0 | met |
 
 ## Timing
 
@@ -106,7 +110,10 @@ signoff/pending.
                   merge_devices.py (parallel transistors of the extraction merged, for the
                   whole-circuit runs on the drawn core)
     benches/      plain ngspice decks, their fixtures, inl.py (endpoint-fit INL), the pedestal
-                  bench's logic wrapper, and crossings.toml for the by-hand crossings
+                  bench's logic wrapper, crossings.toml for the by-hand crossings, and the logic's
+                  Icarus reset test and testbench with their runner (logic_bench.sh)
+    flow/         the logic through the stock OpenROAD flow: run_flow.sh, its configuration and
+                  SDC, and report.tcl (routed slack and violations)
     signoff/      pdh.toml and pdh_core.toml (benches, cells, rows, faults), pdh.limits.toml
                   (locked), pending
     tests/        short tests of the project's own measurements, their cases, and the faults

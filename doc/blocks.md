@@ -67,3 +67,39 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 | READY armed | 1 | after HOLD_RST only: a rising ready_raw before it is ignored, and a ready_raw already high sets READY as the arm comes |
 | TRACK entry | 46 after RST_N | CAL_DONE rises |
 | minimum HOLD_RST | 5 us | covers the strong reset and the taper, so TRACK begins 0 to 1 us after HOLD_RST falls |
+
+## Verification and implementation of the logic
+
+The logic is checked in Icarus and laid out by the stock OpenROAD flow (sky130hd). These runs are
+digital, so they bear on no transistor corner and sit at tt in the table of rows. Both benches
+read K, NRST and NTAPER from the RTL, so they follow a change of those counts.
+
+| run | source | rows |
+|---|---|---|
+| reset test | benches/pdh_cal_reset_tb.sv, the RTL alone | logic_reset: output bits ever x or z, from one clock after RST_N falls |
+| testbench | benches/pdh_cal_logic_tb.sv, the RTL inside model/pdh_rnm.sv | logic_bench: failures over all cases |
+| flow | flow/run_flow.sh with flow/config.mk and flow/pdh_cal.sdc | flow_setup, flow_hold, flow_routed |
+
+benches/logic_bench.sh runs both Icarus benches for the bench named logic. The reset test keeps
+cal_cmp, ready_raw and hold_rst unknown while RST_N is low, as from shifters still powering up,
+then runs CAL with a pseudo-random comparator, a READY, a HOLD_RST and a second RST_N.
+
+The testbench prints the failures of each case:
+
+| case | stimulus | checked |
+|---|---|---|
+| normal_cal | RST_N, CAL at five offsets from -17.4 to +15.2 mV, one 0.5 V pulse | CAL_DONE exactly 8 K + NRST + NTAPER + 2 clocks after RST_N; each code within one step of the model's null; READY after the peak, held within 1 mV; READY cleared by HOLD_RST |
+| stuck_low, stuck_high | cal_cmp forced to 0, then to 1 | CAL_ERR with code 0 or 127, no CAL_DONE, no READY for a pulse |
+| pulse_in_cal | a 0.8 V pulse 15 us after RST_N | the code and CAL_DONE's clock as without it, READY low |
+| hold_rst_in_rise | HOLD_RST rising 1 us into a 0.5 V pulse; ready_raw high as HOLD_RST falls; HOLD_RST released 0.8 us into a rise | no READY for the cut pulse; READY set exactly at the second clock after HOLD_RST falls; the mid-rise pulse held within 1 mV |
+| second_pulse | a 0.8 V pulse 2.5 us after the first peak, before HOLD_RST | READY kept, held value moved by less than 1 mV |
+| clock_stopped | CLK stopped as CAL_DONE rises | the next pulse held with READY; CLK restarted before HOLD_RST |
+| rst_n_again | RST_N in HOLD, then again in the middle of CAL | outputs cleared at once; a full new CAL to the same code |
+
+In the flow, CLK is constrained at 10 MHz, ten times its nominal rate, because every path is a few
+nanoseconds long. Setup and hold are repaired and timed at ss_n40C_1v60 and ff_n40C_1v95 together,
+with a 5% derate on every delay and a hold margin of 0.1 ns. The READY latch is clocked by
+ready_raw through a gate and is left untimed, because it is asynchronous by design. flow/report.tcl
+reads the routed database and fails when a clock has no source pin or when any other register is
+unclocked. It counts detailed routing's markers, unrouted nets and antenna violations as
+violations.
