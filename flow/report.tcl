@@ -79,7 +79,8 @@ if { abs($setup) > 1e6 || abs($hold) > 1e6 } {
 }
 
 # VIOLATIONS
-# Markers that detailed routing left in the database, nets with no wire, and antenna violations.
+# Markers that detailed routing left in the database, nets with no wire, antenna violations, and
+# KLayout's DRC of the GDS.
 # A database with no DRC category was never routed, and must fail.
 set category [$block findMarkerCategory DRC]
 if { $category eq "NULL" } {
@@ -106,8 +107,24 @@ if { $checked == 0 } {
 }
 
 set antenna [check_antennas]
-puts "drc markers $drc, unrouted nets $unrouted, antenna nets $antenna"
+
+# KLayout's DRC of the final GDS: one item a violation, in a report that must be complete
+set lyrdb $::env(REPORTS_DIR)/6_drc.lyrdb
+if { ![file exists $lyrdb] } {
+  puts stderr "flow: $lyrdb is missing"
+  exit 1
+}
+set stream [open $lyrdb]
+set text [read $stream]
+close $stream
+if { ![string match "*<top-cell>$::env(DESIGN_NAME)</top-cell>*</report-database>*" $text] } {
+  puts stderr "flow: $lyrdb is not a complete DRC report of $::env(DESIGN_NAME)"
+  exit 1
+}
+set klayout [regexp -all {<item>} $text]
+
+puts "drc markers $drc, unrouted nets $unrouted, antenna nets $antenna, KLayout DRC items $klayout"
 
 puts [format "setup_slack_ns = %.3f" $setup]
 puts [format "hold_slack_ns = %.3f" $hold]
-puts "violations = [expr {$drc + $unrouted + $antenna}]"
+puts "violations = [expr {$drc + $unrouted + $antenna + $klayout}]"

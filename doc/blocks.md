@@ -101,5 +101,5 @@ nanoseconds long. Setup and hold are repaired and timed at ss_n40C_1v60 and ff_n
 with a 5% derate on every delay and a hold margin of 0.1 ns. The READY latch is clocked by
 ready_raw through a gate and is left untimed, because it is asynchronous by design. flow/report.tcl
 reads the routed database and fails when a clock has no source pin or when any other register is
-unclocked. It counts detailed routing's markers, unrouted nets and antenna violations as
-violations.
+unclocked. Its violations are detailed routing's markers, unrouted nets, antenna violations and
+the items of KLayout's DRC of the final GDS (the platform's deck, run on one thread).
