@@ -98,7 +98,8 @@ module pdh_cal_logic_tb;
   function automatic int null_code(input real offset);
     int best = 0;
     for (int c = 1; c < 128; c++)
-      if (magnitude(offset + dut.TRIM_STEP * (c - 64)) < magnitude(offset + dut.TRIM_STEP * (best - 64))) best = c;
+      if (magnitude(offset + dut.TRIM_STEP * (c - 64)) < magnitude(offset + dut.TRIM_STEP * (best - 64)))
+        best = c;
     return best;
   endfunction
 
@@ -234,7 +235,8 @@ module pdh_cal_logic_tb;
       end
     join
     if (trim != reference_code) fail($sformatf("code %0d, %0d without the pulse", trim, reference_code));
-    if (vout > vbl + TOLERANCE) fail($sformatf("VOUT %.3f mV above VBL at TRACK entry", (vout - vbl) * 1e3));
+    if (vout > vbl + TOLERANCE)
+      fail($sformatf("VOUT %.3f mV above VBL at TRACK entry", (vout - vbl) * 1e3));
     pulse_amplitude[0] = 0.0;
     capture(0.5, held);
     clear(pulse_start[0] + PEAKING);
@@ -250,7 +252,8 @@ module pdh_cal_logic_tb;
     pulse_amplitude[0] = 0.5;
     #(1000.0) hold_rst = 1'b1;
     #(PEAKING - 1000.0 + 7000.0) hold_rst = 1'b0;
-    if (vout > vbl + TOLERANCE) fail($sformatf("VOUT %.3f mV above VBL as HOLD_RST falls", (vout - vbl) * 1e3));
+    if (vout > vbl + TOLERANCE)
+      fail($sformatf("VOUT %.3f mV above VBL as HOLD_RST falls", (vout - vbl) * 1e3));
     #(10.0 * PERIOD);
     pulse_amplitude[0] = 0.0;
     capture(0.3, held);
