@@ -24,8 +24,11 @@ module pdh_cal_reset_tb;
 
   // CHECK
   // Every output bit is sampled every 50 ns from one clock after RST_N falls; a bit counts once.
+  // The trace at each falling clock edge lets the same test compare a netlist with the RTL.
   logic checking = 1'b0;
   logic [15:0] unknown = '0;
+
+  always @(negedge clk) if (checking) $display("trace %0t %b", $time, outputs);
 
   always #50 begin
     if (checking) begin
@@ -56,9 +59,10 @@ module pdh_cal_reset_tb;
     hold_rst  = 1'b0;
     #(0.2 * PERIOD) rst_n = 1'b1;
 
-    // CAL with a random comparator, until CAL_DONE or CAL_ERR
+    // CAL with a random comparator, until CAL_DONE or CAL_ERR. The test reads no parameter of
+    // pdh_cal, so that it runs on a netlist too; the limit of 1000 clocks only ends a stuck run.
     clocks = 0;
-    while (!cal_done && !cal_err && clocks < 64 * dut.K) begin
+    while (!cal_done && !cal_err && clocks < 1000) begin
       @(negedge clk);
       lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
       cal_cmp = lfsr[0];
@@ -73,9 +77,15 @@ module pdh_cal_reset_tb;
     #(0.4 * PERIOD) ready_raw = 1'b0;
     repeat (2) @(negedge clk);
     hold_rst = 1'b1;
-    repeat (5) @(negedge clk);
+    repeat (8) @(negedge clk);
     hold_rst = 1'b0;
-    repeat (dut.NRST + dut.NTAPER + 4) @(negedge clk);
+    clocks = 0;
+    while (frz && clocks < 1000) begin
+      @(negedge clk);
+      clocks++;
+    end
+    $display("TRACK again %0d clocks after HOLD_RST", clocks);
+    repeat (3) @(negedge clk);
 
     // RST_N again, then the inputs unknown
     #(0.3 * PERIOD) rst_n = 1'b0;

@@ -4,6 +4,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 : "${FLOW_HOME:?must name the folder of the OpenROAD flow}"
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 work=${SIGNOFF_DIR:-$root/build}/flow
 rm -rf "$work"
 mkdir -p "$work"
@@ -23,6 +24,35 @@ if ! "${orfs[@]}" finish drc > "$work/orfs.log" 2>&1; then
   echo "flow: the OpenROAD flow failed, log in $work/orfs.log" >&2
   exit 1
 fi
+
+# ROUTED NETLIST
+# The reset test on the routed netlist, with the kit's functional cell models: no output may be
+# unknown, and every output must equal the RTL's at every falling clock edge.
+results=$(dirname "$(find "$work/results" -name 6_final.v)")
+cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+for view in rtl routed; do
+  if [ $view = rtl ]; then
+    sources=("$root/rtl/pdh_cal.sv")
+  else
+    sources=("$results/6_final.v" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v")
+  fi
+  if ! iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s pdh_cal_reset_tb -o "$work/reset_$view.vvp" \
+         "$root/benches/pdh_cal_reset_tb.sv" "${sources[@]}" > "$work/reset_$view.log" 2>&1 ||
+     ! vvp -n "$work/reset_$view.vvp" >> "$work/reset_$view.log" 2>&1; then
+    echo "flow: the reset test of the $view view did not run, log in $work/reset_$view.log" >&2
+    exit 1
+  fi
+  grep '^trace ' "$work/reset_$view.log" > "$work/reset_$view.trace" || true
+done
+if ! grep -q '^unknown_outputs = 0$' "$work/reset_routed.log"; then
+  echo "flow: the routed netlist has unknown outputs after reset, log in $work/reset_routed.log" >&2
+  exit 1
+fi
+if [ ! -s "$work/reset_rtl.trace" ] || ! cmp -s "$work/reset_rtl.trace" "$work/reset_routed.trace"; then
+  echo "flow: the routed netlist's outputs differ from the RTL's in the reset test" >&2
+  exit 1
+fi
+echo "routed netlist: reset test clean, outputs equal to the RTL's at $(wc -l < "$work/reset_rtl.trace") clock edges"
 
 # REPORT
 # The flow's own variables (corners, Liberty files, result folders) for the report.

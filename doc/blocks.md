@@ -102,4 +102,7 @@ with a 5% derate on every delay and a hold margin of 0.1 ns. The READY latch is 
 ready_raw through a gate and is left untimed, because it is asynchronous by design. flow/report.tcl
 reads the routed database and fails when a clock has no source pin or when any other register is
 unclocked. Its violations are detailed routing's markers, unrouted nets, antenna violations and
-the items of KLayout's DRC of the final GDS (the platform's deck, run on one thread).
+the items of KLayout's DRC of the final GDS (the platform's deck, run on one thread). The script
+also runs the reset test on the routed netlist with the kit's functional cell models, and fails
+unless it shows no unknown output and the RTL's outputs at every falling clock edge. The reset
+test reads no parameter of pdh_cal, so that the same file runs on the netlist.
