@@ -14,8 +14,10 @@ set_timing_derate -early 0.95
 
 # INPUTS
 # cal_cmp and ready_raw come through the down-shifters, rst_n and hold_rst from outside the IP.
-# hold_rst is asynchronous to CLK, and the sequencer samples it once a clock. The minimum delay is
-# zero so that the hold checks see an input that changes right after the clock edge.
+# Every input is timed as if launched by CLK. The sequencer samples hold_rst in several registers
+# at once, and the release of rst_n reaches every register, so both must change away from the
+# rising edge of CLK. The minimum delay is zero so that the hold checks see an input that changes
+# right after the clock edge.
 set inputs [get_ports {rst_n cal_cmp ready_raw hold_rst}]
 set_input_delay -max [expr {0.3 * $period}] -clock clk $inputs
 set_input_delay -min 0.0 -clock clk $inputs
