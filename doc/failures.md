@@ -463,3 +463,13 @@ returned alternating garbage (loop gain jumping between 10 dB and 200 dB from on
 to the next) for the ac solve with the 1 TH and 1 TF of the loop break, while the operating point
 was right. Fix (b82553e): the loop bench solves with KLU, which gives a clean curve (57.2 deg at
 100 % on the extraction, tt) and the schematic's figures unchanged to 0.01 deg.
+
+**F80. On the drawn core the pedestal is read on a slope** (run H, extracted core). After CAL the
+loop closes from H at VRST, 20 mV below its target, and M5's turn-off at the end of that catch-up
+leaves VOUT 0.8 to 1.1 mV above the target (0.1 mV on the schematic). Nothing but the keep-alive
+sink brings it down, at 25 to 35 uV/us, so 28 us after CAL_DONE the pedestal row reads -0.15 to
++0.40 mV while VOUT is still falling, and the slope row misses in 30 of 30 samples. The static
+check of c - 1, c and c + 1 reads three points of that slope, so its verdict is off by up to a
+third of a step (12 of 30 code errors). Not mended: the overshoot of the catch-up is the loop's
+response at low current, whose margins are lower on the extraction (1 % at ff_hot 30.9 deg against
+45 on the schematic); the rows stay pending with their three recorded attempts (F62, F63, F68).
