@@ -5,10 +5,11 @@ Every fault found in the plan (R1 to R8), in the second review of the plan (case
 review of the first cut (C1 to C8) and in the review of revision 2 (D1 to D5), with its failing
 case, its severity, the fix or the reason for none, and the test or run that covers it today.
 
-Figures are schematic unless a row says extracted. "Run F" is `signoff run signoff/pdh.toml -j 5`
-at tt, ss_cold and ff_hot with 10 mismatch samples a corner for the pedestal rows (11 min 21 s on 5
-cores, 53 core-minutes) on commit 6df8234, after the loop redesign, the rounding decision, the
-2.5 MOhm weak leg and the clamp on M5's drain. Single runs are
+Figures are from run H unless a row says otherwise. "Run H" is `signoff run signoff/pdh.toml
+-j 6` on commit b82553e, with the drawn core's merged extraction in every whole-circuit bench, at
+tt, ss_cold and ff_hot with 10 mismatch samples a corner for the pedestal rows (9 min 40 s on 6
+cores, 53 core-minutes). "Run F" is the same command on the schematic core, commit 6df8234 (11 min
+21 s on 5 cores), before the top mirror's resize (F78). Single runs are
 `signoff sim signoff/pdh.toml BENCH --corner CORNER`. Runs made by hand outside CI are in
 doc/runs.md and doc/crossings.md.
 
@@ -21,7 +22,7 @@ doc/runs.md and doc/crossings.md.
      - severity
      - fix, or reason for none
      - test or run
-     - status (run F)
+     - status (run H, extracted core)
    * - R1
      - CAL at 1 MHz with X left at a rail after each decision and Cc on X: the last bits follow X's
        history and the code ends steps off
@@ -30,9 +31,9 @@ doc/runs.md and doc/crossings.md.
        clock; K = 5 from the decision time; an eighth decision at the found code with a half unit
        of the DAC steered rounds the code to the nearest
      - pedestal_code_error (static check of c - 1, c, c + 1 on the same die); decision deck
-     - code_error +-1 in 5 of 30 samples (pending: reads taken in the loop's small cycle at
-       baseline, F63, F67); decision time 1.64 us worst before the loop redesign, 0.07 us after it
-       (doc/runs.md)
+     - code_error +-1 in 12 of 30 samples (5 of 30 in run F; pending: reads taken on the slope
+       after CAL, F67, F80); decision time 1.64 us worst before the loop redesign, 0.07 us after it
+       (doc/runs.md); the trim range covers 5.2 sigma of the input offset after F78
    * - R2
      - open-loop M5 overpowers the reset switch in CAL; READY with no pulse
      - high
@@ -52,14 +53,15 @@ doc/runs.md and doc/crossings.md.
      - high
      - indirect Miller from H into the folding node
      - loop: phase_margin and the 10 %, 3 %, 1 %, RESET rows; max_error
-     - phase_margin 62.6 to 68.6 deg (met); 10 %, 3 %, 1 % and RESET 56.7 deg or more (met,
-       stretch), with a standing sink on M5 (F53); extracted core lower (pending, extracted-core)
+     - phase_margin 50.9 to 59.1 deg (met); 10 % and RESET 45.6 deg or more (met, stretch); 3 %
+       41.0 and 1 % 30.9 deg at ff_hot (stretch missed; 56.7 deg or more on the schematic in run F),
+       with a standing sink on M5 (F53)
    * - R5
      - a wide output device kicks H when the loop opens
      - medium
      - fixed-gate cascode M6, M5 W = 2 L = 1
      - capture h_step_mv; inner (Cgd from .op)
-     - step on H 0.44 to 0.55 mV in the 200 ns after the peak; Cgd of M5 and M6 0.42 to 0.45 fF
+     - step on H 0.44 to 0.55 mV in the 200 ns after the peak (run F); Cgd of M5 and M6 0.42 to 0.45 fF
        each (inner bench, single runs on 6bff7c9, whose op-amp is that of 239ae5c)
    * - R6
      - reset mid-tail holds a ghost peak; a second pulse before reset moves H
@@ -81,39 +83,40 @@ doc/runs.md and doc/crossings.md.
      - medium
      - RTL in d_cosim with kit buffers at the boundary; one device a DAC bit
      - run times
-     - capture about 40 s alone at tt (schematic); run F 11 min 21 s on 5 cores, 53 core-minutes
+     - capture 47 to 52 s alone at the three corners on the extracted core; run H 9 min 40 s on
+       6 cores, 53 core-minutes
    * - case 1
      - upward leakage at baseline integrates until READY fires
      - high
      - keep-alive sink of 0.4 to 0.6 nA in TRACK, above the leakage at 70 C
      - leak_downward; core_h_leak on the extracted core; pedestal_ready_quiet
-     - met: 337 to 451 pA out of H with M5 clamped; extracted core +6.9 to +8.5 pA in HOLD
+     - met: 337 to 451 pA out of H with M5 clamped; the core alone +6.9 to +8.5 pA in HOLD
    * - case 2
      - a trim found cold no longer cancels hot
      - medium
      - the README's rule for rerunning CAL, from the measured shift
      - temperature_shift (DC, 30 samples)
-     - -1.85 to +1.98 mV from -20 to 70 C (-0.56 to +0.53 before the loop redesign): CAL
-       after a change of more than 20 C
+     - -1.18 to +0.96 mV from -20 to 70 C (-1.85 to +1.98 in run F, -0.56 to +0.53 before the
+       loop redesign): CAL after a change of more than 20 C
    * - case 3
      - the compensation loop through the buffer is not covered
      - medium
      - Cc from H, so the buffer is outside that loop; the local loop gets its own row
      - inner_phase_margin
-     - met: 48.7 deg or more at 100 to 1 % on the op-amp's cell with the extracted wiring, after
+     - met: 48.2 deg or more at 100 to 1 % on the op-amp's cell with the extracted wiring, after
        the flat-gain boost (F45, F51)
    * - case 4
      - the reset switch cannot release quietly and clear 1 V fast
      - high
      - strong and weak legs, the taper inside a HOLD_RST of at least 5 us, no gate RC
      - seq_after_large at every corner; handover rows
-     - met: -0.10 to -0.06 mV; 0.7 to 2.1 nA and -1.79 to -0.35 fC at the hand-over (F60, F62)
+     - met: -0.12 to -0.04 mV; 1.1 to 2.5 nA and -0.92 to +0.94 fC at the hand-over (F60, F62)
    * - case 5
      - a gain error passes the INL row
      - medium
      - max_error row beside the INL
      - linearity
-     - INL 0.038 to 0.045 mV, max_error -0.12 to +0.23 mV (met after the loop redesign)
+     - INL 0.047 to 0.075 mV, max_error +0.34 to +0.61 mV (met)
    * - C1
      - gain at X too low, so the offset CAL nulls differs from the one TRACK settles at
      - high
@@ -121,15 +124,15 @@ doc/runs.md and doc/crossings.md.
        CAL-only current removed; the top mirror's triode that made +6 mV of systematic offset found
        (F18)
      - calpoint; pedestal
-     - met: 0.0001 to 0.0004 mV; pedestal -0.13 to +0.11 mV over 30 samples (stretch 0.5 met
-       with the clamp on M5's drain, F63)
+     - met: 0.0001 to 0.0004 mV; pedestal -0.15 to +0.40 mV over 30 samples (stretch 0.5 met,
+       read on the slope after CAL, F80)
    * - C2
      - the untrimmed copy ran at half bias and the pedestal was read before the loop settled
      - high
      - the untrimmed value read on the same die at code 64; the slope at the read printed
      - pedestal_untrimmed; pedestal_settled
-     - untrimmed -6.8 to +14.0 mV; slope missed in 18 of 30 samples, in a cycle of about 0.1 mV
-       at baseline (pending, F63)
+     - untrimmed -6.0 to +3.4 mV (-6.8 to +14.0 in run F, before F78); slope missed in 30 of 30
+       samples, VOUT still falling from the catch-up after CAL (pending, F80; 18 of 30 in run F)
    * - C3
      - releasing the reset switch at 0.8 uA puts 3.5 mV on H; the slow gate RC drained H
      - high
@@ -142,13 +145,14 @@ doc/runs.md and doc/crossings.md.
      - one device a bit with mult = m; units of 20 um2 for a mid-scale DNL sigma near 0.3 LSB
      - trimdac; pedestal_code_error
      - met: bit errors 1.11 to 1.16 %, half unit within 0.011 LSB; 28 devices, one a bit; the unit's
-       sigma is 4.7 %, so the mid-scale DNL sigma is 0.61 LSB (F69)
+       sigma is 4.7 %, so the mid-scale DNL sigma is 0.61 LSB (F69); the range of +-15.1 mV covers
+       5.2 sigma of the input offset after the top mirror's resize (F78, doc/runs.md)
    * - C5
      - runs die in the co-simulation with a time reversal
      - high
      - cause found (F17); logic outputs delayed by the benches' largest step
      - every whole-circuit run
-     - no run of run F died; one try of a res_xhigh_po weak leg gave a non-physical H (F61)
+     - no run of runs F and H died; one try of a res_xhigh_po weak leg gave a non-physical H (F61)
    * - C6
      - the linearity bench read small pulses in TRACK
      - medium
@@ -160,14 +164,15 @@ doc/runs.md and doc/crossings.md.
      - medium
      - sink of 0.4 to 0.6 nA, under the 0.86 nA budget
      - max_error at 15 mV; leak_downward
-     - max_error met at every corner (run F)
+     - max_error met at every corner
    * - C8
      - low margin at low current, and Cc is not the cure
      - high
      - standing 4 uA sink on M5's drain, so gm5 varies by less than 2 (F53); flat-gain boost
        (F51); g5 and n56 routed locally (F44, F58)
      - loop rows; max_error
-     - met on the schematic; extracted core lower at ff_hot (pending, extracted-core)
+     - phase_margin and 10 % met; 3 % and 1 % missed at ff_hot on the extracted core (stretch,
+       41.0 and 30.9 deg), met on the schematic in run F
    * - D1
      - a replica at the keep-alive current decides too slowly
      - high
@@ -188,7 +193,7 @@ doc/runs.md and doc/crossings.md.
      - medium
      - tau taken at 3 % and printed
      - loop_tau_3pct; max_error
-     - tau 34.2 to 40.1 ns (missed at ss_cold by 0.1 ns, stretch)
+     - tau 35.7 to 41.4 ns (missed at ss_cold by 1.4 ns, stretch)
    * - D4
      - the hand-over budget was wrong by 10x
      - high
@@ -200,6 +205,5 @@ doc/runs.md and doc/crossings.md.
      - medium
      - shorter runs (one device a DAC bit)
      - run times
-     - schematic sign-off; on the merged extraction (run G, benches/extracted.toml) a capture run
-       takes 47 to 78 s and every transistor row is met except the pedestal rows, where two of 30
-       samples end CAL at code 127 (pending, extracted-core, F77)
+     - met: the sign-off runs the merged extraction (F77); a capture run alone takes 47 to 52 s;
+       two pedestal samples of run G ended CAL at code 127, a die beyond the trim range (F78)

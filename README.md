@@ -25,44 +25,50 @@ temperature and passives outside the three corners: doc/crossings.md.
 
 ## Results
 
-All figures are schematic. The core is drawn and passes its own sign-off (signoff/pdh_core.toml:
-DRC, LVS and its leakage row on the extracted core), but signoff/pdh.toml still simulates the
-schematic core. Run G (`signoff run` with the drawn core's merged extraction, commit 29692af, the
-configuration now kept as benches/extracted.toml) met every transistor row at the three corners
-except the pedestal rows, where two of the 30 samples end CAL at code 127; signoff/pending,
-extracted-core, gives its figures. Run F is `signoff run signoff/pdh.toml
--j 5` on commit 6df8234: tt, ss_cold and ff_hot, 10 mismatch samples a corner for the pedestal
-rows, 11 min 21 s on 5 cores (53 core-minutes). The full table with every corner is written into
-build/signoff/pdh/spec/table.md; what is not met stands in signoff/pending.
+Every whole-circuit bench simulates the drawn core (op-amp, Ch, trim DAC, SWI and SWF) from its
+Magic extraction with parallel devices merged (layout/merge_devices.py); the buffer, comparator,
+reset switch, VRST, bias and shifters are schematic, and the logic's RTL is co-simulated. Run H is
+`signoff run signoff/pdh.toml -j 6` on commit b82553e: tt, ss_cold and ff_hot, 10 mismatch samples
+a corner for the pedestal rows, 9 min 40 s on 6 cores (53 core-minutes), SIGNOFF OPEN. The core
+alone passes signoff/pdh_core.toml (DRC, LVS, extraction, its leakage row and a layout fault). The
+full table with every corner is written into build/signoff/pdh/spec/table.md; what is not met
+stands in signoff/pending. Figures of the schematic core (run F, commit 6df8234, before the top
+mirror's resize) are in doc/design_review.rst where they differ.
 
 Pictures: doc/plots/capture_tt.png is the capture at tt drawn by tools/plot_capture.py from
 `make demo` on commit 9a258ad (schematic); doc/plots/pdh_core_layout.png
 is the drawn core, drawn by layout/plot_layout.py from build/layout/pdh_core.gds.
 
-| row | limit | tt / ss_cold / ff_hot | status |
+| row | limit | tt / ss_cold / ff_hot (run H, extracted core) | status |
 |---|---|---|---|
-| function (held - peak, 0.5 V) | +-1.0 mV | +0.02 / -0.03 / +0.07 mV | met |
+| function (held - peak, 0.5 V) | +-1.0 mV | +0.23 / +0.16 / +0.27 mV | met |
 | function_ready | 1 | 1 / 1 / 1 | met |
-| inl (endpoint fit, 8 amplitudes) | 1.0 mV | 0.038 / 0.045 / 0.041 mV | met |
-| pedestal after CAL, 10 samples a corner | +-1.5 mV (stretch 0.5) | -0.13..+0.07 / -0.11..+0.11 / -0.13..+0.11 mV | met, stretch met |
-| pedestal before trim | reported | -6.0..+12.2 / -6.8..+14.0 / -4.6..+9.0 mV | |
-| droop at 70 C, 10 us | +-10 uV/us (stretch 2) | -0.29 / -0.24 / -0.44 uV/us | met on the schematic (extracted core pending) |
-| noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 40.9 / 38.3 / 41.8 uV | met |
-| phase_margin at 9.2 uA | 45 deg | 67.4 / 68.6 / 62.6 deg | met |
+| inl (endpoint fit, 8 amplitudes) | 1.0 mV | 0.075 / 0.066 / 0.047 mV | met |
+| pedestal after CAL, 10 samples a corner | +-1.5 mV (stretch 0.5) | -0.11..+0.28 / -0.15..+0.19 / 0.00..+0.40 mV | met, stretch met (read on a slope, F80) |
+| pedestal before trim | reported | -5.8..+3.4 / -6.0..+3.3 / -4.9..+3.3 mV | |
+| droop at 70 C, 10 us | +-10 uV/us (stretch 2) | +0.53 / -0.12 / +0.17 uV/us | met, stretch met |
+| noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 38.3 / 35.4 / 39.7 uV | met |
+| phase_margin at 9.2 uA | 45 deg | 57.2 / 59.1 / 50.9 deg | met |
 | power at tt | 300 uW | 293 uW | met |
 | buffer_phase_margin | 60 deg | 68.8 / 67.5 / 70.2 deg | met |
-| loop margin at 10 %, 3 %, 1 %, RESET (project, stretch) | 45 deg | 56.7 deg or more | met |
-| loop tau at 3 % (project, stretch) | 40 ns | 38.4 / 40.1 / 34.2 ns | missed at ss_cold by 0.1 ns |
-| inner loop margin at 100 to 1 % (project) | 45 deg | 49.4 / 48.7 / 51.4 deg at worst | met |
-| max_error (project): held - peak, 8 amplitudes | +-1.0 mV | -0.12 / -0.10 / +0.23 mV | met |
-| CAL against TRACK offset (project, C1) | +-0.2 mV | -0.0001 / +0.0004 / -0.0003 mV | met |
+| loop margin at 10 %, RESET (project, stretch) | 45 deg | 52.4 / 56.2 / 45.6; 56.5 / 60.6 / 45.9 deg | met |
+| loop margin at 3 %, 1 % (project, stretch) | 45 deg | 48.6 / 52.9 / 41.0; 40.0 / 45.3 / 30.9 deg | missed (stretch) |
+| loop tau at 3 % (project, stretch) | 40 ns | 39.9 / 41.4 / 35.7 ns | missed at ss_cold (stretch) |
+| inner loop margin at 100 to 1 % (project, op-amp cell with the extracted wiring) | 45 deg | 48.8 / 48.2 / 50.7 deg at worst | met |
+| max_error (project): held - peak, 8 amplitudes | +-1.0 mV | +0.50 / +0.34 / +0.61 mV | met |
+| CAL against TRACK offset (project, C1) | +-0.2 mV | -0.0001 / +0.0004 / -0.0002 mV | met |
 | trim DAC bits, half unit (project, C4, R1) | 2 %, 0.05 LSB | 1.13 / 1.11 / 1.16 %; 0.009 / 0.008 / 0.011 LSB | met |
-| hand-over after CAL (project, D4) | 50 nA, 2 fC | 1.4 / 2.1 / 0.7 nA; -1.17 / -1.79 / -0.35 fC | met |
-| sequence (project): second pulse, READY latch, TRACK mid-rise, 50 mV after 1.0 V, 15 mV after HOLD_RST | +-1.0 mV | every case within -0.14 to +0.07 mV | met |
-| sequence: HOLD_RST of 1.7 us released before the peak, READY in time | +-1.0 mV, 1 | -406 to -423 mV; 0 | missed (a case outside the datasheet), pending |
-| pedestal settled, code error (project) | 10 uV/us, 0 | 18 of 30 samples outside (-36 to +44 uV/us); +-1 in 5 of 30 | missed, pending |
-| temperature shift, -20 to 70 C (project, reported) | | -1.85 to +1.98 mV over 30 samples | |
+| hand-over after CAL (project, D4) | 50 nA, 2 fC | 1.8 / 2.5 / 1.1 nA; -0.11 / -0.92 / +0.94 fC | met |
+| sequence (project): second pulse, READY latch, TRACK mid-rise, 50 mV after 1.0 V, 15 mV after HOLD_RST | +-1.0 mV | every case within -0.14 to +0.26 mV | met |
+| sequence: HOLD_RST of 1.7 us released before the peak, READY in time | +-1.0 mV, 1 | -394 to -413 mV; 0 | missed (a case outside the datasheet), pending |
+| pedestal settled, code error (project) | 10 uV/us, 0 | 30 of 30 samples outside (-35 to +204 uV/us); +-1 in 12 of 30 | missed, pending (F80) |
+| temperature shift, -20 to 70 C (project, reported) | | -1.18 to +0.96 mV over 30 samples | |
 | model_match, logic_bench, logic_reset, flow_* | | not built | pending |
+
+The input offset before trim has a sigma of 2.70, 2.89 and 2.33 mV at tt, ss_cold and ff_hot
+(sensitivity run on the schematic, doc/runs.md), so the trim range of +-15.1 mV covers 5.2 sigma or
+more. One capture run alone takes 47, 52 and 49 s at tt, ss_cold and ff_hot on the extracted core
+(`signoff sim signoff/pdh.toml capture --corner CORNER`, commit b82553e).
 
 ## Timing
 
@@ -75,9 +81,9 @@ is the drawn core, drawn by layout/plot_layout.py from build/layout/pdh_core.gds
 | after HOLD_RST rises | strong leg at once, then 2 clocks of strong leg and 2 of weak leg from the next clock |
 | after HOLD_RST falls | the weak leg opens at once; TRACK begins at the next clock (0 to 1 us), and READY is armed one clock later |
 | pulses held | a pulse whose peak comes after TRACK entry; a TRACK that begins 1 us into a 0.5 V rise is held (sequence case G) |
-| READY | about 0.44 us after a 0.5 V peak, up to 2.0 us after a 15 mV peak (capture and linearity, run F) |
+| READY | about 0.44 us after a 0.5 V peak, up to 2.0 us after a 15 mV peak (capture and linearity, run F, schematic) |
 | read | at least 1 us after READY |
-| rerunning CAL | the trimmed pedestal moves by up to 1.98 mV from -20 to 70 C (30 samples, run F), about 22 uV/C at worst; pulse RST_N after a temperature change of more than 20 C, which keeps the 1.5 mV row (0.44 mV of drift on a trimmed pedestal of 0.13 mV at worst) |
+| rerunning CAL | the trimmed pedestal moves by up to 1.18 mV from -20 to 70 C (30 samples, run H), about 13 uV/C at worst; pulse RST_N after a temperature change of more than 20 C, which keeps the 1.5 mV row (0.26 mV of drift on a trimmed pedestal of 0.40 mV at worst) |
 
 ## The two commands
 
