@@ -37,7 +37,7 @@ mirror's resize) are in doc/design_review.rst where they differ.
 
 Pictures: doc/plots/capture_tt.png is the capture at tt drawn by tools/plot_capture.py from
 `make demo` on commit 9a258ad (schematic); doc/plots/pdh_core_layout.png
-is the drawn core, drawn by layout/plot_layout.py from build/layout/pdh_core.gds.
+is the drawn core of commit b82553e, drawn by layout/plot_layout.py from build/layout/pdh_core.gds.
 
 | row | limit | tt / ss_cold / ff_hot (run H, extracted core) | status |
 |---|---|---|---|
