@@ -456,7 +456,8 @@ mirror M7a/M7b (W=40 L=1) gave 4.3 mV of it: its gm is 1.6 times the pair's and 
 the cascode bias leaves it; sigma 2.70, 2.89 and 2.33 mV at tt, ss_cold and ff_hot, so the range
 covers 5.2 sigma or more. A longer device at the same area (W=20 L=4) would have cut sigma to
 1.7 mV but left M7 in triode with the present cascode bias. Every extracted sample then finished
-CAL (run H).
+CAL (run H). The larger gate load on d1 cost the extracted loop 2 to 3 deg at tt (100 %: 60.6 to
+57.2 deg; 1 %: 42.1 to 40.0 deg, loop bench on the extractions of cc9c882 and b82553e).
 
 **F79. The loop bench printed a phase margin of 355 deg on the extraction after F78.** Sparse 1.3
 returned alternating garbage (loop gain jumping between 10 dB and 200 dB from one frequency point
@@ -470,6 +471,7 @@ leaves VOUT 0.8 to 1.1 mV above the target (0.1 mV on the schematic). Nothing bu
 sink brings it down, at 25 to 35 uV/us, so 28 us after CAL_DONE the pedestal row reads -0.15 to
 +0.40 mV while VOUT is still falling, and the slope row misses in 30 of 30 samples. The static
 check of c - 1, c and c + 1 reads three points of that slope, so its verdict is off by up to a
-third of a step (12 of 30 code errors). Not mended: the overshoot of the catch-up is the loop's
+third of a step (12 of 30 code errors). The drawn core before F78 (cc9c882, tt, two samples) falls
+the same way, at 29 and 35 uV/us. Not mended: the overshoot of the catch-up is the loop's
 response at low current, whose margins are lower on the extraction (1 % at ff_hot 30.9 deg against
 45 on the schematic); the rows stay pending with their three recorded attempts (F62, F63, F68).
