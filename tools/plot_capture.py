@@ -32,7 +32,7 @@ def main(argv):
     top.plot(t[window], ready[window] * 0.5 / max(ready.max(), 1e-9), label="READY (scaled)")
     top.set_ylabel("V")
     top.legend(loc="upper right")
-    top.set_title("capture at tt: whole circuit, schematic")
+    top.set_title("capture at tt: whole circuit, core from its extraction")
     near = (t > t[peak] - 0.5) & (t < t[peak] + 2)
     zoom.plot(t[near], (vout[near] - vin[peak]) * 1e3, label="VOUT - peak of VIN")
     zoom.plot(t[near], (vin[near] - vin[peak]) * 1e3, label="VIN - its peak")

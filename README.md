@@ -35,8 +35,8 @@ full table with every corner is written into build/signoff/pdh/spec/table.md; wh
 stands in signoff/pending. Figures of the schematic core (run F, commit 6df8234, before the top
 mirror's resize) are in doc/design_review.rst where they differ.
 
-Pictures: doc/plots/capture_tt.png is the capture at tt drawn by tools/plot_capture.py from
-`make demo` on commit 9a258ad (schematic); doc/plots/pdh_core_layout.png
+Pictures: doc/plots/capture_tt.png is the capture at tt of run H (extracted core), drawn by
+tools/plot_capture.py; doc/plots/pdh_core_layout.png
 is the drawn core of commit b82553e, drawn by layout/plot_layout.py from build/layout/pdh_core.gds.
 
 | row | limit | tt / ss_cold / ff_hot (run H, extracted core) | status |
