@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module pdh_cal_check #(
-    parameter int SETTLE = 28,  // clocks of TRACK at the found code, and at code 64
+    parameter int SETTLE = 60,  // clocks of TRACK at the found code, and at code 64
     parameter int STEP   = 32,  // clocks at each neighbour code
     parameter int CLEAR  = 1    // clocks of HOLD_RST before code 64
 ) (

@@ -6,9 +6,10 @@
 * CAL_DONE rises at the clock edge tdone. The logic then holds the found code c for tsettle, steps
 * to c + 1 and c - 1 for tstep each, and takes code 64 through tclear of HOLD_RST for tsettle more;
 * the three lengths must match the parameters of benches/pdh_cal_check.sv. Each value is read
-* 50 ns before the next step.
+* 50 ns before the next step. tsettle is 60 us because the catch-up from VRST leaves VOUT up to
+* 1.1 mV high on the drawn core, which only the keep-alive sink takes back, at 25 to 35 uV/us.
 .param tclk=1u trstn=20u tcal_end={trstn + 46*tclk} tdone={trstn + 45.5*tclk}
-.param tsettle={28*tclk} tstep={32*tclk} tclear={1*tclk}
+.param tsettle={60*tclk} tstep={32*tclk} tclear={1*tclk}
 .param tread0={tdone + tsettle - 50n} tread1={tread0 + tstep} tread2={tread1 + tstep}
 .param tread3={tread2 + tclear + tsettle} tstop={tread3 + 0.1u}
 * the rounding decision, the eighth of CAL, ends 5 clocks before tdone: the code before rounding is
