@@ -472,6 +472,11 @@ sink brings it down, at 25 to 35 uV/us, so 28 us after CAL_DONE the pedestal row
 +0.40 mV while VOUT is still falling, and the slope row misses in 30 of 30 samples. The static
 check of c - 1, c and c + 1 reads three points of that slope, so its verdict is off by up to a
 third of a step (12 of 30 code errors). The drawn core before F78 (cc9c882, tt, two samples) falls
-the same way, at 29 and 35 uV/us. Not mended: the overshoot of the catch-up is the loop's
-response at low current, whose margins are lower on the extraction (1 % at ff_hot 30.9 deg against
-45 on the schematic); the rows stay pending with their three recorded attempts (F62, F63, F68).
+the same way, at 29 and 35 uV/us. The overshoot of the catch-up is the loop's response at low
+current, whose margins are lower on the extraction (1 % at ff_hot 30.9 deg against 45 on the
+schematic); it is not mended. The pedestal bench was reading before the loop had settled, which
+the review's C2 forbids: it now holds each code for 60 us after CAL_DONE and after HOLD_RST
+(e5f6e9f), and the datasheet gives that settling time. With it (`signoff sim signoff/pdh.toml
+pedestal --corner CORNER --samples 10 -j 3` at the three corners) the pedestal reads -0.11 to +0.10
+mV, code errors fall to 0 of 30, and the slope misses in 22 of 30 samples, now in the cycle of
+about 0.1 mV of F40 at baseline.
