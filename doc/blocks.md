@@ -96,7 +96,8 @@ The testbench prints the failures of each case:
 | clock_stopped | CLK stopped as CAL_DONE rises | the next pulse held with READY; CLK restarted before HOLD_RST |
 | rst_n_again | RST_N in HOLD, then again in the middle of CAL | outputs cleared at once; a full new CAL to the same code |
 
-In the flow, CLK is constrained at 10 MHz, ten times its nominal rate, because every path is a few
+The flow's Yosys recodes the sequencer's state one-hot, in seven registers. In the flow, CLK is
+constrained at 10 MHz, ten times its nominal rate, because every path is a few
 nanoseconds long. Setup and hold are repaired and timed at ss_n40C_1v60 and ff_n40C_1v95 together,
 with a 5% derate on every delay and a hold margin of 0.1 ns. The READY latch is clocked by
 ready_raw through a gate and is left untimed, because it is asynchronous by design. flow/report.tcl
