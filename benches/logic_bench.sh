@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Icarus runs of pdh_cal: the reset test on the RTL alone, then the testbench inside the model.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

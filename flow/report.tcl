@@ -1,5 +1,3 @@
-# Worst slack of the routed logic at the slow and fast corners, and its violations; run by
-# flow/run_flow.sh with openroad on the results of the stock flow.
 source $::env(SCRIPTS_DIR)/util.tcl
 source $::env(SCRIPTS_DIR)/read_liberty.tcl
 

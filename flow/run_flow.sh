@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# pdh_cal through the stock OpenROAD flow (sky130hd), then its routed slack and violations.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
