@@ -19,7 +19,7 @@ module pdh_cal_logic_tb;
       .READY(ready), .CAL_DONE(cal_done), .CAL_ERR(cal_err), .TRIM(trim)
   );
 
-  // More untrimmed offsets for the CAL case, from near one end of the range to the other; they
+  // More untrimmed offsets for the CAL case, from near one end of the range to the other. They
   // share every input with the main model.
   localparam int SPREAD = 4;
   function automatic real spread_offset(input int i);

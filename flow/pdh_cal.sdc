@@ -1,8 +1,8 @@
 current_design pdh_cal
 
 # CLOCK
-# CLK runs at 1 MHz nominal. It is constrained at 10 MHz (100 ns): every path is a few ns long, so
-# the tenfold margin costs nothing and keeps the slack figure meaningful.
+# CLK runs at 1 MHz nominal. It is constrained at 10 MHz (100 ns), because every path is a few ns
+# long, so the tenfold margin costs nothing and keeps the slack figure meaningful.
 set period 100.0
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.25 [get_clocks clk]

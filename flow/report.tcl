@@ -106,7 +106,7 @@ if { $checked == 0 } {
 
 set antenna [check_antennas]
 
-# KLayout's DRC of the final GDS: one item a violation, in a report that must be complete
+# KLayout's DRC of the final GDS, one item a violation, in a report that must be complete
 set lyrdb $::env(REPORTS_DIR)/6_drc.lyrdb
 if { ![file exists $lyrdb] } {
   puts stderr "flow: $lyrdb is missing"

@@ -9,13 +9,13 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # KLAYOUT DRC
-# The platform's deck asks for four threads: a copy of it runs on one.
+# The platform's deck asks for four threads, so a copy of it runs on one.
 deck=$FLOW_HOME/platforms/sky130hd/drc/sky130hd.lydrc
 sed 's/^threads([0-9]*)/threads(1)/' "$deck" > "$work/sky130hd.lydrc"
 grep -q '^threads(1)$' "$work/sky130hd.lydrc" || { echo "flow: no thread count to set in $deck" >&2; exit 1; }
 
 # FLOW
-# Every result, log and report goes to $work; nothing is written under $FLOW_HOME.
+# Every result, log and report goes to $work, and nothing is written under $FLOW_HOME.
 orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}"
       KLAYOUT_DRC_FILE="$work/sky130hd.lydrc")
 if ! "${orfs[@]}" finish drc > "$work/orfs.log" 2>&1; then
@@ -25,8 +25,8 @@ if ! "${orfs[@]}" finish drc > "$work/orfs.log" 2>&1; then
 fi
 
 # ROUTED NETLIST
-# The reset test on the routed netlist, with the kit's functional cell models: no output may be
-# unknown, and every output must equal the RTL's at every falling clock edge.
+# The reset test runs on the routed netlist with the kit's functional cell models. No output may
+# be unknown, and every output must equal the RTL's at every falling clock edge.
 results=$(dirname "$(find "$work/results" -name 6_final.v)")
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 for view in rtl routed; do
