@@ -297,7 +297,8 @@ module pdh_cal_logic_tb;
     clear(pulse_start[1] + PEAKING);
     end_case();
 
-    // CLK stopped as CAL_DONE rises: a pulse is still held; CLK runs again before HOLD_RST
+    // CLK stopped as CAL_DONE rises: a pulse is still held. CLK runs again before HOLD_RST, and
+    // stops once more in HOLD after the next READY, with READY and the held value kept.
     begin_case("clock_stopped");
     calibrate();
     clk_run = 1'b0;
@@ -308,6 +309,12 @@ module pdh_cal_logic_tb;
     #(3.0 * PERIOD);
     clear(pulse_start[0] + PEAKING);
     capture(0.4, held);
+    clk_run = 1'b0;
+    #(20.0 * PERIOD);
+    if (!ready) fail("READY lost with CLK stopped in HOLD");
+    if (magnitude(vout - held) > TOLERANCE) fail("held value moved with CLK stopped in HOLD");
+    clk_run = 1'b1;
+    #(3.0 * PERIOD);
     clear(pulse_start[0] + PEAKING);
     end_case();
 

@@ -93,7 +93,7 @@ The testbench prints the failures of each case:
 | pulse_in_cal | a 0.8 V pulse 15 us after RST_N | the code and CAL_DONE's clock as without it, READY low |
 | hold_rst_in_rise | HOLD_RST rising 1 us into a 0.5 V pulse; ready_raw high as HOLD_RST falls; HOLD_RST released 0.8 us into a rise | no READY for the cut pulse; READY set exactly at the second clock after HOLD_RST falls; the mid-rise pulse held within 1 mV |
 | second_pulse | a 0.8 V pulse 2.5 us after the first peak, before HOLD_RST | READY kept, held value moved by less than 1 mV |
-| clock_stopped | CLK stopped as CAL_DONE rises | the next pulse held with READY; CLK restarted before HOLD_RST |
+| clock_stopped | CLK stopped as CAL_DONE rises, and again in HOLD after a later READY | the pulse held with READY while CLK is stopped; READY and the held value kept in HOLD; CLK restarted before each HOLD_RST |
 | rst_n_again | RST_N in HOLD, then again in the middle of CAL | outputs cleared at once; a full new CAL to the same code |
 
 The flow's Yosys recodes the sequencer's state one-hot, in seven registers. In the flow, CLK is
