@@ -8,6 +8,7 @@ module pdh_cal_logic_tb;
   localparam real BASELINE = 0.3;      // V
   localparam real TOLERANCE = 1.0e-3;  // V, held minus peak
   localparam real OFFSET = 2.0e-3;     // V, untrimmed offset of the main model
+  localparam real SETTLE = 10.0;       // ns from an edge to the outputs that it moves
 
   real vin = BASELINE, vbl = BASELINE, vout;
   logic clk = 1'b0, rst_n = 1'b0, hold_rst = 1'b0;
@@ -103,14 +104,30 @@ module pdh_cal_logic_tb;
     return best;
   endfunction
 
+  // Clock counts of pdh_cal: from the RTL inside the model, or given with a netlist, which has no
+  // parameters
+  int decision_clocks, reset_clocks, taper_clocks;
+
+  initial begin
+`ifdef PDH_NETLIST
+    decision_clocks = `PDH_K;
+    reset_clocks = `PDH_NRST;
+    taper_clocks = `PDH_NTAPER;
+`else
+    decision_clocks = dut.logic_cal.K;
+    reset_clocks = dut.logic_cal.NRST;
+    taper_clocks = dut.logic_cal.NTAPER;
+`endif
+  end
+
   function automatic int cal_clocks;
-    return 8 * dut.logic_cal.K + dut.logic_cal.NRST + dut.logic_cal.NTAPER + 2;
+    return 8 * decision_clocks + reset_clocks + taper_clocks + 2;
   endfunction
 
   // The shortest HOLD_RST that ends in the weak leg: the clock that samples its rise, the strong
   // reset and the taper, and never less than the datasheet's 5 us
   function automatic real hold_length;
-    real clocks = (1 + dut.logic_cal.NRST + dut.logic_cal.NTAPER) * PERIOD;
+    real clocks = (1 + reset_clocks + taper_clocks) * PERIOD;
     return (clocks > 5000.0) ? clocks : 5000.0;
   endfunction
 
@@ -122,13 +139,13 @@ module pdh_cal_logic_tb;
     ready_quiet = 1'b1;
     ready_kept = 1'b0;
     rst_n = 1'b0;
-    #2;
+    #(SETTLE);
     if (ready || cal_done || cal_err || trim != 7'd64) fail("outputs not cleared by RST_N");
     repeat (3) @(negedge clk);
     #(0.2 * PERIOD) rst_n = 1'b1;
     while (!cal_done && !cal_err && clocks < cal_clocks() + 8) begin
       @(posedge clk);
-      #1 clocks++;
+      #(SETTLE) clocks++;
     end
     if (expect_error) begin
       if (!cal_err) fail("no CAL_ERR");
@@ -179,8 +196,8 @@ module pdh_cal_logic_tb;
     ready_kept = 1'b0;
     ready_quiet = 1'b1;
     hold_rst = 1'b1;
-    #2 if (ready) fail("READY not cleared by HOLD_RST");
-    #(hold_length() - 2.0) hold_rst = 1'b0;
+    #(SETTLE) if (ready) fail("READY not cleared by HOLD_RST");
+    #(hold_length() - SETTLE) hold_rst = 1'b0;
     pulse_amplitude = '{0.0, 0.0};
     repeat (4) @(negedge clk);
   endtask
@@ -267,8 +284,8 @@ module pdh_cal_logic_tb;
     #(hold_length()) hold_rst = 1'b0;
     force dut.ready_raw = 1'b1;
     @(posedge clk);
-    #(PERIOD - 10.0) if (ready) fail("READY set before the clock that arms it");
-    #(20.0) if (!ready) fail("READY not set by a ready_raw already high as it is armed");
+    #(PERIOD - SETTLE) if (ready) fail("READY set before the clock that arms it");
+    #(2.0 * SETTLE) if (!ready) fail("READY not set by a ready_raw already high as it is armed");
     force dut.ready_raw = 1'b0;
     #1 release dut.ready_raw;
     clear(0.0);
@@ -324,7 +341,8 @@ module pdh_cal_logic_tb;
     capture(0.5, held);
     ready_kept = 1'b0;
     rst_n = 1'b0;
-    #2 if (ready || cal_done || cal_err || trim != 7'd64) fail("outputs not cleared by RST_N in HOLD");
+    #(SETTLE)
+      if (ready || cal_done || cal_err || trim != 7'd64) fail("outputs not cleared by RST_N in HOLD");
     ready_quiet = 1'b1;
     #(2.0 * PERIOD) rst_n = 1'b1;
     #(20.0 * PERIOD);

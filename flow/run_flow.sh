@@ -53,6 +53,21 @@ if [ ! -s "$work/reset_rtl.trace" ] || ! cmp -s "$work/reset_rtl.trace" "$work/r
 fi
 echo "routed netlist: reset test clean, outputs equal to the RTL's at $(wc -l < "$work/reset_rtl.trace") clock edges"
 
+# The testbench inside the model runs on the routed netlist too, with the RTL's clock counts.
+iverilog -g2012 -s pdh_cal_counts -o "$work/counts.vvp" "$root/benches/pdh_cal_counts.sv" "$root/rtl/pdh_cal.sv"
+read -r decision reset taper < <(vvp -n "$work/counts.vvp")
+if ! iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DPDH_NETLIST -DPDH_K="$decision" -DPDH_NRST="$reset" \
+       -DPDH_NTAPER="$taper" -s pdh_cal_logic_tb -o "$work/logic_routed.vvp" "$root/benches/pdh_cal_logic_tb.sv" \
+       "$root/model/pdh_rnm.sv" "$results/6_final.v" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" \
+       > "$work/logic_routed.log" 2>&1 ||
+   ! vvp -n "$work/logic_routed.vvp" >> "$work/logic_routed.log" 2>&1 ||
+   ! grep -q '^failures = 0$' "$work/logic_routed.log"; then
+  grep '^FAIL' "$work/logic_routed.log" >&2 || true
+  echo "flow: the testbench fails on the routed netlist, log in $work/logic_routed.log" >&2
+  exit 1
+fi
+echo "routed netlist: testbench inside the model, 0 failures"
+
 # REPORT
 # The flow's own variables (corners, Liberty files, result folders) for the report.
 "${orfs[@]}" vars > "$work/vars.log" 2>&1

@@ -104,6 +104,9 @@ ready_raw through a gate and is left untimed, because it is asynchronous by desi
 reads the routed database and fails when a clock has no source pin or when any other register is
 unclocked. Its violations are detailed routing's markers, unrouted nets, antenna violations and
 the items of KLayout's DRC of the final GDS (the platform's deck, run on one thread). The script
-also runs the reset test on the routed netlist with the kit's functional cell models, and fails
-unless it shows no unknown output and the RTL's outputs at every falling clock edge. The reset
-test reads no parameter of pdh_cal, so that the same file runs on the netlist.
+also runs both Icarus benches on the routed netlist with the kit's functional cell models. It
+fails unless the reset test shows no unknown output and the RTL's outputs at every falling clock
+edge, and the testbench inside the model shows no failure. The reset test reads no parameter of
+pdh_cal, and the testbench takes the clock counts from benches/pdh_cal_counts.sv, which prints
+them from the RTL, so that the same files run on the netlist. The testbench judges every output
+10 ns after the edge that moves it, because the cell models give each register 1 ns.
