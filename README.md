@@ -121,8 +121,9 @@ signoff/pending.
     benches/      plain ngspice decks, their fixtures, inl.py (endpoint-fit INL), the pedestal
                   bench's logic wrapper, crossings.toml for the by-hand crossings, and the logic's
                   Icarus reset test and testbench with their runner (logic_bench.sh)
-    flow/         the logic through the stock OpenROAD flow: run_flow.sh, its configuration and
-                  SDC, and report.tcl (routed slack and violations)
+    flow/         the logic through the stock OpenROAD flow: run_flow.sh (which also runs the
+                  logic's Icarus benches on the routed netlist), its configuration and SDC, and
+                  report.tcl (routed slack and violations)
     signoff/      pdh.toml and pdh_core.toml (benches, cells, rows, faults), pdh.limits.toml
                   (locked), pending
     tests/        short tests of the project's own measurements, their cases, and the faults
