@@ -7,7 +7,7 @@
 .include top_fixture.spice
 
 .param vdd=3.3 vdd_dig=1.8
-.param tclk=1u trstn=20u tcal_end={trstn + 46*tclk} tp=2u
+.param tclk=1u trstn=20u tcal_end={trstn + 38*tclk} tp=2u
 .param tp1={tcal_end + 2u} tpk1={tp1 + tp} ta1={tpk1 + 4.5u} tb1={ta1 + 10u}
 .param thold={tb1 + 0.5u} tp2={thold + 6u} tpk2={tp2 + tp} ta2={tpk2 + 4.5u} tb2={ta2 + 10u}
 .param tstop={tb2 + 0.2u}

@@ -10,7 +10,7 @@
 .include top_fixture.spice
 
 .param vdd=3.3 vdd_dig=1.8
-.param tclk=1u trstn=20u tcal_end={trstn + 46*tclk} tp=2u tcyc=13u t0={tcal_end + 2u}
+.param tclk=1u trstn=20u tcal_end={trstn + 38*tclk} tp=2u tcyc=13u t0={tcal_end + 2u}
 .param tstop={t0 + 8*tcyc}
 .csparam first_start={t0} rise_time={tp} cycle={tcyc} hold_delay=5u ready_level={vdd_dig/2}
 

@@ -7,12 +7,13 @@
 * to c + 1 and c - 1 for tstep each, and takes code 64 through tclear of HOLD_RST for tsettle more;
 * the three lengths must match the parameters of benches/pdh_cal_check.sv. Each value is read
 * 50 ns before the next step.
-.param tclk=1u trstn=20u tcal_end={trstn + 46*tclk} tdone={trstn + 45.5*tclk}
+.param tclk=1u trstn=20u tcal_end={trstn + 38*tclk} tdone={trstn + 37.5*tclk}
 .param tsettle={28*tclk} tstep={32*tclk} tclear={1*tclk}
 .param tread0={tdone + tsettle - 50n} tread1={tread0 + tstep} tread2={tread1 + tstep}
 .param tread3={tread2 + tclear + tsettle} tstop={tread3 + 0.1u}
-* the rounding decision, the eighth of CAL, ends 5 clocks before tdone: the code before rounding is
-* read half a clock earlier, with the half unit steered
+* the rounding decision, the eighth of CAL, ends 5 clocks before tdone (2 of strong reset, 2 of weak
+* leg and the dead clock, whatever K is): the code before rounding is read half a clock earlier,
+* with the half unit steered
 .param tsearch={tdone - 5.5*tclk}
 
 * no pulse: the input sits at the baseline; HOLD_RST stays low

@@ -10,7 +10,7 @@
 .param vdd=3.3 vdd_dig=1.8
 .param vdda_first=0 tlate=100u
 .param tvdda={tlate*(1 - vdda_first)} tvddd={tlate*vdda_first}
-.param tclk=1u trstn={tvddd + 3u} tcal_end={trstn + 46*tclk}
+.param tclk=1u trstn={tvddd + 3u} tcal_end={trstn + 38*tclk}
 .param tpulse={max(tcal_end, tvdda + 2u) + 5u} amp=0.5 tp=2u
 .param tpeak={tpulse + tp} tstop={tpeak + 6u}
 .csparam pulse_start={tpulse} peak_window_end={tpeak + 0.1u} end_time={tstop - 20n}

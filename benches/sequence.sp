@@ -20,7 +20,7 @@
 .include top_fixture.spice
 
 .param vdd=3.3 vdd_dig=1.8
-.param tclk=1u trstn=20u tcal_end={trstn + 46*tclk} tp=2u
+.param tclk=1u trstn=20u tcal_end={trstn + 38*tclk} tp=2u
 .param ta={tcal_end + 2u} tb={ta + 2.65u} tc={ta + 16u} td={tc + 11u} te={td + 10u} tf={te + 13u}
 .param tg={tf + 11.5u} tstop={tg + tp + 6u}
 .csparam start_c={tc} start_e={te} start_f={tf} start_g={tg}

@@ -2,7 +2,7 @@
 // Calibration search, reset sequence and READY latch of the peak detect and hold.
 
 module pdh_cal #(
-    parameter int K      = 5,  // clocks a decision (>= 2); the first one is the preset clock
+    parameter int K      = 4,  // clocks a decision (>= 2); the first one is the preset clock
     parameter int NRST   = 2,  // clocks of the strong reset (>= 1)
     parameter int NTAPER = 2   // clocks of the weak leg alone before it may open (>= 1)
 ) (
