@@ -8,7 +8,12 @@ case, its severity, the fix or the reason for none, and the test or run that cov
 Figures are schematic unless a row says extracted. "Run F" is `signoff run signoff/pdh.toml -j 5`
 at tt, ss_cold and ff_hot with 10 mismatch samples a corner for the pedestal rows (11 min 21 s on 5
 cores, 53 core-minutes) on commit 6df8234, after the loop redesign, the rounding decision, the
-2.5 MOhm weak leg and the clamp on M5's drain. Single runs are
+2.5 MOhm weak leg and the clamp on M5's drain, with CAL at K = 5. The whole sign-off was rerun with
+CAL at K = 4 (`signoff run signoff/pdh.toml -j 2` on commit 212fc45, doc/runs.md). The status
+column still gives run F. The K = 4 run differs from it only in the mismatch rows (pedestal -0.14
+to +0.11 mV, code_error +-1 in 6 of 30 samples, slope outside in 17 of 30) and in the hand-over
+charge (-1.74 to -0.39 fC), and every other figure of run F in the column it printed the same.
+Single runs are
 `signoff sim signoff/pdh.toml BENCH --corner CORNER`. Runs made by hand outside CI are in
 doc/runs.md and doc/crossings.md.
 
@@ -27,12 +32,12 @@ doc/runs.md and doc/crossings.md.
        history and the code ends steps off
      - high
      - Cc on the regulated folding node, not on X; X and the sense node preset at each bit's first
-       clock; K = 5 from the decision time; an eighth decision at the found code with a half unit
-       of the DAC steered rounds the code to the nearest
+       clock; K = 4 from the decision time (K = 5 until commit 212fc45); an eighth decision at the
+       found code with a half unit of the DAC steered rounds the code to the nearest
      - pedestal_code_error (static check of c - 1, c, c + 1 on the same die); decision deck
-     - code_error +-1 in 5 of 30 samples (pending: reads taken in the loop's small cycle at
-       baseline, F63, F67); decision time 1.64 us worst before the loop redesign, 0.07 us after it
-       (doc/runs.md)
+     - code_error +-1 in 5 of 30 samples, and in 6 of 30 in the K = 4 rerun (pending: reads taken
+       in the loop's small cycle at baseline, F63, F67); decision time 1.64 us worst before the
+       loop redesign, 0.07 us after it, 0.14 to 0.15 us on the drawn core (doc/runs.md, F71)
    * - R2
      - open-loop M5 overpowers the reset switch in CAL; READY with no pulse
      - high
@@ -79,9 +84,12 @@ doc/runs.md and doc/crossings.md.
    * - R8
      - whole-circuit runs do not fit CI
      - medium
-     - RTL in d_cosim with kit buffers at the boundary; one device a DAC bit
+     - RTL in d_cosim with kit buffers at the boundary; one device a DAC bit; CAL at K = 4 since
+       commit 212fc45, so TRACK comes 38 clocks after RST_N instead of 46
      - run times
-     - capture about 40 s alone at tt (schematic); run F 11 min 21 s on 5 cores, 53 core-minutes
+     - run F (K = 5) 11 min 21 s on 5 cores, 53 core-minutes; at K = 4 (212fc45, schematic) capture
+       32 s alone at tt, and the whole sign-off 22 min 46 s on 2 cores (44 CPU-minutes), every
+       bench rerun; the single runs at K = 4 are listed in doc/runs.md
    * - case 1
      - upward leakage at baseline integrates until READY fires
      - high
@@ -175,7 +183,9 @@ doc/runs.md and doc/crossings.md.
        diode at the standing current after the loop redesign
      - decision deck
      - 1.64 us worst at ff_hot before the redesign, so K = 5 at 1 MHz and CAL of eight decisions
-       in 40 us; 0.07 us worst after it, so K could fall to 2 (the review's K <= 4 is not yet met)
+       in 40 us; 0.07 us worst after it (0.14 to 0.15 us on the drawn core, F71), so K = 4 since
+       commit 212fc45: eight decisions in 32 us, TRACK 38 clocks after RST_N (the review's K <= 4
+       met)
    * - D2
      - the taper and dead time need a clock the plan let stop
      - high

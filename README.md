@@ -32,7 +32,10 @@ configuration now kept as benches/extracted.toml) met every transistor row at th
 except the pedestal rows, where two of the 30 samples end CAL at code 127; signoff/pending,
 extracted-core, gives its figures. Run F is `signoff run signoff/pdh.toml
 -j 5` on commit 6df8234: tt, ss_cold and ff_hot, 10 mismatch samples a corner for the pedestal
-rows, 11 min 21 s on 5 cores (53 core-minutes). The full table with every corner is written into
+rows, 11 min 21 s on 5 cores (53 core-minutes), with CAL at K = 5. CAL now runs at K = 4, and the
+same command on commit 212fc45 (`-j 2`, 22 min 46 s) printed every figure of the table below the
+same, except the mismatch rows and the hand-over charge, which doc/runs.md gives; the table keeps
+run F. Run G was made at K = 5. The full table with every corner is written into
 build/signoff/pdh/spec/table.md; what is not met stands in signoff/pending.
 
 Pictures: doc/plots/capture_tt.png is the capture at tt drawn by tools/plot_capture.py from
@@ -70,7 +73,7 @@ is the drawn core, drawn by layout/plot_layout.py from build/layout/pdh_core.gds
 |---|---|
 | CLK | 1 MHz; it must run during CAL and from HOLD_RST's rise until one clock into TRACK, and may stop after that and in HOLD |
 | RST_N release | at least 20 us after VDDA, VDDD and IBIAS are up (the trim DAC's bias settles in about 15 us) |
-| CAL | 7 bits and a rounding decision of 5 clocks each, then 2 clocks of strong reset, 2 of weak leg and one dead clock: TRACK and CAL_DONE 46 clocks after RST_N |
+| CAL | 7 bits and a rounding decision of K = 4 clocks each (a preset clock and three to decide), then 2 clocks of strong reset, 2 of weak leg and one dead clock: TRACK and CAL_DONE at the 38th rising edge of CLK after RST_N (8K + 6, counted from the sequencer in rtl/pdh_cal.sv; the pedestal bench reads CAL_DONE at 37.55 us after RST_N on commit 212fc45) |
 | HOLD_RST | at least 5 us; released at least 7 us after the peak of a full-scale pulse, and after the ADC has read |
 | after HOLD_RST rises | strong leg at once, then 2 clocks of strong leg and 2 of weak leg from the next clock |
 | after HOLD_RST falls | the weak leg opens at once; TRACK begins at the next clock (0 to 1 us), and READY is armed one clock later |

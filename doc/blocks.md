@@ -59,11 +59,11 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 
 | phase | clocks | note |
 |---|---|---|
-| CAL | 8 decisions x K = 5 | 7 bits, MSB first, then the rounding decision at the found code with trim_half = 1, which adds 1 to the code (at most 127) when the code is still too low; X and the sense node preset in each decision's first clock, the decision at the end of the fifth |
+| CAL | 8 decisions x K = 4 | 7 bits, MSB first, then the rounding decision at the found code with trim_half = 1, which adds 1 to the code (at most 127) when the code is still too low; X and the sense node preset in each decision's first clock, the decision at the end of the fourth |
 | strong reset | NRST = 2 | after CAL, and from the first clock after HOLD_RST rises (the strong leg is on at once) |
 | taper | NTAPER = 2 | weak leg alone: the current into H brought down to the 8 nA that 20 mV drives through 2.5 MOhm |
 | weak leg held | until HOLD_RST falls | the weak leg opens as HOLD_RST falls, or at once after CAL |
 | dead time | up to the next clock | both legs off before SWI turns to VIN |
 | READY armed | 1 | after HOLD_RST only: a rising ready_raw before it is ignored, and a ready_raw already high sets READY as the arm comes |
-| TRACK entry | 46 after RST_N | CAL_DONE rises |
+| TRACK entry | 38 after RST_N | CAL_DONE rises at the 38th rising edge of CLK after RST_N: one edge to enter CAL, 8K for the decisions, NRST + NTAPER and the dead clock (8K + 6) |
 | minimum HOLD_RST | 5 us | covers the strong reset and the taper, so TRACK begins 0 to 1 us after HOLD_RST falls |

@@ -1,15 +1,16 @@
 # Runs made by hand, outside CI
 
-These benches are too long for CI or have no row of their own. Each was run on commit 2c70462
-(schematic, nominal devices), after the loop redesign, and the figures below are copied from what
-it printed. The first decision-time run, on commit d808111 before the redesign, is kept beside it,
-because K was chosen from it.
+These benches are too long for CI or have no row of their own. The figures below are copied from
+what each run printed, on the schematic with nominal devices unless a sample is named. The
+decision time and the power-up orders were last run on commit 212fc45, with CAL at K = 4. The
+first decision-time run, on commit d808111 before the loop redesign, is kept beside it, because K
+was first chosen from it.
 
 ## CAL decision time (R1, D1)
 
-`signoff sim signoff/pdh.toml decision --corner tt,ss_cold,ff_hot -j 3` (8 s) starts X from each
+`signoff sim signoff/pdh.toml decision --corner tt,ss_cold,ff_hot -j 2` (12 s) starts X from each
 rail with the input half a step (0.15 mV) from the null and prints the time the sense output needs
-to settle.
+to settle. The deck does not depend on K. Commit 2c70462 printed the same figures.
 
 | corner | from below (us) | from above (us) | decision_us | d808111, decision_us |
 |---|---|---|---|---|
@@ -17,25 +18,72 @@ to settle.
 | ss_cold | 0.001 | 0.033 | 0.033 | 0.13 |
 | ff_hot | 0.002 | 0.068 | 0.068 | 1.64 |
 
-We chose K = 5 clocks a decision at 1 MHz from the first run: the 4 us after the preset clock is
-twice the worst 1.64 us at ff_hot. CAL then takes 7 bits and the rounding decision, 40 clocks, and
-TRACK begins 46 clocks after RST_N. With the trip diode and the replica at the standing current the
-decision is 25 times faster, so K could fall to 2, as the review asked (K <= 4), once the extracted
-core's decision time is known; the extraction of the older op-amp had decided slowly (33 us from
-above at tt) because of the wiring on the sense node.
+K was first 5 clocks a decision at 1 MHz, chosen from the d808111 run: the 4 us after the preset
+clock were twice the worst 1.64 us at ff_hot. With the trip diode and the replica at the standing
+current the decision takes 0.07 us at worst on the schematic and 0.14 to 0.15 us on the drawn core
+(design failures, F71), so K is now 4, as the design review asked (K <= 4). The three clocks after
+the preset clock are 20 times the drawn core's worst decision. K below 4 has not been run.
+
+## CAL at K = 4 (R8)
+
+The sequencer in rtl/pdh_cal.sv takes one clock edge after RST_N to enter CAL, K edges for each of
+the eight decisions, NRST = 2 of strong reset, NTAPER = 2 of weak leg and a dead clock, so TRACK and
+CAL_DONE come at the (8K + 6)th rising edge of CLK: 38 at K = 4, 46 at K = 5. The pedestal bench,
+which runs the RTL in Icarus, reads CAL_DONE 37.55 us after RST_N at K = 4 and 45.55 us at K = 5
+(base commit cc9c882): the 38th and 46th edges come 37.5 and 45.5 us after RST_N, and the logic's
+output delay and buffers add 53 ns. Its static check found the codes c + 1, c - 1 and 64 at each
+read (codes_seen 1), so the wrapper's hold lengths still match the deck. The whole-circuit benches
+take tcal_end = trstn + 38 clocks.
+
+Single runs on commit 212fc45, each `signoff sim signoff/pdh.toml BENCH --corner CORNER` with the
+options named, against run F (K = 5, commit 6df8234):
+
+| bench, options | K = 4, 212fc45 | run F |
+|---|---|---|
+| capture, tt (32 s) | function +0.021 mV, function_ready 1, code 64, 1.45 nA and -1.17 fC at the hand-over | +0.02 mV, 1, 1.4 nA, -1.17 fC |
+| capture, ss_cold,ff_hot -j 2 | function -0.030 / +0.067 mV, 2.11 / 0.74 nA, -1.74 / -0.39 fC | -0.03 / +0.07 mV, 2.1 / 0.7 nA, -1.79 / -0.35 fC |
+| pedestal, tt --samples 2 -j 2 | +0.072 and +0.005 mV at codes 95 and 51, code_error 0, READY quiet; CAL_DONE at 57.55 us with RST_N at 20 us | -0.13 to +0.07 mV over 10 samples |
+| pedestal, ss_cold,ff_hot --samples 2 -j 2 | +0.088, +0.042 / +0.082, +0.112 mV; code_error +1 in ss_cold sample 1 and ff_hot sample 2 | -0.11 to +0.11 / -0.13 to +0.11 mV |
+| sequence, tt | second pulse +0.016, TRACK mid-rise +0.019, after the 1.0 V pulse -0.078, 15 mV after HOLD_RST -0.117 mV; the 1.7 us HOLD_RST case -419.9 mV and READY not in time, as in run F | every case within -0.14 to +0.07 mV |
+| linearity, tt | inl 0.038 mV, max_error -0.117 mV | 0.038, -0.12 mV |
+| droop, tt | -0.29 uV/us | -0.29 uV/us |
+| powerup, tt,ss_cold,ff_hot --at vdda_first=0,1 -j 2 | powerup_ok 1 in all six runs | |
+
+The same pedestal and capture commands on the base commit cc9c882 (K = 5) found the same codes at
+every corner and the same two code errors, with pedestals within 0.03 mV of the K = 4 runs, and the
+same capture figures except the hand-over charge, -1.79 and -0.35 fC at ss_cold and ff_hot. The
+code errors are those of pending row pedestal_code_error (design failures, F63 and F67), not of K.
+
+The whole sign-off was then rerun at K = 4, `signoff run signoff/pdh.toml -j 2` on commit 212fc45
+(22 min 46 s on 2 cores, 44 CPU-minutes; SIGNOFF OPEN, the fault caught). Every figure that the
+README's table gives for run F came out the same to its digits, except these mismatch and hand-over
+rows:
+
+| row | K = 4, tt / ss_cold / ff_hot | run F |
+|---|---|---|
+| pedestal, 10 samples a corner | -0.13..+0.07 / -0.14..+0.11 / -0.08..+0.11 mV | -0.13..+0.07 / -0.11..+0.11 / -0.13..+0.11 mV |
+| pedestal_code_error | +-1 in 6 of 30 (tt samples 4 and 8, ss_cold 1 and 4, ff_hot 2 and 10) | +-1 in 5 of 30 |
+| pedestal_settled | 17 of 30 outside, -38.6 to +33.8 uV/us | 18 of 30 outside, -36 to +44 uV/us |
+| handover_charge | -1.17 / -1.74 / -0.39 fC | -1.17 / -1.79 / -0.35 fC |
+
+In five of the six code errors the code was not rounded up and c + 1 reads nearer zero, by 0.002 to
+0.053 mV. In tt sample 4 it was rounded up and c - 1 reads nearer zero by 0.015 mV. These are the
+errors of pending row pedestal_code_error.
 
 ## Power-up in both orders (R7)
 
-`signoff sim signoff/pdh.toml powerup --corner ss_cold,ff_hot --at vdda_first=0,1 -j 4` (50 s).
+`signoff sim signoff/pdh.toml powerup --corner ss_cold,ff_hot --at vdda_first=0,1 -j 2` (71 s), on
+commit 212fc45.
 
 | corner | order | CAL_DONE | CAL_ERR | held - peak, 0.5 V pulse |
 |---|---|---|---|---|
 | ss_cold | VDDD and RST_N before VDDA | 0 | 1 | no pulse held (READY never rises) |
-| ss_cold | VDDA first | 1 | 0 | -0.07 mV |
+| ss_cold | VDDA first | 1 | 0 | -0.03 mV |
 | ff_hot | VDDD and RST_N before VDDA | 0 | 1 | no pulse held (READY never rises) |
-| ff_hot | VDDA first | 1 | 0 | +0.04 mV |
+| ff_hot | VDDA first | 1 | 0 | +0.07 mV |
 
 With the logic released before VDDA the search sees one answer only, CAL_ERR rises and CAL_DONE
-stays low, as the datasheet order requires; powerup_ok is 1 in all four runs.
+stays low, as the datasheet order requires; powerup_ok is 1 in all four runs, and in both orders at
+tt (VDDA first: +0.02 mV).
 
 Crossings are in their own note.
