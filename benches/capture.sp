@@ -10,8 +10,9 @@
 
 .param vdd=3.3 vdd_dig=1.8
 * Timing (bench surroundings in top_fixture.spice): CLK 1 MHz; RST_N released at 20 us; CAL takes
-* 8 decisions x K = 4 clocks, then the strong reset 2 clocks, the weak leg 2 and a dead clock, so
-* TRACK begins 38 clocks after RST_N. Pulse: CR-RC^4, tp = 2 us, 0.5 V, starting at tpulse.
+* an entry clock and 8 decisions x K = 4 clocks, then the strong reset 2 clocks, the weak leg 2 and
+* a dead clock, so TRACK begins 38 clocks after RST_N. Pulse: CR-RC^4, tp = 2 us, 0.5 V, starting
+* at tpulse.
 .param tclk=1u trstn=20u tcal_end={trstn + 38*tclk} tpulse={tcal_end + 5u} amp=0.5 tp=2u
 .param tpeak={tpulse + tp} tread={tpeak + 1.5u} thold={tpeak + 7u} tstop={thold + 6u}
 
