@@ -70,6 +70,27 @@ In five of the six code errors the code was not rounded up and c + 1 reads neare
 0.053 mV. In tt sample 4 it was rounded up and c - 1 reads nearer zero by 0.015 mV. These are the
 errors of pending row pedestal_code_error.
 
+The base commit cc9c882 (K = 5) run the same way found the same codes in 28 of the 30 samples and
+gave run F's figures. In the other two (ss_cold sample 4, ff_hot sample 9) K = 5 rounded up and
+K = 4 did not, and ss_cold sample 4 is the sixth code error. Both are ties of the rounding
+decision. A rerun of ss_cold sample 4 with the sense output saved shows it rising 3.2 us after the
+preset clock at K = 5, after the fourth clock's edge. The decision deck with smaller steps
+(scratch copies of the sign-off's decision runs, commit 212fc45) takes, from above:
+
+| overdrive | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.15 mV | 0.047 us | 0.033 us | 0.068 us |
+| 0.05 mV | 0.127 us | 0.091 us | 0.147 us |
+| 0.02 mV | 0.327 us | 0.230 us | 0.369 us |
+| 0.01 mV | 0.647 us | 0.470 us | 0.725 us |
+| 0.005 mV | 1.210 us | 0.890 us | 1.371 us |
+
+The time grows as the inverse of the overdrive, so a decision still open after three clocks at
+ss_cold means about 1.5 uV against the threshold that the half unit sets. Such a tie stays at the
+lower code, and the static check's difference between c and c + 1 (0.024 mV in that sample) then
+comes from the half unit's own mismatch and the cycle at baseline, not from the decision. From
+below every decision takes under 3 ns.
+
 ## Power-up in both orders (R7)
 
 `signoff sim signoff/pdh.toml powerup --corner ss_cold,ff_hot --at vdda_first=0,1 -j 2` (71 s), on
