@@ -35,8 +35,9 @@ doc/runs.md and doc/crossings.md.
        clock; K = 4 from the decision time (K = 5 until commit 212fc45); an eighth decision at the
        found code with a half unit of the DAC steered rounds the code to the nearest
      - pedestal_code_error (static check of c - 1, c, c + 1 on the same die); decision deck
-     - code_error +-1 in 5 of 30 samples, and in 6 of 30 in the K = 4 rerun (pending: reads taken
-       in the loop's small cycle at baseline, F63, F67); decision time 1.64 us worst before the
+     - code_error +-1 in 5 of 30 samples, and in 6 of 30 in the K = 4 rerun, the sixth a tie of the
+       rounding decision that K = 5 resolved (pending: reads taken in the loop's small cycle at
+       baseline, F63, F67); decision time 1.64 us worst before the
        loop redesign, 0.07 us after it, 0.14 to 0.15 us on the drawn core (doc/runs.md, F71)
    * - R2
      - open-loop M5 overpowers the reset switch in CAL; READY with no pulse

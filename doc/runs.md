@@ -87,7 +87,7 @@ preset clock at K = 5, after the fourth clock's edge. The decision deck with sma
 
 The time grows as the inverse of the overdrive, so a decision still open after three clocks at
 ss_cold means about 1.5 uV against the threshold that the half unit sets. Such a tie stays at the
-lower code, and the static check's difference between c and c + 1 (0.024 mV in that sample) then
+lower code, and the static check's difference between c and c + 1 (0.053 mV in that sample) then
 comes from the half unit's own mismatch and the cycle at baseline, not from the decision. From
 below every decision takes under 3 ns.
 
