@@ -28,8 +28,8 @@ doc/runs.md and doc/crossings.md.
        history and the code ends steps off
      - high
      - Cc on the regulated folding node, not on X; X and the sense node preset at each bit's first
-       clock; K = 5 from the decision time; an eighth decision at the found code with a half unit
-       of the DAC steered rounds the code to the nearest
+       clock; K = 4 from the decision time (K = 5 until commit 212fc45); an eighth decision at the
+       found code with a half unit of the DAC steered rounds the code to the nearest
      - pedestal_code_error (static check of c - 1, c, c + 1 on the same die); decision deck
      - code_error +-1 in 12 of 30 samples (5 of 30 in run F; pending: reads taken on the slope
        after CAL, F67, F80); decision time 1.64 us worst before the loop redesign, 0.07 us after it
@@ -81,7 +81,8 @@ doc/runs.md and doc/crossings.md.
    * - R8
      - whole-circuit runs do not fit CI
      - medium
-     - RTL in d_cosim with kit buffers at the boundary; one device a DAC bit
+     - RTL in d_cosim with kit buffers at the boundary; one device a DAC bit; CAL at K = 4 since
+       commit 212fc45, so TRACK comes 38 clocks after RST_N instead of 46
      - run times
      - capture 47 to 52 s alone at the three corners on the extracted core; run H 9 min 40 s on
        6 cores, 53 core-minutes
@@ -180,7 +181,9 @@ doc/runs.md and doc/crossings.md.
        diode at the standing current after the loop redesign
      - decision deck
      - 1.64 us worst at ff_hot before the redesign, so K = 5 at 1 MHz and CAL of eight decisions
-       in 40 us; 0.07 us worst after it, so K could fall to 2 (the review's K <= 4 is not yet met)
+       in 40 us; 0.07 us worst after it (0.14 to 0.15 us on the drawn core, F71), so K = 4 since
+       commit 212fc45: eight decisions in 32 us, TRACK 38 clocks after RST_N (the review's K <= 4
+       met)
    * - D2
      - the taper and dead time need a clock the plan let stop
      - high

@@ -76,7 +76,7 @@ more. One capture run alone takes 47, 52 and 49 s at tt, ss_cold and ff_hot on t
 |---|---|
 | CLK | 1 MHz; it must run during CAL and from HOLD_RST's rise until one clock into TRACK, and may stop after that and in HOLD |
 | RST_N release | at least 20 us after VDDA, VDDD and IBIAS are up (the trim DAC's bias settles in about 15 us) |
-| CAL | 7 bits and a rounding decision of 5 clocks each, then 2 clocks of strong reset, 2 of weak leg and one dead clock: TRACK and CAL_DONE 46 clocks after RST_N |
+| CAL | 7 bits and a rounding decision of K = 4 clocks each (a preset clock and three to decide), then 2 clocks of strong reset, 2 of weak leg and one dead clock: TRACK and CAL_DONE at the 38th rising edge of CLK after RST_N (8K + 6, counted from the sequencer in rtl/pdh_cal.sv; the pedestal bench reads CAL_DONE at 37.55 us after RST_N on commit 212fc45) |
 | HOLD_RST | at least 5 us; released at least 7 us after the peak of a full-scale pulse, and after the ADC has read |
 | after HOLD_RST rises | strong leg at once, then 2 clocks of strong leg and 2 of weak leg from the next clock |
 | after HOLD_RST falls | the weak leg opens at once; TRACK begins at the next clock (0 to 1 us), and READY is armed one clock later |
