@@ -83,6 +83,7 @@ more. One capture run alone takes 47, 52 and 49 s at tt, ss_cold and ff_hot on t
 | pulses held | a pulse whose peak comes after TRACK entry; a TRACK that begins 1 us into a 0.5 V rise is held (sequence case G) |
 | READY | about 0.44 us after a 0.5 V peak, up to 2.0 us after a 15 mV peak (capture and linearity, run F, schematic) |
 | read | at least 1 us after READY |
+| baseline after CAL or HOLD_RST | VOUT can stand up to 1.1 mV above its pedestal when TRACK begins and falls back at 25 to 35 uV/us; 60 us after CAL_DONE or HOLD_RST's fall it lies within its pedestal's cycle of about 0.1 mV (drawn core, F80) |
 | rerunning CAL | the trimmed pedestal moves by up to 1.18 mV from -20 to 70 C (30 samples, run H), about 13 uV/C at worst; pulse RST_N after a temperature change of more than 20 C, which keeps the 1.5 mV row (0.26 mV of drift on a trimmed pedestal of 0.40 mV at worst) |
 
 ## The two commands
