@@ -83,13 +83,14 @@ more. One capture run alone takes 47, 52 and 49 s at tt, ss_cold and ff_hot on t
 |---|---|
 | CLK | 1 MHz; it must run during CAL and from HOLD_RST's rise until one clock into TRACK, and may stop after that and in HOLD |
 | RST_N release | at least 20 us after VDDA, VDDD and IBIAS are up (the trim DAC's bias settles in about 15 us) |
-| CAL | 7 bits and a rounding decision of 5 clocks each, then 2 clocks of strong reset, 2 of weak leg and one dead clock: TRACK and CAL_DONE 46 clocks after RST_N |
+| CAL | 7 bits and a rounding decision of K = 4 clocks each (a preset clock and three to decide), then 2 clocks of strong reset, 2 of weak leg and one dead clock: TRACK and CAL_DONE at the 38th rising edge of CLK after RST_N (8K + 6, counted from the sequencer in rtl/pdh_cal.sv; the pedestal bench reads CAL_DONE at 37.55 us after RST_N on commit 212fc45) |
 | HOLD_RST | at least 5 us; released at least 7 us after the peak of a full-scale pulse, and after the ADC has read |
 | after HOLD_RST rises | strong leg at once, then 2 clocks of strong leg and 2 of weak leg from the next clock |
 | after HOLD_RST falls | the weak leg opens at once; TRACK begins at the next clock (0 to 1 us), and READY is armed one clock later |
 | pulses held | a pulse whose peak comes after TRACK entry; a TRACK that begins 1 us into a 0.5 V rise is held (sequence case G) |
 | READY | about 0.44 us after a 0.5 V peak, up to 2.0 us after a 15 mV peak (capture and linearity, run F, schematic) |
 | read | at least 1 us after READY |
+| baseline after CAL or HOLD_RST | VOUT can stand up to 1.1 mV above its pedestal when TRACK begins and falls back at 25 to 35 uV/us; 60 us after CAL_DONE or HOLD_RST's fall it lies within its pedestal's cycle of about 0.1 mV (drawn core, F80) |
 | rerunning CAL | the trimmed pedestal moves by up to 1.18 mV from -20 to 70 C (30 samples, run H), about 13 uV/C at worst; pulse RST_N after a temperature change of more than 20 C, which keeps the 1.5 mV row (0.26 mV of drift on a trimmed pedestal of 0.40 mV at worst) |
 
 ## The two commands
