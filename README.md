@@ -66,7 +66,7 @@ is the drawn core of commit b82553e, drawn by layout/plot_layout.py from build/l
 | model_match | | not built | pending |
 | logic_bench: failures of the Icarus testbench, RTL inside the model, 8 cases | 0 | 0 | met |
 | logic_reset: output bits unknown after RST_N in Icarus | 0 | 0 | met |
-| flow_setup, flow_hold: routed worst slack at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate, CLK constrained at 10 MHz | 0 ns | +36.5 ns, +0.088 ns | met |
+| flow_setup, flow_hold: routed worst slack at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate, CLK constrained at 10 MHz | 0 ns | +36.5 ns, +0.082 ns | met |
 | flow_routed: routing, DRC and antenna violations | 0 | 0 | met |
 
 The four logic rows are not part of run H: they come from `signoff sim signoff/pdh.toml logic`
