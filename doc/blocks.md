@@ -71,8 +71,9 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 ## Verification and implementation of the logic
 
 The logic is checked in Icarus and laid out by the stock OpenROAD flow (sky130hd). These runs are
-digital, so they bear on no transistor corner and sit at tt in the table of rows. Both benches
-read K, NRST and NTAPER from the RTL, so they follow a change of those counts.
+digital, so they bear on no transistor corner and sit at tt in the table of rows. The testbench
+reads K, NRST and NTAPER from the RTL and the reset test needs none of them, so both follow a
+change of those counts.
 
 | run | source | rows |
 |---|---|---|
@@ -97,8 +98,10 @@ The testbench prints the failures of each case:
 | rst_n_again | RST_N in HOLD, then again in the middle of CAL | outputs cleared at once; a full new CAL to the same code |
 
 The flow's Yosys recodes the sequencer's state one-hot, in seven registers. In the flow, CLK is
-constrained at 10 MHz, ten times its nominal rate, because every path is a few
-nanoseconds long. Setup and hold are repaired and timed at ss_n40C_1v60 and ff_n40C_1v95 together,
+constrained at 10 MHz, ten times its nominal rate, because every path is a few nanoseconds long.
+Every input is timed as launched by CLK. The sequencer samples hold_rst in several registers at
+once, and the release of rst_n reaches every register, so both must change away from the rising
+edge of CLK. Setup and hold are repaired and timed at ss_n40C_1v60 and ff_n40C_1v95 together,
 with a 5% derate on every delay and a hold margin of 0.1 ns. The READY latch is clocked by
 ready_raw through a gate and is left untimed, because it is asynchronous by design. flow/report.tcl
 reads the routed database and fails when a clock has no source pin or when any other register is
