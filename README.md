@@ -63,7 +63,14 @@ is the drawn core of commit b82553e, drawn by layout/plot_layout.py from build/l
 | sequence: HOLD_RST of 1.7 us released before the peak, READY in time | +-1.0 mV, 1 | -394 to -413 mV; 0 | missed (a case outside the datasheet), pending |
 | pedestal settled, code error (project) | 10 uV/us, 0 | 30 of 30 samples outside (-35 to +204 uV/us); +-1 in 12 of 30 | missed, pending (F80) |
 | temperature shift, -20 to 70 C (project, reported) | | -1.18 to +0.96 mV over 30 samples | |
-| model_match, logic_bench, logic_reset, flow_* | | not built | pending |
+| model_match | | not built | pending |
+| logic_bench: failures of the Icarus testbench, RTL inside the model, 8 cases | 0 | 0 | met |
+| logic_reset: output bits unknown after RST_N in Icarus | 0 | 0 | met |
+| flow_setup, flow_hold: routed worst slack at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate, CLK constrained at 10 MHz | 0 ns | +36.5 ns, +0.082 ns | met |
+| flow_routed: routing, DRC and antenna violations | 0 | 0 | met |
+
+The four logic rows are not part of run H: they come from `signoff sim signoff/pdh.toml logic`
+and `signoff sim signoff/pdh.toml flow`, which need no corner.
 
 The input offset before trim has a sigma of 2.70, 2.89 and 2.33 mV at tt, ss_cold and ff_hot
 (sensitivity run on the schematic, doc/runs.md), so the trim range of +-15.1 mV covers 5.2 sigma or
@@ -113,7 +120,11 @@ signoff/pending.
                   merge_devices.py (parallel transistors of the extraction merged, for the
                   whole-circuit runs on the drawn core)
     benches/      plain ngspice decks, their fixtures, inl.py (endpoint-fit INL), the pedestal
-                  bench's logic wrapper, and crossings.toml for the by-hand crossings
+                  bench's logic wrapper, crossings.toml for the by-hand crossings, and the logic's
+                  Icarus reset test and testbench with their runner (logic_bench.sh)
+    flow/         the logic through the stock OpenROAD flow: run_flow.sh (which also runs the
+                  logic's Icarus benches on the routed netlist), its configuration and SDC, and
+                  report.tcl (routed slack and violations)
     signoff/      pdh.toml and pdh_core.toml (benches, cells, rows, faults), pdh.limits.toml
                   (locked), pending
     tests/        short tests of the project's own measurements, their cases, and the faults
