@@ -2,27 +2,28 @@
 // Real-number model of the peak detect and hold around its own calibration logic (rtl/pdh_cal.sv).
 
 module pdh_rnm #(
-    // op-amp and trim DAC, input-referred: VOUT - VIN in TRACK = OFFSET_64
+    // Defaults: the model bench's figures at tt on the drawn core's extraction.
+    // Op-amp and trim DAC, input-referred: VOUT - VIN in TRACK = OFFSET_64
     // + TRIM_STEP * (TRIM - 64) + HALF_UNIT * trim_half + GAIN_ERROR * (VIN - VBL)
-    parameter real OFFSET_64            = 2.0e-3,   // V
-    parameter real TRIM_STEP            = -0.28e-3, // V a code
-    parameter real HALF_UNIT            = -0.14e-3, // V
-    parameter real GAIN_ERROR           = 0.0,      // V/V
+    parameter real OFFSET_64            = 9.6e-6,      // V
+    parameter real TRIM_STEP            = -0.2288e-3,  // V a code
+    parameter real HALF_UNIT            = -0.1183e-3,  // V
+    parameter real GAIN_ERROR           = 0.0,         // V/V
     // tracking loop: 1/(1 + TAU s + TAU TAU_TURNOFF s^2) from the input to VOUT
-    parameter real TAU                  = 38e-9,    // s
-    parameter real TAU_TURNOFF          = 20e-9,    // s, M5 keeps charging this long after the error turns
+    parameter real TAU                  = 39.9e-9,     // s
+    parameter real TAU_TURNOFF          = 29.4e-9,     // s, M5 keeps charging this long after the error turns
     // slopes of H (V/s): the keep-alive sink in TRACK, and every other leakage (HOLD droop)
-    parameter real KEEPALIVE_SLOPE      = -50.0,
-    parameter real DROOP                = 0.5,
+    parameter real KEEPALIVE_SLOPE      = -40.9,
+    parameter real DROOP                = -0.007,
     // comparator: ready_raw = 1 when VIN < VOUT - COMPARATOR_THRESHOLD, after COMPARATOR_DELAY
-    parameter real COMPARATOR_THRESHOLD = 6.5e-3,   // V
-    parameter real COMPARATOR_DELAY     = 150e-9,   // s
+    parameter real COMPARATOR_THRESHOLD = 6.79e-3,     // V
+    parameter real COMPARATOR_DELAY     = 270e-9,      // s
     // buffer and reset switch
-    parameter real BUFFER_OFFSET        = 0.0,      // V, VOUT - H
-    parameter real VRST_DROP            = 20e-3,    // V, VBL - VRST
-    parameter real TAU_STRONG           = 50e-9,    // s, strong leg (5 kOhm) on Ch
-    parameter real TAU_WEAK             = 25e-6,    // s, weak leg (2.5 MOhm) on Ch
-    parameter real TIME_STEP            = 0.5e-9    // s
+    parameter real BUFFER_OFFSET        = 5.83e-3,     // V, VOUT - H
+    parameter real VRST_DROP            = 20.0e-3,     // V, VBL - VRST
+    parameter real TAU_STRONG           = 50e-9,       // s, strong leg (5 kOhm) on Ch
+    parameter real TAU_WEAK             = 25e-6,       // s, weak leg (2.5 MOhm) on Ch
+    parameter real TIME_STEP            = 0.5e-9       // s
 ) (
     input  var real  VIN,
     input  var real  VBL,
