@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 need = @command -v $(1) >/dev/null || { echo "make: $(1) is needed and was not found on PATH" >&2; exit 2; }
 
-.PHONY: all netlists demo test unit signoff clean tools
+.PHONY: all netlists demo test unit signoff clean tools model-parameters model-linearity model-calibration
 all: netlists logic layout merged
 
 include rtl/logic.mk
@@ -58,6 +58,26 @@ signoff: all
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
+
+# THE MODEL'S LONG RECORDS
+# The model bench at each corner gives the parameters; one corner a run, because each signoff sim
+# empties the bench's folder. The results are written into doc/ with the command and date.
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_PARAMETERS := $(MODEL_CORNERS:%=build/model/parameters_%.txt)
+
+model-parameters: all
+	@mkdir -p build/model
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/pdh.toml model --corner $$corner || exit 1; \
+	  cp build/signoff/pdh.sim.model/spec/model/$$corner/model_parameters.txt build/model/parameters_$$corner.txt; done
+
+model-linearity: model-parameters
+	$(PYTHON) model/sweep.py linearity --count 100 --output doc/model_linearity.md \
+	  --parameters $(foreach c,$(MODEL_CORNERS),$(c)=build/model/parameters_$(c).txt)
+
+model-calibration: model-parameters
+	$(PYTHON) model/sweep.py calibration --draws 1000 --seed 1 --output doc/model_calibration.md \
+	  --parameters $(foreach c,$(MODEL_CORNERS),$(c)=build/model/parameters_$(c).txt)
 
 clean:
 	rm -rf build

@@ -62,7 +62,8 @@ is the drawn core, drawn by layout/plot_layout.py from build/layout/pdh_core.gds
 | sequence: HOLD_RST of 1.7 us released before the peak, READY in time | +-1.0 mV, 1 | -406 to -423 mV; 0 | missed (a case outside the datasheet), pending |
 | pedestal settled, code error (project) | 10 uV/us, 0 | 18 of 30 samples outside (-36 to +44 uV/us); +-1 in 5 of 30 | missed, pending |
 | temperature shift, -20 to 70 C (project, reported) | | -1.85 to +1.98 mV over 30 samples | |
-| model_match, logic_bench, logic_reset, flow_* | | not built | pending |
+| model_match (model held - transistor held, 0.5 V, drawn core's merged extraction) | +-1.0 mV | -0.045 / -0.053 / -0.020 mV | met |
+| logic_bench, logic_reset, flow_* | | not built | pending |
 
 ## Timing
 
@@ -101,6 +102,8 @@ signoff/pending.
     spice/        pdh_core, pdh_analog and pdh_top, hand-written levels above the leaf cells, and
                   the co-simulated logic's boundary
     rtl/          pdh_cal.sv (calibration logic), its synthesis script and make rules
+    model/        pdh_rnm.sv (real-number model around pdh_cal), its Icarus benches, the model
+                  bench (model_bench.py and its block decks) and sweep.py (linearity, calibration)
     layout/       pdh_core.tcl (the drawn core, Magic), its make rules, the core's leakage bench,
                   coupling.py (coupling of every net to one net, from an extracted netlist),
                   merge_devices.py (parallel transistors of the extraction merged, for the
