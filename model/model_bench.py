@@ -121,10 +121,10 @@ def write_levels(run_dir):
     return analog, top, fixture
 
 
-# ngspice's own errors, an aborted analysis and a failed measure void a run; a failed gmin step
-# that source or true gmin stepping then completes does not.
-NGSPICE_ERROR = re.compile(r"^\s*error\b|aborted|timestep too small|measure.*failed|failed.*measure",
-                           re.IGNORECASE)
+# ngspice's own errors, an aborted analysis, a failed measure and a time reversal in the co-simulated
+# logic void a run; a failed gmin step that source or true gmin stepping then completes does not.
+NGSPICE_ERROR = re.compile(r"^\s*error\b|aborted|timestep too small|measure.*failed|failed.*measure"
+                           r"|time reversal", re.IGNORECASE)
 
 
 def first_error(text):

@@ -51,6 +51,7 @@ def test_ngspice_errors_are_found_and_gmin_notes_are_not():
     assert model_bench.first_error("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n") is None
     assert model_bench.first_error("x = 1\nError: measure  t_out  (WHEN) : out of interval\n")
     assert model_bench.first_error("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n")
+    assert model_bench.first_error("time reversal 5.2e-07 in Icarus Shim VPI\n")
 
 
 # PARAMETERS
