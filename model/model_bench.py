@@ -171,6 +171,9 @@ def run_model(parameters, run_dir):
 
 
 def main():
+    # By hand only: `--at amp=1.0` moves the pulse's amplitude (volts above the baseline)
+    if "SIGNOFF_AMP" in os.environ:
+        PULSE["amp"] = float(os.environ["SIGNOFF_AMP"])
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]

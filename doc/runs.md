@@ -39,3 +39,19 @@ With the logic released before VDDA the search sees one answer only, CAL_ERR ris
 stays low, as the datasheet order requires; powerup_ok is 1 in all four runs.
 
 Crossings are in their own note.
+
+## The model at other amplitudes
+
+`signoff sim signoff/pdh.toml model --corner CORNER --at amp=A` (45 s a run) gives the model bench
+another pulse amplitude A (volts above the baseline) for the model and the whole circuit alike. Run
+on the drawn core's merged extraction with the bench of commit 558c0b0 plus the amp setting, nominal
+devices. The read stays 1.5 us after the peak, so pulses below about 50 mV are not held by then.
+
+| corner | amplitude | held - peak, model / transistors (mV) | held_diff_mv |
+|---|---|---|---|
+| tt | 50 mV | -0.006 / +0.012 | -0.019 |
+| tt | 1.0 V | +0.394 / +0.495 | -0.119 |
+| ff_hot | 1.0 V | +0.515 / +0.601 | -0.103 |
+
+The model reads low by about 0.1 mV at full scale, where its linear loop leaves out some of M5's
+turn-off at the small current near the peak.
