@@ -119,3 +119,13 @@ def test_model_cal_rounds_to_the_nearest_code(tmp_path, offset_mv, code):
     result = model_run(tmp_path, OFFSET_64=offset_mv * 1e-3)
     assert result["trim_code"] == code
     assert abs(result["baseline_mv"]) < 0.12
+
+
+def test_model_ready_comes_after_threshold_and_delay(tmp_path):
+    # VIN falls a (t - tpeak)^2 / 2 below its peak, so it passes the held value less the threshold
+    # after sqrt(2 (threshold + held - peak) / a), and READY follows by the comparator's delay
+    # (168 + 270 ns)
+    result = model_run(tmp_path)
+    held_above_mv = result["peak_error_mv"]
+    crossing_ns = ((2 * (6.8 + held_above_mv) * 1e-3 / 0.5e12) ** 0.5) * 1e9
+    assert result["ready_delay_ns"] == pytest.approx(crossing_ns + 270.0, abs=5.0)
