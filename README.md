@@ -63,7 +63,7 @@ is the drawn core of commit b82553e, drawn by layout/plot_layout.py from build/l
 | sequence: HOLD_RST of 1.7 us released before the peak, READY in time | +-1.0 mV, 1 | -394 to -413 mV; 0 | missed (a case outside the datasheet), pending |
 | pedestal settled, code error (project) | 10 uV/us, 0 | 30 of 30 samples outside (-35 to +204 uV/us); +-1 in 12 of 30 | missed, pending (F80) |
 | temperature shift, -20 to 70 C (project, reported) | | -1.18 to +0.96 mV over 30 samples | |
-| model_match | | not built | pending |
+| model_match (model held - transistor held, 0.5 V, drawn core's merged extraction) | +-1.0 mV | -0.045 / -0.053 / -0.020 mV | met |
 | logic_bench: failures of the Icarus testbench, RTL inside the model, 8 cases | 0 | 0 | met |
 | logic_reset: output bits unknown after RST_N in Icarus | 0 | 0 | met |
 | flow_setup, flow_hold: routed worst slack at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate, CLK constrained at 10 MHz | 0 ns | +36.5 ns, +0.082 ns | met |
@@ -115,6 +115,8 @@ signoff/pending.
     spice/        pdh_core, pdh_analog and pdh_top, hand-written levels above the leaf cells, and
                   the co-simulated logic's boundary
     rtl/          pdh_cal.sv (calibration logic), its synthesis script and make rules
+    model/        pdh_rnm.sv (real-number model around pdh_cal), its Icarus benches, the model
+                  bench (model_bench.py and its block decks) and sweep.py (linearity, calibration)
     layout/       pdh_core.tcl (the drawn core, Magic), its make rules, the core's leakage bench,
                   coupling.py (coupling of every net to one net, from an extracted netlist),
                   merge_devices.py (parallel transistors of the extraction merged, for the

@@ -129,3 +129,19 @@ After the resize the pair gives 0.95 mV a device and the folding sinks 0.49 mV; 
 0.04 mV or less. The trim range of 63 steps of 0.24 mV (+-15.1 mV) covers 5.2 sigma at ss_cold,
 against the 4.5 sigma of the plan. With W=40 L=2, M7's Vdsat is 0.14 to 0.15 V under a Vds of
 0.21 to 0.22 V at the three corners.
+
+## The model at other amplitudes
+
+`signoff sim signoff/pdh.toml model --corner CORNER --at amp=A` (45 s a run) gives the model bench
+another pulse amplitude A (volts above the baseline) for the model and the whole circuit alike. Run
+on the drawn core's merged extraction with the bench of commit 558c0b0 plus the amp setting, nominal
+devices. The read stays 1.5 us after the peak, so pulses below about 50 mV are not held by then.
+
+| corner | amplitude | held - peak, model / transistors (mV) | held_diff_mv |
+|---|---|---|---|
+| tt | 50 mV | -0.006 / +0.012 | -0.019 |
+| tt | 1.0 V | +0.394 / +0.495 | -0.119 |
+| ff_hot | 1.0 V | +0.515 / +0.601 | -0.103 |
+
+The model reads low by about 0.1 mV at full scale, where its linear loop leaves out some of M5's
+turn-off at the small current near the peak.
