@@ -33,7 +33,7 @@ doc/runs.md and doc/crossings.md.
      - pedestal_code_error (static check of c - 1, c, c + 1 on the same die); decision deck
      - code_error +-1 in 12 of 30 samples (5 of 30 in run F; pending: reads taken on the slope
        after CAL, F67, F80); decision time 1.64 us worst before the loop redesign, 0.07 us after it
-       (doc/runs.md); the trim range covers 5.2 sigma of the input offset after F78
+       (doc/runs.md); the trim range covers 4.7 sigma or more of the input offset after F78
    * - R2
      - open-loop M5 overpowers the reset switch in CAL; READY with no pulse
      - high
@@ -146,8 +146,8 @@ doc/runs.md and doc/crossings.md.
      - one device a bit with mult = m; units of 20 um2 for a mid-scale DNL sigma near 0.3 LSB
      - trimdac; pedestal_code_error
      - met: bit errors 1.11 to 1.16 %, half unit within 0.011 LSB; 28 devices, one a bit; the unit's
-       sigma is 4.7 %, so the mid-scale DNL sigma is 0.61 LSB (F69); the range of +-15.1 mV covers
-       5.2 sigma of the input offset after the top mirror's resize (F78, doc/runs.md)
+       sigma is 4.7 %, so the mid-scale DNL sigma is 0.61 LSB (F69); the range of 63 steps covers
+       4.7 sigma or more of the input offset after the top mirror's resize (F78, doc/runs.md)
    * - C5
      - runs die in the co-simulation with a time reversal
      - high

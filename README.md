@@ -73,8 +73,8 @@ The four logic rows are not part of run H: they come from `signoff sim signoff/p
 and `signoff sim signoff/pdh.toml flow`, which need no corner.
 
 The input offset before trim has a sigma of 2.70, 2.89 and 2.33 mV at tt, ss_cold and ff_hot
-(sensitivity run on the schematic, doc/runs.md), so the trim range of +-15.1 mV covers 5.2 sigma or
-more. One capture run alone takes 47, 52 and 49 s at tt, ss_cold and ff_hot on the extracted core
+(sensitivity run on the schematic, doc/runs.md). 63 trim steps of 0.229, 0.214 and 0.209 mV (model
+bench, extracted core) reach 14.4, 13.5 and 13.2 mV, so the trim range covers 4.7 sigma or more. One capture run alone takes 47, 52 and 49 s at tt, ss_cold and ff_hot on the extracted core
 (`signoff sim signoff/pdh.toml capture --corner CORNER`, commit b82553e).
 
 ## Timing

@@ -446,15 +446,15 @@ as the project's own extraction (`extracted` key), which it checks against the s
 
 **F78. CAL ran to code 127 on sample 10 of the extraction at tt and ss_cold** (run G). The trim
 never saw both answers: X stayed near 1.0 to 1.16 V while the code climbed from 64 to 127, so the
-die's offset lay beyond the +15.1 mV that 63 steps of 0.24 mV reach, and the logic set CAL_ERR as
+die's offset lay beyond the 63 trim steps above code 64 (about 14 mV), and the logic set CAL_ERR as
 it must. The extraction draws the mismatch in another order than the schematic, so its sample 10
 is another die. A sensitivity run (each transistor's threshold moved by 1 mV in turn, input offset
 read in TRACK at baseline, doc/runs.md) gave an input offset sigma of 4.54 mV at tt and 4.96 mV at
-ss_cold, so the trim range was only 3.0 to 3.3 sigma against the 4.5 sigma of the plan. The top
+ss_cold, so the trim range was only 2.7 to 3.2 sigma against the 4.5 sigma of the plan. The top
 mirror M7a/M7b (W=40 L=1) gave 4.3 mV of it: its gm is 1.6 times the pair's and its area only
 40 um2. Fix (b82553e): M7 at L=2 with W/L kept, so its Vdsat (0.15 V) stays under the 0.21 V that
 the cascode bias leaves it; sigma 2.70, 2.89 and 2.33 mV at tt, ss_cold and ff_hot, so the range
-covers 5.2 sigma or more. A longer device at the same area (W=20 L=4) would have cut sigma to
+covers 5.3, 4.7 and 5.7 sigma. A longer device at the same area (W=20 L=4) would have cut sigma to
 1.7 mV but left M7 in triode with the present cascode bias. Every extracted sample then finished
 CAL (run H). The larger gate load on d1 cost the extracted loop 2 to 3 deg at tt (100 %: 60.6 to
 57.2 deg; 1 %: 42.1 to 40.0 deg, loop bench on the extractions of cc9c882 and b82553e).

@@ -126,8 +126,9 @@ nfet and 12 mV um for the pfet g5v0d10v5, divided by the square root of W L mult
 | W=20 L=4 (not kept: M7 in triode under the present cascode bias) | 1.71 mV | 1.76 mV | 1.64 mV | 0.54 mV each |
 
 After the resize the pair gives 0.95 mV a device and the folding sinks 0.49 mV; the DAC's bits
-0.04 mV or less. The trim range of 63 steps of 0.24 mV (+-15.1 mV) covers 5.2 sigma at ss_cold,
-against the 4.5 sigma of the plan. With W=40 L=2, M7's Vdsat is 0.14 to 0.15 V under a Vds of
+0.04 mV or less. 63 trim steps of 0.229, 0.214 and 0.209 mV (the model bench's
+figures on the extracted core) reach 14.4, 13.5 and 13.2 mV, which is 5.3, 4.7 and 5.7 sigma at
+tt, ss_cold and ff_hot, against the 4.5 sigma of the plan. With W=40 L=2, M7's Vdsat is 0.14 to 0.15 V under a Vds of
 0.21 to 0.22 V at the three corners.
 
 ## The model at other amplitudes
