@@ -29,4 +29,10 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+5u} {vdd_dig} {th
 .meas tran droop_low_uv_per_us param='(vb2 - va2)*1e6/10'
 .meas tran droop_uv_per_us param='abs(droop_high_uv_per_us) > abs(droop_low_uv_per_us) ? droop_high_uv_per_us : droop_low_uv_per_us'
 .meas tran held_both param='(ready1 > vdd_dig/2) && (ready2 > vdd_dig/2) ? 1 : 0'
+
+.control
+run
+wrdata droop.dat v(vout) v(ready)
+quit
+.endc
 .end

@@ -213,6 +213,18 @@ def calibration_report(results, draws, seed, command):
     return "\n".join(text) + "\n"
 
 
+# POINTS FOR THE DATASHEET'S PLOTS
+def write_points(results, study, work):
+    for corner, result in results.items():
+        if study == "linearity":
+            lines = ["peak_v,held_v"] + [f"{peak:.9f},{held:.9f}" for peak, held in result["pairs"]]
+            path = work / f"linearity_{corner}" / "held.csv"
+        else:
+            lines = ["pedestal_mv"] + [f"{value:.6f}" for value in result["pedestals_mv"]]
+            path = work / f"dice_{corner}" / "pedestals.csv"
+        path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("study", choices=["linearity", "calibration"])
@@ -240,6 +252,7 @@ def main():
                    for c, p in corners.items()}
         report = calibration_report(results, args.draws, args.seed, command)
     Path(args.output).write_text(report)
+    write_points(results, args.study, Path(args.work))
     print(report)
 
 
