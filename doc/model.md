@@ -70,3 +70,11 @@ transient beside the block decks.
 The model has no limit cycle at the baseline (design failures, F40 and F63), and its nominal trim
 DAC has no bit mismatch. Its linearity sweep and calibration statistics are `make model-linearity`
 and `make model-calibration` (doc/model_linearity.md, doc/model_calibration.md).
+
+## Planted fault
+
+The up-shifters of trim bits 6 and 5 crossed in pdh_top (tests/faults/trim_msb_swapped.patch) are
+a slip that no block deck passes through, because each drives the trim DAC directly. The
+transistors' search then ends at code 96, 32 codes from the null, while the model calibrates to 64.
+Applied by hand and run with the model bench, it gave held_diff_mv of +7.72, +6.95 and +8.00 mV at
+tt, ss_cold and ff_hot, so model_match fails at every corner.
