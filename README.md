@@ -39,6 +39,8 @@ Pictures: doc/plots/capture_tt.png is the capture at tt drawn by tools/plot_capt
 `make demo` on commit 9a258ad (schematic); doc/plots/pdh_core_layout.png
 is the drawn core, drawn by layout/plot_layout.py from build/layout/pdh_core.gds.
 
+The real-number model (model/pdh_rnm.sv) and its bench are described in doc/model.md. Its records, too long for CI, are `make model-linearity` (doc/model_linearity.md, 100 amplitudes a corner) and `make model-calibration` (doc/model_calibration.md, 1000 offset draws a corner); their figures are the model's.
+
 | row | limit | tt / ss_cold / ff_hot | status |
 |---|---|---|---|
 | function (held - peak, 0.5 V) | +-1.0 mV | +0.02 / -0.03 / +0.07 mV | met |
