@@ -55,3 +55,22 @@ devices. The read stays 1.5 us after the peak, so pulses below about 50 mV are n
 
 The model reads low by about 0.1 mV at full scale, where its linear loop leaves out some of M5's
 turn-off at the small current near the peak.
+
+We also set the model's linearity bench (model/pdh_rnm_sweep.sv, tt parameters from the model bench)
+against `signoff sim signoff/pdh.toml linearity --corner tt` on commit 76d92a6 (merged extraction,
+95 s), at the linearity bench's eight amplitudes. The reads come at each bench's own times.
+
+| amplitude (mV) | held - peak, model (mV) | transistors (mV) | model - transistors (mV) |
+|---|---|---|---|
+| 15 | -0.049 | -0.137 | +0.088 |
+| 50 | -0.006 | -0.069 | +0.064 |
+| 150 | +0.045 | +0.024 | +0.021 |
+| 300 | +0.110 | +0.114 | -0.004 |
+| 450 | +0.171 | +0.200 | -0.029 |
+| 600 | +0.232 | +0.278 | -0.045 |
+| 800 | +0.313 | +0.386 | -0.073 |
+| 1000 | +0.394 | +0.498 | -0.104 |
+
+The endpoint INL is 0.034 mV in the model and 0.075 mV on transistors. The model leaves out part of
+the bow, so its INL reads about half of the transistors'. Its full sweep is a record of the model
+and does not stand in for the inl row.
