@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 need = @command -v $(1) >/dev/null || { echo "make: $(1) is needed and was not found on PATH" >&2; exit 2; }
 
-.PHONY: all netlists demo test unit signoff clean tools flow logic-bench model-parameters model-linearity model-calibration
+.PHONY: all netlists demo test unit signoff clean tools flow logic-bench model-parameters model-linearity model-calibration datasheet-plots
 all: netlists logic layout merged
 
 include rtl/logic.mk
@@ -85,6 +85,11 @@ model-linearity: model-parameters
 model-calibration: model-parameters
 	$(PYTHON) model/sweep.py calibration --draws 1000 --seed 1 --output doc/model_calibration.md \
 	  --parameters $(foreach c,$(MODEL_CORNERS),$(c)=build/model/parameters_$(c).txt)
+
+# The datasheet's curves from the last `signoff run signoff/pdh.toml` (build/signoff/pdh) and the
+# model's sweeps; the capture and layout pictures have their own scripts.
+datasheet-plots: model-linearity model-calibration
+	$(PYTHON) tools/plot_datasheet.py build/signoff/pdh build/model doc/plots
 
 clean:
 	rm -rf build
