@@ -118,12 +118,12 @@ def droop_at_70c(run, plt):
         if len(edges) < 2:
             raise PlotError(f"{path}: two READY windows expected, found {len(edges)}")
         for start, style in zip(edges[:2], ["-", "--"]):
-            begin = start + np.searchsorted(time[start:], time[start] + 4.0)
-            window = (time >= time[begin]) & (time <= time[begin] + 10.0)
-            axis.plot(time[window] - time[begin], (vout[window] - vout[begin]) * 1e3, style,
+            begin = start + np.searchsorted(time[start:], time[start] + 1.0)
+            window = (time >= time[begin]) & (time <= time[begin] + 9.0)
+            axis.plot(time[window] - time[begin], (vout[window] - vout[begin]) * 1e6, style,
                       color=COLOURS[corner], label=f"{corner}, held {vout[begin]:.3f} V")
-    axis.set_xlabel("time in HOLD (us)")
-    axis.set_ylabel("VOUT change (mV)")
+    axis.set_xlabel("time from 1 us after READY (us)")
+    axis.set_ylabel("VOUT change (uV)")
     axis.legend(fontsize=7)
     fig.tight_layout()
     return fig

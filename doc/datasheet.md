@@ -1,0 +1,114 @@
+# pdh: peak detect and hold, SKY130
+
+pdh captures the peak of a 2 us semi-Gaussian (CR-RC^4) shaper pulse, 15 mV to 1.0 V above a
+baseline near 0.3 V, and holds it for a 10-bit ADC to within 1 mV. It is meant for the
+spectroscopy channel of a handheld gamma-ray spectrometer, one pdh a channel. At start-up a
+successive-approximation search trims the op-amp's offset with the output buffer inside the loop,
+so the held value is referred to VIN without a separate offset correction. The analog blocks run
+from 3.3 V (g5v0d10v5 devices), the calibration logic from 1.8 V (sky130_fd_sc_hd).
+
+The figures below come from three kinds of runs, each named where it is used:
+
+- transistor runs of the whole circuit, with the drawn core (op-amp, Ch, trim DAC, SWI, SWF) from
+  its Magic extraction and the other analog blocks from their schematics ("extracted");
+- the real-number model of doc/model.md with parameters measured on the extracted core ("model");
+- the logic's own Icarus benches and the routed logic from the OpenROAD flow ("logic").
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDDA, VSSA | supply | 3.0 to 3.6 V | analog supply and ground |
+| VDDD, VSSD | supply | 1.62 to 1.98 V | logic supply; VSSD is tied to VSSA |
+| IBIAS | input | VDDA | 5 uA sourced into the pin; every bias current of the IP is mirrored from it |
+| VIN | input | VDDA | shaper output; baseline at VBL |
+| VBL | input | VDDA | the shaper's baseline (0.3 V), from a low-impedance reference |
+| VOUT | output | VDDA | held value, buffered; drives the ADC's 2 pF sampling input |
+| CLK | input | VDDD | 1 MHz |
+| RST_N | input | VDDD | low resets the logic; its release starts CAL |
+| HOLD_RST | input | VDDD | high clears the held value; its fall starts TRACK |
+| READY | output | VDDD | high once a peak has passed and is held; cleared by HOLD_RST |
+| CAL_DONE | output | VDDD | high once CAL has found a code |
+| CAL_ERR | output | VDDD | high when the search never saw both answers (offset beyond the trim range, or no comparator) |
+| TRIM[6:0] | output | VDDD | the code CAL found, 64 at mid-scale |
+
+## Operation
+
+After RST_N is released, CAL connects both op-amp inputs to VBL, clamps the output device M5 off
+and compares the op-amp's output node with a replica that trips at the current TRACK settles at.
+Seven decisions set the trim code from the MSB down, and an eighth with half a DAC step added
+rounds it to the nearest code. The held node H is then reset to VRST (VBL - 20 mV) through a
+strong and a weak leg, and the loop enters TRACK.
+
+In TRACK, VOUT follows VIN upwards, and M5 charges the 10 pF hold capacitor Ch only upwards, so
+VOUT keeps the highest value VIN reached. The comparator sets READY when VIN has fallen below VOUT
+by its threshold, about 7 mV. From READY the input is frozen at VBL and M5 is clamped, so a second
+pulse does not move the held value. HOLD_RST clears H and READY, and TRACK begins again after the
+reset taper and a dead clock.
+
+## Timing
+
+| quantity | value |
+|---|---|
+| CLK | 1 MHz; it must run during CAL and from HOLD_RST's rise until one clock into TRACK, and may stop after that and in HOLD |
+| RST_N | released at least 20 us after VDDA, VDDD and IBIAS are up |
+| CAL | 7 bits and a rounding decision of 4 clocks each, then 2 clocks of strong reset, 2 of weak leg and one dead clock; CAL_DONE and TRACK come 38 clocks after RST_N's release |
+| HOLD_RST | at least 5 us; released at least 7 us after the peak of a full-scale pulse, and after the ADC has read |
+| RESET taper | the strong leg from HOLD_RST's rise, then 2 clocks of strong leg and 2 of weak leg from the next clock |
+| TRACK after HOLD_RST | the weak leg opens as HOLD_RST falls; TRACK begins at the next clock (0 to 1 us), and READY is armed one clock later |
+| pulses held | a pulse whose peak comes after TRACK entry; a TRACK that begins 1 us into a 0.5 V rise still holds its peak |
+| READY delay | about 0.44 us after a 0.5 V peak, up to 1.9 us after a 15 mV peak (linearity bench, extracted, run H) |
+| VOUT settling | read VOUT at least 1 us after READY; the freeze of the input kicks VOUT by a few mV for about 0.2 us |
+| baseline after CAL or HOLD_RST | VOUT can stand up to 1.1 mV above its pedestal when TRACK begins and falls back at 25 to 35 uV/us; 60 us after CAL_DONE or HOLD_RST's fall it lies within the pedestal's cycle of about 0.1 mV |
+| rerunning CAL | pulse RST_N after a temperature change of more than 20 C (the trimmed pedestal moves by about 13 uV/C at worst) |
+
+## Electrical characteristics
+
+Limits are the specification's. Corners: tt (typical, 3.3 V, 27 C), ss_cold (slow, 3.0 V, -20 C,
+resistors and capacitors high), ff_hot (fast, 3.6 V, 70 C, low). Pedestal rows take 10 mismatch
+samples a corner. "Run H" is `signoff run signoff/pdh.toml -j 6` on commit b82553e (extracted);
+the model and logic rows name their own commands.
+
+| parameter | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| held - peak, 0.5 V pulse | +-1.0 mV | +0.23 mV | +0.16 mV | +0.27 mV | extracted, run H |
+| largest held - peak, 8 amplitudes 15 mV to 1.0 V | +-1.0 mV | +0.50 mV | +0.34 mV | +0.61 mV | extracted, run H |
+| INL, endpoint fit, 8 amplitudes | 1.0 mV | 0.075 mV | 0.066 mV | 0.047 mV | extracted, run H |
+| INL, endpoint fit, 100 amplitudes | 1.0 mV | 0.034 mV | 0.042 mV | 0.026 mV | model, `make model-linearity` |
+| pedestal after CAL | +-1.5 mV (stretch 0.5) | -0.08..+0.10 mV | -0.08..+0.10 mV | -0.11..+0.10 mV | extracted, pedestal bench on e5f6e9f |
+| pedestal before trim | reported | -5.7..+2.9 mV | -6.1..+3.1 mV | -5.0..+2.7 mV | extracted, pedestal bench on e5f6e9f |
+| pedestal after CAL, 1000 dice | +-1.5 mV | -0.11..+0.12 mV | -0.11..+0.11 mV | -0.10..+0.11 mV | model, `make model-calibration` |
+| CAL_ERR rate, 1000 dice | | 0 | 0 | 0 | model, `make model-calibration` |
+| droop at 70 C over 10 us | +-10 uV/us (stretch 2) | +0.53 uV/us | -0.12 uV/us | +0.17 uV/us | extracted, run H |
+| noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 38 uV | 35 uV | 40 uV | extracted, run H |
+| loop phase margin at 9.2 uA | 45 deg | 57.2 deg | 59.1 deg | 50.9 deg | extracted, run H |
+| buffer phase margin | 60 deg | 68.8 deg | 67.5 deg | 70.2 deg | run H (buffer schematic) |
+| power at tt, analog | 300 uW | 293 uW | | | extracted, run H |
+| model held - transistor held, 0.5 V | +-1.0 mV | -0.045 mV | -0.053 mV | -0.020 mV | model bench |
+| logic testbench failures, 8 cases | 0 | 0 | | | logic, `signoff sim signoff/pdh.toml logic` |
+| unknown outputs after reset | 0 | 0 | | | logic, same |
+| routed setup and hold slack, CLK at 10 MHz | 0 ns | +36.5 ns, +0.08 ns | | | logic, `signoff sim signoff/pdh.toml flow` |
+| routing and DRC violations | 0 | 0 | | | logic, same |
+
+Not met: the slope of VOUT at the pedestal read misses 10 uV/us in 22 of 30 samples, because VOUT
+runs in a cycle of about 0.1 mV at the baseline (design failures F40 and F80). The loop's margins at
+3 % and 1 % of the charging current fall to 41.0 and 30.9 deg at ff_hot (stretch rows, 45 deg).
+
+## Curves
+
+- Held value and INL against the input, model sweep and transistor points:
+  ![held and INL](plots/held_inl.png)
+- Pedestal after CAL, model dice and transistor samples:
+  ![pedestal](plots/pedestal_histogram.png)
+- A capture at tt: ![capture](plots/capture_tt.png)
+- Droop at 70 C over 10 us of HOLD, 1.0 V and 15 mV held: ![droop](plots/droop_70c.png)
+- Loop phase margin against M5's charging current: ![phase margin](plots/phase_margin.png)
+- The drawn core: ![layout](plots/pdh_core_layout.png)
+
+## Integration
+
+- VBL must be the shaper's own baseline: the pedestal is referred to it, and CAL nulls the offset
+  against it.
+- IBIAS sets every current; 5 uA within a few percent keeps the figures above.
+- HOLD_RST is the ADC controller's: raise it after the ADC has read, and hold it for 5 us or more.
+- Keep CLK running from HOLD_RST's rise until one clock into TRACK, as the reset taper counts it.
