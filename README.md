@@ -112,7 +112,8 @@ signoff/pending.
                   merge_devices.py (parallel transistors of the extraction merged, for the
                   whole-circuit runs on the drawn core)
     benches/      plain ngspice decks, their fixtures, inl.py (endpoint-fit INL), the pedestal
-                  bench's logic wrapper, and crossings.toml for the by-hand crossings
+                  bench's logic wrapper, crossings.toml for the by-hand crossings, and
+                  kitcells.toml for the by-hand capture with the logic as kit cells
     signoff/      pdh.toml and pdh_core.toml (benches, cells, rows, faults), pdh.limits.toml
                   (locked), pending
     tests/        short tests of the project's own measurements, their cases, and the faults

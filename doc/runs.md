@@ -129,3 +129,67 @@ After the resize the pair gives 0.95 mV a device and the folding sinks 0.49 mV; 
 0.04 mV or less. The trim range of 63 steps of 0.24 mV (+-15.1 mV) covers 5.2 sigma at ss_cold,
 against the 4.5 sigma of the plan. With W=40 L=2, M7's Vdsat is 0.14 to 0.15 V under a Vds of
 0.21 to 0.22 V at the three corners.
+
+## The logic as kit cells in the capture bench (F10)
+
+The capture bench was run once at tt with the synthesised netlist (build/logic/pdh_cal.spice, 138
+sky130_fd_sc_hd cells) in place of the co-simulated RTL:
+`signoff sim benches/kitcells.toml capture_kitcells --corner tt`. The deck
+benches/capture_kitcells.sp defines pdh_cal from the netlist ahead of the capture deck, so pdh_top
+takes it and the product netlist is unchanged. The configuration has no rows and is not in
+signoff/. The core is the drawn core's merged extraction, with nominal devices, and every product
+file is that of commit 462e6e1.
+
+| logic, options added to the fixture's gear | code | held - peak | READY, CAL_DONE | run time |
+|---|---|---|---|---|
+| kit cells, none | 64 | -514.5 mV | 0, 0 (FRZ falls 0.5 us after RST_N) | 2 min 24 s |
+| kit cells, chgtol=1e-16 | 64 | +0.26 mV | 0, 0 (TRACK at 51.5 us, 6.5 us early) | 7 min 30 s |
+| kit cells, chgtol=1e-16 trtol=1 (the deck as committed) | 64 | +0.19 mV | 1, 1 (TRACK at 57.50 us, the 38th edge) | 18 min 14 s |
+| co-simulated RTL | 64 | +0.23 mV | 1, 1 (TRACK at 57.55 us) | 1 min 8 s |
+
+The third run is signoff's flattened deck of the second with trtol=1 added to its option line,
+run by hand (`ngspice -b run.sp` in a scratch copy of the run folder), which is the deck that
+benches/capture_kitcells.sp now gives; the command above has not been rerun on it. It also
+agrees with the co-simulation at the hand-over after CAL: 1.79 nA and -0.05 fC, against 1.81 nA
+and -0.11 fC (`signoff sim signoff/pdh.toml capture --corner tt` on 462e6e1). The kit-cell
+outputs come 50 ns before the co-simulated ones, which carry that delay.
+
+We looked for the cause on the logic alone, in a scratch deck: the same netlist, CLK and RST_N
+through kit buffers with the fixture's 2 ns edges, and an ideal comparator with its null at code
+45.3, fed back through 20 ns and a kit buffer (45 us at tt, gear, steps up to 50 ns). Icarus on
+Yosys's gate-level netlist with the kit's functional cell models finds CAL_DONE at the 38th edge
+with code 45, as the RTL does, so the synthesis is right.
+
+| options | result | run time |
+|---|---|---|
+| none | the one-hot state register is empty after the first edge; code 64, no CAL_DONE | 1 min 3 s |
+| chgtol=1e-16 | the seven decisions right (64, 32, 48, 40, 44, 46, 45); trim_half lost or missed at the last two decisions; no CAL_DONE | 3 min 54 s |
+| chgtol=1e-17 | the rounding decision four clocks late; no CAL_DONE | 5 min 24 s |
+| chgtol=1e-16, the cells extracted from their layout by Magic (junction areas and wiring capacitance) | the rounding decision four clocks late; no CAL_DONE | 4 min 24 s |
+| chgtol=1e-16, CLK edges of 0.2 ns | the rounding decision four clocks late; no CAL_DONE | 4 min 15 s |
+| chgtol=1e-16, reltol=1e-4 | CAL_DONE at 40.50 us, the 38th edge; code 45 | 8 min 16 s |
+| chgtol=1e-16, trtol=1 | CAL_DONE at 40.50 us, the 38th edge; code 45 | 7 min 51 s |
+
+Two toggle flip-flops (dfrtp_1 and dfstp_1, D from their own Q through an inverter) show the fault
+plainly. With gear and no other option, Q changes at both clock edges, and it falls while CLK stands
+at 1.8 V, in the step in which the clock buffer's input crosses its threshold. With chgtol=1e-16,
+or with steps of at most 10 ps, they divide by two. Trapezoidal integration with chgtol=1e-16 leaves
+them stuck.
+
+What was ruled out:
+- Pin order. The converter takes each cell's pins from the kit's .subckt line, and those lines
+  agree with Magic's extraction of all 41 cells that the netlist and the fixture use. Yosys's own
+  `write_spice` orders the pins as the Liberty file declares them (CLK D Q RESET_B) and leaves out
+  the supplies, so it does not fit the kit's subcircuits.
+- Supplies and bodies. VPWR and VPB go to VDDD, VGND and VNB to VSSD.
+- Reset polarity. RESET_B and SET_B take RST_N, and every register holds its reset value until
+  RST_N rises.
+- Edges and asynchronous inputs. The first failure comes at the first clock edge, with RST_N
+  released 0.5 us before, and in the scratch deck the comparator input settles 20 ns after each
+  code change. Sharper CLK edges (0.2 ns) did not help.
+
+The cause is the step control. The kit's cells have no parasitics, so every node of theirs holds
+far less charge than ngspice's default chgtol of 10 fC, and the truncation-error check never looks
+at them. A step is then accepted in which a latch changes state on its own, or in which a register's
+new output reaches another register's D within the step that clocks it. A chgtol of 0.1 fC with a
+tighter trtol or reltol makes the steps at the clock edges short enough, at twice the run time.
