@@ -124,7 +124,8 @@ signoff/pending.
                   merge_devices.py (parallel transistors of the extraction merged, for the
                   whole-circuit runs on the drawn core)
     benches/      plain ngspice decks, their fixtures, inl.py (endpoint-fit INL), the pedestal
-                  bench's logic wrapper, crossings.toml for the by-hand crossings, and the logic's
+                  bench's logic wrapper, crossings.toml for the by-hand crossings, kitcells.toml for the by-hand capture with
+                  the logic as kit cells, and the logic's
                   Icarus reset test and testbench with their runner (logic_bench.sh)
     flow/         the logic through the stock OpenROAD flow: run_flow.sh (which also runs the
                   logic's Icarus benches on the routed netlist), its configuration and SDC, and

@@ -480,3 +480,15 @@ the review's C2 forbids: it now holds each code for 60 us after CAL_DONE and aft
 pedestal --corner CORNER --samples 10 -j 3` at the three corners) the pedestal reads -0.11 to +0.10
 mV, code errors fall to 0 of 30, and the slope misses in 22 of 30 samples, now in the cycle of
 about 0.1 mV of F40 at baseline.
+
+**F81. The kit-cell logic mis-clocked because ngspice's step control could not see it (the cause
+of F10).** The kit's cells carry no parasitics, so each of their nodes holds far less charge than
+ngspice's default chgtol of 10 fC, and the truncation-error check never looked at them. ngspice then
+accepted steps in which a latch flipped while its clock stood still, or in which one register's new
+output reached another register's D within the step that clocked it; in the capture at tt the
+one-hot state register emptied at the first edge and CAL_DONE never rose. Pin order, supplies,
+reset polarity and synthesis were checked and are right (Icarus on the gate-level netlist with the
+kit's functional models gives CAL_DONE at the right edge). Fix, outside CI: chgtol=1e-16 with
+trtol=1 in benches/capture_kitcells.sp; the capture at tt then gives code 64, +0.19 mV and READY,
+against +0.23 mV co-simulated, in 18 min 14 s instead of 1 min 8 s (doc/runs.md). The co-simulated
+RTL stays in the sign-off benches.
