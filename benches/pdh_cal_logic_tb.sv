@@ -10,12 +10,17 @@ module pdh_cal_logic_tb;
   localparam real OFFSET = 2.0e-3;     // V, untrimmed offset of the main model
   localparam real SETTLE = 10.0;       // ns from an edge to the outputs that it moves
 
+  // The trim step is set here rather than taken from the model's defaults, which follow the
+  // drawn core, so that the offsets below stay inside the trim range.
+  localparam real TRIM_STEP = -0.28e-3;  // V a code
+  localparam real HALF_UNIT = -0.14e-3;  // V
+
   real vin = BASELINE, vbl = BASELINE, vout;
   logic clk = 1'b0, rst_n = 1'b0, hold_rst = 1'b0;
   logic ready, cal_done, cal_err;
   logic [6:0] trim;
 
-  pdh_rnm #(.OFFSET_64(OFFSET)) dut (
+  pdh_rnm #(.OFFSET_64(OFFSET), .TRIM_STEP(TRIM_STEP), .HALF_UNIT(HALF_UNIT)) dut (
       .VIN(vin), .VBL(vbl), .VOUT(vout), .CLK(clk), .RST_N(rst_n), .HOLD_RST(hold_rst),
       .READY(ready), .CAL_DONE(cal_done), .CAL_ERR(cal_err), .TRIM(trim)
   );
@@ -38,7 +43,7 @@ module pdh_cal_logic_tb;
   for (genvar i = 0; i < SPREAD; i++) begin : spread
     real spread_vout;
     logic spread_ready;
-    pdh_rnm #(.OFFSET_64(spread_offset(i))) model (
+    pdh_rnm #(.OFFSET_64(spread_offset(i)), .TRIM_STEP(TRIM_STEP), .HALF_UNIT(HALF_UNIT)) model (
         .VIN(vbl), .VBL(vbl), .VOUT(spread_vout), .CLK(clk), .RST_N(rst_n), .HOLD_RST(hold_rst),
         .READY(spread_ready), .CAL_DONE(spread_done[i]), .CAL_ERR(spread_err[i]),
         .TRIM(spread_trim[i])

@@ -25,8 +25,8 @@ The figures below come from three kinds of runs, each named where it is used:
 | VBL | input | VDDA | the shaper's baseline (0.3 V), from a low-impedance reference |
 | VOUT | output | VDDA | held value, buffered; drives the ADC's 2 pF sampling input |
 | CLK | input | VDDD | 1 MHz |
-| RST_N | input | VDDD | low resets the logic; its release starts CAL |
-| HOLD_RST | input | VDDD | high clears the held value; its fall starts TRACK |
+| RST_N | input | VDDD | low resets the logic; its release, on CLK's falling edge, starts CAL |
+| HOLD_RST | input | VDDD | high clears the held value; its fall starts TRACK; changes on CLK's falling edge |
 | READY | output | VDDD | high once a peak has passed and is held; cleared by HOLD_RST |
 | CAL_DONE | output | VDDD | high once CAL has found a code |
 | CAL_ERR | output | VDDD | high when the search never saw both answers (offset beyond the trim range, or no comparator) |
@@ -112,3 +112,6 @@ runs in a cycle of about 0.1 mV at the baseline (design failures F40 and F80). T
 - IBIAS sets every current; 5 uA within a few percent keeps the figures above.
 - HOLD_RST is the ADC controller's: raise it after the ADC has read, and hold it for 5 us or more.
 - Keep CLK running from HOLD_RST's rise until one clock into TRACK, as the reset taper counts it.
+- HOLD_RST and RST_N are synchronous inputs: change them on CLK's falling edge. An edge within
+  a fraction of a nanosecond before CLK's rising edge can leave the sequencer with no state
+  (design failures, F82).

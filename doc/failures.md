@@ -492,3 +492,17 @@ kit's functional models gives CAL_DONE at the right edge). Fix, outside CI: chgt
 trtol=1 in benches/capture_kitcells.sp; the capture at tt then gives code 64, +0.19 mV and READY,
 against +0.23 mV co-simulated, in 18 min 14 s instead of 1 min 8 s (doc/runs.md). The co-simulated
 RTL stays in the sign-off benches.
+
+**F82. The sequencer can die on a HOLD_RST or RST_N edge just before CLK's rising edge.** Yosys
+recodes the sequencer one-hot, and HOLD_RST, and the release of RST_N, reach several of its
+registers with different delays. On the routed logic an edge 0.1 to 0.3 ns before a rising CLK edge
+can clear one state bit and miss the next, leaving no state set: READY never rises, HOLD_RST no
+longer resets H, and nothing is flagged until RST_N. A synchroniser was tried (branch work on
+commit 21f9862, not merged): RST_N released by a flop at the next rising edge and HOLD_RST taken by
+one flop of its own, which removed the window (STA on the routed netlist: each input reaches exactly
+one register). Its extra clock after HOLD_RST falls moved TRACK to 1 to 2 us after the fall, and
+sequence case E (a 50 mV pulse starting as a 5 us HOLD_RST falls) then read +3.70 mV at tt against
++-1 mV, because TRACK began 1.5 us into the rise. It was not kept. Open: the datasheet requires
+HOLD_RST and RST_N to change on CLK's falling edge, as every bench drives them, and the flow's SDC
+times both as launched by CLK. A synchroniser that keeps the 0 to 1 us dead time (an output decode
+of the weak state with the synchronised HOLD_RST low, checked for hazards on frz) is the mend.
