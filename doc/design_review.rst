@@ -5,11 +5,13 @@ Every fault found in the plan (R1 to R8), in the second review of the plan (case
 review of the first cut (C1 to C8) and in the review of revision 2 (D1 to D5), with its failing
 case, its severity, the fix or the reason for none, and the test or run that covers it today.
 
-Figures are from run H unless a row says otherwise. "Run H" is `signoff run signoff/pdh.toml
--j 6` on commit b82553e, with the drawn core's merged extraction in every whole-circuit bench, at
-tt, ss_cold and ff_hot with 10 mismatch samples a corner for the pedestal rows (9 min 40 s on 6
-cores, 53 core-minutes). "Run F" is the same command on the schematic core, commit 6df8234 (11 min
-21 s on 5 cores), before the top mirror's resize (F78). Single runs are
+Figures are from run I unless a row says otherwise. "Run I" is `.ci/run` (`make test`) on a clean
+clone of commit 9394c77, with the drawn core's merged extraction in every whole-circuit bench, at
+tt, ss_cold and ff_hot with 10 mismatch samples a corner for the pedestal rows (10 min 40 s on 8
+cores); it reads the pedestal 60 us after CAL_DONE (F80). "Run H" is `signoff run signoff/pdh.toml
+-j 6` on commit b82553e (9 min 40 s on 6 cores, 53 core-minutes), which read it at 28 us. "Run F"
+is the same command on the schematic core, commit 6df8234, before the top mirror's resize (F78).
+Single runs are
 `signoff sim signoff/pdh.toml BENCH --corner CORNER`. Runs made by hand outside CI are in
 doc/runs.md and doc/crossings.md.
 
@@ -22,7 +24,7 @@ doc/runs.md and doc/crossings.md.
      - severity
      - fix, or reason for none
      - test or run
-     - status (run H, extracted core)
+     - status (runs H and I, extracted core)
    * - R1
      - CAL at 1 MHz with X left at a rail after each decision and Cc on X: the last bits follow X's
        history and the code ends steps off
@@ -31,8 +33,8 @@ doc/runs.md and doc/crossings.md.
        clock; K = 4 from the decision time (K = 5 until commit 212fc45); an eighth decision at the
        found code with a half unit of the DAC steered rounds the code to the nearest
      - pedestal_code_error (static check of c - 1, c, c + 1 on the same die); decision deck
-     - code_error +-1 in 12 of 30 samples (5 of 30 in run F; pending: reads taken on the slope
-       after CAL, F67, F80); decision time 1.64 us worst before the loop redesign, 0.07 us after it
+     - code_error 0 of 30 in run I with the read 60 us after CAL (12 of 30 in run H, read on the
+       slope after CAL, F80; 5 of 30 in run F); decision time 1.64 us worst before the loop redesign, 0.07 us after it
        (doc/runs.md); the trim range covers 4.7 sigma or more of the input offset after F78
    * - R2
      - open-loop M5 overpowers the reset switch in CAL; READY with no pulse
@@ -76,8 +78,9 @@ doc/runs.md and doc/crossings.md.
      - logic up before VDDA: CAL on a dead comparator ends at a rail with CAL_DONE
      - high
      - RST_N released 20 us after the supplies and IBIAS; CAL_ERR when the search saw one answer
-     - powerup deck in both orders (by hand); logic bench with cal_cmp stuck (not built)
-     - doc/runs.md; logic bench pending
+     - powerup deck in both orders (by hand); logic bench with cal_cmp stuck at 0 and at 1
+     - doc/runs.md; logic_bench met (0 failures in eight cases, CAL_ERR and no CAL_DONE with
+       cal_cmp stuck)
    * - R8
      - whole-circuit runs do not fit CI
      - medium
@@ -125,15 +128,15 @@ doc/runs.md and doc/crossings.md.
        CAL-only current removed; the top mirror's triode that made +6 mV of systematic offset found
        (F18)
      - calpoint; pedestal
-     - met: 0.0001 to 0.0004 mV; pedestal -0.15 to +0.40 mV over 30 samples (stretch 0.5 met,
-       read on the slope after CAL, F80)
+     - met: 0.0001 to 0.0004 mV; pedestal -0.11 to +0.12 mV over 30 samples in run I (stretch 0.5
+       met)
    * - C2
      - the untrimmed copy ran at half bias and the pedestal was read before the loop settled
      - high
      - the untrimmed value read on the same die at code 64; the slope at the read printed
      - pedestal_untrimmed; pedestal_settled
-     - untrimmed -6.0 to +3.4 mV (-6.8 to +14.0 in run F, before F78); slope missed in 30 of 30
-       samples, VOUT still falling from the catch-up after CAL (pending, F80; 18 of 30 in run F)
+     - untrimmed -6.1 to +3.1 mV (-6.8 to +14.0 in run F, before F78); read 60 us after CAL
+       (F80); slope missed in 23 of 30 samples in the baseline cycle (pending, F40; 18 of 30 in run F)
    * - C3
      - releasing the reset switch at 0.8 uA puts 3.5 mV on H; the slow gate RC drained H
      - high
@@ -190,7 +193,7 @@ doc/runs.md and doc/crossings.md.
      - CLK must run from HOLD_RST's rise until one clock into TRACK; the benches give it for the
        whole run
      - sequence, capture
-     - met with the clock running; a stopped clock is for the logic bench (not built)
+     - met with the clock running; the logic bench stops CLK after CAL and in HOLD (0 failures)
    * - D3
      - the lag budget was wrong by 2x
      - medium

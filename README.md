@@ -27,27 +27,30 @@ temperature and passives outside the three corners: doc/crossings.md.
 
 Every whole-circuit bench simulates the drawn core (op-amp, Ch, trim DAC, SWI and SWF) from its
 Magic extraction with parallel devices merged (layout/merge_devices.py); the buffer, comparator,
-reset switch, VRST, bias and shifters are schematic, and the logic's RTL is co-simulated. Run H is
-`signoff run signoff/pdh.toml -j 6` on commit b82553e: tt, ss_cold and ff_hot, 10 mismatch samples
-a corner for the pedestal rows, 9 min 40 s on 6 cores (53 core-minutes), SIGNOFF OPEN. The core
-alone passes signoff/pdh_core.toml (DRC, LVS, extraction, its leakage row and a layout fault). The
-full table with every corner is written into build/signoff/pdh/spec/table.md; what is not met
-stands in signoff/pending. Figures of the schematic core (run F, commit 6df8234, before the top
-mirror's resize) are in doc/design_review.rst where they differ.
+reset switch, VRST, bias and shifters are schematic, and the logic's RTL is co-simulated. Run I is
+`.ci/run` (`make test`) on a clean clone of commit 9394c77: tt, ss_cold and ff_hot, 10 mismatch
+samples a corner for the pedestal rows, the model, logic and flow benches, and the four faults,
+10 min 40 s on 8 cores, SIGNOFF OPEN for signoff/pdh.toml and SIGNOFF PASS for
+signoff/pdh_core.toml. Run H (`signoff run signoff/pdh.toml -j 6` on b82553e) is the same core with
+the pedestal read 28 us after CAL. The full table with every corner is written into
+build/signoff/pdh/spec/table.md; what is not met stands in signoff/pending. Figures of the
+schematic core (run F, commit 6df8234, before the top mirror's resize) are in doc/design_review.rst
+where they differ.
 
 Pictures: doc/plots/capture_tt.png is the capture at tt of run H (extracted core), drawn by
-tools/plot_capture.py; doc/plots/pdh_core_layout.png
+tools/plot_capture.py; the datasheet's curves (doc/datasheet.md) are drawn by
+tools/plot_datasheet.py from run I and the model's sweeps; doc/plots/pdh_core_layout.png
 is the drawn core of commit b82553e, drawn by layout/plot_layout.py from build/layout/pdh_core.gds.
 
 The real-number model (model/pdh_rnm.sv) and its bench are described in doc/model.md. Its records, too long for CI, are `make model-linearity` (doc/model_linearity.md, 100 amplitudes a corner) and `make model-calibration` (doc/model_calibration.md, 1000 offset draws a corner); their figures are the model's.
 
-| row | limit | tt / ss_cold / ff_hot (run H, extracted core) | status |
+| row | limit | tt / ss_cold / ff_hot (run I, extracted core) | status |
 |---|---|---|---|
 | function (held - peak, 0.5 V) | +-1.0 mV | +0.23 / +0.16 / +0.27 mV | met |
 | function_ready | 1 | 1 / 1 / 1 | met |
-| inl (endpoint fit, 8 amplitudes) | 1.0 mV | 0.075 / 0.066 / 0.047 mV | met |
-| pedestal after CAL, 10 samples a corner | +-1.5 mV (stretch 0.5) | -0.11..+0.28 / -0.15..+0.19 / 0.00..+0.40 mV | met, stretch met (read on a slope, F80) |
-| pedestal before trim | reported | -5.8..+3.4 / -6.0..+3.3 / -4.9..+3.3 mV | |
+| inl (endpoint fit, 8 amplitudes) | 1.0 mV | 0.074 / 0.067 / 0.049 mV | met |
+| pedestal after CAL, 10 samples a corner, read 60 us after CAL_DONE | +-1.5 mV (stretch 0.5) | -0.05..+0.12 / -0.08..+0.12 / -0.11..+0.08 mV | met, stretch met |
+| pedestal before trim | reported | -5.7..+2.9 / -6.1..+3.1 / -5.0..+2.7 mV | |
 | droop at 70 C, 10 us | +-10 uV/us (stretch 2) | +0.53 / -0.12 / +0.17 uV/us | met, stretch met |
 | noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 38.3 / 35.4 / 39.7 uV | met |
 | phase_margin at 9.2 uA | 45 deg | 57.2 / 59.1 / 50.9 deg | met |
@@ -60,19 +63,19 @@ The real-number model (model/pdh_rnm.sv) and its bench are described in doc/mode
 | max_error (project): held - peak, 8 amplitudes | +-1.0 mV | +0.50 / +0.34 / +0.61 mV | met |
 | CAL against TRACK offset (project, C1) | +-0.2 mV | -0.0001 / +0.0004 / -0.0002 mV | met |
 | trim DAC bits, half unit (project, C4, R1) | 2 %, 0.05 LSB | 1.13 / 1.11 / 1.16 %; 0.009 / 0.008 / 0.011 LSB | met |
-| hand-over after CAL (project, D4) | 50 nA, 2 fC | 1.8 / 2.5 / 1.1 nA; -0.11 / -0.92 / +0.94 fC | met |
+| hand-over after CAL (project, D4) | 50 nA, 2 fC | 1.8 / 2.4 / 1.1 nA; -0.11 / -0.87 / +0.90 fC | met |
 | sequence (project): second pulse, READY latch, TRACK mid-rise, 50 mV after 1.0 V, 15 mV after HOLD_RST | +-1.0 mV | every case within -0.14 to +0.26 mV | met |
 | sequence: HOLD_RST of 1.7 us released before the peak, READY in time | +-1.0 mV, 1 | -394 to -413 mV; 0 | missed (a case outside the datasheet), pending |
-| pedestal settled, code error (project) | 10 uV/us, 0 | 30 of 30 samples outside (-35 to +204 uV/us); +-1 in 12 of 30 | missed, pending (F80) |
+| pedestal settled (project) | 10 uV/us | 23 of 30 samples outside (-31 to +108 uV/us), a cycle of about 0.1 mV at baseline | missed, pending (F40, F80) |
+| code error (project) | 0 | 0 of 30 | met |
 | temperature shift, -20 to 70 C (project, reported) | | -1.18 to +0.96 mV over 30 samples | |
-| model_match (model held - transistor held, 0.5 V, drawn core's merged extraction) | +-1.0 mV | -0.045 / -0.053 / -0.020 mV | met |
+| model_match (model held - transistor held, 0.5 V, drawn core's merged extraction) | +-1.0 mV | -0.044 / -0.053 / -0.020 mV | met |
 | logic_bench: failures of the Icarus testbench, RTL inside the model, 8 cases | 0 | 0 | met |
 | logic_reset: output bits unknown after RST_N in Icarus | 0 | 0 | met |
 | flow_setup, flow_hold: routed worst slack at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate, CLK constrained at 10 MHz | 0 ns | +36.5 ns, +0.082 ns | met |
 | flow_routed: routing, DRC and antenna violations | 0 | 0 | met |
 
-The four logic rows are not part of run H: they come from `signoff sim signoff/pdh.toml logic`
-and `signoff sim signoff/pdh.toml flow`, which need no corner.
+The logic rows run once, with no corner (benches logic and flow).
 
 The input offset before trim has a sigma of 2.70, 2.89 and 2.33 mV at tt, ss_cold and ff_hot
 (sensitivity run on the schematic, doc/runs.md). 63 trim steps of 0.229, 0.214 and 0.209 mV (model
@@ -93,7 +96,7 @@ bench, extracted core) reach 14.4, 13.5 and 13.2 mV, so the trim range covers 4.
 | READY | about 0.44 us after a 0.5 V peak, up to 2.0 us after a 15 mV peak (capture and linearity, run F, schematic) |
 | read | at least 1 us after READY |
 | baseline after CAL or HOLD_RST | VOUT can stand up to 1.1 mV above its pedestal when TRACK begins and falls back at 25 to 35 uV/us; 60 us after CAL_DONE or HOLD_RST's fall it lies within its pedestal's cycle of about 0.1 mV (drawn core, F80) |
-| rerunning CAL | the trimmed pedestal moves by up to 1.18 mV from -20 to 70 C (30 samples, run H), about 13 uV/C at worst; pulse RST_N after a temperature change of more than 20 C, which keeps the 1.5 mV row (0.26 mV of drift on a trimmed pedestal of 0.40 mV at worst) |
+| rerunning CAL | the trimmed pedestal moves by up to 1.18 mV from -20 to 70 C (30 samples, runs H and I), about 13 uV/C at worst; pulse RST_N after a temperature change of more than 20 C, which keeps the 1.5 mV row (0.26 mV of drift on a trimmed pedestal of 0.40 mV at worst) |
 
 ## The two commands
 

@@ -57,7 +57,7 @@ reset taper and a dead clock.
 | RESET taper | the strong leg from HOLD_RST's rise, then 2 clocks of strong leg and 2 of weak leg from the next clock |
 | TRACK after HOLD_RST | the weak leg opens as HOLD_RST falls; TRACK begins at the next clock (0 to 1 us), and READY is armed one clock later |
 | pulses held | a pulse whose peak comes after TRACK entry; a TRACK that begins 1 us into a 0.5 V rise still holds its peak |
-| READY delay | about 0.44 us after a 0.5 V peak, up to 1.9 us after a 15 mV peak (linearity bench, extracted, run H) |
+| READY delay | about 0.44 us after a 0.5 V peak, up to 1.9 us after a 15 mV peak (linearity bench, extracted, run I) |
 | VOUT settling | read VOUT at least 1 us after READY; the freeze of the input kicks VOUT by a few mV for about 0.2 us |
 | baseline after CAL or HOLD_RST | VOUT can stand up to 1.1 mV above its pedestal when TRACK begins and falls back at 25 to 35 uV/us; 60 us after CAL_DONE or HOLD_RST's fall it lies within the pedestal's cycle of about 0.1 mV |
 | rerunning CAL | pulse RST_N after a temperature change of more than 20 C (the trimmed pedestal moves by about 13 uV/C at worst) |
@@ -66,31 +66,31 @@ reset taper and a dead clock.
 
 Limits are the specification's. Corners: tt (typical, 3.3 V, 27 C), ss_cold (slow, 3.0 V, -20 C,
 resistors and capacitors high), ff_hot (fast, 3.6 V, 70 C, low). Pedestal rows take 10 mismatch
-samples a corner. "Run H" is `signoff run signoff/pdh.toml -j 6` on commit b82553e (extracted);
-the model and logic rows name their own commands.
+samples a corner. "Run I" is `.ci/run` (`make test`) on a clean clone of commit 9394c77
+(extracted); the model sweeps name their own commands.
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| held - peak, 0.5 V pulse | +-1.0 mV | +0.23 mV | +0.16 mV | +0.27 mV | extracted, run H |
-| largest held - peak, 8 amplitudes 15 mV to 1.0 V | +-1.0 mV | +0.50 mV | +0.34 mV | +0.61 mV | extracted, run H |
-| INL, endpoint fit, 8 amplitudes | 1.0 mV | 0.075 mV | 0.066 mV | 0.047 mV | extracted, run H |
+| held - peak, 0.5 V pulse | +-1.0 mV | +0.23 mV | +0.16 mV | +0.27 mV | extracted, run I |
+| largest held - peak, 8 amplitudes 15 mV to 1.0 V | +-1.0 mV | +0.50 mV | +0.34 mV | +0.61 mV | extracted, run I |
+| INL, endpoint fit, 8 amplitudes | 1.0 mV | 0.074 mV | 0.067 mV | 0.049 mV | extracted, run I |
 | INL, endpoint fit, 100 amplitudes | 1.0 mV | 0.034 mV | 0.042 mV | 0.026 mV | model, `make model-linearity` |
-| pedestal after CAL | +-1.5 mV (stretch 0.5) | -0.08..+0.10 mV | -0.08..+0.10 mV | -0.11..+0.10 mV | extracted, pedestal bench on e5f6e9f |
-| pedestal before trim | reported | -5.7..+2.9 mV | -6.1..+3.1 mV | -5.0..+2.7 mV | extracted, pedestal bench on e5f6e9f |
+| pedestal after CAL, read 60 us after CAL_DONE | +-1.5 mV (stretch 0.5) | -0.05..+0.12 mV | -0.08..+0.12 mV | -0.11..+0.08 mV | extracted, run I |
+| pedestal before trim | reported | -5.7..+2.9 mV | -6.1..+3.1 mV | -5.0..+2.7 mV | extracted, run I |
 | pedestal after CAL, 1000 dice | +-1.5 mV | -0.11..+0.12 mV | -0.11..+0.11 mV | -0.10..+0.11 mV | model, `make model-calibration` |
 | CAL_ERR rate, 1000 dice | | 0 | 0 | 0 | model, `make model-calibration` |
-| droop at 70 C over 10 us | +-10 uV/us (stretch 2) | +0.53 uV/us | -0.12 uV/us | +0.17 uV/us | extracted, run H |
-| noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 38 uV | 35 uV | 40 uV | extracted, run H |
-| loop phase margin at 9.2 uA | 45 deg | 57.2 deg | 59.1 deg | 50.9 deg | extracted, run H |
-| buffer phase margin | 60 deg | 68.8 deg | 67.5 deg | 70.2 deg | run H (buffer schematic) |
-| power at tt, analog | 300 uW | 293 uW | | | extracted, run H |
-| model held - transistor held, 0.5 V | +-1.0 mV | -0.045 mV | -0.053 mV | -0.020 mV | model bench |
-| logic testbench failures, 8 cases | 0 | 0 | | | logic, `signoff sim signoff/pdh.toml logic` |
+| droop at 70 C over 10 us | +-10 uV/us (stretch 2) | +0.53 uV/us | -0.12 uV/us | +0.17 uV/us | extracted, run I |
+| noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 38 uV | 35 uV | 40 uV | extracted, run I |
+| loop phase margin at 9.2 uA | 45 deg | 57.2 deg | 59.1 deg | 50.9 deg | extracted, run I |
+| buffer phase margin | 60 deg | 68.8 deg | 67.5 deg | 70.2 deg | run I (buffer schematic) |
+| power at tt, analog | 300 uW | 293 uW | | | extracted, run I |
+| model held - transistor held, 0.5 V | +-1.0 mV | -0.044 mV | -0.053 mV | -0.020 mV | model bench, run I |
+| logic testbench failures, 8 cases | 0 | 0 | | | logic, run I |
 | unknown outputs after reset | 0 | 0 | | | logic, same |
-| routed setup and hold slack, CLK at 10 MHz | 0 ns | +36.5 ns, +0.08 ns | | | logic, `signoff sim signoff/pdh.toml flow` |
+| routed setup and hold slack, CLK at 10 MHz, 5 % derate, ss_n40C_1v60 and ff_n40C_1v95 | 0 ns | +36.5 ns, +0.08 ns | | | logic, run I |
 | routing and DRC violations | 0 | 0 | | | logic, same |
 
-Not met: the slope of VOUT at the pedestal read misses 10 uV/us in 22 of 30 samples, because VOUT
+Not met: the slope of VOUT at the pedestal read misses 10 uV/us in 23 of 30 samples (run I), because VOUT
 runs in a cycle of about 0.1 mV at the baseline (design failures F40 and F80). The loop's margins at
 3 % and 1 % of the charging current fall to 41.0 and 30.9 deg at ff_hot (stretch rows, 45 deg).
 
@@ -115,3 +115,7 @@ runs in a cycle of about 0.1 mV at the baseline (design failures F40 and F80). T
 - HOLD_RST and RST_N are synchronous inputs: change them on CLK's falling edge. An edge within
   a fraction of a nanosecond before CLK's rising edge can leave the sequencer with no state
   (design failures, F82).
+
+The curves are drawn by tools/plot_datasheet.py (`make datasheet-plots`) from run I and the model's
+sweeps (`make model-linearity model-calibration` on commit 9394c77); the capture and the layout by
+tools/plot_capture.py (run H) and layout/plot_layout.py (commit b82553e).
