@@ -15,8 +15,8 @@
 * C, E, F and G are read 1 us after their own READY, as the ADC reads them.
 * Figures: seq_second_pulse_mv, seq_midrise_mv, seq_after_large_mv, seq_small_after_reset_mv,
 * seq_track_midrise_mv (held minus input peak, mV), seq_ready_latched (1 = READY stayed high from
-* A's READY until HOLD_RST) and seq_ready_in_time (1 = READY came for C, E and F before each one's
-* HOLD_RST).
+* A's READY until HOLD_RST), and seq_ready_c, seq_ready_e, seq_ready_f and seq_ready_g (1 = READY
+* came for that pulse early enough to be read before its own HOLD_RST).
 .include top_fixture.spice
 
 .param vdd=3.3 vdd_dig=1.8
@@ -82,12 +82,12 @@ let seq_midrise_mv = (held_c - pk_c)*1000
 let seq_after_large_mv = (held_e - pk_e)*1000
 let seq_small_after_reset_mv = (held_f - pk_f)*1000
 let seq_track_midrise_mv = (held_g - pk_g)*1000
-let seq_ready_in_time = 1
-if late_c + late_e + late_f gt 0
-let seq_ready_in_time = 0
-end
+let seq_ready_c = 1 - late_c
+let seq_ready_e = 1 - late_e
+let seq_ready_f = 1 - late_f
+let seq_ready_g = 1 - late_g
 print seq_midrise_mv seq_after_large_mv seq_small_after_reset_mv seq_track_midrise_mv
-print seq_ready_in_time
+print seq_ready_c seq_ready_e seq_ready_f seq_ready_g
 
 * TRACK ENTRY OF G against its pulse's start
 let track_entry_g = 0
