@@ -25,15 +25,20 @@ module pdh_cal_logic_tb;
       .READY(ready), .CAL_DONE(cal_done), .CAL_ERR(cal_err), .TRIM(trim)
   );
 
-  // More untrimmed offsets for the CAL case, from near one end of the range to the other. They
-  // share every input with the main model.
-  localparam int SPREAD = 4;
+  // More untrimmed offsets for the CAL case, from near one end of the range to the other, and four
+  // a quarter step either side of the half codes 50.5 and 80.5, where only the rounding decision
+  // with the half unit gives the nearest code. They share every input with the main model.
+  localparam int SPREAD = 8;
   function automatic real spread_offset(input int i);
     case (i)
       0:       return -17.4e-3;
       1:       return -6.1e-3;
       2:       return 0.05e-3;
-      default: return 15.2e-3;
+      3:       return 15.2e-3;
+      4:       return -13.75 * 0.28e-3;  // code 50.25
+      5:       return -13.25 * 0.28e-3;  // code 50.75
+      6:       return 16.25 * 0.28e-3;   // code 80.25
+      default: return 16.75 * 0.28e-3;   // code 80.75
     endcase
   endfunction
 
@@ -90,6 +95,17 @@ module pdh_cal_logic_tb;
     total_failures += case_failures;
   endtask
 
+  // Every preset pulse lasts one clock.
+  int preset_pulses = 0;
+  real preset_rise = -1.0;
+  always @(posedge dut.preset) begin
+    preset_pulses++;
+    preset_rise = $realtime;
+  end
+  always @(negedge dut.preset)
+    if (preset_rise >= 0.0 && magnitude($realtime - preset_rise - PERIOD) > SETTLE)
+      fail($sformatf("preset pulse of %.0f ns", $realtime - preset_rise));
+
   // READY must not rise while ready_quiet is set, and must not fall while ready_kept is set.
   logic ready_quiet = 1'b0;
   logic ready_kept = 1'b0;
@@ -138,7 +154,8 @@ module pdh_cal_logic_tb;
 
   // STEPS
   // RST_N low for three clocks, released between edges, then CAL: CAL_DONE must rise at exactly
-  // cal_clocks() rising edges after the release, with READY low throughout.
+  // cal_clocks() rising edges after the release, after one preset pulse a decision, with READY low
+  // throughout.
   task automatic calibrate(input logic expect_error = 1'b0);
     int clocks = 0;
     ready_quiet = 1'b1;
@@ -147,7 +164,9 @@ module pdh_cal_logic_tb;
     #(SETTLE);
     if (ready || cal_done || cal_err || trim != 7'd64) fail("outputs not cleared by RST_N");
     repeat (3) @(negedge clk);
+    if (dut.preset || !dut.rst || dut.wk || !dut.frz) fail("preset, rst, wk or frz wrong in RST_N");
     #(0.2 * PERIOD) rst_n = 1'b1;
+    preset_pulses = 0;
     while (!cal_done && !cal_err && clocks < cal_clocks() + 8) begin
       @(posedge clk);
       #(SETTLE) clocks++;
@@ -159,6 +178,7 @@ module pdh_cal_logic_tb;
       if (!cal_done) fail("no CAL_DONE");
       else if (clocks != cal_clocks())
         fail($sformatf("CAL_DONE after %0d clocks, not %0d", clocks, cal_clocks()));
+      if (preset_pulses != 8) fail($sformatf("%0d preset pulses in CAL, not 8", preset_pulses));
     end
   endtask
 
@@ -210,6 +230,11 @@ module pdh_cal_logic_tb;
   // CASES
   int reference_code;
   real held, first;
+  logic first_answer, late;
+  wire lead_to_63 = (trim < 7'd64);
+  real last_rise = 0.0;
+  always @(posedge clk) last_rise = $realtime;
+  real decision_edge;
 
   initial begin
     #(0.3 * PERIOD);
@@ -218,11 +243,10 @@ module pdh_cal_logic_tb;
     begin_case("normal_cal");
     calibrate();
     reference_code = trim;
-    if (magnitude(int'(trim) - null_code(OFFSET)) > 1)
-      fail($sformatf("code %0d, the null is at %0d", trim, null_code(OFFSET)));
+    if (trim != null_code(OFFSET)) fail($sformatf("code %0d, the null is at %0d", trim, null_code(OFFSET)));
     for (int i = 0; i < SPREAD; i++) begin
       if (!spread_done[i] || spread_err[i]) fail($sformatf("offset %0d: CAL did not end", i));
-      if (magnitude(int'(spread_trim[i]) - null_code(spread_offset(i))) > 1)
+      if (spread_trim[i] != null_code(spread_offset(i)))
         fail($sformatf("offset %.2f mV: code %0d, the null is at %0d", spread_offset(i) * 1e3,
                        spread_trim[i], null_code(spread_offset(i))));
     end
@@ -338,6 +362,66 @@ module pdh_cal_logic_tb;
     clk_run = 1'b1;
     #(3.0 * PERIOD);
     clear(pulse_start[0] + PEAKING);
+    end_case();
+
+    // The legs through a HOLD_RST of 10 us that rises and falls between clock edges. The strong leg
+    // follows the rise at once and hands over to the weak leg at the (NRST + 1)th rising edge; the
+    // weak leg stays on while HOLD_RST does and opens as it falls; SWI takes VIN at the next rising
+    // edge and not before. READY freezes VIN at once.
+    begin_case("reset_legs");
+    calibrate();
+    #(5.0 * PERIOD);
+    if (dut.rst || dut.wk || dut.frz) fail("rst, wk or frz set in TRACK");
+    @(negedge clk);
+    #(0.3 * PERIOD);
+    ready_quiet = 1'b1;
+    hold_rst = 1'b1;
+    #(SETTLE) if (!dut.rst || dut.wk || !dut.frz) fail("rst, wk and frz not 1, 0, 1 as HOLD_RST rises");
+    for (int edge_count = 1; edge_count <= 9; edge_count++) begin
+      @(posedge clk);
+      #(SETTLE);
+      if (!dut.frz) fail($sformatf("frz low at edge %0d of HOLD_RST", edge_count));
+      if (edge_count <= reset_clocks) begin
+        if (!dut.rst || dut.wk) fail($sformatf("strong leg not alone at edge %0d of HOLD_RST", edge_count));
+      end else if (dut.rst || !dut.wk) begin
+        fail($sformatf("weak leg not alone at edge %0d of HOLD_RST", edge_count));
+      end
+    end
+    #(0.2 * PERIOD) hold_rst = 1'b0;
+    #(SETTLE) if (dut.rst || dut.wk || !dut.frz) fail("rst, wk and frz not 0, 0, 1 as HOLD_RST falls");
+    @(posedge clk);
+    #(SETTLE) if (dut.rst || dut.wk || dut.frz) fail("no TRACK at the clock after HOLD_RST fell");
+    capture(0.5, held);
+    #(SETTLE) if (!dut.frz) fail("frz not set with READY");
+    clear(pulse_start[0] + PEAKING);
+    end_case();
+
+    // The rounding answer changing at its decision edge, with the search led to code 63: taken
+    // when it changes 10 ns before the edge and not when it changes 1 ps after it, so the code ends
+    // at 63 or 64 as that answer says.
+    begin_case("cmp_at_edge");
+    for (int order = 0; order < 4; order++) begin
+      first_answer = order[0];
+      late = order[1];
+      force dut.cal_cmp = lead_to_63;
+      fork
+        calibrate();
+        begin
+          #(SETTLE) wait (dut.trim_half || cal_done || cal_err);
+          if (!dut.trim_half) begin
+            fail("no rounding decision");
+          end else begin
+            force dut.cal_cmp = first_answer;
+            decision_edge = last_rise + decision_clocks * PERIOD;
+            #(decision_edge + (late ? 0.001 : -SETTLE) - $realtime) force dut.cal_cmp = !first_answer;
+          end
+        end
+      join
+      release dut.cal_cmp;
+      if (trim != 7'd63 + 7'(late ? first_answer : !first_answer))
+        fail($sformatf("code %0d with cal_cmp leaving %b %s the edge", trim, first_answer,
+                       late ? "after" : "before"));
+    end
     end_case();
 
     // RST_N in HOLD with READY set, then again in the middle of CAL: a full new CAL

@@ -5,35 +5,13 @@ set results $::env(RESULTS_DIR)
 read_db $results/6_final.odb
 read_sdc $results/6_final.sdc
 read_spef $results/6_final.spef
+set sta_preset_clear_arcs_enabled 1
 
 # CLOCKS
-# Every clock must have a source pin, and every register must be clocked by one, apart from the
-# READY latch, whose clock comes from ready_raw through a gate. A clock lost in the SDC leaves the
-# registers untimed while the port-to-port paths still show a slack, so it must fail here.
+# Every clock must have a source pin and every register a clock, and every endpoint must be
+# constrained. A clock lost in the SDC leaves the registers untimed while the port-to-port paths
+# still show a slack, so it must fail here.
 set block [ord::get_db_block]
-
-proc reaches_port { net port depth } {
-  foreach bterm [$net getBTerms] {
-    if { [$bterm getName] eq $port } {
-      return 1
-    }
-  }
-  if { $depth == 0 } {
-    return 0
-  }
-  foreach iterm [$net getITerms] {
-    if { ![$iterm isOutputSignal] } {
-      continue
-    }
-    foreach input [[$iterm getInst] getITerms] {
-      if { [$input isInputSignal] && [$input getNet] ne "NULL" &&
-           [reaches_port [$input getNet] $port [expr {$depth - 1}]] } {
-        return 1
-      }
-    }
-  }
-  return 0
-}
 
 foreach clock [all_clocks] {
   if { [llength [get_property $clock sources]] == 0 } {
@@ -50,17 +28,22 @@ if { [llength $clocked] == 0 } {
   puts stderr "flow: no register is clocked"
   exit 1
 }
-foreach register [all_registers -edge_triggered] {
-  set name [get_full_name $register]
-  if { [lsearch -exact $clocked $name] >= 0 } {
-    continue
-  }
-  set pin [[$block findInst $name] findITerm CLK]
-  if { $pin eq "NULL" || [$pin getNet] eq "NULL" || ![reaches_port [$pin getNet] ready_raw 4] } {
-    puts stderr "flow: register $name has no clock"
+foreach register [all_registers] {
+  if { [lsearch -exact $clocked [get_full_name $register]] < 0 } {
+    puts stderr "flow: register [get_full_name $register] has no clock"
     exit 1
   }
-  puts "asynchronous register $name, clocked from ready_raw"
+}
+if { ![check_setup -unconstrained_endpoints -no_clock] } {
+  puts stderr "flow: the routed design has an unconstrained endpoint or an unclocked register"
+  exit 1
+}
+puts "clocks [llength [all_clocks]], clocked registers [llength $clocked], every endpoint constrained"
+
+# SDF
+# One SDF a Liberty corner, for the Icarus bench that sweeps the asynchronous inputs' edges.
+foreach corner $::env(CORNERS) {
+  write_sdf -corner $corner -divider . $::env(RESULTS_DIR)/6_final_$corner.sdf
 }
 
 # SLACK

@@ -73,3 +73,40 @@ echo "routed netlist: testbench inside the model, 0 failures"
 "${orfs[@]}" vars > "$work/vars.log" 2>&1
 vars=$(find "$work/objects" -name vars.sh)
 (cd "$FLOW_HOME" && source "$vars" && openroad -exit -no_init -threads 1 "$root/flow/report.tcl")
+
+# EDGES OF THE ASYNCHRONOUS INPUTS
+# The routed netlist with the SDF of each Liberty corner: RST_N's release, HOLD_RST's rise and
+# fall, and the rounding answer on cal_cmp, each swept across CLK's rise. Icarus rejects the empty
+# typical field that OpenSTA writes, so it is filled with the late value.
+corners=$(source "$vars" && echo "$CORNERS")
+[ -n "$corners" ] || { echo "flow: no timing corners in $vars" >&2; exit 1; }
+lost=0
+split=0
+for corner in $corners; do
+  sed -E 's/([-0-9.]+)::([-0-9.]+)/\1:\2:\2/g' "$results/6_final_$corner.sdf" > "$work/edges_$corner.sdf"
+  if ! iverilog -g2012 -gspecify -ginterconnect -DPDH_K="$decision" -DPDH_NRST="$reset" -DPDH_NTAPER="$taper" \
+         -DSDF_FILE="\"$work/edges_$corner.sdf\"" -s pdh_cal_edges_tb -o "$work/edges_$corner.vvp" \
+         "$root/benches/pdh_cal_edges_tb.sv" "$results/6_final.v" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" \
+         > "$work/edges_$corner.log" 2>&1 ||
+     ! vvp -n "$work/edges_$corner.vvp" >> "$work/edges_$corner.log" 2>&1; then
+    echo "flow: the edge sweep at the $corner corner did not run, log in $work/edges_$corner.log" >&2
+    exit 1
+  fi
+  if grep -q 'SDF ERROR\|^Error' "$work/edges_$corner.log"; then
+    echo "flow: the SDF of the $corner corner was not applied, log in $work/edges_$corner.log" >&2
+    exit 1
+  fi
+  points=$(sed -n 's/^edge_points = \([0-9]*\)$/\1/p' "$work/edges_$corner.log")
+  corner_lost=$(sed -n 's/^lost_states = \([0-9]*\)$/\1/p' "$work/edges_$corner.log")
+  corner_split=$(sed -n 's/^split_decisions = \([0-9]*\)$/\1/p' "$work/edges_$corner.log")
+  if [ -z "$points" ] || [ -z "$corner_lost" ] || [ -z "$corner_split" ]; then
+    echo "flow: the edge sweep at the $corner corner printed no result, log in $work/edges_$corner.log" >&2
+    exit 1
+  fi
+  grep '^FAIL' "$work/edges_$corner.log" | head -n 20 || true
+  echo "edge sweep at $corner: $points offsets, $corner_lost lost states, $corner_split split decisions"
+  lost=$((lost + corner_lost))
+  split=$((split + corner_split))
+done
+echo "edge_lost_states = $lost"
+echo "edge_split_decisions = $split"
