@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 need = @command -v $(1) >/dev/null || { echo "make: $(1) is needed and was not found on PATH" >&2; exit 2; }
 
-.PHONY: all netlists demo test unit signoff clean tools flow logic-bench model-parameters model-linearity model-calibration datasheet-plots
+.PHONY: all netlists demo test unit signoff clean tools flow logic-bench logic-mutants model-parameters model-linearity model-calibration datasheet-plots
 all: netlists logic layout merged
 
 include rtl/logic.mk
@@ -28,6 +28,10 @@ flow:
 
 logic-bench:
 	bash benches/logic_bench.sh
+
+# Mutants of the logic that the logic bench must fail (tests/mutants), outside CI
+logic-mutants:
+	bash tests/mutants/run.sh
 
 tools:
 	$(call need,xschem)

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 import argparse
 import datetime
+import hashlib
 import random
 import re
+import shlex
 import statistics
 import subprocess
 import sys
@@ -22,8 +24,35 @@ PARAMETER_NAMES = ["OFFSET_64", "TRIM_STEP", "HALF_UNIT", "GAIN_ERROR", "TAU", "
 OFFSET_SIGMA = {"tt": 2.70e-3, "ss_cold": 2.89e-3, "ff_hot": 2.33e-3}
 
 CALIBRATION_STEP = 2e-9  # the pedestal is a settled level, so the model may take longer steps
-TRACK_ENTRY = 66e-6  # RST_N at 20 us, then 46 clocks of 1 us
-PEDESTAL_READ = TRACK_ENTRY + 10e-6
+CLOCK_PERIOD = 1e-6
+RST_N_RELEASE = 20e-6  # on a falling edge: CLK rises at half a period and every period after
+PEDESTAL_DELAY = 10e-6  # from TRACK entry
+FIRST_PULSE_DELAY = 5e-6  # from TRACK entry
+COUNTS_BENCH = ROOT / "benches/pdh_cal_counts.sv"
+
+
+# CLOCK COUNTS OF THE RTL
+def read_counts(text):
+    match = re.fullmatch(r"\s*(\d+) (\d+) (\d+)\s*", text)
+    if not match:
+        raise ValueError(f"not the clock counts K NRST NTAPER: {text!r}")
+    return {"K": int(match[1]), "NRST": int(match[2]), "NTAPER": int(match[3])}
+
+
+def rtl_counts(work):
+    work = work.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    build = work / "pdh_cal_counts.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "pdh_cal_counts", "-o", str(build), str(COUNTS_BENCH),
+                    str(ROOT / "rtl/pdh_cal.sv")], check=True)
+    return read_counts(subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True,
+                                      check=True).stdout)
+
+
+def track_entry(counts):
+    """TRACK begins at the (8 K + NRST + NTAPER + 2)th rising edge after RST_N's release."""
+    clocks = 8 * counts["K"] + counts["NRST"] + counts["NTAPER"] + 2
+    return RST_N_RELEASE + 0.5 * CLOCK_PERIOD + (clocks - 1) * CLOCK_PERIOD
 
 
 # PARAMETERS WRITTEN BY THE MODEL BENCH
@@ -68,12 +97,13 @@ def amplitudes(count, low=0.015, high=1.0):
     return [low * (high / low) ** (i / (count - 1)) for i in range(count)]
 
 
-def linearity(parameters, count, work):
+def linearity(parameters, count, work, track):
     path = work.resolve() / "amplitudes.txt"
     work.mkdir(parents=True, exist_ok=True)
     path.write_text("".join(f"{a:.9f}\n" for a in amplitudes(count)))
+    timing = dict(CLOCK_PERIOD=CLOCK_PERIOD, RST_N_RELEASE=RST_N_RELEASE, FIRST_PULSE=track + FIRST_PULSE_DELAY)
     text = run_icarus("pdh_rnm_sweep", [ROOT / "model/pdh_rnm_sweep.sv"] + MODEL_SOURCES,
-                      parameters, work, [f"+amplitudes={path}"])
+                      dict(parameters, **timing), work, [f"+amplitudes={path}"])
     pairs = inl.read_pairs(text)
     if len(pairs) != count:
         raise ValueError(f"{len(pairs)} of {count} amplitudes read")
@@ -92,10 +122,10 @@ def linearity(parameters, count, work):
 
 
 # CALIBRATION STATISTICS
-def dice_bench(parameters, offsets):
+def dice_bench(parameters, offsets, track):
     lines = ["`timescale 1ns / 1ps", "module pdh_rnm_dice;", "  real vin = 0.3, vbl = 0.3;",
-             "  logic clk = 1'b0, rst_n = 1'b0;", "  always #500 clk = ~clk;",
-             "  initial #20000 rst_n = 1'b1;"]
+             "  logic clk = 1'b0, rst_n = 1'b0;", f"  always #{CLOCK_PERIOD * 0.5e9:.0f} clk = ~clk;",
+             f"  initial #{RST_N_RELEASE * 1e9:.0f} rst_n = 1'b1;"]
     for i, offset in enumerate(offsets):
         die = dict(parameters, OFFSET_64=parameters["OFFSET_64"] + offset, TIME_STEP=CALIBRATION_STEP)
         settings = ", ".join(f".{name}({value:.12g})" for name, value in die.items())
@@ -103,7 +133,7 @@ def dice_bench(parameters, offsets):
                   f"  pdh_rnm #({settings}) die_{i} (.VIN(vin), .VBL(vbl), .VOUT(vout_{i}), .CLK(clk),"
                   f" .RST_N(rst_n), .HOLD_RST(1'b0), .READY(ready_{i}), .CAL_DONE(done_{i}),"
                   f" .CAL_ERR(err_{i}), .TRIM(trim_{i}));"]
-    lines += ["  initial begin", f"    #{PEDESTAL_READ * 1e9:.0f};"]
+    lines += ["  initial begin", f"    #{(track + PEDESTAL_DELAY) * 1e9:.0f};"]
     for i in range(len(offsets)):
         lines.append(f'    $display("die {i} %0d %.9e %0d %0d %0d", trim_{i}, vout_{i} - vbl, done_{i},'
                      f" err_{i}, ready_{i});")
@@ -121,12 +151,12 @@ def read_dice(text, count):
     return [dice[i] for i in range(count)]
 
 
-def calibration(parameters, sigma, draws, seed, work):
+def calibration(parameters, sigma, draws, seed, work, track):
     generator = random.Random(seed)
     offsets = [generator.gauss(0.0, sigma) for _ in range(draws)]
     work.mkdir(parents=True, exist_ok=True)
     bench = work / "pdh_rnm_dice.sv"
-    bench.write_text(dice_bench(parameters, offsets))
+    bench.write_text(dice_bench(parameters, offsets, track))
     text = run_icarus("pdh_rnm_dice", [bench] + MODEL_SOURCES, {}, work)
     dice = read_dice(text, draws)
     done = [d for d in dice if d[2] == 1]
@@ -154,18 +184,40 @@ def code_histogram(codes, width=8):
 
 
 # REPORTS
-def stamp(command):
-    return f"Made by `{command}` on {datetime.date.today().isoformat()}.\n"
+def commit():
+    try:
+        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no git checkout"
+    return head + (" with uncommitted changes" if changed else "")
 
 
-def linearity_report(results, count, command):
+def source_line(corner, path):
+    digest = hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
+    return f"- {corner}: `{path}` (sha256 {digest})"
+
+
+def stamp(command, sources, counts, track, revision):
+    return "\n".join([
+        f"Made by `{command}` on {datetime.date.today().isoformat()} at commit {revision}. Parameters:", ""]
+        + [source_line(corner, path) for corner, path in sources.items()]
+        + ["", f"Clock counts from rtl/pdh_cal.sv: K = {counts['K']}, NRST = {counts['NRST']}, "
+           f"NTAPER = {counts['NTAPER']}, so TRACK begins {track * 1e6:.1f} us after the start, with "
+           f"RST_N released at {RST_N_RELEASE * 1e6:.0f} us.", ""])
+
+
+def linearity_report(results, count, heading):
     text = ["# Model linearity sweep", "",
             f"The real-number model (model/pdh_rnm.sv) with each corner's parameters from the model "
             f"bench holds {count} CR-RC^4 pulses of 2 us peaking time, log-spaced from 15 mV to 1.0 V "
-            f"above the 0.3 V baseline, after its own CAL. Each value is read 1 us after READY and "
+            f"above the 0.3 V baseline, after its own CAL, the first {FIRST_PULSE_DELAY * 1e6:.0f} us into "
+            f"TRACK. Each value is read 1 us after READY and "
             f"at least 1.5 us after the peak, and HOLD_RST clears it for 5 us. The INL is the "
             f"endpoint fit over all amplitudes. The figures are the model's, not the transistors'.",
-            "", stamp(command), "| corner | INL (mV) | largest held - peak (mV) | at amplitude (mV) | "
+            "", heading, "| corner | INL (mV) | largest held - peak (mV) | at amplitude (mV) | "
             "held - peak at 15 mV | at 1.0 V | READY missed |", "|---|---|---|---|---|---|---|"]
     for corner, r in results.items():
         low = (r["pairs"][0][1] - r["pairs"][0][0]) * 1e3
@@ -183,15 +235,16 @@ def linearity_report(results, count, command):
     return "\n".join(text) + "\n"
 
 
-def calibration_report(results, draws, seed, command):
+def calibration_report(results, draws, seed, heading):
     text = ["# Model calibration statistics", "",
             f"The real-number model runs CAL on {draws} dice a corner. Each die adds an input offset "
             f"drawn from a normal distribution (Python's random.gauss, seed {seed}) with the corner's "
             f"sigma to the nominal offset that the model bench measured; the trim DAC's steps are the "
-            f"nominal ones. The pedestal is VOUT - VBL 10 us into TRACK with the input at baseline. "
+            f"nominal ones. The pedestal is VOUT - VBL {PEDESTAL_DELAY * 1e6:.0f} us into TRACK with the input "
+            f"at baseline. "
             f"The model has no limit cycle at baseline, so these pedestals are the trim residual and "
             f"the keep-alive sink's share alone. The figures are the model's, not the transistors'.",
-            "", stamp(command),
+            "", heading,
             "| corner | offset sigma (mV) | CAL_ERR | no CAL_DONE | false READY | pedestal mean (mV) | "
             "sigma | min | max | 1 % to 99 % | within 0.5 mV |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner, r in results.items():
@@ -235,22 +288,28 @@ def main():
     parser.add_argument("--draws", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args()
-    command = "make " + ("model-linearity" if args.study == "linearity" else "model-calibration")
+    command = shlex.join([Path(sys.executable).name, sys.argv[0]] + sys.argv[1:])
 
     corners = {}
+    sources = {}
     for word in args.parameters:
         corner, _, path = word.partition("=")
         if corner not in OFFSET_SIGMA or not path:
             raise SystemExit(f"sweep.py: expected CORNER=PATH with a corner of {list(OFFSET_SIGMA)}: {word}")
         corners[corner] = read_parameters(Path(path).read_text())
+        sources[corner] = path
 
+    counts = rtl_counts(Path(args.work))
+    track = track_entry(counts)
+    heading = stamp(command, sources, counts, track, commit())
     if args.study == "linearity":
-        results = {c: linearity(p, args.count, Path(args.work) / f"linearity_{c}") for c, p in corners.items()}
-        report = linearity_report(results, args.count, command)
-    else:
-        results = {c: calibration(p, OFFSET_SIGMA[c], args.draws, args.seed, Path(args.work) / f"dice_{c}")
+        results = {c: linearity(p, args.count, Path(args.work) / f"linearity_{c}", track)
                    for c, p in corners.items()}
-        report = calibration_report(results, args.draws, args.seed, command)
+        report = linearity_report(results, args.count, heading)
+    else:
+        results = {c: calibration(p, OFFSET_SIGMA[c], args.draws, args.seed, Path(args.work) / f"dice_{c}",
+                                  track) for c, p in corners.items()}
+        report = calibration_report(results, args.draws, args.seed, heading)
     Path(args.output).write_text(report)
     write_points(results, args.study, Path(args.work))
     print(report)
