@@ -51,6 +51,42 @@ def test_code_histogram_and_percentile():
 
 def test_dice_bench_sets_each_offset_on_its_own_die():
     base = sweep.read_parameters(PARAMETERS)
-    text = sweep.dice_bench(base, [0.5e-3, -0.25e-3])
+    text = sweep.dice_bench(base, [0.5e-3, -0.25e-3], 57.5e-6)
     assert ".OFFSET_64(0.0015)" in text and ".OFFSET_64(0.00075)" in text
     assert text.count("pdh_rnm #(") == 2
+
+
+def test_reads_the_clock_counts():
+    assert sweep.read_counts("4 2 2\n") == {"K": 4, "NRST": 2, "NTAPER": 2}
+    for garbled in ["", "4 2\n", "4 2 x\n", "K 4 2 2\n"]:
+        with pytest.raises(ValueError):
+            sweep.read_counts(garbled)
+
+
+def test_track_entry_follows_the_clock_counts():
+    # 38 clocks: CLK rises 0.5 us after the release at 20 us, and TRACK begins at the 38th rise
+    assert sweep.track_entry({"K": 4, "NRST": 2, "NTAPER": 2}) == pytest.approx(57.5e-6)
+    assert sweep.track_entry({"K": 5, "NRST": 2, "NTAPER": 2}) == pytest.approx(65.5e-6)
+    assert sweep.track_entry({"K": 4, "NRST": 3, "NTAPER": 1}) == pytest.approx(57.5e-6)
+
+
+def test_counts_come_from_the_rtl(tmp_path):
+    counts = sweep.rtl_counts(tmp_path)
+    assert set(counts) == {"K", "NRST", "NTAPER"} and all(value >= 1 for value in counts.values())
+
+
+def test_dice_are_read_at_the_pedestal_time():
+    text = sweep.dice_bench(sweep.read_parameters(PARAMETERS), [0.0], 57.5e-6)
+    assert "#67500;" in text and "#20000 rst_n" in text and "#500 clk" in text
+
+
+def test_stamp_names_the_command_the_sources_and_the_counts(tmp_path):
+    tt = tmp_path / "parameters_tt.txt"
+    tt.write_text(PARAMETERS)
+    text = sweep.stamp("python3 model/sweep.py calibration --draws 5", {"tt": str(tt)},
+                       {"K": 4, "NRST": 2, "NTAPER": 2}, 57.5e-6, "abc1234")
+    assert "`python3 model/sweep.py calibration --draws 5`" in text and "abc1234" in text
+    assert str(tt) in text and "sha256" in text
+    assert "K = 4, NRST = 2, NTAPER = 2" in text and "57.5 us" in text
+    with pytest.raises(OSError):
+        sweep.stamp("x", {"tt": str(tmp_path / "missing.txt")}, {"K": 4, "NRST": 2, "NTAPER": 2}, 57.5e-6, "a")

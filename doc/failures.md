@@ -506,3 +506,58 @@ sequence case E (a 50 mV pulse starting as a 5 us HOLD_RST falls) then read +3.7
 HOLD_RST and RST_N to change on CLK's falling edge, as every bench drives them, and the flow's SDC
 times both as launched by CLK. A synchroniser that keeps the 0 to 1 us dead time (an output decode
 of the weak state with the synchronised HOLD_RST low, checked for hazards on frz) is the mend.
+
+**F100. The synchroniser that keeps the dead time.** The mend of F82. RST_N is released by one
+register (asynchronous assertion, release at CLK's rise) and HOLD_RST is taken by one register,
+hold_q, which alone feeds the sequencer. The extra clock of F82 is avoided in three places. The
+clock in which the synchroniser releases the sequencer is the first decision's preset clock (WAIT
+now asserts preset), so CAL keeps its 38 clocks. TRACK is entered one clock after WEAK whatever
+HOLD_RST does, and opens (frz low) in the clock in which hold_q falls, so TRACK still begins 0 to
+1 us after HOLD_RST falls. A HOLD_RST seen in TRACK counts its sampling clock as the first of the
+strong reset, which has followed HOLD_RST from its rise, so the taper ends on the same clock as
+before. frz is an OR of registers and hold_rst, and the state steps that keep it low change one
+bit, so it cannot glitch in TRACK. The state has a fixed binary encoding, the four states of the
+reset loop a Gray cycle, kept through synthesis by fsm_encoding "none" (the routed netlist has
+three state registers, state_q[2:0]); the two unused codes end in CAL_ERR. Sequence case E reads
+-0.07, -0.04 and -0.12 mV at tt, ss_cold and ff_hot (schematic, `signoff sim signoff/pdh.toml
+sequence --corner ...`, RTL of commit 82cae41), against +3.70 mV for the synchroniser of F82.
+
+**F101. The removal check of the new reset synchroniser missed hold at ff_n40C_1v95.** The first
+flow run of F100 gave a hold slack of -0.069 ns: the synchroniser's output reaches 26 reset pins,
+and the flow's hold repair, with a margin of 0.1 ns, left the removal check of round_q 69 ps short
+after routing. With the hold margin raised to 0.2 ns (flow/config.mk) the routed hold slack is
++0.174 ns.
+
+**F102. The rounding answer was taken by eight registers.** cal_cmp fed trim[6:0] and span_q
+through the increment, so a comparator that changes at the rounding decision edge could leave some
+bits with one answer and the rest with the other (code 63 becoming 127 with CAL_DONE). cal_cmp is
+now taken at the rounding decision by round_q alone, and the increment and span_q follow in the
+first clock of the strong reset, which needs NRST >= 2. The CAL length is unchanged. An edge
+sweep of cal_cmp across the decision edge in 0.05 ns steps (benches/pdh_cal_edges_tb.sv) on the
+old RTL's Yosys netlist with SDF gave 34 split decisions of 162 at ss_n40C_1v60 and 7 at
+ff_n40C_1v95 (no wiring in that SDF), and 0 at both on the routed netlist of F100. The seven bit
+decisions take cal_cmp into one register each; the sweep of bit 3 finds no split on either netlist.
+
+**F103. The logic bench passed broken logic.** Normal CAL accepted any code within a step, and
+rst, wk and preset were never observed, so five slips (rounding removed, trim_half held at 0, TRACK
+entered without waiting for HOLD_RST to fall, the strong leg no longer following HOLD_RST at once,
+preset never pulsing) each gave 0 failures. The bench now checks the exact code at four offsets a
+quarter step either side of the half codes 50.5 and 80.5, counts one preset pulse of one clock a
+decision, and checks rst, wk and frz around a HOLD_RST that rises and falls between edges. Each
+slip is a mutant in tests/mutants, run by `make logic-mutants`.
+
+**F104. READY's paths were not timed.** The READY latch had no clock in the SDC, so the flow
+reported its register unclocked and the ready endpoint unconstrained. ready_raw is now a clock of
+its own, asynchronous to CLK; every path into READY and the latch's clear pin is held within
+10 ns of logic (set_max_delay, with OpenSTA's preset and clear arcs enabled so that the clear is
+timed through the register); the asynchronous inputs keep their path lengths timed but have no
+hold or removal check. The race of the clear against the arm after CAL is sequenced: the clear is
+released on entry to WEAK, a clock before armed_q can rise. flow/report.tcl fails on any
+unconstrained endpoint or unclocked register (OpenSTA's check_setup).
+
+**F105. The model's sweeps read the pedestal at a stale TRACK entry.** model/sweep.py took TRACK at
+66 us, left from K = 5, so the pedestal was read 18.5 us into TRACK and the first pulse came 13.5 us
+into it, and the records named `make model-calibration` whatever ran them. The script now takes
+K, NRST and NTAPER from the RTL (benches/pdh_cal_counts.sv), places TRACK at 57.5 us, reads the
+pedestal 10 us and starts the first pulse 5 us into TRACK, and stamps the real command line, the
+commit and each parameter file with its hash.
