@@ -8,6 +8,7 @@ rm -rf "$work"
 mkdir -p "$work"
 
 survivors=0
+errors=0
 printf '%-20s %-10s %s\n' mutant result "bench figures"
 for patch in "$root"/tests/mutants/*.patch; do
   name=$(basename "$patch" .patch)
@@ -25,7 +26,11 @@ for patch in "$root"/tests/mutants/*.patch; do
   fi
   failures=$(sed -n 's/^failures = //p' "$copy/bench.out")
   unknown=$(sed -n 's/^unknown_outputs = //p' "$copy/bench.out")
-  if [ "$status" -ne 0 ] || [ "${failures:-0}" != 0 ] || [ "${unknown:-0}" != 0 ]; then
+  # A mutant is caught only by the bench's own figures; a bench that printed none did not run.
+  if [ -z "$failures" ] || [ -z "$unknown" ]; then
+    result=ERROR
+    errors=$((errors + 1))
+  elif [ "$failures" != 0 ] || [ "$unknown" != 0 ]; then
     result=caught
   else
     result=SURVIVED
@@ -33,5 +38,5 @@ for patch in "$root"/tests/mutants/*.patch; do
   fi
   printf '%-20s %-10s failures %s, unknown outputs %s, exit %s\n' "$name" "$result" "${failures:--}" "${unknown:--}" "$status"
 done
-echo "surviving mutants = $survivors"
-[ "$survivors" -eq 0 ]
+echo "surviving mutants = $survivors, mutants whose bench did not run = $errors"
+[ "$survivors" -eq 0 ] && [ "$errors" -eq 0 ]

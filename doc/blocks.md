@@ -89,27 +89,60 @@ The testbench prints the failures of each case:
 
 | case | stimulus | checked |
 |---|---|---|
-| normal_cal | RST_N, CAL at five offsets from -17.4 to +15.2 mV, one 0.5 V pulse | CAL_DONE exactly 8 K + NRST + NTAPER + 2 clocks after RST_N; each code within one step of the model's null; READY after the peak, held within 1 mV; READY cleared by HOLD_RST |
+| normal_cal | RST_N, CAL at five offsets from -17.4 to +15.2 mV and at four a quarter step either side of the half codes 50.5 and 80.5, one 0.5 V pulse | CAL_DONE exactly 8 K + NRST + NTAPER + 2 clocks after RST_N; one preset pulse of one clock a decision; each code the nearest to the model's null, exactly; READY after the peak, held within 1 mV; READY cleared by HOLD_RST |
 | stuck_low, stuck_high | cal_cmp forced to 0, then to 1 | CAL_ERR with code 0 or 127, no CAL_DONE, no READY for a pulse |
 | pulse_in_cal | a 0.8 V pulse 15 us after RST_N | the code and CAL_DONE's clock as without it, READY low |
 | hold_rst_in_rise | HOLD_RST rising 1 us into a 0.5 V pulse; ready_raw high as HOLD_RST falls; HOLD_RST released 0.8 us into a rise | no READY for the cut pulse; READY set exactly at the second clock after HOLD_RST falls; the mid-rise pulse held within 1 mV |
 | second_pulse | a 0.8 V pulse 2.5 us after the first peak, before HOLD_RST | READY kept, held value moved by less than 1 mV |
 | clock_stopped | CLK stopped as CAL_DONE rises, and again in HOLD after a later READY | the pulse held with READY while CLK is stopped; READY and the held value kept in HOLD; CLK restarted before each HOLD_RST |
+| reset_legs | a 10 us HOLD_RST that rises and falls between clock edges | rst, wk and frz as HOLD_RST rises, at each of nine rising edges (the strong leg alone for the clock that samples the rise and NRST more, then the weak leg alone), as it falls, and at the next rising edge (TRACK); frz with READY |
+| cmp_at_edge | the search led to code 63, the rounding answer changed 10 ns before or 1 ps after its decision edge, both answers first | code 63 or 64 as the answer taken at the edge says |
 | rst_n_again | RST_N in HOLD, then again in the middle of CAL | outputs cleared at once; a full new CAL to the same code |
 
-The flow's Yosys recodes the sequencer's state one-hot, in seven registers. In the flow, CLK is
-constrained at 10 MHz, ten times its nominal rate, because every path is a few nanoseconds long.
-Every input is timed as launched by CLK. The sequencer samples hold_rst in several registers at
-once, and the release of rst_n reaches every register, so both must change away from the rising
-edge of CLK. Setup and hold are repaired and timed at ss_n40C_1v60 and ff_n40C_1v95 together,
-with a 5% derate on every delay and a hold margin of 0.1 ns. The READY latch is clocked by
-ready_raw through a gate and is left untimed, because it is asynchronous by design. flow/report.tcl
-reads the routed database and fails when a clock has no source pin or when any other register is
-unclocked. Its violations are detailed routing's markers, unrouted nets, antenna violations and
-the items of KLayout's DRC of the final GDS (the platform's deck, run on one thread). The script
-also runs both Icarus benches on the routed netlist with the kit's functional cell models. It
-fails unless the reset test shows no unknown output and the RTL's outputs at every falling clock
-edge, and the testbench inside the model shows no failure. The reset test reads no parameter of
-pdh_cal, and the testbench takes the clock counts from benches/pdh_cal_counts.sv, which prints
-them from the RTL, so that the same files run on the netlist. The testbench judges every output
-10 ns after the edge that moves it, because the cell models give each register 1 ns.
+RST_N asserts every register at once and is released by one register at CLK's rise; HOLD_RST
+reaches the sequencer through one register alone (hold_q), and cal_cmp reaches one register a
+decision (the bit's own, or round_q at the rounding). An edge of any of them near CLK's rise can
+therefore move the sequence by a whole clock but cannot split a state or a decision. The legs and
+frz still follow HOLD_RST itself at once, so the dead time is kept (doc/failures.md, F100). The
+state has a fixed binary encoding (the four states of the reset loop a Gray cycle), kept through
+Yosys by fsm_encoding "none": the routed netlist has three state registers, state_q[2:0], and the
+two unused codes lead to CAL_ERR. In the flow, CLK is constrained at 10 MHz, ten times its nominal
+rate, because every path is a few nanoseconds long. The asynchronous inputs have their path
+lengths timed as launched by CLK and no hold or removal check. ready_raw is a clock of its own,
+asynchronous to CLK; every path into READY and into the READY latch's clear pin is held within
+10 ns of logic (set_max_delay), and the release of that clear is sequenced a clock before the arm
+can rise (F104). Setup and hold are repaired and timed at ss_n40C_1v60 and ff_n40C_1v95 together,
+with a 5% derate on every delay and a hold margin of 0.2 ns (F101). flow/report.tcl reads the
+routed database and fails when a clock has no source pin, when any register is unclocked or any
+endpoint unconstrained. Its violations are detailed routing's markers, unrouted nets, antenna
+violations and the items of KLayout's DRC of the final GDS (the platform's deck, run on one
+thread). The script also runs three Icarus benches on the routed netlist with the kit's
+functional cell models. It fails unless the reset test shows no unknown output and the RTL's
+outputs at every falling clock edge, and the testbench inside the model shows no failure. The
+reset test reads no parameter of pdh_cal, and the testbench takes the clock counts from
+benches/pdh_cal_counts.sv, which prints them from the RTL, so that the same files run on the
+netlist. The testbench judges every output 10 ns after the edge that moves it, because the cell
+models give each register 1 ns. The third, benches/pdh_cal_edges_tb.sv, runs the routed netlist
+with the SDF of each Liberty corner and sweeps edges across CLK's rise in 0.05 ns steps over
++-2 ns: RST_N's release (CAL_DONE must rise after the right count of edges, or one more), HOLD_RST's
+rise and fall in TRACK (the strong leg on at once, TRACK again on the first or second edge after the
+fall and not before, a later peak held with READY), and cal_cmp at the decisions of bit 3 and the
+rounding (every register takes the same answer). It prints lost states (rows flow_edges) and split
+decisions (flow_decisions).
+
+### Mutants of the logic
+
+Five slips of the logic are kept as patches in tests/mutants, each marked at its top as a deliberate
+test bug. `make logic-mutants` (outside CI) applies each to a copy of rtl/, benches/ and model/ in
+build/mutants and runs the logic bench there; a mutant is caught when the bench reports failures or
+unknown outputs, and a bench that prints neither is an error. The run on the RTL and benches of commit 24b9874 printed:
+
+| mutant | slip | result |
+|---|---|---|
+| half_held_low | trim_half held at 0, so the rounding decision has no half unit | caught: failures 12, unknown outputs 0, exit 0 |
+| preset_never | preset never pulses | caught: failures 12, unknown outputs 0, exit 0 |
+| rounding_removed | the rounding decision's answer not applied | caught: failures 5, unknown outputs 0, exit 0 |
+| strong_leg_late | the strong leg no longer follows HOLD_RST's rise at once | caught: failures 1, unknown outputs 0, exit 0 |
+| track_before_fall | TRACK entered without waiting for HOLD_RST to fall | caught: failures 6, unknown outputs 0, exit 0 |
+
+No mutant survived, and every bench ran (`surviving mutants = 0, mutants whose bench did not run = 0`).

@@ -25,8 +25,8 @@ The figures below come from three kinds of runs, each named where it is used:
 | VBL | input | VDDA | the shaper's baseline (0.3 V), from a low-impedance reference |
 | VOUT | output | VDDA | held value, buffered; drives the ADC's 2 pF sampling input |
 | CLK | input | VDDD | 1 MHz |
-| RST_N | input | VDDD | low resets the logic; its release, on CLK's falling edge, starts CAL |
-| HOLD_RST | input | VDDD | high clears the held value; its fall starts TRACK; changes on CLK's falling edge |
+| RST_N | input | VDDD | low resets the logic at once; its release, taken at CLK's next rise, starts CAL; asynchronous to CLK |
+| HOLD_RST | input | VDDD | high clears the held value; its fall starts TRACK; asynchronous to CLK |
 | READY | output | VDDD | high once a peak has passed and is held; cleared by HOLD_RST |
 | CAL_DONE | output | VDDD | high once CAL has found a code |
 | CAL_ERR | output | VDDD | high when the search never saw both answers (offset beyond the trim range, or no comparator) |
@@ -112,9 +112,10 @@ runs in a cycle of about 0.1 mV at the baseline (design failures F40 and F80). T
 - IBIAS sets every current; 5 uA within a few percent keeps the figures above.
 - HOLD_RST is the ADC controller's: raise it after the ADC has read, and hold it for 5 us or more.
 - Keep CLK running from HOLD_RST's rise until one clock into TRACK, as the reset taper counts it.
-- HOLD_RST and RST_N are synchronous inputs: change them on CLK's falling edge. An edge within
-  a fraction of a nanosecond before CLK's rising edge can leave the sequencer with no state
-  (design failures, F82).
+- HOLD_RST and RST_N may change at any time: each is taken by one register at CLK's rise, so an
+  edge near that rise moves the sequence by one clock at most. The routed logic was swept with
+  these edges across CLK's rise at both Liberty corners with no lost state (row flow_edges; design
+  failures F100, F102).
 
 The curves are drawn by tools/plot_datasheet.py (`make datasheet-plots`) from run I and the model's
 sweeps (`make model-linearity model-calibration` on commit 9394c77); the capture and the layout by
