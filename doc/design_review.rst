@@ -213,3 +213,113 @@ doc/runs.md and doc/crossings.md.
      - run times
      - met: the sign-off runs the merged extraction (F77); a capture run alone takes 47 to 52 s;
        two pedestal samples of run G ended CAL at code 127, a die beyond the trim range (F78)
+   * - E1
+     - the buffer stable and settled only with the ADC's 2 pF always on VOUT: 47.5 to 49.7 deg
+       with the inputs' 0.3 pF alone; a 2 pF preset to VBL connected 1.14 us after READY of a 1.0 V
+       peak leaves VOUT 6.6 to 6.9 mV off, within 0.5 mV only after 404 to 433 ns
+     - high
+     - PENDING-E1-FIX
+     - buffer bench at both load states (buffer_phase_margin, the worse); capture bench with the
+       ADC's switched 2 pF, its sampled value read (adc_settle)
+     - PENDING-E1-STATUS
+   * - E2
+     - power 307.3 uW at IBIAS +5 %; the folding branches at 14.3 uA for 9.4 uA, MB1 1.31 uA for
+       1 uA, L = 10 sinks on an L = 16 reference
+     - high
+     - PENDING-E2-FIX
+     - supply bench (power_ibias, power_corners); oppoint bench's table of bias currents
+     - PENDING-E2-STATUS
+   * - E3
+     - M7a/b 0.03 to 0.05 V above Vdsat; MS, MGM and MP6 not at their comments' figures; M4b out of
+       saturation at ss_cold with M5 at 13.9 uA
+     - medium
+     - PENDING-E3-FIX
+     - oppoint bench at tt, ss_cold and ff_hot; the table in the blocks document
+     - PENDING-E3-STATUS
+   * - E4
+     - the comparator's threshold sigma 1.41 mV (ss_cold) and 1.32 mV (ff_hot): zero at 4.2 sigma,
+       13 mV at 4.3 sigma
+     - high
+     - PENDING-E4-FIX
+     - comparator bench, 30 seeds at ss_cold and ff_hot (comparator_sigma, comparator_low_end,
+       comparator_high_end, comparator_ready_delay)
+     - PENDING-E4-STATUS
+   * - E5
+     - the noise row integrates the tracking loop only; the held value in HOLD carries up to 172 uV
+     - medium
+     - PENDING-E5-FIX
+     - hold_noise bench at codes 62, 64 and 66 (held_noise_total); the locked noise row keeps its
+       bench
+     - PENDING-E5-STATUS
+   * - E6
+     - an edge of HOLD_RST 0.45 to 1.80 ns before CLK's rise leaves no state set (one-hot recoding
+       lost the default branch); a missed release of RST_N leaves CAL_DONE low
+     - high
+     - HOLD_RST taken by one register, RST_N asserted at once and released through one register;
+       the weak state decoded with the synchronised HOLD_RST, so the dead time holds; the state in
+       three binary registers with every unused code sent to RESET, kept through synthesis (F100,
+       F101)
+     - flow bench: the routed netlist with SDF at both Liberty corners, HOLD_RST and RST_N swept
+       across CLK's rise in 0.05 ns steps over +-2 ns (flow_edges); logic bench case reset_legs;
+       sequence case E (seq_ready_e)
+     - met: 0 lost states of 81 edge points a corner, setup slack 4.341 ns, hold slack 0.174 ns
+       (`signoff sim signoff/pdh.toml flow --corner tt` on commit 24b9874); seq_ready_e 1 at tt
+       on commit 53c15ba; PENDING-E6-RUN
+   * - E7
+     - cal_cmp sampled by eight registers: a late sense output can give code 127 with CAL_DONE 1
+     - high
+     - cal_cmp registered once at the decision edge and the increment applied a clock later (F102)
+     - logic bench case cmp_at_edge; flow bench (flow_decisions)
+     - met: 0 split decisions at both Liberty corners (flow run of 24b9874); cmp_at_edge 0 failures
+       (`signoff sim signoff/pdh.toml logic --corner tt`, 24b9874)
+   * - E8
+     - the logic bench passed five slips of the logic
+     - high
+     - the exact rounded code at a quarter step either side of a half code; rst, wk, frz and preset
+       asserted against the edges that move them (F103)
+     - `make logic-mutants` (outside CI), its results in the blocks document, section "Mutants of
+       the logic"; the sar_inverted_bit fault kept
+     - met: all five mutants caught (1 to 12 failures each) on the RTL and benches of 24b9874
+   * - E9
+     - one READY figure for three sequence cases; no row on the linearity bench's READY
+     - medium
+     - a READY figure and row per case (seq_ready_c, _e, _f, _g); linearity_ready
+     - sequence and linearity benches at every corner
+     - E, F and G met at tt (53c15ba); C a listed miss (pending, F43); PENDING-E9-RUN
+   * - E10
+     - READY's register unclocked and its endpoint unconstrained; the race of ready_en against
+       ready_set not checked
+     - medium
+     - set_max_delay from ready_raw and hold_rst to READY; the race sequenced; the flow's report
+       fails on an unconstrained endpoint or an unclocked register (F104)
+     - flow bench
+     - met (flow run of 24b9874: no unconstrained endpoint, violations 0)
+   * - E11
+     - a baseline 8 mV below VBL gives READY at TRACK entry and a held value 41.2 mV off
+     - high
+     - none yet: it needs the arming threshold of the plan's revision 3, which is later work
+     - none yet
+     - open (pending item trusted-events)
+   * - E12
+     - the schematics held no wire; pdh_opamp was 312 instances on a grid
+     - medium
+     - the ten leaf cells redrawn with wires, each branch a stack, pairs and mirrors side by side
+       (F120, F121)
+     - `make schematic-compare` by netgen (outside CI), recorded in the schematics document
+     - met: all ten cells match the earlier netlists; the resized cells match the commits their
+       sizes came from
+   * - E13
+     - the layout script assigns tracks by class, with shields and spines: a channel router
+     - medium
+     - none yet: placement with declared routes comes with the later floorplan of the whole
+       analog as one macro
+     - DRC, LVS and the extracted rows (unchanged)
+     - open (pending item layout-declared-routes)
+   * - E14
+     - the model's records name a command they may not come from, and read the pedestal at a stale
+       TRACK entry (66 us for 57.5 us)
+     - low
+     - the sweep stamps its command line, the parameters' source and the RTL's clock counts
+       (benches/pdh_cal_counts.sv) (F105)
+     - the sweep's short tests; both records rerun
+     - PENDING-E14-STATUS
