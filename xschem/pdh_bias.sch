@@ -141,9 +141,9 @@ C {lab_pin.sym} 1020 300 0 0 {name=l34 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1060 300 0 1 {name=l35 sig_type=std_logic lab=vssa}
 T {unit} 1100 336 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 500 0 0 {name=MC_op
-W=10
+W=4
 L=2
-nf=5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -158,7 +158,7 @@ C {lab_pin.sym} 20 470 0 1 {name=l36 sig_type=std_logic lab=ib_op}
 C {lab_pin.sym} 20 530 0 1 {name=l37 sig_type=std_logic lab=s_op}
 C {lab_pin.sym} -20 500 0 0 {name=l38 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 500 0 1 {name=l39 sig_type=std_logic lab=vssa}
-T {ib_op: 5 uA = 5 units; cascode W 10 nf 5} 60 536 0 0 0.2 0.2 {}
+T {ib_op: 2 uA = 2 units; cascode W 4 nf 2} 60 536 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 620 0 0 {name=Mop1
 W=2
 L=8
@@ -197,63 +197,6 @@ C {lab_pin.sym} 540 650 0 1 {name=l45 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 500 620 0 0 {name=l46 sig_type=std_logic lab=a}
 C {lab_pin.sym} 540 620 0 1 {name=l47 sig_type=std_logic lab=vssa}
 T {unit} 580 656 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 620 0 0 {name=Mop3
-W=2
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 800 590 0 1 {name=l48 sig_type=std_logic lab=s_op}
-C {lab_pin.sym} 800 650 0 1 {name=l49 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 760 620 0 0 {name=l50 sig_type=std_logic lab=a}
-C {lab_pin.sym} 800 620 0 1 {name=l51 sig_type=std_logic lab=vssa}
-T {unit} 840 656 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 620 0 0 {name=Mop4
-W=2
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1060 590 0 1 {name=l52 sig_type=std_logic lab=s_op}
-C {lab_pin.sym} 1060 650 0 1 {name=l53 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1020 620 0 0 {name=l54 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1060 620 0 1 {name=l55 sig_type=std_logic lab=vssa}
-T {unit} 1100 656 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 620 0 0 {name=Mop5
-W=2
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 590 0 1 {name=l56 sig_type=std_logic lab=s_op}
-C {lab_pin.sym} 1320 650 0 1 {name=l57 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1280 620 0 0 {name=l58 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1320 620 0 1 {name=l59 sig_type=std_logic lab=vssa}
-T {unit} 1360 656 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 760 0 0 {name=MC_dac
 W=2
 L=2
@@ -293,9 +236,9 @@ C {lab_pin.sym} 240 880 0 0 {name=l66 sig_type=std_logic lab=a}
 C {lab_pin.sym} 280 880 0 1 {name=l67 sig_type=std_logic lab=vssa}
 T {unit} 320 916 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1020 0 0 {name=MC_buf
-W=10
+W=4
 L=2
-nf=5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -310,7 +253,7 @@ C {lab_pin.sym} 20 990 0 1 {name=l68 sig_type=std_logic lab=ib_buf}
 C {lab_pin.sym} 20 1050 0 1 {name=l69 sig_type=std_logic lab=s_buf}
 C {lab_pin.sym} -20 1020 0 0 {name=l70 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 1020 0 1 {name=l71 sig_type=std_logic lab=vssa}
-T {ib_buf: 5 uA = 5 units; cascode W 10 nf 5} 60 1056 0 0 0.2 0.2 {}
+T {ib_buf: 2 uA = 2 units; cascode W 4 nf 2} 60 1056 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 1140 0 0 {name=Mbuf1
 W=2
 L=8
@@ -349,63 +292,6 @@ C {lab_pin.sym} 540 1170 0 1 {name=l77 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 500 1140 0 0 {name=l78 sig_type=std_logic lab=a}
 C {lab_pin.sym} 540 1140 0 1 {name=l79 sig_type=std_logic lab=vssa}
 T {unit} 580 1176 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 1140 0 0 {name=Mbuf3
-W=2
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 800 1110 0 1 {name=l80 sig_type=std_logic lab=s_buf}
-C {lab_pin.sym} 800 1170 0 1 {name=l81 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 760 1140 0 0 {name=l82 sig_type=std_logic lab=a}
-C {lab_pin.sym} 800 1140 0 1 {name=l83 sig_type=std_logic lab=vssa}
-T {unit} 840 1176 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1140 0 0 {name=Mbuf4
-W=2
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1060 1110 0 1 {name=l84 sig_type=std_logic lab=s_buf}
-C {lab_pin.sym} 1060 1170 0 1 {name=l85 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1020 1140 0 0 {name=l86 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1060 1140 0 1 {name=l87 sig_type=std_logic lab=vssa}
-T {unit} 1100 1176 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 1140 0 0 {name=Mbuf5
-W=2
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 1110 0 1 {name=l88 sig_type=std_logic lab=s_buf}
-C {lab_pin.sym} 1320 1170 0 1 {name=l89 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1280 1140 0 0 {name=l90 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1320 1140 0 1 {name=l91 sig_type=std_logic lab=vssa}
-T {unit} 1360 1176 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1280 0 0 {name=MC_cmp
 W=4
 L=2

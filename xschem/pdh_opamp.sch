@@ -19,7 +19,7 @@ C {ipin.sym} -300 0 0 0 {name=p10 lab=preset}
 C {ipin.sym} -300 20 0 0 {name=p11 lab=trk}
 C {iopin.sym} -300 40 0 0 {name=p12 lab=sense}
 C {iopin.sym} -300 60 0 0 {name=p13 lab=x}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MB0 W=10 L=2 nf=5 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MB0 W=4 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l0 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=vdda}
@@ -55,13 +55,13 @@ C {lab_pin.sym} 580 200 0 0 {name=l21 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 620 230 0 1 {name=l22 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 620 200 0 1 {name=l23 sig_type=std_logic lab=vssa}
 T {NMOS reference diode, long: sinks of low gm against the pair} 660 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 200 0 0 {name=M3a W=8 L=10 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 200 0 0 {name=M3a W=12 L=16 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l24 sig_type=std_logic lab=trim_l}
 C {lab_pin.sym} 1180 200 0 0 {name=l25 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1220 230 0 1 {name=l26 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 200 0 1 {name=l27 sig_type=std_logic lab=vssa}
 T {folding sink 14.6 uA: above the tail and the trim DAC's share together, so a full swing of the pair never cuts a folding cascode off, and 9.4 uA left in each folding branch, three times the 2.7 uA that Cc draws at 0.92 V/us} 1260 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 200 0 0 {name=M3b W=8 L=10 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 200 0 0 {name=M3b W=12 L=16 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l28 sig_type=std_logic lab=trim_r}
 C {lab_pin.sym} 1780 200 0 0 {name=l29 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1820 230 0 1 {name=l30 sig_type=std_logic lab=vssa}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 580 400 0 0 {name=l37 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 620 430 0 1 {name=l38 sig_type=std_logic lab=trim_r}
 C {lab_pin.sym} 620 400 0 1 {name=l39 sig_type=std_logic lab=vssa}
 T {regulated NMOS cascode into X; small, so its gate loads the boost amplifier little and its drain loads X little} 660 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 400 0 0 {name=MGA W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 400 0 0 {name=MGA W=6 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l40 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 1180 400 0 0 {name=l41 sig_type=std_logic lab=trim_l}
 C {lab_pin.sym} 1220 430 0 1 {name=l42 sig_type=std_logic lab=vssa}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1780 400 0 0 {name=l45 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1820 370 0 1 {name=l46 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1820 400 0 1 {name=l47 sig_type=std_logic lab=vdda}
 T {boost current 4.8 uA: the boost bandwidth, gm of MGA over the gate load, keeps trim_r low-impedance for Cc up to the local crossover} 1860 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=MGB W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=MGB W=6 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l48 sig_type=std_logic lab=gb}
 C {lab_pin.sym} -20 600 0 0 {name=l49 sig_type=std_logic lab=trim_r}
 C {lab_pin.sym} 20 630 0 1 {name=l50 sig_type=std_logic lab=vssa}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 1180 600 0 0 {name=l57 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1220 630 0 1 {name=l58 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 600 0 1 {name=l59 sig_type=std_logic lab=vssa}
 T {PMOS cascode bias current} 1260 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 600 0 0 {name=MPC W=0.42 L=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 600 0 0 {name=MPC W=0.42 L=6 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 630 0 1 {name=l60 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1780 600 0 0 {name=l61 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1820 570 0 1 {name=l62 sig_type=std_logic lab=vdda}
@@ -215,7 +215,7 @@ C {lab_pin.sym} -20 1600 0 0 {name=l127 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 20 1630 0 1 {name=l128 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 20 1600 0 1 {name=l129 sig_type=std_logic lab=vssa}
 T {trip sink switch} 60 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1600 0 0 {name=Mtp W=4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1600 0 0 {name=Mtp W=3.4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 1 {name=l130 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 580 1600 0 0 {name=l131 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 620 1630 0 1 {name=l132 sig_type=std_logic lab=vssa}
@@ -331,13 +331,13 @@ C {lab_pin.sym} 1180 2600 0 0 {name=l209 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 2630 0 1 {name=l210 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 1220 2600 0 1 {name=l211 sig_type=std_logic lab=vdda}
 T {boost load near 200 kOhm in series with Czb: the boost gain flattens near 7 above 2 MHz, which damps the boost loop, whose source node carries Cc (with a plain current-source load it rang near 20 MHz)} 1260 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2600 0 0 {name=MS W=4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2600 0 0 {name=MS W=3.4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 2570 0 1 {name=l212 sig_type=std_logic lab=n56}
 C {lab_pin.sym} 1780 2600 0 0 {name=l213 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1820 2630 0 1 {name=l214 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1820 2600 0 1 {name=l215 sig_type=std_logic lab=vssa}
 T {standing sink of 4 uA on M5 in every mode: gm5 and the loop second pole vary by less than 2 between full and keep-alive current; with M5 clamped it holds n56 low, below the gate of M6} 1860 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2800 0 0 {name=Mts W=4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2800 0 0 {name=Mts W=3.4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 1 {name=l216 sig_type=std_logic lab=sr}
 C {lab_pin.sym} -20 2800 0 0 {name=l217 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 20 2830 0 1 {name=l218 sig_type=std_logic lab=vssa}
