@@ -86,6 +86,10 @@ let boost_b_ua = abs(@m.xop.xmgl.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
 let standing_ua = abs(@m.xop.xms.msky130_fd_pr__nfet_g5v0d10v5[id])*1e6
 let m5_ua = abs(@m.xop.xm5.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
 
+let dac_unit_na = abs(@m.xdac.xb0.msky130_fd_pr__pfet_g5v0d10v5[id])*1e9
+let dac_total_ua = dac_unit_na*128/1000
+let vrst_diode_ua = abs(@m.xvrst.xmn0.msky130_fd_pr__nfet_g5v0d10v5[id])*1e6
+let vrst_sink_ua = abs(@m.xvrst.xms1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xvrst.xms2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xvrst.xms3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xvrst.xms4.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xvrst.xms5.msky130_fd_pr__nfet_g5v0d10v5[id])*1e6
 let buf_tail_ua = abs(@m.xbuf.xmb1.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
 let cmp_tail_ua = abs(@m.xcmp.xmb1.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
 let cmp_out_ua = abs(@m.xcmp.xm6.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
@@ -93,7 +97,8 @@ let idd_ua = -i(vdda)*1e6
 let power_uw = idd_ua*v(vdda)
 print ib_op_ua ib_dac_ua ib_buf_ua ib_cmp_ua ib_vrst_ua
 print tail_ua nref_ua pcas_ua p6_ua sink_l_ua sink_r_ua branch_l_ua branch_r_ua
-print boost_a_ua boost_b_ua standing_ua m5_ua buf_tail_ua cmp_tail_ua cmp_out_ua idd_ua power_uw
+print boost_a_ua boost_b_ua standing_ua m5_ua dac_unit_na dac_total_ua vrst_diode_ua vrst_sink_ua
+print buf_tail_ua cmp_tail_ua cmp_out_ua idd_ua power_uw
 
 * SATURATION MARGINS (mV): |Vds| - |Vdsat|
 * op-amp
@@ -117,6 +122,14 @@ let margin_mgl_mv = (abs(@m.xop.xmgl.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@
 print margin_mt_mv margin_m1_mv margin_m2_mv margin_m3a_mv margin_m3b_mv margin_m4a_mv
 print margin_m4b_mv margin_m7a_mv margin_m7b_mv margin_m8a_mv margin_m8b_mv margin_m5_mv
 print margin_m6_mv margin_mga_mv margin_mgb_mv margin_mgm_mv margin_mgl_mv
+* op-amp bias branches, off the signal path
+let margin_mn1_mv = (abs(@m.xop.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xop.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))*1000
+let margin_mn2_mv = (abs(@m.xop.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xop.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))*1000
+let margin_mb1_mv = (abs(@m.xop.xmb1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xop.xmb1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))*1000
+let margin_ms_mv = (abs(@m.xop.xms.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xop.xms.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))*1000
+let p6_below_vdda_v = v(vdda) - v(xop.p6)
+let pcas_below_vdda_v = v(vdda) - v(xop.pcas)
+print margin_mn1_mv margin_mn2_mv margin_mb1_mv margin_ms_mv p6_below_vdda_v pcas_below_vdda_v
 let op_margin_min_mv = margin_mt_mv
 let op_margin_min_mv = (op_margin_min_mv + margin_m1_mv - abs(op_margin_min_mv - margin_m1_mv))/2
 let op_margin_min_mv = (op_margin_min_mv + margin_m2_mv - abs(op_margin_min_mv - margin_m2_mv))/2

@@ -6,15 +6,15 @@
 # name  type  d g s  w l nf m
 set opamp_devices {
     MB0  p ib ib vdda       4 2 2 1
-    MT   p tail ib vdda     20 2 8 1
-    MB1  p nref ib vdda     2 2 1 1
-    MN0  n nref nref vssa   1 16 1 1
+    MT   p tail ib vdda     20 2 10 1
+    MB1  p nref ib vdda     4 2 2 1
+    MN0  n nref nref vssa   2 16 1 1
     M4a  n d1 ga trim_l     4 1 2 1
     M4b  n x gb trim_r      4 1 2 1
     MGA  n ga trim_l vssa   6 1 1 1
-    MGM  p ga ib vdda       12 2 2 1
+    MGM  p ga ib vdda       8 2 4 1
     MGB  n gb trim_r vssa   6 1 1 1
-    MGL  p gb ib vdda       12 2 2 1
+    MGL  p gb ib vdda       8 2 4 1
     MN1  n pcas nref vssa   1 16 1 1
     MPC  p pcas pcas vdda   0.42 6 1 1
     M8a  p d1 pcas m7a      24 4 2 1
@@ -31,7 +31,7 @@ set opamp_devices {
     Mtr  n sr kb vssa       0.42 20 1 1
     M5p  p vtrip vtrip vdda 2 1 1 1
     Msp  n vtrip cal sp     0.42 0.5 1 1
-    Mtp  n sp nref vssa     3.4 16 1 1
+    Mtp  n sp nref vssa     4 16 2 1
     Ipp  p presetb preset vdda 1 0.5 1 1
     Ipn  n presetb preset vssa 0.5 0.5 1 1
     MPS  p x presetb vtrip  0.42 0.5 1 1
@@ -47,8 +47,8 @@ set opamp_devices {
     MK2  n h trk ks         0.42 1 1 1
     MLa  p ga vssa za       0.42 2.5 1 1
     MLb  p gb vssa zb       0.42 2.5 1 1
-    MS   n n56 nref vssa    3.4 16 1 1
-    Mts  n sr nref vssa     3.4 16 1 1
+    MS   n n56 nref vssa    4 16 2 1
+    Mts  n sr nref vssa     4 16 2 1
     MP6c p p6 calb vdda     0.42 0.5 1 1
     MXL  n vdda gb x        0.42 1 1 1
     MCB  p vc ib vdda       0.42 20 1 1

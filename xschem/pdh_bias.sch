@@ -293,9 +293,9 @@ C {lab_pin.sym} 500 1140 0 0 {name=l78 sig_type=std_logic lab=a}
 C {lab_pin.sym} 540 1140 0 1 {name=l79 sig_type=std_logic lab=vssa}
 T {unit} 580 1176 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1280 0 0 {name=MC_cmp
-W=4
+W=2
 L=2
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -310,7 +310,7 @@ C {lab_pin.sym} 20 1250 0 1 {name=l92 sig_type=std_logic lab=ib_cmp}
 C {lab_pin.sym} 20 1310 0 1 {name=l93 sig_type=std_logic lab=s_cmp}
 C {lab_pin.sym} -20 1280 0 0 {name=l94 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 1280 0 1 {name=l95 sig_type=std_logic lab=vssa}
-T {ib_cmp: 2 uA = 2 units; cascode W 4 nf 2} 60 1316 0 0 0.2 0.2 {}
+T {ib_cmp: 1 uA = 1 units; cascode W 2 nf 1} 60 1316 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 1400 0 0 {name=Mcmp1
 W=2
 L=8
@@ -330,25 +330,6 @@ C {lab_pin.sym} 280 1430 0 1 {name=l97 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 240 1400 0 0 {name=l98 sig_type=std_logic lab=a}
 C {lab_pin.sym} 280 1400 0 1 {name=l99 sig_type=std_logic lab=vssa}
 T {unit} 320 1436 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1400 0 0 {name=Mcmp2
-W=2
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 540 1370 0 1 {name=l100 sig_type=std_logic lab=s_cmp}
-C {lab_pin.sym} 540 1430 0 1 {name=l101 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 500 1400 0 0 {name=l102 sig_type=std_logic lab=a}
-C {lab_pin.sym} 540 1400 0 1 {name=l103 sig_type=std_logic lab=vssa}
-T {unit} 580 1436 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1540 0 0 {name=MC_vrst
 W=4
 L=2

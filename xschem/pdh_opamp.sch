@@ -25,7 +25,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vdda}
 T {bias diode: pdh_bias sinks 5 uA, 1 uA a 2 um finger} 60 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MT W=20 L=2 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MT W=20 L=2 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l4 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=l5 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 620 -30 0 1 {name=l6 sig_type=std_logic lab=vdda}
@@ -43,13 +43,13 @@ C {lab_pin.sym} 1780 0 0 0 {name=l13 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1820 -30 0 1 {name=l14 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1820 0 0 1 {name=l15 sig_type=std_logic lab=vdda}
 T {input pair, (+) side onto the X-side folding node, where Cc enters} 1860 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 200 0 0 {name=MB1 W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 200 0 0 {name=MB1 W=4 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l16 sig_type=std_logic lab=nref}
 C {lab_pin.sym} -20 200 0 0 {name=l17 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 170 0 1 {name=l18 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 200 0 1 {name=l19 sig_type=std_logic lab=vdda}
 T {1 uA into the NMOS reference} 60 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 200 0 0 {name=MN0 W=1 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 200 0 0 {name=MN0 W=2 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l20 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 580 200 0 0 {name=l21 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 620 230 0 1 {name=l22 sig_type=std_logic lab=vssa}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 1180 400 0 0 {name=l41 sig_type=std_logic lab=trim_l}
 C {lab_pin.sym} 1220 430 0 1 {name=l42 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 400 0 1 {name=l43 sig_type=std_logic lab=vssa}
 T {gain boost of M4a} 1260 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 400 0 0 {name=MGM W=12 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 400 0 0 {name=MGM W=8 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 430 0 1 {name=l44 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 1780 400 0 0 {name=l45 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1820 370 0 1 {name=l46 sig_type=std_logic lab=vdda}
@@ -97,7 +97,7 @@ C {lab_pin.sym} -20 600 0 0 {name=l49 sig_type=std_logic lab=trim_r}
 C {lab_pin.sym} 20 630 0 1 {name=l50 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 20 600 0 1 {name=l51 sig_type=std_logic lab=vssa}
 T {gain boost of M4b, twin of MGA} 60 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 600 0 0 {name=MGL W=12 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 600 0 0 {name=MGL W=8 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 630 0 1 {name=l52 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 580 600 0 0 {name=l53 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 620 570 0 1 {name=l54 sig_type=std_logic lab=vdda}
@@ -215,7 +215,7 @@ C {lab_pin.sym} -20 1600 0 0 {name=l127 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 20 1630 0 1 {name=l128 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 20 1600 0 1 {name=l129 sig_type=std_logic lab=vssa}
 T {trip sink switch} 60 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1600 0 0 {name=Mtp W=3.4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1600 0 0 {name=Mtp W=4 L=16 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 1 {name=l130 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 580 1600 0 0 {name=l131 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 620 1630 0 1 {name=l132 sig_type=std_logic lab=vssa}
@@ -331,13 +331,13 @@ C {lab_pin.sym} 1180 2600 0 0 {name=l209 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 2630 0 1 {name=l210 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 1220 2600 0 1 {name=l211 sig_type=std_logic lab=vdda}
 T {boost load near 200 kOhm in series with Czb: the boost gain flattens near 7 above 2 MHz, which damps the boost loop, whose source node carries Cc (with a plain current-source load it rang near 20 MHz)} 1260 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2600 0 0 {name=MS W=3.4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2600 0 0 {name=MS W=4 L=16 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 2570 0 1 {name=l212 sig_type=std_logic lab=n56}
 C {lab_pin.sym} 1780 2600 0 0 {name=l213 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1820 2630 0 1 {name=l214 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1820 2600 0 1 {name=l215 sig_type=std_logic lab=vssa}
 T {standing sink of 4 uA on M5 in every mode: gm5 and the loop second pole vary by less than 2 between full and keep-alive current; with M5 clamped it holds n56 low, below the gate of M6} 1860 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2800 0 0 {name=Mts W=3.4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2800 0 0 {name=Mts W=4 L=16 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 1 {name=l216 sig_type=std_logic lab=sr}
 C {lab_pin.sym} -20 2800 0 0 {name=l217 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 20 2830 0 1 {name=l218 sig_type=std_logic lab=vssa}
