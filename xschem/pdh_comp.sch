@@ -4,75 +4,103 @@ K {}
 V {}
 S {}
 E {}
-T {pdh_comp: continuous-time comparator, PMOS pair with a built-in threshold Vthr = (It/2) R1, out = 1 when inp < inn - Vthr} -400 -560 0 0 0.4 0.4 {}
-C {iopin.sym} -400 -500 0 0 {name=p0 lab=vdda}
-C {iopin.sym} -400 -480 0 0 {name=p1 lab=vssa}
-C {ipin.sym} -400 -460 0 0 {name=p2 lab=inp}
-C {ipin.sym} -400 -440 0 0 {name=p3 lab=inn}
-C {opin.sym} -400 -420 0 0 {name=p4 lab=out}
-C {iopin.sym} -400 -400 0 0 {name=p5 lab=ib}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 -400 0 0 {name=MB0 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} -180 -370 0 1 {name=l1 lab=ib}
-C {lab_pin.sym} -220 -400 0 0 {name=l2 lab=ib}
-C {lab_pin.sym} -180 -430 0 1 {name=l3 lab=vdda}
-C {lab_pin.sym} -180 -400 0 1 {name=l4 lab=vdda}
-T {ib diode: pdh_bias sinks 2 uA} -160 -364 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 150 -400 0 0 {name=MB1 W=6 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 170 -370 0 1 {name=l5 lab=tail}
-C {lab_pin.sym} 130 -400 0 0 {name=l6 lab=ib}
-C {lab_pin.sym} 170 -430 0 1 {name=l7 lab=vdda}
-C {lab_pin.sym} 170 -400 0 1 {name=l8 lab=vdda}
-T {tail 3.00 uA: sets Vthr with R1 and the response time} 190 -364 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -300 0 0 {name=R1 L=4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -330 0 1 {name=l9 lab=tail}
-C {lab_pin.sym} 0 -270 0 1 {name=l10 lab=s1}
-C {lab_pin.sym} -20 -300 0 0 {name=l11 lab=vssa}
-T {R1 about 4 kOhm: the (+) side source sits (It/2) R1 lower, so the pair balances at inp = inn - (It/2) R1 (about 6.5 mV)} 40 -264 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=M1 W=24 L=10 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 -170 0 1 {name=l12 lab=o1}
-C {lab_pin.sym} -20 -200 0 0 {name=l13 lab=inp}
-C {lab_pin.sym} 20 -230 0 1 {name=l14 lab=s1}
-C {lab_pin.sym} 20 -200 0 1 {name=l15 lab=s1}
-T {(+) input; W*L=240 um2 for sigma(offset) about 1.5 mV; bulk on its own source so R1's drop is not a body effect} 40 -164 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -200 0 0 {name=M2 W=24 L=10 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 -170 0 1 {name=l16 lab=d2}
-C {lab_pin.sym} 280 -200 0 0 {name=l17 lab=inn}
-C {lab_pin.sym} 320 -230 0 1 {name=l18 lab=tail}
-C {lab_pin.sym} 320 -200 0 1 {name=l19 lab=tail}
-T {(-) input, same as M1} 340 -164 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -50 0 0 {name=M4 W=6 L=15 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 -80 0 1 {name=l20 lab=o1}
-C {lab_pin.sym} -20 -50 0 0 {name=l21 lab=d2}
-C {lab_pin.sym} 20 -20 0 1 {name=l22 lab=vssa}
-C {lab_pin.sym} 20 -50 0 1 {name=l23 lab=vssa}
-T {mirror load, long L (gm/Id low: its mismatch reaches the input at reduced weight)} 40 -14 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -50 0 0 {name=M3 W=6 L=15 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 -80 0 1 {name=l24 lab=d2}
-C {lab_pin.sym} 280 -50 0 0 {name=l25 lab=d2}
-C {lab_pin.sym} 320 -20 0 1 {name=l26 lab=vssa}
-C {lab_pin.sym} 320 -50 0 1 {name=l27 lab=vssa}
-T {diode on the (-) side, same as M4} 340 -14 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -50 0 0 {name=M5 W=2 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 -80 0 1 {name=l28 lab=o2}
-C {lab_pin.sym} 580 -50 0 0 {name=l29 lab=o1}
-C {lab_pin.sym} 620 -20 0 1 {name=l30 lab=vssa}
-C {lab_pin.sym} 620 -50 0 1 {name=l31 lab=vssa}
-T {second stage, short L keeps o1 light (response about 150 ns); its trip level off V(d2) adds about 0.7 mV to Vthr} 640 -14 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -400 0 0 {name=M6 W=3 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 -370 0 1 {name=l32 lab=o2}
-C {lab_pin.sym} 580 -400 0 0 {name=l33 lab=ib}
-C {lab_pin.sym} 620 -430 0 1 {name=l34 lab=vdda}
-C {lab_pin.sym} 620 -400 0 1 {name=l35 lab=vdda}
-T {second-stage load 1.50 uA from the ib mirror} 640 -364 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -250 0 0 {name=M7 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 920 -220 0 1 {name=l36 lab=out}
-C {lab_pin.sym} 880 -250 0 0 {name=l37 lab=o2}
-C {lab_pin.sym} 920 -280 0 1 {name=l38 lab=vdda}
-C {lab_pin.sym} 920 -250 0 1 {name=l39 lab=vdda}
-T {output inverter, rail to rail} 940 -214 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -50 0 0 {name=M8 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 920 -80 0 1 {name=l40 lab=out}
-C {lab_pin.sym} 880 -50 0 0 {name=l41 lab=o2}
-C {lab_pin.sym} 920 -20 0 1 {name=l42 lab=vssa}
-C {lab_pin.sym} 920 -50 0 1 {name=l43 lab=vssa}
-T {output inverter} 940 -14 0 0 0.18 0.18 {}
+T {pdh_comp: continuous-time comparator, PMOS pair with a built-in threshold Vthr = (It/2) R1;
+out = 1 when inp < inn - Vthr} -300 -580 0 0 0.3 0.3 {}
+T {MB0: ib diode, pdh_bias sinks 2 uA} -260 -370 0 0 0.18 0.18 {}
+T {MB1: tail 3.00 uA, sets Vthr
+with R1 and the response time} 340 -370 0 0 0.18 0.18 {}
+T {R1: about 4 kOhm; the (+) side source sits (It/2) R1
+lower, so the pair balances at inp = inn - (It/2) R1
+(about 6.5 mV)} 680 -260 0 0 0.18 0.18 {}
+T {M1, M2: W*L = 240 um2 for a sigma(offset) of
+about 1.5 mV; M1 bulk on its own source, so the
+drop on R1 is not a body effect} 680 -120 0 0 0.18 0.18 {}
+T {M3, M4: mirror, long L (low gm/Id:
+its mismatch reaches the input at
+reduced weight)} 320 110 0 0 0.18 0.18 {}
+T {M5: second stage, short L keeps o1 light
+(response about 150 ns); its trip level off
+V(d2) adds about 0.7 mV to Vthr} 940 110 0 0 0.18 0.18 {}
+T {M6: second-stage load,
+1.50 uA from the ib mirror} 940 -370 0 0 0.18 0.18 {}
+T {M7, M8: output inverter,
+rail to rail} 1240 -130 0 0 0.18 0.18 {}
+N -300 -420 1260 -420 {}
+N -300 200 1260 200 {}
+N 20 -330 20 -420 {}
+N 20 -300 20 -330 {}
+N 320 -330 320 -420 {}
+N 320 -300 320 -330 {}
+N -300 -250 20 -250 {}
+N 20 -250 20 -270 {}
+N 60 -300 60 -250 {}
+N 60 -250 20 -250 {}
+N 60 -300 280 -300 {}
+N 320 -270 320 -230 {}
+N 220 -230 520 -230 {}
+N 220 -110 220 -230 {}
+N 520 -200 520 -230 {}
+N 520 -140 520 -110 {}
+N 520 -80 520 -110 {}
+N 220 -80 220 -110 {}
+N 500 -170 480 -170 {}
+N 180 -80 160 -80 {}
+N 480 -80 460 -80 {}
+N 220 -50 220 30 {}
+N 520 -50 520 30 {}
+N 260 60 480 60 {}
+N 260 60 260 0 {}
+N 260 0 220 0 {}
+N 220 90 220 200 {}
+N 220 60 220 90 {}
+N 520 90 520 200 {}
+N 520 60 520 90 {}
+N 920 -330 920 -420 {}
+N 920 -300 920 -330 {}
+N 880 -300 860 -300 {}
+N 920 -270 920 30 {}
+N 920 90 920 200 {}
+N 920 60 920 90 {}
+N 520 -10 860 -10 {}
+N 860 -10 860 60 {}
+N 860 60 880 60 {}
+N 1220 -90 1220 -420 {}
+N 1220 90 1220 200 {}
+N 1220 -60 1220 -90 {}
+N 1220 60 1220 90 {}
+N 1220 -30 1220 30 {}
+N 1180 -60 1140 -60 {}
+N 1140 -60 1140 60 {}
+N 1140 60 1180 60 {}
+N 920 0 1140 0 {}
+N 1220 0 1360 0 {}
+N -300 260 -240 260 {}
+N -300 300 -240 300 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -300 0 1 {name=MB0 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=MB1 W=6 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 -170 0 0 {name=R1 L=4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -80 0 0 {name=M1 W=24 L=10 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -80 0 0 {name=M2 W=24 L=10 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 60 0 0 {name=M4 W=6 L=15 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 60 0 1 {name=M3 W=6 L=15 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 60 0 0 {name=M5 W=2 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -300 0 0 {name=M6 W=3 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -60 0 0 {name=M7 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 60 0 0 {name=M8 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {iopin.sym} -300 -420 0 1 {name=p0 lab=vdda}
+C {iopin.sym} -300 200 0 1 {name=p1 lab=vssa}
+C {ipin.sym} -300 260 0 0 {name=p2 lab=inp}
+C {ipin.sym} -300 300 0 0 {name=p3 lab=inn}
+C {opin.sym} 1360 0 0 0 {name=p4 lab=out}
+C {iopin.sym} -300 -250 0 1 {name=p5 lab=ib}
+C {lab_wire.sym} 420 -230 0 0 {name=l1 sig_type=std_logic lab=tail}
+C {lab_wire.sym} 520 -125 0 1 {name=l2 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 480 -170 0 0 {name=l3 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 160 -80 0 0 {name=l4 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 460 -80 0 0 {name=l5 sig_type=std_logic lab=inp}
+C {lab_wire.sym} 220 0 0 1 {name=l6 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 860 -300 0 0 {name=l7 sig_type=std_logic lab=ib}
+C {lab_wire.sym} 700 -10 0 0 {name=l8 sig_type=std_logic lab=o1}
+C {lab_wire.sym} 1040 0 0 0 {name=l9 sig_type=std_logic lab=o2}
+C {lab_pin.sym} -240 260 0 1 {name=l10 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -240 300 0 1 {name=l11 sig_type=std_logic lab=inn}
