@@ -4,17 +4,64 @@ K {}
 V {}
 S {}
 E {}
-T {pdh_vrst: vrst = vbl - 20 mV = vbl - R1 x 10 uA; R1 from vbl to vrst, an NMOS sink of 10 uA from vrst} 0 -400 0 0 0.4 0.4 {}
-T {Current flowing in from h returns to vbl through R1: vrst rises by Iin x R1 = 2 mV per uA (16 mV below vbl at 2 uA in).} 0 -360 0 0 0.2 0.2 {}
-T {R1 = 2 k with 10 uA rather than 4 k with 5 uA: half the movement for the reset current, and the extra 5 uA comes from} 0 -340 0 0 0.2 0.2 {}
-T {vbl, not from vdda (vdda carries only ib and the 2 uA diode branch). vbl must source 10 uA.} 0 -320 0 0 0.2 0.2 {}
-T {Sink units sit at Vds = 0.28 V against 1.0 V in MN0 and MP1 at higher Vsd than MP0: -2 pct systematic, taken up in R1.} 0 -300 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdda}
-C {iopin.sym} -400 -280 0 0 {name=p2 lab=vssa}
-C {ipin.sym} -400 -260 0 0 {name=p3 lab=vbl}
-C {iopin.sym} -400 -240 0 0 {name=p4 lab=ib}
-C {opin.sym} -400 -220 0 0 {name=p5 lab=vrst}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MP0
+T {pdh_vrst: vrst = vbl - 20 mV = vbl - R1 x 10 uA; R1 from vbl to vrst, an NMOS sink of 10 uA from vrst} -300 -560 0 0 0.3 0.3 {}
+T {Current flowing in from h returns to vbl through R1, so vrst rises by Iin x R1 = 2 mV per uA (16 mV below vbl at 2 uA in).
+R1 = 2 k with 10 uA rather than 4 k with 5 uA halves the movement for the reset current; the extra 5 uA comes from vbl,
+not from vdda (vdda carries only ib and the 2 uA diode branch), so vbl must source 10 uA.
+The sink units sit at Vds = 0.28 V against 1.0 V in MN0, and MP1 at a higher Vsd than MP0: -2 pct systematic, taken up in R1.} -300 -500 0 0 0.2 0.2 {}
+T {MP0: ib diode, pdh_bias sinks 2 uA;
+W 8 / L 4, long for the mirror ratio} -260 -270 0 0 0.18 0.18 {}
+T {MP1 = MP0: 2 uA into MN0} 340 -280 0 0 0.18 0.18 {}
+T {MN0: diode, one 2 uA unit W 4 / L 4,
+moderate inversion, Vdsat about 0.1 V} -260 60 0 0 0.18 0.18 {}
+T {MS1 to MS5: sink units equal to MN0 (5 x 2 uA),
+saturated at vrst = 0.28 V} 640 -60 0 0 0.18 0.18 {}
+T {R1 = 2.04 k (1.41 wide: less poly CD
+spread than 0.35); 20 mV at 9.8 uA} 1640 -60 0 0 0.18 0.18 {}
+N -300 -320 380 -320 {}
+N -300 300 1680 300 {}
+N 20 -230 20 -320 {}
+N 20 -200 20 -230 {}
+N 320 -230 320 -320 {}
+N 320 -200 320 -230 {}
+N -300 -140 20 -140 {}
+N 20 -140 20 -170 {}
+N 60 -200 60 -140 {}
+N 60 -140 20 -140 {}
+N 60 -200 280 -200 {}
+N 320 -170 320 70 {}
+N 360 100 360 40 {}
+N 360 40 320 40 {}
+N 320 130 320 300 {}
+N 320 100 320 130 {}
+N 360 100 360 180 {}
+N 360 180 1380 180 {}
+N 580 100 580 180 {}
+N 620 130 620 300 {}
+N 620 100 620 130 {}
+N 620 70 620 20 {}
+N 780 100 780 180 {}
+N 820 130 820 300 {}
+N 820 100 820 130 {}
+N 820 70 820 20 {}
+N 980 100 980 180 {}
+N 1020 130 1020 300 {}
+N 1020 100 1020 130 {}
+N 1020 70 1020 20 {}
+N 1180 100 1180 180 {}
+N 1220 130 1220 300 {}
+N 1220 100 1220 130 {}
+N 1220 70 1220 20 {}
+N 1380 100 1380 180 {}
+N 1420 130 1420 300 {}
+N 1420 100 1420 130 {}
+N 1420 70 1420 20 {}
+N 620 20 1680 20 {}
+N 1760 -160 1600 -160 {}
+N 1600 -160 1600 -130 {}
+N 1600 -70 1600 20 {}
+N 1580 -100 1560 -100 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -200 0 1 {name=MP0
 W=8.0
 L=4.0
 nf=1
@@ -28,12 +75,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=ib}
-C {lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=vdda}
-T {MP0 diode: pdh_bias sinks 2 uA from ib; W 8 / L 4, long for the mirror ratio} 60 36 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MP1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -200 0 0 {name=MP1
 W=8.0
 L=4.0
 nf=1
@@ -47,12 +89,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -30 0 1 {name=l10 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=g}
-C {lab_pin.sym} 380 0 0 0 {name=l12 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 420 0 0 1 {name=l13 sig_type=std_logic lab=vdda}
-T {MP1 = MP0: 2 uA into MN0} 460 36 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=MN0
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 340 100 0 1 {name=MN0
 W=4
 L=4
 nf=1
@@ -66,12 +103,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 420 170 0 1 {name=l14 sig_type=std_logic lab=g}
-C {lab_pin.sym} 420 230 0 1 {name=l15 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 380 200 0 0 {name=l16 sig_type=std_logic lab=g}
-C {lab_pin.sym} 420 200 0 1 {name=l17 sig_type=std_logic lab=vssa}
-T {MN0 diode, one 2 uA unit W 4 / L 4: moderate inversion, Vdsat about 0.1 V} 460 236 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 400 0 0 {name=MS1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 100 0 0 {name=MS1
 W=4
 L=4
 nf=1
@@ -85,12 +117,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 420 370 0 1 {name=l18 sig_type=std_logic lab=vrst}
-C {lab_pin.sym} 420 430 0 1 {name=l19 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 380 400 0 0 {name=l20 sig_type=std_logic lab=g}
-C {lab_pin.sym} 420 400 0 1 {name=l21 sig_type=std_logic lab=vssa}
-T {sink unit = MN0 (repeated, 5 x 2 uA), saturated at vrst = 0.28 V} 460 436 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 400 0 0 {name=MS2
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 100 0 0 {name=MS2
 W=4
 L=4
 nf=1
@@ -104,12 +131,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 680 370 0 1 {name=l22 sig_type=std_logic lab=vrst}
-C {lab_pin.sym} 680 430 0 1 {name=l23 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 640 400 0 0 {name=l24 sig_type=std_logic lab=g}
-C {lab_pin.sym} 680 400 0 1 {name=l25 sig_type=std_logic lab=vssa}
-T {unit} 720 436 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 400 0 0 {name=MS3
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 100 0 0 {name=MS3
 W=4
 L=4
 nf=1
@@ -123,12 +145,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 940 370 0 1 {name=l26 sig_type=std_logic lab=vrst}
-C {lab_pin.sym} 940 430 0 1 {name=l27 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 900 400 0 0 {name=l28 sig_type=std_logic lab=g}
-C {lab_pin.sym} 940 400 0 1 {name=l29 sig_type=std_logic lab=vssa}
-T {unit} 980 436 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1180 400 0 0 {name=MS4
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 100 0 0 {name=MS4
 W=4
 L=4
 nf=1
@@ -142,12 +159,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1200 370 0 1 {name=l30 sig_type=std_logic lab=vrst}
-C {lab_pin.sym} 1200 430 0 1 {name=l31 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1160 400 0 0 {name=l32 sig_type=std_logic lab=g}
-C {lab_pin.sym} 1200 400 0 1 {name=l33 sig_type=std_logic lab=vssa}
-T {unit} 1240 436 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 400 0 0 {name=MS5
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 100 0 0 {name=MS5
 W=4
 L=4
 nf=1
@@ -161,17 +173,15 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 370 0 1 {name=l34 sig_type=std_logic lab=vrst}
-C {lab_pin.sym} 1460 430 0 1 {name=l35 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1420 400 0 0 {name=l36 sig_type=std_logic lab=g}
-C {lab_pin.sym} 1460 400 0 1 {name=l37 sig_type=std_logic lab=vssa}
-T {unit} 1500 436 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 400 0 0 {name=R1
+C {sky130_fd_pr/res_high_po_1p41.sym} 1600 -100 0 0 {name=R1
 L=7.65
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 370 0 1 {name=l38 sig_type=std_logic lab=vbl}
-C {lab_pin.sym} 0 430 0 1 {name=l39 sig_type=std_logic lab=vrst}
-C {lab_pin.sym} -20 400 0 0 {name=l40 sig_type=std_logic lab=vssa}
-T {R1 = 2.04 k (1.41 wide: less poly CD spread than 0.35); 20 mV at 9.8 uA} 60 436 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -320 0 1 {name=p1 lab=vdda}
+C {iopin.sym} -300 300 0 1 {name=p2 lab=vssa}
+C {ipin.sym} 1760 -160 2 0 {name=p3 lab=vbl}
+C {iopin.sym} -300 -140 0 1 {name=p4 lab=ib}
+C {opin.sym} 1680 20 0 0 {name=p5 lab=vrst}
+C {lab_wire.sym} 320 0 0 1 {name=l1 sig_type=std_logic lab=g}
+C {lab_pin.sym} 1560 -100 0 0 {name=l2 sig_type=std_logic lab=vssa}
