@@ -4,108 +4,146 @@ K {}
 V {}
 S {}
 E {}
-T {pdh_buffer: single-stage PMOS-input follower, 1:4 pair into a 1:4 degenerated NMOS mirror; out is the only high-impedance node, so the load is the dominant pole} -400 -560 0 0 0.4 0.4 {}
-C {iopin.sym} -400 -500 0 0 {name=p0 lab=vdda}
-C {iopin.sym} -400 -480 0 0 {name=p1 lab=vssa}
-C {ipin.sym} -400 -460 0 0 {name=p2 lab=in}
-C {ipin.sym} -400 -440 0 0 {name=p3 lab=fb}
-C {opin.sym} -400 -420 0 0 {name=p4 lab=out}
-C {iopin.sym} -400 -400 0 0 {name=p5 lab=ib}
-T {Loop gain = gm(M2) x Zout: M2 carries 4/5 of the tail, M1's 1/5 comes back x4 through M3/M4. Pair bulk on vdda: body effect lifts the tail, M1 stays saturated at in = 0.3 V.} -400 -620 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -400 0 0 {name=MB0 W=10 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} -80 -370 0 1 {name=l1 lab=ib}
-C {lab_pin.sym} -120 -400 0 0 {name=l2 lab=ib}
-C {lab_pin.sym} -80 -430 0 1 {name=l3 lab=vdda}
-C {lab_pin.sym} -80 -400 0 1 {name=l4 lab=vdda}
-T {ib diode, 5 uA from pdh_bias; L=4 so the tail copy holds over its 0.45 to 2 V drop} -60 -364 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -400 0 0 {name=MB1 W=29 L=4 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 520 -370 0 1 {name=l5 lab=tail}
-C {lab_pin.sym} 480 -400 0 0 {name=l6 lab=ib}
-C {lab_pin.sym} 520 -430 0 1 {name=l7 lab=vdda}
-C {lab_pin.sym} 520 -400 0 1 {name=l8 lab=vdda}
-T {tail 14.5 uA (W x2.9 of MB0): 19.5 uA in all at tt; rising slew about 5 V/us on 2.3 pF} 540 -364 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -250 0 0 {name=M1 W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} -80 -220 0 1 {name=l9 lab=dm}
-C {lab_pin.sym} -120 -250 0 0 {name=l10 lab=in}
-C {lab_pin.sym} -80 -280 0 1 {name=l11 lab=tail}
-C {lab_pin.sym} -80 -250 0 1 {name=l12 lab=vdda}
-T {(+) input, one unit, 2.9 uA: weak inversion (W/L=110); W*L=110 um2 sets most of the offset (1.1 mV sigma); W no larger, its drain loads dm} -60 -214 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -250 0 0 {name=M2a W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 520 -220 0 1 {name=l13 lab=out}
-C {lab_pin.sym} 480 -250 0 0 {name=l14 lab=fb}
-C {lab_pin.sym} 520 -280 0 1 {name=l15 lab=tail}
-C {lab_pin.sym} 520 -250 0 1 {name=l16 lab=vdda}
-T {(-) input, unit 1 of 4 of M1's size: gm2 = loop Gm} 540 -214 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -250 0 0 {name=M2b W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 820 -220 0 1 {name=l17 lab=out}
-C {lab_pin.sym} 780 -250 0 0 {name=l18 lab=fb}
-C {lab_pin.sym} 820 -280 0 1 {name=l19 lab=tail}
-C {lab_pin.sym} 820 -250 0 1 {name=l20 lab=vdda}
-T {M2 unit 2 of 4} 840 -214 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -250 0 0 {name=M2c W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1120 -220 0 1 {name=l21 lab=out}
-C {lab_pin.sym} 1080 -250 0 0 {name=l22 lab=fb}
-C {lab_pin.sym} 1120 -280 0 1 {name=l23 lab=tail}
-C {lab_pin.sym} 1120 -250 0 1 {name=l24 lab=vdda}
-T {M2 unit 3 of 4} 1140 -214 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -250 0 0 {name=M2d W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1420 -220 0 1 {name=l25 lab=out}
-C {lab_pin.sym} 1380 -250 0 0 {name=l26 lab=fb}
-C {lab_pin.sym} 1420 -280 0 1 {name=l27 lab=tail}
-C {lab_pin.sym} 1420 -250 0 1 {name=l28 lab=vdda}
-T {M2 unit 4 of 4} 1440 -214 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 -100 0 0 {name=M3 W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} -80 -130 0 1 {name=l29 lab=dm}
-C {lab_pin.sym} -120 -100 0 0 {name=l30 lab=dm}
-C {lab_pin.sym} -80 -70 0 1 {name=l31 lab=s3}
-C {lab_pin.sym} -80 -100 0 1 {name=l32 lab=vssa}
-T {mirror diode: short and small, so the mirror's pole stays near 65 MHz (5x the crossover); with R3 its mismatch reaches the input x0.2} -60 -64 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -100 0 0 {name=M4a W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 520 -130 0 1 {name=l33 lab=out}
-C {lab_pin.sym} 480 -100 0 0 {name=l34 lab=dm}
-C {lab_pin.sym} 520 -70 0 1 {name=l35 lab=s4}
-C {lab_pin.sym} 520 -100 0 1 {name=l36 lab=vssa}
-T {mirror output, unit 1 of 4 of M3: sinks M2's current at out} 540 -64 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -100 0 0 {name=M4b W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 820 -130 0 1 {name=l37 lab=out}
-C {lab_pin.sym} 780 -100 0 0 {name=l38 lab=dm}
-C {lab_pin.sym} 820 -70 0 1 {name=l39 lab=s4}
-C {lab_pin.sym} 820 -100 0 1 {name=l40 lab=vssa}
-T {M4 unit 2 of 4} 840 -64 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -100 0 0 {name=M4c W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1120 -130 0 1 {name=l41 lab=out}
-C {lab_pin.sym} 1080 -100 0 0 {name=l42 lab=dm}
-C {lab_pin.sym} 1120 -70 0 1 {name=l43 lab=s4}
-C {lab_pin.sym} 1120 -100 0 1 {name=l44 lab=vssa}
-T {M4 unit 3 of 4} 1140 -64 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -100 0 0 {name=M4d W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1420 -130 0 1 {name=l45 lab=out}
-C {lab_pin.sym} 1380 -100 0 0 {name=l46 lab=dm}
-C {lab_pin.sym} 1420 -70 0 1 {name=l47 lab=s4}
-C {lab_pin.sym} 1420 -100 0 1 {name=l48 lab=vssa}
-T {M4 unit 4 of 4} 1440 -64 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -80 80 0 0 {name=R3 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -80 50 0 1 {name=l49 lab=s3}
-C {lab_pin.sym} -80 110 0 1 {name=l50 lab=vssa}
-C {lab_pin.sym} -100 80 0 0 {name=l51 lab=vssa}
-T {R3 35 um (about 36 kOhm): 0.10 V, halves the mirror's offset weight, leaves M4 0.2 V at out = 0.3 V} -40 116 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 520 80 0 0 {name=R4a L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 520 50 0 1 {name=l52 lab=s4}
-C {lab_pin.sym} 520 110 0 1 {name=l53 lab=vssa}
-C {lab_pin.sym} 500 80 0 0 {name=l54 lab=vssa}
-T {R4 unit 1 of 4, as R3: R4 = R3/4} 560 116 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 820 80 0 0 {name=R4b L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 820 50 0 1 {name=l55 lab=s4}
-C {lab_pin.sym} 820 110 0 1 {name=l56 lab=vssa}
-C {lab_pin.sym} 800 80 0 0 {name=l57 lab=vssa}
-T {R4 unit 2 of 4} 860 116 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1120 80 0 0 {name=R4c L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1120 50 0 1 {name=l58 lab=s4}
-C {lab_pin.sym} 1120 110 0 1 {name=l59 lab=vssa}
-C {lab_pin.sym} 1100 80 0 0 {name=l60 lab=vssa}
-T {R4 unit 3 of 4} 1160 116 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1420 80 0 0 {name=R4d L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1420 50 0 1 {name=l61 lab=s4}
-C {lab_pin.sym} 1420 110 0 1 {name=l62 lab=vssa}
-C {lab_pin.sym} 1400 80 0 0 {name=l63 lab=vssa}
-T {R4 unit 4 of 4} 1460 116 0 0 0.18 0.18 {}
+T {pdh_buffer: single-stage PMOS-input follower, 1:4 pair into a 1:4 degenerated NMOS mirror;
+out is the only high-impedance node, so the load is the dominant pole} -300 -640 0 0 0.3 0.3 {}
+T {Loop gain = gm(M2) x Zout: M2 carries 4/5 of the tail, and the 1/5 of M1 comes back x4 through M3 and M4.
+Pair bulk on vdda: the body effect lifts the tail, so M1 stays saturated at in = 0.3 V.} -300 -560 0 0 0.2 0.2 {}
+T {MB0: ib diode, 5 uA from pdh_bias; L = 4,
+so the tail copy holds over its 0.45 to 2 V drop} -260 -370 0 0 0.18 0.18 {}
+T {MB1: tail 14.5 uA (W x2.9 of MB0), 19.5 uA in all at tt;
+rising slew about 5 V/us on 2.3 pF} 340 -390 0 0 0.18 0.18 {}
+T {M1: (+) input, one unit, 2.9 uA, weak inversion (W/L = 110);
+W*L = 110 um2 sets most of the offset (1.1 mV sigma);
+W no larger, its drain loads dm} -300 -30 0 0 0.18 0.18 {}
+T {M2a to M2d: (-) input, 4 units of the size of M1;
+gm2 is the loop Gm} 1720 -110 0 0 0.18 0.18 {}
+T {M3: mirror diode, short and small, so the pole of the
+mirror stays near 65 MHz (5x the crossover); with R3
+its mismatch reaches the input x0.2} -300 60 0 0 0.18 0.18 {}
+T {M4a to M4d: mirror output, 4 units of M3,
+sink the current of M2 at out} 1720 60 0 0 0.18 0.18 {}
+T {R3: 35 um (about 36 kOhm), 0.10 V; halves the offset
+weight of the mirror, leaves M4 0.2 V at out = 0.3 V} -300 260 0 0 0.18 0.18 {}
+T {R4a to R4d: 4 units of R3, so R4 = R3/4} 1720 260 0 0 0.18 0.18 {}
+N -300 -420 380 -420 {}
+N -300 380 1560 380 {}
+N 20 -330 20 -420 {}
+N 20 -300 20 -330 {}
+N 320 -330 320 -420 {}
+N 320 -300 320 -330 {}
+N -300 -250 20 -250 {}
+N 20 -250 20 -270 {}
+N 60 -300 60 -250 {}
+N 60 -250 20 -250 {}
+N 60 -300 280 -300 {}
+N 320 -270 320 -230 {}
+N 320 -230 620 -230 {}
+N 620 -230 920 -230 {}
+N 920 -230 1220 -230 {}
+N 1220 -230 1520 -230 {}
+N 320 -110 320 -230 {}
+N 320 -80 450 -80 {}
+N -300 -80 280 -80 {}
+N 320 -50 320 50 {}
+N 360 80 360 20 {}
+N 360 20 320 20 {}
+N 320 80 190 80 {}
+N 320 110 320 230 {}
+N 320 290 320 380 {}
+N 300 260 280 260 {}
+N 360 80 580 80 {}
+N 620 -110 620 -230 {}
+N 620 -50 620 50 {}
+N 620 110 620 230 {}
+N 620 290 620 380 {}
+N 620 -80 750 -80 {}
+N 620 80 750 80 {}
+N 600 260 580 260 {}
+N 580 -80 580 -160 {}
+N 580 80 580 190 {}
+N 920 -110 920 -230 {}
+N 920 -50 920 50 {}
+N 920 110 920 230 {}
+N 920 290 920 380 {}
+N 920 -80 1050 -80 {}
+N 920 80 1050 80 {}
+N 900 260 880 260 {}
+N 880 -80 880 -160 {}
+N 880 80 880 190 {}
+N 580 -160 880 -160 {}
+N 580 190 880 190 {}
+N 620 0 920 0 {}
+N 620 130 920 130 {}
+N 1220 -110 1220 -230 {}
+N 1220 -50 1220 50 {}
+N 1220 110 1220 230 {}
+N 1220 290 1220 380 {}
+N 1220 -80 1350 -80 {}
+N 1220 80 1350 80 {}
+N 1200 260 1180 260 {}
+N 1180 -80 1180 -160 {}
+N 1180 80 1180 190 {}
+N 880 -160 1180 -160 {}
+N 880 190 1180 190 {}
+N 920 0 1220 0 {}
+N 920 130 1220 130 {}
+N 1520 -110 1520 -230 {}
+N 1520 -50 1520 50 {}
+N 1520 110 1520 230 {}
+N 1520 290 1520 380 {}
+N 1520 -80 1650 -80 {}
+N 1520 80 1650 80 {}
+N 1500 260 1480 260 {}
+N 1480 -80 1480 -160 {}
+N 1480 80 1480 190 {}
+N 1180 -160 1480 -160 {}
+N 1180 190 1480 190 {}
+N 1220 0 1520 0 {}
+N 1220 130 1520 130 {}
+N 580 -160 560 -160 {}
+N 1520 0 1700 0 {}
+N -300 440 -240 440 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -300 0 1 {name=MB0 W=10 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=MB1 W=29 L=4 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -80 0 0 {name=M1 W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -80 0 0 {name=M2a W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -80 0 0 {name=M2b W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -80 0 0 {name=M2c W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -80 0 0 {name=M2d W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 340 80 0 1 {name=M3 W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 80 0 0 {name=M4a W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 80 0 0 {name=M4b W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 80 0 0 {name=M4c W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 80 0 0 {name=M4d W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 320 260 0 0 {name=R3 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 620 260 0 0 {name=R4a L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 920 260 0 0 {name=R4b L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1220 260 0 0 {name=R4c L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 260 0 0 {name=R4d L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {iopin.sym} -300 -420 0 1 {name=p0 lab=vdda}
+C {iopin.sym} -300 380 0 1 {name=p1 lab=vssa}
+C {ipin.sym} -300 -80 0 0 {name=p2 lab=in}
+C {ipin.sym} -300 440 0 0 {name=p3 lab=fb}
+C {opin.sym} 1700 0 0 0 {name=p4 lab=out}
+C {iopin.sym} -300 -250 0 1 {name=p5 lab=ib}
+C {lab_wire.sym} 470 -230 0 0 {name=l1 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 450 -80 0 1 {name=l2 sig_type=std_logic lab=vdda}
+C {lab_wire.sym} 320 0 0 1 {name=l3 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 190 80 0 0 {name=l4 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 320 180 0 1 {name=l5 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 280 260 0 0 {name=l6 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 750 -80 0 1 {name=l7 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 750 80 0 1 {name=l8 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 580 260 0 0 {name=l9 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1050 -80 0 1 {name=l10 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1050 80 0 1 {name=l11 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 880 260 0 0 {name=l12 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1350 -80 0 1 {name=l13 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1350 80 0 1 {name=l14 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1180 260 0 0 {name=l15 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1650 -80 0 1 {name=l16 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1650 80 0 1 {name=l17 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1480 260 0 0 {name=l18 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 560 -160 0 0 {name=l19 sig_type=std_logic lab=fb}
+C {lab_wire.sym} 770 130 0 0 {name=l20 sig_type=std_logic lab=s4}
+C {lab_pin.sym} -240 440 0 1 {name=l21 sig_type=std_logic lab=fb}
