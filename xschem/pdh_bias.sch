@@ -4,29 +4,181 @@ K {}
 V {}
 S {}
 E {}
-T {pdh_bias: NMOS mirror of IBIAS = 5 uA, low-voltage cascode biased by R1; 1 uA units, cascodes on every output} 0 -400 0 0 0.4 0.4 {}
-T {IBIAS enters ibias (cascode gates), drops 0.2 V across R1 to node a (unit gates). MR1..MR5 take their gate from the drain of} 0 -360 0 0 0.2 0.2 {}
-T {the cascode MCR, so their Vds = V(ibias) - Vgs(MCR) = about 0.25 to 0.30 V, the same as in every output: the ratio does not} 0 -340 0 0 0.2 0.2 {}
-T {depend on the output voltage (0.45 V to vdda). Units are repeated instances (the kit model moves with nf), cascodes scale nf.} 0 -320 0 0 0.2 0.2 {}
-T {No loop of its own: nothing to start. vdda is not used inside (port kept for the common pin list).} 0 -300 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdda}
-C {iopin.sym} -400 -280 0 0 {name=p2 lab=vssa}
-C {ipin.sym} -400 -260 0 0 {name=p3 lab=ibias}
-C {iopin.sym} -400 -240 0 0 {name=p4 lab=ib_op}
-C {iopin.sym} -400 -220 0 0 {name=p5 lab=ib_dac}
-C {iopin.sym} -400 -200 0 0 {name=p6 lab=ib_buf}
-C {iopin.sym} -400 -180 0 0 {name=p7 lab=ib_cmp}
-C {iopin.sym} -400 -160 0 0 {name=p8 lab=ib_vrst}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R1
+T {pdh_bias: NMOS mirror of IBIAS = 5 uA, low-voltage cascode biased by R1; 1 uA units, cascodes on every output} -400 -560 0 0 0.35 0.35 {}
+T {IBIAS enters ibias (cascode gates) and drops 0.2 V across R1 to node a (unit gates). MR1 to MR5 take their gate from the drain of
+the cascode MCR, so their Vds = V(ibias) - Vgs(MCR) = about 0.25 to 0.30 V, the same as in every output, and the ratio does not
+depend on the output voltage (0.45 V to vdda). Units are repeated instances (the kit model moves with nf); cascodes scale nf.
+No loop of its own, so nothing to start. vdda is not used inside (port kept for the common pin list).} -400 -500 0 0 0.2 0.2 {}
+T {R1: 40.8 k; 5 uA x R1 = 0.2 V sets the
+Vds of the units (0.25-0.30 V) above their Vdsat} 160 -130 0 0 0.18 0.18 {}
+T {MCR: reference cascode, 5 fingers of
+the output cascode finger (W 2 / L 2)} 160 -50 0 0 0.18 0.18 {}
+T {MR1 to MR5, and every unit: 1 uA, W 2 / L 8,
+long for output resistance and matching} -80 400 0 0 0.18 0.18 {}
+T {ib_op: 5 uA = 5 units;
+cascode W 10 nf 5} 1140 -240 0 0 0.18 0.18 {}
+T {ib_dac: 1 uA = 1 unit;
+cascode W 2 nf 1} 2240 -240 0 0 0.18 0.18 {}
+T {ib_buf: 5 uA = 5 units;
+cascode W 10 nf 5} 2540 -240 0 0 0.18 0.18 {}
+T {ib_cmp: 2 uA = 2 units;
+cascode W 4 nf 2} 3640 -240 0 0 0.18 0.18 {}
+T {ib_vrst: 2 uA = 2 units;
+cascode W 4 nf 2} 4140 -240 0 0 0.18 0.18 {}
+N 0 -130 0 -160 {}
+N 0 -70 0 -30 {}
+N -20 -100 -40 -100 {}
+N -40 0 -80 0 {}
+N -80 0 -80 -160 {}
+N 0 -50 -120 -50 {}
+N -120 -50 -120 240 {}
+N 0 0 130 0 {}
+N 0 30 0 90 {}
+N 0 130 0 90 {}
+N -40 160 -40 240 {}
+N 0 190 0 320 {}
+N 0 160 0 190 {}
+N 200 130 200 90 {}
+N 160 160 160 240 {}
+N 200 190 200 320 {}
+N 200 160 200 190 {}
+N 400 130 400 90 {}
+N 360 160 360 240 {}
+N 400 190 400 320 {}
+N 400 160 400 190 {}
+N 600 130 600 90 {}
+N 560 160 560 240 {}
+N 600 190 600 320 {}
+N 600 160 600 190 {}
+N 800 130 800 90 {}
+N 760 160 760 240 {}
+N 800 190 800 320 {}
+N 800 160 800 190 {}
+N 0 90 800 90 {}
+N 1060 0 1060 -160 {}
+N 1100 -30 1230 -30 {}
+N 1100 0 1230 0 {}
+N 1100 30 1100 90 {}
+N 1100 130 1100 90 {}
+N 1060 160 1060 240 {}
+N 1100 190 1100 320 {}
+N 1100 160 1100 190 {}
+N 1300 130 1300 90 {}
+N 1260 160 1260 240 {}
+N 1300 190 1300 320 {}
+N 1300 160 1300 190 {}
+N 1500 130 1500 90 {}
+N 1460 160 1460 240 {}
+N 1500 190 1500 320 {}
+N 1500 160 1500 190 {}
+N 1700 130 1700 90 {}
+N 1660 160 1660 240 {}
+N 1700 190 1700 320 {}
+N 1700 160 1700 190 {}
+N 1900 130 1900 90 {}
+N 1860 160 1860 240 {}
+N 1900 190 1900 320 {}
+N 1900 160 1900 190 {}
+N 1100 90 1900 90 {}
+N 2160 0 2160 -160 {}
+N 2200 -30 2330 -30 {}
+N 2200 0 2330 0 {}
+N 2200 30 2200 90 {}
+N 2200 130 2200 90 {}
+N 2160 160 2160 240 {}
+N 2200 190 2200 320 {}
+N 2200 160 2200 190 {}
+N 2460 0 2460 -160 {}
+N 2500 -30 2630 -30 {}
+N 2500 0 2630 0 {}
+N 2500 30 2500 90 {}
+N 2500 130 2500 90 {}
+N 2460 160 2460 240 {}
+N 2500 190 2500 320 {}
+N 2500 160 2500 190 {}
+N 2700 130 2700 90 {}
+N 2660 160 2660 240 {}
+N 2700 190 2700 320 {}
+N 2700 160 2700 190 {}
+N 2900 130 2900 90 {}
+N 2860 160 2860 240 {}
+N 2900 190 2900 320 {}
+N 2900 160 2900 190 {}
+N 3100 130 3100 90 {}
+N 3060 160 3060 240 {}
+N 3100 190 3100 320 {}
+N 3100 160 3100 190 {}
+N 3300 130 3300 90 {}
+N 3260 160 3260 240 {}
+N 3300 190 3300 320 {}
+N 3300 160 3300 190 {}
+N 2500 90 3300 90 {}
+N 3560 0 3560 -160 {}
+N 3600 -30 3730 -30 {}
+N 3600 0 3730 0 {}
+N 3600 30 3600 90 {}
+N 3600 130 3600 90 {}
+N 3560 160 3560 240 {}
+N 3600 190 3600 320 {}
+N 3600 160 3600 190 {}
+N 3800 130 3800 90 {}
+N 3760 160 3760 240 {}
+N 3800 190 3800 320 {}
+N 3800 160 3800 190 {}
+N 3600 90 3800 90 {}
+N 4060 0 4060 -160 {}
+N 4100 -30 4230 -30 {}
+N 4100 0 4230 0 {}
+N 4100 30 4100 90 {}
+N 4100 130 4100 90 {}
+N 4060 160 4060 240 {}
+N 4100 190 4100 320 {}
+N 4100 160 4100 190 {}
+N 4300 130 4300 90 {}
+N 4260 160 4260 240 {}
+N 4300 190 4300 320 {}
+N 4300 160 4300 190 {}
+N 4100 90 4300 90 {}
+N -400 -160 -80 -160 {}
+N -80 -160 0 -160 {}
+N 0 -160 1060 -160 {}
+N 1060 -160 2160 -160 {}
+N 2160 -160 2460 -160 {}
+N 2460 -160 3560 -160 {}
+N 3560 -160 4060 -160 {}
+N -120 240 -40 240 {}
+N -40 240 160 240 {}
+N 160 240 360 240 {}
+N 360 240 560 240 {}
+N 560 240 760 240 {}
+N 760 240 1060 240 {}
+N 1060 240 1260 240 {}
+N 1260 240 1460 240 {}
+N 1460 240 1660 240 {}
+N 1660 240 1860 240 {}
+N 1860 240 2160 240 {}
+N 2160 240 2460 240 {}
+N 2460 240 2660 240 {}
+N 2660 240 2860 240 {}
+N 2860 240 3060 240 {}
+N 3060 240 3260 240 {}
+N 3260 240 3560 240 {}
+N 3560 240 3760 240 {}
+N 3760 240 4060 240 {}
+N 4060 240 4260 240 {}
+N -400 320 4340 320 {}
+N -400 400 -340 400 {}
+N -400 440 -340 440 {}
+N -400 480 -340 480 {}
+N -400 520 -340 520 {}
+N -400 560 -340 560 {}
+N -400 600 -340 600 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 0 0 {name=R1
 L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 -30 0 1 {name=l9 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 0 30 0 1 {name=l10 sig_type=std_logic lab=a}
-C {lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=vssa}
-T {R1 40.8 k: 5 uA x R1 = 0.2 V sets the units Vds (0.25-0.30 V) above their Vdsat} 60 36 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 140 0 0 {name=MCR
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -20 0 0 0 {name=MCR
 W=10
 L=2
 nf=5
@@ -40,12 +192,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 110 0 1 {name=l12 sig_type=std_logic lab=a}
-C {lab_pin.sym} 20 170 0 1 {name=l13 sig_type=std_logic lab=s_ref}
-C {lab_pin.sym} -20 140 0 0 {name=l14 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 140 0 1 {name=l15 sig_type=std_logic lab=vssa}
-T {MCR ref cascode: 5 fingers of the output cascodes finger (W 2 / L 2)} 60 176 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=MR1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -20 160 0 0 {name=MR1
 W=2
 L=8
 nf=1
@@ -59,12 +206,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 270 0 1 {name=l16 sig_type=std_logic lab=s_ref}
-C {lab_pin.sym} 20 330 0 1 {name=l17 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -20 300 0 0 {name=l18 sig_type=std_logic lab=a}
-C {lab_pin.sym} 20 300 0 1 {name=l19 sig_type=std_logic lab=vssa}
-T {1 uA unit W 2 / L 8: long for output resistance and matching} 60 336 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 300 0 0 {name=MR2
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 160 0 0 {name=MR2
 W=2
 L=8
 nf=1
@@ -78,12 +220,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 280 270 0 1 {name=l20 sig_type=std_logic lab=s_ref}
-C {lab_pin.sym} 280 330 0 1 {name=l21 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 240 300 0 0 {name=l22 sig_type=std_logic lab=a}
-C {lab_pin.sym} 280 300 0 1 {name=l23 sig_type=std_logic lab=vssa}
-T {unit} 320 336 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 300 0 0 {name=MR3
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 160 0 0 {name=MR3
 W=2
 L=8
 nf=1
@@ -97,12 +234,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 540 270 0 1 {name=l24 sig_type=std_logic lab=s_ref}
-C {lab_pin.sym} 540 330 0 1 {name=l25 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 500 300 0 0 {name=l26 sig_type=std_logic lab=a}
-C {lab_pin.sym} 540 300 0 1 {name=l27 sig_type=std_logic lab=vssa}
-T {unit} 580 336 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 300 0 0 {name=MR4
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 580 160 0 0 {name=MR4
 W=2
 L=8
 nf=1
@@ -116,12 +248,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 800 270 0 1 {name=l28 sig_type=std_logic lab=s_ref}
-C {lab_pin.sym} 800 330 0 1 {name=l29 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 760 300 0 0 {name=l30 sig_type=std_logic lab=a}
-C {lab_pin.sym} 800 300 0 1 {name=l31 sig_type=std_logic lab=vssa}
-T {unit} 840 336 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 300 0 0 {name=MR5
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 160 0 0 {name=MR5
 W=2
 L=8
 nf=1
@@ -135,12 +262,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 270 0 1 {name=l32 sig_type=std_logic lab=s_ref}
-C {lab_pin.sym} 1060 330 0 1 {name=l33 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1020 300 0 0 {name=l34 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1060 300 0 1 {name=l35 sig_type=std_logic lab=vssa}
-T {unit} 1100 336 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 500 0 0 {name=MC_op
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 0 0 0 {name=MC_op
 W=10
 L=2
 nf=5
@@ -154,12 +276,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 470 0 1 {name=l36 sig_type=std_logic lab=ib_op}
-C {lab_pin.sym} 20 530 0 1 {name=l37 sig_type=std_logic lab=s_op}
-C {lab_pin.sym} -20 500 0 0 {name=l38 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 500 0 1 {name=l39 sig_type=std_logic lab=vssa}
-T {ib_op: 5 uA = 5 units; cascode W 10 nf 5} 60 536 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 620 0 0 {name=Mop1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 160 0 0 {name=Mop1
 W=2
 L=8
 nf=1
@@ -173,12 +290,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 280 590 0 1 {name=l40 sig_type=std_logic lab=s_op}
-C {lab_pin.sym} 280 650 0 1 {name=l41 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 240 620 0 0 {name=l42 sig_type=std_logic lab=a}
-C {lab_pin.sym} 280 620 0 1 {name=l43 sig_type=std_logic lab=vssa}
-T {unit} 320 656 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 620 0 0 {name=Mop2
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 160 0 0 {name=Mop2
 W=2
 L=8
 nf=1
@@ -192,12 +304,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 540 590 0 1 {name=l44 sig_type=std_logic lab=s_op}
-C {lab_pin.sym} 540 650 0 1 {name=l45 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 500 620 0 0 {name=l46 sig_type=std_logic lab=a}
-C {lab_pin.sym} 540 620 0 1 {name=l47 sig_type=std_logic lab=vssa}
-T {unit} 580 656 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 620 0 0 {name=Mop3
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 160 0 0 {name=Mop3
 W=2
 L=8
 nf=1
@@ -211,12 +318,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 800 590 0 1 {name=l48 sig_type=std_logic lab=s_op}
-C {lab_pin.sym} 800 650 0 1 {name=l49 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 760 620 0 0 {name=l50 sig_type=std_logic lab=a}
-C {lab_pin.sym} 800 620 0 1 {name=l51 sig_type=std_logic lab=vssa}
-T {unit} 840 656 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 620 0 0 {name=Mop4
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 160 0 0 {name=Mop4
 W=2
 L=8
 nf=1
@@ -230,12 +332,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 590 0 1 {name=l52 sig_type=std_logic lab=s_op}
-C {lab_pin.sym} 1060 650 0 1 {name=l53 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1020 620 0 0 {name=l54 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1060 620 0 1 {name=l55 sig_type=std_logic lab=vssa}
-T {unit} 1100 656 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 620 0 0 {name=Mop5
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 160 0 0 {name=Mop5
 W=2
 L=8
 nf=1
@@ -249,12 +346,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 590 0 1 {name=l56 sig_type=std_logic lab=s_op}
-C {lab_pin.sym} 1320 650 0 1 {name=l57 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1280 620 0 0 {name=l58 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1320 620 0 1 {name=l59 sig_type=std_logic lab=vssa}
-T {unit} 1360 656 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 760 0 0 {name=MC_dac
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2180 0 0 0 {name=MC_dac
 W=2
 L=2
 nf=1
@@ -268,12 +360,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 730 0 1 {name=l60 sig_type=std_logic lab=ib_dac}
-C {lab_pin.sym} 20 790 0 1 {name=l61 sig_type=std_logic lab=s_dac}
-C {lab_pin.sym} -20 760 0 0 {name=l62 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 760 0 1 {name=l63 sig_type=std_logic lab=vssa}
-T {ib_dac: 1 uA = 1 units; cascode W 2 nf 1} 60 796 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 880 0 0 {name=Mdac1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2180 160 0 0 {name=Mdac1
 W=2
 L=8
 nf=1
@@ -287,12 +374,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 280 850 0 1 {name=l64 sig_type=std_logic lab=s_dac}
-C {lab_pin.sym} 280 910 0 1 {name=l65 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 240 880 0 0 {name=l66 sig_type=std_logic lab=a}
-C {lab_pin.sym} 280 880 0 1 {name=l67 sig_type=std_logic lab=vssa}
-T {unit} 320 916 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1020 0 0 {name=MC_buf
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2480 0 0 0 {name=MC_buf
 W=10
 L=2
 nf=5
@@ -306,12 +388,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 990 0 1 {name=l68 sig_type=std_logic lab=ib_buf}
-C {lab_pin.sym} 20 1050 0 1 {name=l69 sig_type=std_logic lab=s_buf}
-C {lab_pin.sym} -20 1020 0 0 {name=l70 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 1020 0 1 {name=l71 sig_type=std_logic lab=vssa}
-T {ib_buf: 5 uA = 5 units; cascode W 10 nf 5} 60 1056 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 1140 0 0 {name=Mbuf1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2480 160 0 0 {name=Mbuf1
 W=2
 L=8
 nf=1
@@ -325,12 +402,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 280 1110 0 1 {name=l72 sig_type=std_logic lab=s_buf}
-C {lab_pin.sym} 280 1170 0 1 {name=l73 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 240 1140 0 0 {name=l74 sig_type=std_logic lab=a}
-C {lab_pin.sym} 280 1140 0 1 {name=l75 sig_type=std_logic lab=vssa}
-T {unit} 320 1176 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1140 0 0 {name=Mbuf2
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2680 160 0 0 {name=Mbuf2
 W=2
 L=8
 nf=1
@@ -344,12 +416,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 540 1110 0 1 {name=l76 sig_type=std_logic lab=s_buf}
-C {lab_pin.sym} 540 1170 0 1 {name=l77 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 500 1140 0 0 {name=l78 sig_type=std_logic lab=a}
-C {lab_pin.sym} 540 1140 0 1 {name=l79 sig_type=std_logic lab=vssa}
-T {unit} 580 1176 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 1140 0 0 {name=Mbuf3
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2880 160 0 0 {name=Mbuf3
 W=2
 L=8
 nf=1
@@ -363,12 +430,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 800 1110 0 1 {name=l80 sig_type=std_logic lab=s_buf}
-C {lab_pin.sym} 800 1170 0 1 {name=l81 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 760 1140 0 0 {name=l82 sig_type=std_logic lab=a}
-C {lab_pin.sym} 800 1140 0 1 {name=l83 sig_type=std_logic lab=vssa}
-T {unit} 840 1176 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1140 0 0 {name=Mbuf4
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3080 160 0 0 {name=Mbuf4
 W=2
 L=8
 nf=1
@@ -382,12 +444,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 1110 0 1 {name=l84 sig_type=std_logic lab=s_buf}
-C {lab_pin.sym} 1060 1170 0 1 {name=l85 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1020 1140 0 0 {name=l86 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1060 1140 0 1 {name=l87 sig_type=std_logic lab=vssa}
-T {unit} 1100 1176 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 1140 0 0 {name=Mbuf5
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3280 160 0 0 {name=Mbuf5
 W=2
 L=8
 nf=1
@@ -401,12 +458,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 1110 0 1 {name=l88 sig_type=std_logic lab=s_buf}
-C {lab_pin.sym} 1320 1170 0 1 {name=l89 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1280 1140 0 0 {name=l90 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1320 1140 0 1 {name=l91 sig_type=std_logic lab=vssa}
-T {unit} 1360 1176 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1280 0 0 {name=MC_cmp
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3580 0 0 0 {name=MC_cmp
 W=4
 L=2
 nf=2
@@ -420,12 +472,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1250 0 1 {name=l92 sig_type=std_logic lab=ib_cmp}
-C {lab_pin.sym} 20 1310 0 1 {name=l93 sig_type=std_logic lab=s_cmp}
-C {lab_pin.sym} -20 1280 0 0 {name=l94 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 1280 0 1 {name=l95 sig_type=std_logic lab=vssa}
-T {ib_cmp: 2 uA = 2 units; cascode W 4 nf 2} 60 1316 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 1400 0 0 {name=Mcmp1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3580 160 0 0 {name=Mcmp1
 W=2
 L=8
 nf=1
@@ -439,12 +486,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 280 1370 0 1 {name=l96 sig_type=std_logic lab=s_cmp}
-C {lab_pin.sym} 280 1430 0 1 {name=l97 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 240 1400 0 0 {name=l98 sig_type=std_logic lab=a}
-C {lab_pin.sym} 280 1400 0 1 {name=l99 sig_type=std_logic lab=vssa}
-T {unit} 320 1436 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1400 0 0 {name=Mcmp2
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3780 160 0 0 {name=Mcmp2
 W=2
 L=8
 nf=1
@@ -458,12 +500,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 540 1370 0 1 {name=l100 sig_type=std_logic lab=s_cmp}
-C {lab_pin.sym} 540 1430 0 1 {name=l101 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 500 1400 0 0 {name=l102 sig_type=std_logic lab=a}
-C {lab_pin.sym} 540 1400 0 1 {name=l103 sig_type=std_logic lab=vssa}
-T {unit} 580 1436 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1540 0 0 {name=MC_vrst
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4080 0 0 0 {name=MC_vrst
 W=4
 L=2
 nf=2
@@ -477,12 +514,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1510 0 1 {name=l104 sig_type=std_logic lab=ib_vrst}
-C {lab_pin.sym} 20 1570 0 1 {name=l105 sig_type=std_logic lab=s_vrst}
-C {lab_pin.sym} -20 1540 0 0 {name=l106 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 1540 0 1 {name=l107 sig_type=std_logic lab=vssa}
-T {ib_vrst: 2 uA = 2 units; cascode W 4 nf 2} 60 1576 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 1660 0 0 {name=Mvrst1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4080 160 0 0 {name=Mvrst1
 W=2
 L=8
 nf=1
@@ -496,12 +528,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 280 1630 0 1 {name=l108 sig_type=std_logic lab=s_vrst}
-C {lab_pin.sym} 280 1690 0 1 {name=l109 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 240 1660 0 0 {name=l110 sig_type=std_logic lab=a}
-C {lab_pin.sym} 280 1660 0 1 {name=l111 sig_type=std_logic lab=vssa}
-T {unit} 320 1696 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1660 0 0 {name=Mvrst2
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4280 160 0 0 {name=Mvrst2
 W=2
 L=8
 nf=1
@@ -515,8 +542,36 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 540 1630 0 1 {name=l112 sig_type=std_logic lab=s_vrst}
-C {lab_pin.sym} 540 1690 0 1 {name=l113 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 500 1660 0 0 {name=l114 sig_type=std_logic lab=a}
-C {lab_pin.sym} 540 1660 0 1 {name=l115 sig_type=std_logic lab=vssa}
-T {unit} 580 1696 0 0 0.2 0.2 {}
+C {iopin.sym} -400 400 0 1 {name=p1 lab=vdda}
+C {iopin.sym} -400 320 0 1 {name=p2 lab=vssa}
+C {ipin.sym} -400 -160 0 0 {name=p3 lab=ibias}
+C {iopin.sym} -400 440 0 1 {name=p4 lab=ib_op}
+C {iopin.sym} -400 480 0 1 {name=p5 lab=ib_dac}
+C {iopin.sym} -400 520 0 1 {name=p6 lab=ib_buf}
+C {iopin.sym} -400 560 0 1 {name=p7 lab=ib_cmp}
+C {iopin.sym} -400 600 0 1 {name=p8 lab=ib_vrst}
+C {lab_pin.sym} -40 -100 0 0 {name=l1 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 0 -50 0 1 {name=l2 sig_type=std_logic lab=a}
+C {lab_pin.sym} 130 0 0 1 {name=l3 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 100 90 0 0 {name=l4 sig_type=std_logic lab=s_ref}
+C {lab_pin.sym} 1230 -30 0 1 {name=l5 sig_type=std_logic lab=ib_op}
+C {lab_pin.sym} 1230 0 0 1 {name=l6 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 1200 90 0 0 {name=l7 sig_type=std_logic lab=s_op}
+C {lab_pin.sym} 2330 -30 0 1 {name=l8 sig_type=std_logic lab=ib_dac}
+C {lab_pin.sym} 2330 0 0 1 {name=l9 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 2200 90 0 1 {name=l10 sig_type=std_logic lab=s_dac}
+C {lab_pin.sym} 2630 -30 0 1 {name=l11 sig_type=std_logic lab=ib_buf}
+C {lab_pin.sym} 2630 0 0 1 {name=l12 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 2600 90 0 0 {name=l13 sig_type=std_logic lab=s_buf}
+C {lab_pin.sym} 3730 -30 0 1 {name=l14 sig_type=std_logic lab=ib_cmp}
+C {lab_pin.sym} 3730 0 0 1 {name=l15 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 3700 90 0 0 {name=l16 sig_type=std_logic lab=s_cmp}
+C {lab_pin.sym} 4230 -30 0 1 {name=l17 sig_type=std_logic lab=ib_vrst}
+C {lab_pin.sym} 4230 0 0 1 {name=l18 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 4200 90 0 0 {name=l19 sig_type=std_logic lab=s_vrst}
+C {lab_pin.sym} -340 400 0 1 {name=l20 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -340 440 0 1 {name=l21 sig_type=std_logic lab=ib_op}
+C {lab_pin.sym} -340 480 0 1 {name=l22 sig_type=std_logic lab=ib_dac}
+C {lab_pin.sym} -340 520 0 1 {name=l23 sig_type=std_logic lab=ib_buf}
+C {lab_pin.sym} -340 560 0 1 {name=l24 sig_type=std_logic lab=ib_cmp}
+C {lab_pin.sym} -340 600 0 1 {name=l25 sig_type=std_logic lab=ib_vrst}
