@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 need = @command -v $(1) >/dev/null || { echo "make: $(1) is needed and was not found on PATH" >&2; exit 2; }
 
-.PHONY: all netlists demo test unit signoff clean tools flow logic-bench model-parameters model-linearity model-calibration datasheet-plots
+.PHONY: all netlists demo test unit signoff clean tools flow logic-bench model-parameters model-linearity model-calibration datasheet-plots schematic-compare
 all: netlists logic layout merged
 
 include rtl/logic.mk
@@ -48,6 +48,12 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym | tools
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $(CURDIR)/xschem/$*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "make: xschem wrote no .subckt $* in $@" >&2; rm -f $@; exit 1; }
+
+# Outside CI: netgen compares each leaf cell's netlist with the same cell at REFERENCE, whose netlists
+# its own Makefile builds in build/schematic_compare/reference (doc/schematics.md).
+REFERENCE ?= 509a757
+schematic-compare: netlists
+	$(PYTHON) tools/schematic_compare.py --reference $(REFERENCE) $(CELLS)
 
 # The main job: the whole circuit at typical calibrates and captures a 0.5 V pulse.
 demo: all

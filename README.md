@@ -136,5 +136,6 @@ signoff/pending.
     signoff/      pdh.toml and pdh_core.toml (benches, cells, rows, faults), pdh.limits.toml
                   (locked), pending
     tests/        short tests of the project's own measurements, their cases, and the faults
-    tools/        netlist_to_spice.py (logic netlist), plot_capture.py
-    doc/          blocks, design review, failures, runs, plots
+    tools/        netlist_to_spice.py (logic netlist), plot_capture.py, schematic_compare.py (the
+                  leaf cells against another commit by netgen, `make schematic-compare`, outside CI)
+    doc/          blocks, schematics, design review, failures, runs, plots
