@@ -15,16 +15,16 @@ T {MCR: reference cascode, 5 fingers of
 the output cascode finger (W 2 / L 2)} 160 -50 0 0 0.18 0.18 {}
 T {MR1 to MR5, and every unit: 1 uA, W 2 / L 8,
 long for output resistance and matching} -80 400 0 0 0.18 0.18 {}
-T {ib_op: 5 uA = 5 units;
-cascode W 10 nf 5} 1140 -240 0 0 0.18 0.18 {}
+T {ib_op: 2 uA = 2 units;
+cascode W 4 nf 2} 1140 -240 0 0 0.18 0.18 {}
 T {ib_dac: 1 uA = 1 unit;
-cascode W 2 nf 1} 2240 -240 0 0 0.18 0.18 {}
-T {ib_buf: 5 uA = 5 units;
-cascode W 10 nf 5} 2540 -240 0 0 0.18 0.18 {}
+cascode W 2 nf 1} 1640 -240 0 0 0.18 0.18 {}
+T {ib_buf: 2 uA = 2 units;
+cascode W 4 nf 2} 1940 -240 0 0 0.18 0.18 {}
 T {ib_cmp: 2 uA = 2 units;
-cascode W 4 nf 2} 3640 -240 0 0 0.18 0.18 {}
+cascode W 4 nf 2} 2440 -240 0 0 0.18 0.18 {}
 T {ib_vrst: 2 uA = 2 units;
-cascode W 4 nf 2} 4140 -240 0 0 0.18 0.18 {}
+cascode W 4 nf 2} 2940 -240 0 0 0.18 0.18 {}
 N 0 -130 0 -160 {}
 N 0 -70 0 -30 {}
 N -20 -100 -40 -100 {}
@@ -67,39 +67,45 @@ N 1300 130 1300 90 {}
 N 1260 160 1260 240 {}
 N 1300 190 1300 320 {}
 N 1300 160 1300 190 {}
-N 1500 130 1500 90 {}
-N 1460 160 1460 240 {}
-N 1500 190 1500 320 {}
-N 1500 160 1500 190 {}
-N 1700 130 1700 90 {}
-N 1660 160 1660 240 {}
-N 1700 190 1700 320 {}
-N 1700 160 1700 190 {}
+N 1100 90 1300 90 {}
+N 1560 0 1560 -160 {}
+N 1600 -30 1730 -30 {}
+N 1600 0 1730 0 {}
+N 1600 30 1600 90 {}
+N 1600 130 1600 90 {}
+N 1560 160 1560 240 {}
+N 1600 190 1600 320 {}
+N 1600 160 1600 190 {}
+N 1860 0 1860 -160 {}
+N 1900 -30 2030 -30 {}
+N 1900 0 2030 0 {}
+N 1900 30 1900 90 {}
 N 1900 130 1900 90 {}
 N 1860 160 1860 240 {}
 N 1900 190 1900 320 {}
 N 1900 160 1900 190 {}
-N 1100 90 1900 90 {}
-N 2160 0 2160 -160 {}
-N 2200 -30 2330 -30 {}
-N 2200 0 2330 0 {}
-N 2200 30 2200 90 {}
-N 2200 130 2200 90 {}
-N 2160 160 2160 240 {}
-N 2200 190 2200 320 {}
-N 2200 160 2200 190 {}
-N 2460 0 2460 -160 {}
-N 2500 -30 2630 -30 {}
-N 2500 0 2630 0 {}
-N 2500 30 2500 90 {}
-N 2500 130 2500 90 {}
-N 2460 160 2460 240 {}
-N 2500 190 2500 320 {}
-N 2500 160 2500 190 {}
-N 2700 130 2700 90 {}
-N 2660 160 2660 240 {}
-N 2700 190 2700 320 {}
-N 2700 160 2700 190 {}
+N 2100 130 2100 90 {}
+N 2060 160 2060 240 {}
+N 2100 190 2100 320 {}
+N 2100 160 2100 190 {}
+N 1900 90 2100 90 {}
+N 2360 0 2360 -160 {}
+N 2400 -30 2530 -30 {}
+N 2400 0 2530 0 {}
+N 2400 30 2400 90 {}
+N 2400 130 2400 90 {}
+N 2360 160 2360 240 {}
+N 2400 190 2400 320 {}
+N 2400 160 2400 190 {}
+N 2600 130 2600 90 {}
+N 2560 160 2560 240 {}
+N 2600 190 2600 320 {}
+N 2600 160 2600 190 {}
+N 2400 90 2600 90 {}
+N 2860 0 2860 -160 {}
+N 2900 -30 3030 -30 {}
+N 2900 0 3030 0 {}
+N 2900 30 2900 90 {}
 N 2900 130 2900 90 {}
 N 2860 160 2860 240 {}
 N 2900 190 2900 320 {}
@@ -108,44 +114,14 @@ N 3100 130 3100 90 {}
 N 3060 160 3060 240 {}
 N 3100 190 3100 320 {}
 N 3100 160 3100 190 {}
-N 3300 130 3300 90 {}
-N 3260 160 3260 240 {}
-N 3300 190 3300 320 {}
-N 3300 160 3300 190 {}
-N 2500 90 3300 90 {}
-N 3560 0 3560 -160 {}
-N 3600 -30 3730 -30 {}
-N 3600 0 3730 0 {}
-N 3600 30 3600 90 {}
-N 3600 130 3600 90 {}
-N 3560 160 3560 240 {}
-N 3600 190 3600 320 {}
-N 3600 160 3600 190 {}
-N 3800 130 3800 90 {}
-N 3760 160 3760 240 {}
-N 3800 190 3800 320 {}
-N 3800 160 3800 190 {}
-N 3600 90 3800 90 {}
-N 4060 0 4060 -160 {}
-N 4100 -30 4230 -30 {}
-N 4100 0 4230 0 {}
-N 4100 30 4100 90 {}
-N 4100 130 4100 90 {}
-N 4060 160 4060 240 {}
-N 4100 190 4100 320 {}
-N 4100 160 4100 190 {}
-N 4300 130 4300 90 {}
-N 4260 160 4260 240 {}
-N 4300 190 4300 320 {}
-N 4300 160 4300 190 {}
-N 4100 90 4300 90 {}
+N 2900 90 3100 90 {}
 N -400 -160 -80 -160 {}
 N -80 -160 0 -160 {}
 N 0 -160 1060 -160 {}
-N 1060 -160 2160 -160 {}
-N 2160 -160 2460 -160 {}
-N 2460 -160 3560 -160 {}
-N 3560 -160 4060 -160 {}
+N 1060 -160 1560 -160 {}
+N 1560 -160 1860 -160 {}
+N 1860 -160 2360 -160 {}
+N 2360 -160 2860 -160 {}
 N -120 240 -40 240 {}
 N -40 240 160 240 {}
 N 160 240 360 240 {}
@@ -153,20 +129,14 @@ N 360 240 560 240 {}
 N 560 240 760 240 {}
 N 760 240 1060 240 {}
 N 1060 240 1260 240 {}
-N 1260 240 1460 240 {}
-N 1460 240 1660 240 {}
-N 1660 240 1860 240 {}
-N 1860 240 2160 240 {}
-N 2160 240 2460 240 {}
-N 2460 240 2660 240 {}
-N 2660 240 2860 240 {}
+N 1260 240 1560 240 {}
+N 1560 240 1860 240 {}
+N 1860 240 2060 240 {}
+N 2060 240 2360 240 {}
+N 2360 240 2560 240 {}
+N 2560 240 2860 240 {}
 N 2860 240 3060 240 {}
-N 3060 240 3260 240 {}
-N 3260 240 3560 240 {}
-N 3560 240 3760 240 {}
-N 3760 240 4060 240 {}
-N 4060 240 4260 240 {}
-N -400 320 4340 320 {}
+N -400 320 3140 320 {}
 N -400 400 -340 400 {}
 N -400 440 -340 440 {}
 N -400 480 -340 480 {}
@@ -263,9 +233,9 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 0 0 0 {name=MC_op
-W=10
+W=4
 L=2
-nf=5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -304,49 +274,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 160 0 0 {name=Mop3
-W=2
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 160 0 0 {name=Mop4
-W=2
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 160 0 0 {name=Mop5
-W=2
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2180 0 0 0 {name=MC_dac
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 0 0 0 {name=MC_dac
 W=2
 L=2
 nf=1
@@ -360,7 +288,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2180 160 0 0 {name=Mdac1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 160 0 0 {name=Mdac1
 W=2
 L=8
 nf=1
@@ -374,91 +302,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2480 0 0 0 {name=MC_buf
-W=10
-L=2
-nf=5
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2480 160 0 0 {name=Mbuf1
-W=2
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2680 160 0 0 {name=Mbuf2
-W=2
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2880 160 0 0 {name=Mbuf3
-W=2
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3080 160 0 0 {name=Mbuf4
-W=2
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3280 160 0 0 {name=Mbuf5
-W=2
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3580 0 0 0 {name=MC_cmp
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 0 0 0 {name=MC_buf
 W=4
 L=2
 nf=2
@@ -472,7 +316,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3580 160 0 0 {name=Mcmp1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 160 0 0 {name=Mbuf1
 W=2
 L=8
 nf=1
@@ -486,7 +330,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3780 160 0 0 {name=Mcmp2
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 160 0 0 {name=Mbuf2
 W=2
 L=8
 nf=1
@@ -500,7 +344,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4080 0 0 0 {name=MC_vrst
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2380 0 0 0 {name=MC_cmp
 W=4
 L=2
 nf=2
@@ -514,7 +358,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4080 160 0 0 {name=Mvrst1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2380 160 0 0 {name=Mcmp1
 W=2
 L=8
 nf=1
@@ -528,7 +372,49 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4280 160 0 0 {name=Mvrst2
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2580 160 0 0 {name=Mcmp2
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2880 0 0 0 {name=MC_vrst
+W=4
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2880 160 0 0 {name=Mvrst1
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3080 160 0 0 {name=Mvrst2
 W=2
 L=8
 nf=1
@@ -557,18 +443,18 @@ C {lab_wire.sym} 100 90 0 0 {name=l4 sig_type=std_logic lab=s_ref}
 C {lab_pin.sym} 1230 -30 0 1 {name=l5 sig_type=std_logic lab=ib_op}
 C {lab_pin.sym} 1230 0 0 1 {name=l6 sig_type=std_logic lab=vssa}
 C {lab_wire.sym} 1200 90 0 0 {name=l7 sig_type=std_logic lab=s_op}
-C {lab_pin.sym} 2330 -30 0 1 {name=l8 sig_type=std_logic lab=ib_dac}
-C {lab_pin.sym} 2330 0 0 1 {name=l9 sig_type=std_logic lab=vssa}
-C {lab_wire.sym} 2200 90 0 1 {name=l10 sig_type=std_logic lab=s_dac}
-C {lab_pin.sym} 2630 -30 0 1 {name=l11 sig_type=std_logic lab=ib_buf}
-C {lab_pin.sym} 2630 0 0 1 {name=l12 sig_type=std_logic lab=vssa}
-C {lab_wire.sym} 2600 90 0 0 {name=l13 sig_type=std_logic lab=s_buf}
-C {lab_pin.sym} 3730 -30 0 1 {name=l14 sig_type=std_logic lab=ib_cmp}
-C {lab_pin.sym} 3730 0 0 1 {name=l15 sig_type=std_logic lab=vssa}
-C {lab_wire.sym} 3700 90 0 0 {name=l16 sig_type=std_logic lab=s_cmp}
-C {lab_pin.sym} 4230 -30 0 1 {name=l17 sig_type=std_logic lab=ib_vrst}
-C {lab_pin.sym} 4230 0 0 1 {name=l18 sig_type=std_logic lab=vssa}
-C {lab_wire.sym} 4200 90 0 0 {name=l19 sig_type=std_logic lab=s_vrst}
+C {lab_pin.sym} 1730 -30 0 1 {name=l8 sig_type=std_logic lab=ib_dac}
+C {lab_pin.sym} 1730 0 0 1 {name=l9 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 1600 90 0 1 {name=l10 sig_type=std_logic lab=s_dac}
+C {lab_pin.sym} 2030 -30 0 1 {name=l11 sig_type=std_logic lab=ib_buf}
+C {lab_pin.sym} 2030 0 0 1 {name=l12 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 2000 90 0 0 {name=l13 sig_type=std_logic lab=s_buf}
+C {lab_pin.sym} 2530 -30 0 1 {name=l14 sig_type=std_logic lab=ib_cmp}
+C {lab_pin.sym} 2530 0 0 1 {name=l15 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 2500 90 0 0 {name=l16 sig_type=std_logic lab=s_cmp}
+C {lab_pin.sym} 3030 -30 0 1 {name=l17 sig_type=std_logic lab=ib_vrst}
+C {lab_pin.sym} 3030 0 0 1 {name=l18 sig_type=std_logic lab=vssa}
+C {lab_wire.sym} 3000 90 0 0 {name=l19 sig_type=std_logic lab=s_vrst}
 C {lab_pin.sym} -340 400 0 1 {name=l20 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -340 440 0 1 {name=l21 sig_type=std_logic lab=ib_op}
 C {lab_pin.sym} -340 480 0 1 {name=l22 sig_type=std_logic lab=ib_dac}
