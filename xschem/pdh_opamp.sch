@@ -66,7 +66,7 @@ I1p, I1n: first sense inverter, auto-zeroed; a few mV on sn after the preset
 T {I2p, I2n: second sense inverter; sense = 1 while X is below the trip level (code
    too low)
 Ipp, Ipn: preset inverter} 7112 -1060 0 0 0.18 0.18 {}
-T {MB0: bias diode, pdh_bias sinks 5 uA, 1 uA a 2 um finger; MB1: 1 uA into the
+T {MB0: bias diode, pdh_bias sinks 2 uA, 1 uA a 2 um finger; MB1: 1 uA into the
    NMOS reference
 MN0: NMOS reference diode, long, for sinks of low gm against the pair} -300 -1060 0 0 0.18 0.18 {}
 T {MPC, MN1: PMOS cascode bias diode and its current; M7 sits 0.15 V above its
@@ -333,22 +333,22 @@ N -300 1000 -240 1000 {}
 N -300 1040 -240 1040 {}
 N -300 1080 -240 1080 {}
 N -300 1120 -240 1120 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 20 -580 0 1 {name=MB0 W=10 L=2 nf=5 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 20 -580 0 1 {name=MB0 W=4 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2880 -580 0 0 {name=MT W=20 L=2 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2680 -380 0 0 {name=M1 W=80 L=2 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3080 -380 0 0 {name=M2 W=80 L=2 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 230 -580 0 0 {name=MB1 W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 270 580 0 1 {name=MN0 W=1 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2380 580 0 0 {name=M3a W=8 L=10 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3380 580 0 0 {name=M3b W=8 L=10 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2380 580 0 0 {name=M3a W=12 L=16 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3380 580 0 0 {name=M3b W=12 L=16 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2380 200 0 0 {name=M4a W=4 L=1 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3420 200 0 1 {name=M4b W=4 L=1 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2170 580 0 1 {name=MGA W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2170 580 0 1 {name=MGA W=6 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2130 -580 0 0 {name=MGM W=12 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3580 580 0 0 {name=MGB W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3580 580 0 0 {name=MGB W=6 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3580 -580 0 0 {name=MGL W=12 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 530 580 0 0 {name=MN1 W=1 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 570 -580 0 1 {name=MPC W=0.42 L=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 570 -580 0 1 {name=MPC W=0.42 L=6 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2420 -580 0 1 {name=M7a W=40 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3380 -580 0 0 {name=M7b W=40 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2420 -380 0 1 {name=M8a W=24 L=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -366,7 +366,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5930 250 0 0 {name=Msr W=0.42 L=0.5 nf=1 mul
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5930 580 0 0 {name=Mtr W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5570 -580 0 1 {name=M5p W=2 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5530 250 0 0 {name=Msp W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5530 580 0 0 {name=Mtp W=4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5530 580 0 0 {name=Mtp W=3.4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7530 -300 0 0 {name=Ipp W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7530 300 0 0 {name=Ipn W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5680 -300 0 0 {name=MPS W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -387,8 +387,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1950 450 0 0 {name=Cza model=cap_mim_m3_1 W=16
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3750 450 0 0 {name=Czb model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1930 360 2 1 {name=MLa W=0.42 L=2.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3730 360 2 1 {name=MLb W=0.42 L=2.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5130 580 0 0 {name=MS W=4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6130 580 0 0 {name=Mts W=4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5130 580 0 0 {name=MS W=3.4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6130 580 0 0 {name=Mts W=3.4 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1030 -580 0 0 {name=MP6c W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3730 -100 0 0 {name=MXL W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1530 -580 0 0 {name=MCB W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
