@@ -8,10 +8,10 @@ T {pdh_buffer: single-stage PMOS-input follower, 1:4 pair into a 1:4 degenerated
 out is the only high-impedance node, so the load is the dominant pole} -300 -640 0 0 0.3 0.3 {}
 T {Loop gain = gm(M2) x Zout: M2 carries 4/5 of the tail, and the 1/5 of M1 comes back x4 through M3 and M4.
 Pair bulk on vdda: the body effect lifts the tail, so M1 stays saturated at in = 0.3 V.} -300 -560 0 0 0.2 0.2 {}
-T {MB0: ib diode, 5 uA from pdh_bias; L = 4,
+T {MB0: ib diode, 2 uA from pdh_bias; L = 4,
 so the tail copy holds over its 0.45 to 2 V drop} -260 -370 0 0 0.18 0.18 {}
-T {MB1: tail 14.5 uA (W x2.9 of MB0), 19.5 uA in all at tt;
-rising slew about 5 V/us on 2.3 pF} 340 -390 0 0 0.18 0.18 {}
+T {MB1: tail 14.5 uA (W x7.75 of MB0), 16.5 uA in all at tt;
+rising slew about 3.8 V/us on 3.8 pF} 340 -390 0 0 0.18 0.18 {}
 T {M1: (+) input, one unit, 2.9 uA, weak inversion (W/L = 110);
 W*L = 110 um2 sets most of the offset (1.1 mV sigma);
 W no larger, its drain loads dm} -300 -30 0 0 0.18 0.18 {}
@@ -25,8 +25,11 @@ sink the current of M2 at out} 1720 60 0 0 0.18 0.18 {}
 T {R3: 35 um (about 36 kOhm), 0.10 V; halves the offset
 weight of the mirror, leaves M4 0.2 V at out = 0.3 V} -300 260 0 0 0.18 0.18 {}
 T {R4a to R4d: 4 units of R3, so R4 = R3/4} 1720 260 0 0 0.18 0.18 {}
+T {Cl: 1.5 pF on out; with the inputs' own 0.3 pF alone the margin was 47 deg
+(crossover near 40 MHz, against the mirror pole). 1.8 pF keeps it above 63 deg,
+and with the ADC's 2 pF as well the loop still settles its charge in about 120 ns} 2140 140 0 0 0.18 0.18 {}
 N -300 -420 380 -420 {}
-N -300 380 1560 380 {}
+N -300 380 2100 380 {}
 N 20 -330 20 -420 {}
 N 20 -300 20 -330 {}
 N 320 -330 320 -420 {}
@@ -101,10 +104,13 @@ N 1180 190 1480 190 {}
 N 1220 0 1520 0 {}
 N 1220 130 1520 130 {}
 N 580 -160 560 -160 {}
-N 1520 0 1700 0 {}
+N 1520 0 2100 0 {}
+N 2100 0 2200 0 {}
+N 2100 0 2100 170 {}
+N 2100 230 2100 380 {}
 N -300 440 -240 440 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -300 0 1 {name=MB0 W=10 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=MB1 W=29 L=4 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -300 0 1 {name=MB0 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=MB1 W=31 L=4 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -80 0 0 {name=M1 W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -80 0 0 {name=M2a W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -80 0 0 {name=M2b W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -120,11 +126,12 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 620 260 0 0 {name=R4a L=35 model=res_high_
 C {sky130_fd_pr/res_high_po_0p35.sym} 920 260 0 0 {name=R4b L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1220 260 0 0 {name=R4c L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1520 260 0 0 {name=R4d L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 200 0 0 {name=Cl model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {iopin.sym} -300 -420 0 1 {name=p0 lab=vdda}
 C {iopin.sym} -300 380 0 1 {name=p1 lab=vssa}
 C {ipin.sym} -300 -80 0 0 {name=p2 lab=in}
 C {ipin.sym} -300 440 0 0 {name=p3 lab=fb}
-C {opin.sym} 1700 0 0 0 {name=p4 lab=out}
+C {opin.sym} 2200 0 0 0 {name=p4 lab=out}
 C {iopin.sym} -300 -250 0 1 {name=p5 lab=ib}
 C {lab_wire.sym} 470 -230 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 450 -80 0 1 {name=l2 sig_type=std_logic lab=vdda}
