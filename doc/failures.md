@@ -506,3 +506,19 @@ sequence case E (a 50 mV pulse starting as a 5 us HOLD_RST falls) then read +3.7
 HOLD_RST and RST_N to change on CLK's falling edge, as every bench drives them, and the flow's SDC
 times both as launched by CLK. A synchroniser that keeps the 0 to 1 us dead time (an output decode
 of the weak state with the synchronised HOLD_RST low, checked for hazards on frz) is the mend.
+
+## Redrawn schematics
+
+**F120. Removing bias units shorted the unit gates to vssa.** The op-amp's and the buffer's
+outputs of pdh_bias went from five units to two, and the drawing was closed up by moving every
+later group left. The first edit ended the gate line of node a on the source wire of the last
+kept unit, and xschem joins a wire whose end lies on another wire, so a and vssa became one net
+(every unit of pdh_bias then had its gate on vssa). netgen against the source branch's netlist
+gives 13 nets instead of 14 and no match. Fix: the cut is made in the empty column after the last
+kept unit, each bus ends on its last device, and the cell matches the source branch's netlist.
+
+**F121. The op-amp's bias text kept 5 uA after pdh_bias went to 2 uA.** The resize of 25b4da2
+(branch analog) set pdh_bias's op-amp output to two units and MB0 to W 4 nf 2, but left the text
+beside MB0 at 5 uA. The drawing here gives 2 uA, which is one 1 uA unit per 2 um finger as before.
+The current figures beside the folding sinks (14.6 uA) and the standing sink (4 uA) were not
+restated there either; they are kept and have not been checked.

@@ -48,3 +48,25 @@ notes a disconnected pin in two cells, on both sides: vssa of pdh_trimdac and vd
 which the cells carry for their symbols but whose devices do not use.
 
 The comparison is not part of CI. It takes about a second.
+
+## Size changes carried from other branches
+
+Other branches change sizes in the earlier form of the schematics. The changes are carried onto
+these drawings by hand, with the size text beside each device, and each carried cell is compared
+with the netlist of the commit it came from (`make schematic-compare REFERENCE=COMMIT`), so the
+drawing and the source of the change are shown to be the same circuit.
+
+| cell | carried from | change | against that commit |
+|---|---|---|---|
+| pdh_bias | 25b4da2 (analog) | op-amp and buffer outputs 2 uA, two units each, cascodes W 4 nf 2 | match, 21 / 21 instances, 14 / 14 nets |
+| pdh_opamp | 25b4da2 (analog) | MB0 W 4 nf 2, M3a and M3b W 12 L 16 nf 6, MGA and MGB W 6, MPC L 6, MS, Mtp and Mts W 3.4 | match, 67 / 67 instances, 37 / 37 nets |
+| pdh_buffer | 25b4da2 (analog, hold) | MB0 W 4, MB1 W 31, Cl 1.5 pF (27 x 27 um MIM) from out to vssa | match, 18 / 18 instances, 10 / 10 nets |
+
+`make schematic-compare REFERENCE=25b4da2` matches all ten cells, and each carried netlist is also
+equal to its source line for line once sorted. Against 509a757 the three carried cells no longer
+match, as intended (pdh_opamp with property errors only, pdh_bias and pdh_buffer with other unit
+and device counts), and the other seven still do.
+
+The current figures in the op-amp's size text (the folding sinks' 14.6 uA, the standing sink's
+4 uA) are those of the source branch, which did not restate them after the resize; they have not
+been checked here.
