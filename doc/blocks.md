@@ -16,8 +16,8 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
   `mult` and `m` equal (a DAC bit, a mirror ratio). Never m= on a subcircuit of our own.
 - Junction areas: the kit symbols' ad/as/pd/ps formulas are kept on every transistor.
 - Bias: each analog block has one port `ib`, from which pdh_bias sinks a fixed current; inside the
-  block `ib` is the drain of a diode-connected PMOS. Currents: op-amp 5 uA, trim DAC 1 uA, buffer
-  5 uA, comparator 2 uA, VRST 2 uA, from the bench's IBIAS of 5 uA.
+  block `ib` is the drain of a diode-connected PMOS. Currents: op-amp 2 uA, trim DAC 1 uA, buffer
+  2 uA, comparator 2 uA, VRST 2 uA, from the bench's IBIAS of 5 uA.
 - Logic levels in the 3.3 V domain are 0 / VDDA from the up-shifters (pdh_lsup: out and outb).
 
 ## Ports
