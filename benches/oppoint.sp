@@ -1,10 +1,10 @@
 pdh oppoint: operating-point table of the bias currents and the signal path's saturation margins
 * The op-amp's leaf cell with its surroundings in the core (bias, trim DAC at code 64, SWI, SWF,
 * Ch), the buffer closing the loop through SWF, and the comparator and VRST on their bias pins, in
-* TRACK at VIN = 0.8 V. The devices are those of the drawn core's extraction (LVS matched), so the
-* dc point is the extracted core's. The bench sinks M5's charging current from H: the full-slew
-* current, which charges Ch, Cc and the wiring (13.9 uA at ss_cold), split into Ch's share to
-* ground and Cc's share from H into trim_r, where it flows in the folding branch at full slew.
+* TRACK at VIN = 0.8 V. The cells are the schematics, which the drawn core matches by LVS; the
+* extraction's wiring is not in this dc point. The bench sinks M5's charging current from H: the
+* full-slew current, which charges Ch, Cc and the wiring (13.9 uA at ss_cold), split into Ch's
+* share to ground and Cc's share from H into trim_r, where it flows in the folding branch.
 * Prints each bias current in uA and, for each device of the signal path, Vds - Vdsat in mV
 * (margin_DEVICE_mv), the smallest as op_margin_min_mv and buf_margin_min_mv.
 .param vdd=3.3
@@ -85,12 +85,23 @@ let boost_a_ua = abs(@m.xop.xmgm.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
 let boost_b_ua = abs(@m.xop.xmgl.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
 let standing_ua = abs(@m.xop.xms.msky130_fd_pr__nfet_g5v0d10v5[id])*1e6
 let m5_ua = abs(@m.xop.xm5.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
+let pair_l_ua = abs(@m.xop.xm1.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
+let pair_r_ua = abs(@m.xop.xm2.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
+let gm_pair_us = (@m.xop.xm1.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xop.xm2.msky130_fd_pr__pfet_g5v0d10v5[gm])*0.5e6
+let top_l_ua = abs(@m.xop.xm7a.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
+let top_r_ua = abs(@m.xop.xm7b.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
+let keep_ref_na = abs(@m.xop.xmkb.msky130_fd_pr__pfet_g5v0d10v5[id])*1e9
+let clamp_ref_na = abs(@m.xop.xmcb.msky130_fd_pr__pfet_g5v0d10v5[id])*1e9
+let keep_sink_na = abs(@m.xop.xmk1.msky130_fd_pr__nfet_g5v0d10v5[id])*1e9
+let clamp_na = abs(@m.xop.xmnc.msky130_fd_pr__nfet_g5v0d10v5[id])*1e9
 
 let dac_unit_na = abs(@m.xdac.xb0.msky130_fd_pr__pfet_g5v0d10v5[id])*1e9
 let dac_total_ua = dac_unit_na*128/1000
 let vrst_diode_ua = abs(@m.xvrst.xmn0.msky130_fd_pr__nfet_g5v0d10v5[id])*1e6
 let vrst_sink_ua = abs(@m.xvrst.xms1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xvrst.xms2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xvrst.xms3.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xvrst.xms4.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xvrst.xms5.msky130_fd_pr__nfet_g5v0d10v5[id])*1e6
 let buf_tail_ua = abs(@m.xbuf.xmb1.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
+let buf_in_ua = abs(@m.xbuf.xm1.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
+let buf_fb_ua = abs(@m.xbuf.xm2a.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xbuf.xm2b.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xbuf.xm2c.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xbuf.xm2d.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
 let cmp_tail_ua = abs(@m.xcmp.xmb1.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
 let cmp_out_ua = abs(@m.xcmp.xm6.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
 let idd_ua = -i(vdda)*1e6
@@ -98,7 +109,8 @@ let power_uw = idd_ua*v(vdda)
 print ib_op_ua ib_dac_ua ib_buf_ua ib_cmp_ua ib_vrst_ua
 print tail_ua nref_ua pcas_ua p6_ua sink_l_ua sink_r_ua branch_l_ua branch_r_ua
 print boost_a_ua boost_b_ua standing_ua m5_ua dac_unit_na dac_total_ua vrst_diode_ua vrst_sink_ua
-print buf_tail_ua cmp_tail_ua cmp_out_ua idd_ua power_uw
+print pair_l_ua pair_r_ua gm_pair_us top_l_ua top_r_ua keep_ref_na clamp_ref_na keep_sink_na clamp_na
+print buf_tail_ua buf_in_ua buf_fb_ua cmp_tail_ua cmp_out_ua idd_ua power_uw
 
 * SATURATION MARGINS (mV): |Vds| - |Vdsat|
 * op-amp

@@ -14,11 +14,11 @@ bsrc vin_src 0 v = 0.3 + (time > tpulse ? amp*pow((time-tpulse)/tp, 4)*exp(4*(1-
 vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+5u} {vdd_dig} {thold+5u+2n} 0)
 
 .tran 10n {tstop} 0 50n
-.save v(ready) i(vdda) i(ibias) i(ibias_extra)
+.save v(ready) i(vdda) @ibias[current] @ibias_extra[current]
 
 .meas tran ivdda avg i(vdda) from={tcal_end} to={tstop}
-.meas tran ibias_avg avg i(ibias) from={tcal_end} to={tstop}
-.meas tran ibias_extra_avg avg i(ibias_extra) from={tcal_end} to={tstop}
+.meas tran ibias_avg avg @ibias[current] from={tcal_end} to={tstop}
+.meas tran ibias_extra_avg avg @ibias_extra[current] from={tcal_end} to={tstop}
 .meas tran ready_max max v(ready) from={tpeak} to={thold}
 .meas tran power_uw param='-ivdda*vdd*1e6'
 .meas tran ibias_ua param='(ibias_avg + ibias_extra_avg)*1e6'
