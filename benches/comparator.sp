@@ -4,13 +4,13 @@ pdh comparator: READY comparator's threshold, and its delay on a 15 mV pulse's t
 * shaper's 1 kOhm.
 * The threshold is VOUT - VIN where the output crosses half of VDDA, from a dc sweep of VIN;
 * above_low_mv and below_high_mv are its distances from the 2 and 12 mV bounds.
-* The delay case raises the threshold to 12 mV, the upper end that the comparator's mismatch rows
-* hold at 4.5 sigma: a series source on inn of (threshold - 12 mV) lowers the level that VIN must
-* reach. The pulse is the CR-RC^4 shape of 15 mV, tp = 2 us; ready_delay_us runs from its peak to
+* The delay case raises the threshold to thr_high, 12 mV unless set, the upper end that the
+* comparator's mismatch rows hold at 4.5 sigma: a series source on inn of (threshold - thr_high)
+* lowers the level that VIN must reach. The pulse is the CR-RC^4 shape of 15 mV, tp = 2 us; ready_delay_us runs from its peak to
 * the output's rise.
 .param vdd=3.3 vdd_dig=1.8
 .param vbl=0.3 amp=15m tp=2u tpulse=1u tpeak={tpulse + tp} tstop={tpeak + 9u}
-.param thr_shift=0
+.param thr_shift=0 thr_high=12m
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd_dig}
@@ -32,7 +32,7 @@ xcmp vdda 0 vin inn ready_a ib_cmp pdh_comp
 xsdn vddd 0 ready_a ready_n pdh_lsdn
 cl ready_n 0 5f
 
-.csparam half={vdd/2} held={vbl + amp} tpk={tpeak}
+.csparam half={vdd/2} held={vbl + amp} tpk={tpeak} thr_high={thr_high}
 
 .control
 * THRESHOLD
@@ -44,8 +44,8 @@ let above_low_mv = threshold_mv - 2
 let below_high_mv = 12 - threshold_mv
 print threshold_mv above_low_mv below_high_mv
 
-* READY DELAY AT A 12 MV THRESHOLD
-let shift = threshold_mv/1000 - 12m
+* READY DELAY AT THE RAISED THRESHOLD
+let shift = threshold_mv/1000 - thr_high
 alter vshift dc = shift
 tran 5n 12u 0 20n
 meas tran t_ready when v(ready_a)=$&half rise=1
