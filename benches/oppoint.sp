@@ -6,7 +6,9 @@ pdh oppoint: operating-point table of the bias currents and the signal path's sa
 * full-slew current, which charges Ch, Cc and the wiring (13.9 uA at ss_cold), split into Ch's
 * share to ground and Cc's share from H into trim_r, where it flows in the folding branch.
 * Prints each bias current in uA and, for each device of the signal path, Vds - Vdsat in mV
-* (margin_DEVICE_mv), the smallest as op_margin_min_mv and buf_margin_min_mv.
+* (margin_DEVICE_mv), the smallest as op_margin_min_mv and buf_margin_min_mv, and that of M7a, M7b
+* and M4b as cascode_margin_mv. A second operating point without the charging current gives the
+* quiescent figures (_quiet).
 .param vdd=3.3
 .param ich_a=11.2u icc_a=2.7u
 
@@ -173,6 +175,21 @@ let buf_margin_min_mv = (buf_margin_min_mv + margin_buf_m3_mv - abs(buf_margin_m
 let buf_margin_min_mv = (buf_margin_min_mv + margin_buf_m4a_mv - abs(buf_margin_min_mv - margin_buf_m4a_mv))/2
 let x_v = v(x)
 let h_v = v(h)
-print x_v h_v op_margin_min_mv buf_margin_min_mv
+let cascode_margin_mv = (margin_m7a_mv + margin_m7b_mv - abs(margin_m7a_mv - margin_m7b_mv))/2
+let cascode_margin_mv = (cascode_margin_mv + margin_m4b_mv - abs(cascode_margin_mv - margin_m4b_mv))/2
+print x_v h_v op_margin_min_mv buf_margin_min_mv cascode_margin_mv
+
+* QUIESCENT: M5 AT THE STANDING CURRENT
+alter ich dc = 0
+alter icc dc = 0
+op
+let x_quiet_v = v(x)
+let m5_quiet_ua = abs(@m.xop.xm5.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
+let margin_m8b_quiet_mv = (abs(@m.xop.xm8b.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xop.xm8b.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))*1000
+let margin_m4b_quiet_mv = (abs(@m.xop.xm4b.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xop.xm4b.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))*1000
+let gm_pair_quiet_us = (@m.xop.xm1.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xop.xm2.msky130_fd_pr__pfet_g5v0d10v5[gm])*0.5e6
+let idd_quiet_ua = -i(vdda)*1e6
+let power_quiet_uw = idd_quiet_ua*v(vdda)
+print x_quiet_v m5_quiet_ua margin_m8b_quiet_mv margin_m4b_quiet_mv gm_pair_quiet_us idd_quiet_ua power_quiet_uw
 .endc
 .end
