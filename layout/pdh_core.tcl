@@ -6,7 +6,7 @@
 # name  type  d g s  w l nf m
 set opamp_devices {
     MB0  p ib ib vdda       4 2 2 1
-    MT   p tail ib vdda     20 2 10 1
+    MT   p tail ib vdda     14 2 7 1
     MB1  p nref ib vdda     4 2 2 1
     MN0  n nref nref vssa   2 16 1 1
     M4a  n d1 ga trim_l     4 1 2 1

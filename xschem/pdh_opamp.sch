@@ -334,7 +334,7 @@ N -300 1040 -240 1040 {}
 N -300 1080 -240 1080 {}
 N -300 1120 -240 1120 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 20 -580 0 1 {name=MB0 W=4 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2880 -580 0 0 {name=MT W=20 L=2 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2880 -580 0 0 {name=MT W=14 L=2 nf=7 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2680 -380 0 0 {name=M1 W=80 L=2 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3080 -380 0 0 {name=M2 W=80 L=2 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 230 -580 0 0 {name=MB1 W=4 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
