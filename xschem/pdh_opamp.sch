@@ -5,17 +5,19 @@ V {}
 S {}
 E {}
 T {pdh_opamp: folded-cascode op-amp with regulated NMOS cascodes, M5 and M6 driving H, and the CAL sense of X} -300 -1180 0 0 0.4 0.4 {}
-T {MT: tail 10 uA; gm1 near 76 uS, so the loop time constant Cc/gm1 near 3 pct
-   stays at 40 ns
+T {MT: tail 7 uA; the pair's gm is 56 to 64 uS and the loop crosses near 3 MHz.
+   At 10 uA the loop's margin on the drawn core fell to 38.5 deg at ff_hot, so the
+   time constant at 3 pct is left at 46 to 51 ns
 M1, M2: input pair, 160 um2 for offset, weak inversion; M1 (-) onto the folding
    node of the mirror side, M2 (+) onto the X side, where Cc enters
-M3a, M3b: folding sinks of 14.6 uA, above the tail and the share of the trim DAC
-   together, so a full swing of the pair never cuts a folding cascode off; 9.4 uA
-   is left in each folding branch, three times the 2.7 uA that Cc draws at 0.92
-   V/us. 2 um fingers, because the 3 um bin of this model has a negative pclm} 1900 -1060 0 0 0.18 0.18 {}
+M3a, M3b: folding sinks of 12.4 uA, six units of MN0, above the tail and the
+   trim DAC together (8.2 uA), so a full swing of the pair never cuts a folding
+   cascode off; 6.9 uA is left in each folding branch, 2.5 times the 2.7 uA that
+   Cc draws at 0.92 V/us. 2 um fingers, because the 3 um bin of this model has a
+   negative pclm} 1900 -1060 0 0 0.18 0.18 {}
 T {M4a, M4b: regulated NMOS cascodes; M4b small, so its gate loads the boost
    amplifier little and its drain loads X little
-MGA, MGM and MGB, MGL: gain boost of M4a and M4b, 4.8 uA each; the boost
+MGA, MGM and MGB, MGL: gain boost of M4a and M4b, 4 uA each; the boost
    bandwidth (gm of MGA over the gate load) keeps trim_r low-impedance for Cc up to
    the local crossover
 MLa, Cza and MLb, Czb: boost loads near 200 kOhm in series with a capacitor that
@@ -24,14 +26,14 @@ MLa, Cza and MLb, Czb: boost loads near 200 kOhm in series with a capacitor that
    carries Cc; with a plain current-source load it rang near 20 MHz} 2387 -1060 0 0 0.18 0.18 {}
 T {M7a, M7b: top mirror; L = 2 halves its share of the input offset, W/L kept for
    the headroom of M7
-M8a, M8b: mirror cascodes; M8b narrow for a light X, since X stays at least 0.6
+M8a, M8b: mirror cascodes; M8b narrow for a light X, since X stays at least 0.38
    V below its headroom limit once M5 carries the standing current. L = 4, because
    at L = 2 its impact-ionisation current at 70 C cut the gain to X to 600} 2875 -1060 0 0 0.18 0.18 {}
 T {MXL: keeps X above trim_r while the loop is open. In HOLD X runs to a rail with
    the residual offset; at the low rail M4b left saturation, trim_r fell 5 mV and
    Cc carried it onto H (130 uV/us of droop). MXL follows gb, so it holds X about
    0.3 V above trim_r and is off over the tracking range
-Cc: 2.9 pF from H into trim_r (indirect Miller), crossover gm1/Cc 3.5 to 4 MHz;
+Cc: 2.9 pF from H into trim_r (indirect Miller), loop crossover 2.9 to 3.2 MHz;
    the regulated cascode pins trim_r, so Cc stays on it in every mode
 Cwf1, Cwf2, Cwx: estimated wire loads on trim_l, trim_r (across the input pair,
    to the trim DAC and Cc) and X} 3362 -1060 0 0 0.18 0.18 {}
@@ -42,13 +44,13 @@ M5: output device, L = 1, so its own output conductance stays small against gm
    of M6 at 1 pct of the charging current
 M6: fixed-gate cascode, so the X swing at loop opening never reaches H; one
    narrow finger keeps n56 light, whose pole gm6/C sets the margin at 1 pct
-MS: standing sink of 4 uA on M5 in every mode; gm5 and the second pole of the
+MS: standing sink of 4.1 to 4.4 uA on M5 in every mode; gm5 and the second pole of the
    loop vary by less than 2 between full and keep-alive current. With M5 clamped it
    holds n56 low, below the gate of M6} 3880 -1060 0 0 0.18 0.18 {}
 T {MNC: n56 clamp; with M5 off it feeds MS, so n56 stops a few hundred mV below the
    turn-on of M6 instead of falling to 0 V, and the turn-on of M5 from off no
    longer kicks H by about 1.4 mV
-MK1: keep-alive sink of 0.4 to 0.6 nA on H in TRACK, above the upward leakage at
+MK1: keep-alive sink of 0.34 to 0.47 nA on H in TRACK, above the upward leakage at
    70 C; at most 0.2 mV is lost between a 15 mV peak and HOLD
 MK2: keep-alive switch on the side of H, on in TRACK only; below the sink it
    kept draining H in HOLD} 4555 -1060 0 0 0.18 0.18 {}
@@ -66,20 +68,22 @@ I1p, I1n: first sense inverter, auto-zeroed; a few mV on sn after the preset
 T {I2p, I2n: second sense inverter; sense = 1 while X is below the trip level (code
    too low)
 Ipp, Ipn: preset inverter} 7112 -1060 0 0 0.18 0.18 {}
-T {MB0: bias diode, pdh_bias sinks 2 uA, 1 uA a 2 um finger; MB1: 1 uA into the
-   NMOS reference
+T {MB0: bias diode, pdh_bias sinks 2 uA, 1 uA a 2 um finger; MB1: copy of MB0,
+   2 uA into the NMOS reference
 MN0: NMOS reference diode, long, for sinks of low gm against the pair} -300 -1060 0 0 0.18 0.18 {}
-T {MPC, MN1: PMOS cascode bias diode and its current; M7 sits 0.15 V above its
-   Vdsat at every corner
-MP6, MN2: gate bias of M6 near vdda - 2.5 V, so M5 keeps 0.4 V above its Vdsat
-   at full current and M6 stays saturated with H at 1.3 V} 187 -1060 0 0 0.18 0.18 {}
+T {MPC, MN1: PMOS cascode bias diode and its current, 0.86 to 1.04 uA (W 1, the
+   narrow width gives 10 pct less than half of MN0); M7 sits 0.28 to 0.36 V above
+   its Vdsat at the full charging current
+MP6, MN2: gate bias of M6 at vdda - 2.45 to 2.55 V, so M5 keeps 105 mV (ss_cold)
+   or more above its Vdsat at the full charging current and M6 stays saturated
+   with H at 1.3 V} 187 -1060 0 0 0.18 0.18 {}
 T {MP6c: ties the gate of M6 to vdda while M5 is clamped. MS holds n56 low then,
    and with its gate at the bias M6 would leak H into MS from H near 0.8 V above
    the gate} 675 -1060 0 0 0.18 0.18 {}
-T {MKB, MKD: keep-alive reference, about 35 nA, into a diode of 6 units
-MCB: clamp bias, twin of MKB, about 20 nA; MCD: clamp level shifter, ten times
+T {MKB, MKD: keep-alive reference, 26 to 31 nA, into a diode of 6 units
+MCB: clamp bias, the size of MKB, 3 to 24 nA; MCD: clamp level shifter, ten times
    MNC, so MNC carries under 0.1 uA while M5 conducts; MCR: replica of M6 at the
-   clamp bias, so ca sits at the source voltage of M6 for about 20 nA} 1162 -1060 0 0 0.18 0.18 {}
+   clamp bias, so ca sits at the source voltage of M6 at the clamp current} 1162 -1060 0 0 0.18 0.18 {}
 N 2900 -550 2900 -460 {}
 N 2700 -460 3100 -460 {}
 N 2700 -410 2700 -460 {}

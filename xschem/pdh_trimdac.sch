@@ -29,8 +29,8 @@ T {bit 1: 2 units} 3850 -330 0 0 0.18 0.18 {}
 T {t1 = 0: bit 1 to out_l
 t1 = 1: bit 1 to out_r} 3540 10 0 0 0.18 0.18 {}
 T {bit 0: 1 unit; a step of 2 units is
-0.28 mV at gm1 = 68 uS and 0.29 mV
-at ff_hot, range +-64 steps} 4490 -330 0 0 0.18 0.18 {}
+0.28 mV (ss_cold) to 0.34 mV (ff_hot)
+at the input, range +-64 steps} 4490 -330 0 0 0.18 0.18 {}
 T {t0 = 0: bit 0 to out_l
 t0 = 1: bit 0 to out_r} 4180 10 0 0 0.18 0.18 {}
 T {MF1, MF2: fixed half unit on out_l; two units in series

@@ -17,20 +17,20 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 - Junction areas: the kit symbols' ad/as/pd/ps formulas are kept on every transistor.
 - Bias: each analog block has one port `ib`, from which pdh_bias sinks a fixed current; inside the
   block `ib` is the drain of a diode-connected PMOS. Currents: op-amp 2 uA, trim DAC 1 uA, buffer
-  2 uA, comparator 2 uA, VRST 2 uA, from the bench's IBIAS of 5 uA.
+  2 uA, comparator 1 uA, VRST 2 uA, from the bench's IBIAS of 5 uA.
 - Logic levels in the 3.3 V domain are 0 / VDDA from the up-shifters (pdh_lsup: out and outb).
 
 ## Ports
 
 | cell | ports (in order) | function |
 |---|---|---|
-| pdh_opamp | vdda vssa inp inn h ib trim_l trim_r cal calb preset trk sense | folded cascode with a PMOS pair (tail 10 uA, 9.4 uA in each folding branch) and regulated NMOS cascodes, whose boost amplifiers have a gain that is flat above a few MHz (a PMOS load in series with a MIM); node X drives M5 through a transmission gate, M6 (fixed-gate PMOS cascode) from M5 to h; a standing sink of 4 uA on M5's drain in every mode, so M5 never runs below it and only the excess reaches h, and a clamp that holds M5's drain a few hundred mV below M6's turn-on while M5 is off; Cc (2.9 pF) from h into trim_r; cal = 1 clamps M5's gate to vdda and lets only the replica see X, which trips at the standing current; preset = 1 ties X to the trip level and auto-zeroes the first sense inverter; sense = 1 when X is below the trip level (code still too low); trk = 1 turns on the keep-alive sink of 0.4 to 0.6 nA on h |
-| pdh_trimdac | vdda vssa ib t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 thalf tbhalf out_l out_r | 7-bit current steering into the folding nodes; bit k is one device of 2^k units (W=2 L=10, about 9.4 nA each, mult = m); tN = 1 steers bit N to out_r; two half units (each two units in series) on out_l, one fixed and one steered to out_r by thalf = 1, so code 64 is exactly zero with thalf = 0 and thalf = 1 adds half a step; a step is 0.28 to 0.29 mV at the input |
+| pdh_opamp | vdda vssa inp inn h ib trim_l trim_r cal calb preset trk sense | folded cascode with a PMOS pair (tail 7 uA, 6.9 uA in each folding branch) and regulated NMOS cascodes, whose boost amplifiers have a gain that is flat above a few MHz (a PMOS load in series with a MIM); node X drives M5 through a transmission gate, M6 (fixed-gate PMOS cascode) from M5 to h; a standing sink of 4 uA on M5's drain in every mode, so M5 never runs below it and only the excess reaches h, and a clamp that holds M5's drain a few hundred mV below M6's turn-on while M5 is off; Cc (2.9 pF) from h into trim_r; cal = 1 clamps M5's gate to vdda and lets only the replica see X, which trips at the standing current; preset = 1 ties X to the trip level and auto-zeroes the first sense inverter; sense = 1 when X is below the trip level (code still too low); trk = 1 turns on the keep-alive sink of 0.34 to 0.47 nA on h |
+| pdh_trimdac | vdda vssa ib t6 t5 t4 t3 t2 t1 t0 tb6 tb5 tb4 tb3 tb2 tb1 tb0 thalf tbhalf out_l out_r | 7-bit current steering into the folding nodes; bit k is one device of 2^k units (W=2 L=10, 9.0 to 9.6 nA each, mult = m); tN = 1 steers bit N to out_r; two half units (each two units in series) on out_l, one fixed and one steered to out_r by thalf = 1, so code 64 is exactly zero with thalf = 0 and thalf = 1 adds half a step; a step is 0.28 to 0.34 mV at the input |
 | pdh_inswitch | vdda vssa a b vbl sel selb | sel = 1: b = a; sel = 0: b = vbl (SWI on VIN, SWF on VOUT) |
 | pdh_rstsw | h vrst rst wk vssa | NMOS reset switch to vrst: a strong leg (rst, about 5 kOhm) and a weak leg (wk, 2.5 MOhm of poly with its switch on the vrst side) |
 | pdh_vrst | vdda vssa vbl ib vrst | vrst = vbl - 20 mV from a kit resistor and a bias current |
 | pdh_buffer | vdda vssa in fb out ib | single-stage PMOS-input follower; fb is tied to out in pdh_analog and is a port so that the buffer bench can break the loop |
-| pdh_comp | vdda vssa inp inn out ib | continuous-time comparator: out = 1 when inp < inn - Vthr, Vthr 5 to 8 mV built in |
+| pdh_comp | vdda vssa inp inn out ib | continuous-time comparator: out = 1 when inp < inn - Vthr, Vthr built in (5.7 mV at ff_hot to 7.5 mV at ss_cold, nominal devices) |
 | pdh_lsup | vdda vddd vss in out outb | cross-coupled 1.8 to 3.3 V shifter |
 | pdh_lsdn | vddd vss in out | g5v0d10v5 inverter on vddd: out = not in |
 | pdh_bias | vdda vssa ibias ib_op ib_dac ib_buf ib_cmp ib_vrst | NMOS mirror of the bench's IBIAS |
