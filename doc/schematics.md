@@ -73,6 +73,16 @@ carried netlist was also equal to its source line for line once sorted. Against 
 match, as intended (pdh_opamp with property errors only, pdh_bias and pdh_buffer with other unit
 and device counts), and the other seven still do.
 
-The current figures in the op-amp's size text (the folding sinks' 14.6 uA, the standing sink's
-4 uA) are those of the source branch, which did not restate them after the resize; they have not
-been checked here.
+The current figures in the op-amp's size text are restated from the operating-point table in the
+blocks document (commit 823263f).
+
+## Size changes made on the drawings
+
+Since the merge, sizes are changed on the drawings themselves, and each change is compared with
+the drawings as merged (1d2a554), so that netgen shows the change and nothing else.
+
+| cell | commit | change | `make schematic-compare REFERENCE=1d2a554` |
+|---|---|---|---|
+| pdh_opamp | 823263f | MT W 14 nf 7 (tail 7 uA, from W 20 nf 10) | unique match with one property error, MT's W (20 against 14); 67 / 67 instances, 37 / 37 nets |
+
+The other nine cells match 1d2a554 in the same run.
