@@ -37,6 +37,70 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 | pdh_core | vdda vssa vin vbl vout swf inn h ib_op ib_dac t6..t0 tb6..tb0 thalf tbhalf cal calb preset frz frzb sense | op-amp, Ch (10 pF), trim DAC, SWI and SWF; swf (SWF's output) and inn are tied in pdh_analog, so that the loop bench can break the loop there on the drawn core too |
 | pdh_analog | vdda vssa vin vbl vout swf inn h ibias t6..t0 tb6..tb0 thalf tbhalf cal calb preset frz frzb rst wk sense ready_a | pdh_core, buffer, comparator, reset switch, VRST and bias |
 
+## Operating point of the op-amp and the buffer
+
+The bias currents and saturation margins below were printed by the operating-point bench at
+commit 823263f:
+
+    signoff sim signoff/pdh.toml oppoint --corner tt,ss_cold,ff_hot -j 2
+
+The cells are the schematics (the drawn core matches them by LVS; its wiring is not in this dc
+point). The circuit tracks at VIN = 0.8 V with trim code 64, and the bench draws the full-slew
+charging current of 13.9 uA from H (11.2 uA into Ch, 2.7 uA through Cc into trim_r), so M5 carries
+that current plus the standing sink's. The quiescent lines come from a second operating point
+without that current. Currents are in uA unless marked.
+
+| current | designed | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| op-amp bias pin (pdh_bias) | 2 | 2.00 | 2.00 | 2.01 |
+| MT, tail | 7 | 7.00 | 6.82 | 7.16 |
+| MB1, into the NMOS reference | 2 | 2.06 | 2.03 | 2.10 |
+| M3a, M3b, folding sinks | 12.4 (6 x MN0) | 12.38 | 12.22 | 12.87 |
+| M7a, M7b (folding branches) | sink less half the tail and DAC | 6.94 | 6.86 | 7.33 |
+| M1 / M2 at full slew (Cc's current unbalances the pair) | | 4.85 / 2.15 | 4.75 / 2.07 | 4.93 / 2.23 |
+| MGM, MGL, boost amplifiers | 4 | 4.00 | 3.87 | 4.12 |
+| MS, standing sink | 4 | 4.17 | 4.09 | 4.36 |
+| MN1 (MPC) / MN2 (MP6) | 1 by W, narrow | 0.94 / 0.93 | 0.86 / 0.85 | 1.04 / 1.03 |
+| M5 at full slew / quiescent | 13.9 + standing / standing | 18.07 / 4.08 | 17.99 / 4.08 | 18.26 / 4.19 |
+| MKB, keep-alive reference (nA) | | 28.4 | 31.0 | 26.4 |
+| MCB, clamp bias (nA) | | 19.5 | 3.3 | 24.1 |
+| MK1, keep-alive sink on H (nA) | | 0.41 | 0.47 | 0.34 |
+| trim DAC unit (nA) / all 128 units | | 9.30 / 1.19 | 9.01 / 1.15 | 9.55 / 1.22 |
+| pair gm, quiescent (uS) | | 59.9 | 64.0 | 56.9 |
+| buffer MB1, tail | 14.5 | 14.51 | 14.36 | 14.62 |
+| buffer M1 / M2a to M2d | 1/5 / 4/5 of the tail | 2.92 / 11.60 | 2.89 / 11.47 | 2.94 / 11.69 |
+| comparator MB1, tail | 3 | 3.00 | 2.96 | 3.03 |
+| VRST diode / sink (the sink is fed from VBL) | 2 / 10 | 2.04 / 9.81 | 2.02 / 9.75 | 2.06 / 9.87 |
+| VDDA with IBIAS, quiescent | | 73.5 | 72.4 | 75.4 |
+
+At tt every current is within 5 % of its designed value, except MN1 and MN2, whose W of 1 um
+gives 10 % less than half of MN0 (W 2 um); their currents only set the gate voltages of M8 and M6.
+At ff_hot MB1 gives 5 % more than MB0 (its drain sits higher), so every copy of the NMOS reference
+runs high with it, MS by 9 %. The buffer's tail is 7.25 times its diode for a W ratio of 7.75
+(fingers of 10.3 um against one of 4 um); its comment gives the current.
+
+| Vds - Vdsat (mV) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| MT | 969 | 644 | 1295 |
+| M1 / M2 | 1156 / 1177 | 1129 / 1148 | 1183 / 1205 |
+| M3a, M3b | 405 | 550 | 264 |
+| M4a | 1143 | 659 | 1613 |
+| M4b at full slew / quiescent | 583 / 1004 | 127 / 525 | 1034 / 1471 |
+| M7a / M7b | 322 / 323 | 280 / 281 | 357 / 359 |
+| M8a | 443 | 644 | 257 |
+| M8b at full slew / quiescent | 1000 / 569 | 1170 / 766 | 833 / 385 |
+| M5 at full slew | 175 | 105 | 253 |
+| M6 (H at 0.75 V) | 1284 | 1146 | 1431 |
+| MGA / MGB | 2018 / 2022 | 2214 / 2223 | 1834 / 1837 |
+| MGM / MGL | 981 / 977 | 519 / 510 | 1437 / 1434 |
+| MN1 / MN2 / MB1 / MS | 998 / 346 / 1679 / 2080 | 733 / 159 / 1394 / 1958 | 1259 / 535 / 1961 / 2201 |
+| buffer MB1 / M1 / M2a / M3 / M4a | 966 / 957 / 1235 / 824 / 546 | 637 / 931 / 1301 / 925 / 556 | 1297 / 986 / 1172 / 727 / 541 |
+| X at full slew / quiescent (V) | 1.61 / 2.04 | 1.23 / 1.63 | 2.00 / 2.45 |
+| gate of M6 below VDDA (V) | 2.50 | 2.45 | 2.55 |
+
+The budget of 100 mV on M7 and M4b at ss_cold at the full charging current holds with 127 mV (M4b)
+and 280 mV (M7a). M5 has the least margin of the signal path, 105 mV at ss_cold.
+
 ## Signals of the logic (rtl/pdh_cal.sv, on VDDD)
 
 | signal | meaning |
