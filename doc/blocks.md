@@ -75,8 +75,8 @@ without that current. Currents are in uA unless marked.
 
 At tt every current is within 5 % of its designed value, except MN1 and MN2, whose W of 1 um
 gives 10 % less than half of MN0 (W 2 um); their currents only set the gate voltages of M8 and M6.
-At ff_hot MB1 gives 5 % more than MB0 (its drain sits higher), so every copy of the NMOS reference
-runs high with it, MS by 9 %. The buffer's tail is 7.25 times its diode for a W ratio of 7.75
+At ff_hot MB1 gives 5 % more than MB0 (its Vsd is larger at VDDA = 3.6 V), so every copy of the
+NMOS reference runs high with it, MS by 9 %. The buffer's tail is 7.25 times its diode for a W ratio of 7.75
 (fingers of 10.3 um against one of 4 um); its comment gives the current.
 
 | Vds - Vdsat (mV) | tt | ss_cold | ff_hot |
