@@ -507,6 +507,36 @@ HOLD_RST and RST_N to change on CLK's falling edge, as every bench drives them, 
 times both as launched by CLK. A synchroniser that keeps the 0 to 1 us dead time (an output decode
 of the weak state with the synchronised HOLD_RST low, checked for hazards on frz) is the mend.
 
+## Operating point, power and the READY comparator
+
+**F83. The loop's margin on the drawn core fell below 45 deg when the tail went to 10 uA.** With
+the sizes of 06bedb6 (tail 10 uA, and the READY comparator's pair at W 80 L 20 on VOUT) the loop
+bench on the extracted core gave 43.0 deg at tt, 45.9 at ss_cold and 38.5 at ff_hot (`signoff sim
+signoff/pdh.toml loop inner --corner tt,ss_cold,ff_hot -j 2` on 192d643), against 52.3 and 48.2
+deg on the schematic at tt and ff_hot. The drawn folding nodes carry 290 fF (trim_r) and 235 fF
+(trim_l) of wiring where the schematic estimates 10 fF. Trial runs at ff_hot, with the merged
+extraction and the schematic netlist edited alike and not committed, showed that the folding
+current is not the lever (seven sink units, 2 uA more in each branch: +0.4 deg), while a lower
+crossover is: tail 8 uA +6.8 deg, 7 uA +10.7 deg, 6 uA +14.9 deg. The comparator's larger pair costs
+about 5 deg through the buffer's load (pair back at W 24 L 10: 43.5 deg). Fix (823263f): the tail
+at 7 uA, which gives 49.1 deg at ff_hot, 53.1 at tt and 55.6 at ss_cold on the extracted core. The
+op-amp's VDDA current is twice the folding sinks less the trim DAC whatever the tail, so power did
+not move (251.27 uW at tt before and after). The cost: crossover 2.9 to 3.1 MHz, the time constant
+at 3 % 46 to 51 ns against the stretch row's 40 ns, a trim step of up to 0.34 mV, and the stretch
+margins at 10, 3 and 1 % of the charging current at ff_hot of 44.6, 40.6 and 31.9 deg. These stretch
+rows stay open.
+
+**F84. The supply bench measured nothing.** Its `.save` and `.meas` read i(ibias) and
+i(ibias_extra), and ngspice makes no such vector for a current source, so every run ended with "no
+such vector" and the power rows had no value. Fix (192d643): the sources' own currents,
+@ibias[current] and @ibias_extra[current]. IBIAS is fed from VDDA, so power_uw never needed them.
+
+**F85. The clamp bias is no copy of anything.** MCB (W 0.42 L 20) hangs on the gate of MB0 (L 2)
+and its comment called it a twin of MKB at about 20 nA. The operating-point bench of 823263f gives
+19.5 nA at tt, 24.1 at ff_hot and 3.3 nA at ss_cold, while MKB gives 26 to 31 nA. The comment now
+gives the measured range. Open: the clamp level of n56 with 3 nA at ss_cold, and the kick on H
+that the clamp prevents when M5 turns on, have not been measured again.
+
 ## Redrawn schematics
 
 **F120. Removing bias units shorted the unit gates to vssa.** The op-amp's and the buffer's
