@@ -512,7 +512,8 @@ of the weak state with the synchronised HOLD_RST low, checked for hazards on frz
 **F83. The loop's margin on the drawn core fell below 45 deg when the tail went to 10 uA.** With
 the sizes of 06bedb6 (tail 10 uA, and the READY comparator's pair at W 80 L 20 on VOUT) the loop
 bench on the extracted core gave 43.0 deg at tt, 45.9 at ss_cold and 38.5 at ff_hot (`signoff sim
-signoff/pdh.toml loop inner --corner tt,ss_cold,ff_hot -j 2` on 192d643), against 52.3 and 48.2
+signoff/pdh.toml loop inner --corner tt,ss_cold,ff_hot -j 2` on 640d4b0, whose circuit is that of
+1d2a554), against 52.3 and 48.2
 deg on the schematic at tt and ff_hot. The drawn folding nodes carry 290 fF (trim_r) and 235 fF
 (trim_l) of wiring where the schematic estimates 10 fF. Trial runs at ff_hot, with the merged
 extraction and the schematic netlist edited alike and not committed, showed that the folding
