@@ -42,7 +42,7 @@ strong and a weak leg, and the loop enters TRACK.
 
 In TRACK, VOUT follows VIN upwards, and M5 charges the 10 pF hold capacitor Ch only upwards, so
 VOUT keeps the highest value VIN reached. The comparator sets READY when VIN has fallen below VOUT
-by its threshold, about 7 mV. From READY the input is frozen at VBL and M5 is clamped, so a second
+by its threshold, 5.7 to 7.5 mV over the corners with a mismatch sigma of 0.86 mV at most. From READY the input is frozen at VBL and M5 is clamped, so a second
 pulse does not move the held value. HOLD_RST clears H and READY, and TRACK begins again after the
 reset taper and a dead clock.
 
@@ -57,7 +57,7 @@ reset taper and a dead clock.
 | RESET taper | the strong leg from HOLD_RST's rise, then 2 clocks of strong leg and 2 of weak leg from the next clock |
 | TRACK after HOLD_RST | the weak leg opens as HOLD_RST falls; TRACK begins at the next clock (0 to 1 us), and READY is armed one clock later |
 | pulses held | a pulse whose peak comes after TRACK entry; a TRACK that begins 1 us into a 0.5 V rise still holds its peak |
-| READY delay | about 0.44 us after a 0.5 V peak, up to 1.9 us after a 15 mV peak (linearity bench, extracted, run I) |
+| READY delay | about 0.44 us after a 0.5 V peak, up to 1.9 us after a 15 mV peak (linearity bench, extracted, run I); with the threshold at the top of its 4.5-sigma range, 3.2 us (ss_cold) and 2.7 us (ff_hot) after a 15 mV peak (comparator bench, schematic, commit 640d4b0) |
 | VOUT settling | read VOUT at least 1 us after READY; the freeze of the input kicks VOUT by a few mV for about 0.2 us |
 | baseline after CAL or HOLD_RST | VOUT can stand up to 1.1 mV above its pedestal when TRACK begins and falls back at 25 to 35 uV/us; 60 us after CAL_DONE or HOLD_RST's fall it lies within the pedestal's cycle of about 0.1 mV |
 | rerunning CAL | pulse RST_N after a temperature change of more than 20 C (the trimmed pedestal moves by about 13 uV/C at worst) |
