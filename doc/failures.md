@@ -538,6 +538,19 @@ and its comment called it a twin of MKB at about 20 nA. The operating-point benc
 gives the measured range. Open: the clamp level of n56 with 3 nA at ss_cold, and the kick on H
 that the clamp prevents when M5 turns on, have not been measured again.
 
+**F86. The larger READY comparator pair costs the linearity row.** With the pair of 06bedb6
+(W 80 L 20, 1600 um2 a side) the largest held minus peak over the eight amplitudes is +1.161 mV at
+tt (1.0 V pulse, held 1.1 mV high; INL 0.112 mV), against +-1.0 mV (`signoff sim signoff/pdh.toml
+sequence linearity --corner tt -j 2` on 6862d94, extracted core); run I read +0.50 mV. The error
+grows with the amplitude, and in trial runs at tt (schematic netlist of pdh_comp edited, not
+committed) it grows with the pair's area: 0.807 mV at W 24 L 10, 0.974 mV at W 40 L 20 and 1.161
+mV at W 80 L 20. Tying both pair wells to vdda made it 1.248 mV. The pair sets the threshold's
+sigma, so it cannot shrink: at W 40 L 20 sigma is 1.10 mV at ff_hot (30 seeds) against the row's
+0.9 mV. The standing sink at 6 uA with five-unit folding sinks gave 1.148 mV, and the 10 uA tail of
+1d2a554 gave 1.19 mV, so neither is the lever. The mechanism has not been found, nor the cause of
+the 0.3 mV that remains with the small pair against run I. Open: max_error misses at tt; the other
+way to E4 that the review names, an auto-zeroed threshold in CAL, would let the pair shrink.
+
 ## Redrawn schematics
 
 **F120. Removing bias units shorted the unit gates to vssa.** The op-amp's and the buffer's
