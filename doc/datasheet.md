@@ -43,7 +43,7 @@ strong and a weak leg, and the loop enters TRACK.
 In TRACK, VOUT follows VIN upwards, and M5 charges the 10 pF hold capacitor Ch only upwards, so
 VOUT keeps the highest value VIN reached. The comparator sets READY when VIN has fallen below VOUT
 by its threshold, 5.7 mV (ff_hot) to 7.5 mV (ss_cold) with nominal devices and a mismatch sigma of
-0.81 to 0.86 mV (comparator bench, 30 seeds, schematic, commit 640d4b0). From READY the input is
+0.81 to 0.86 mV (comparator bench, 30 seeds, schematic, commit 1d2a554). From READY the input is
 frozen at VBL and M5 is clamped, so a second pulse does not move the held value. HOLD_RST clears H and READY, and TRACK begins again after the
 reset taper and a dead clock.
 

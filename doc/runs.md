@@ -239,18 +239,18 @@ changed since 06bedb6.
 
 | figure | row and limit | tt | ss_cold | ff_hot | command, commit |
 |---|---|---|---|---|---|
-| power, IBIAS 5 uA | power_budget 255 uW at tt | 251.27 uW | 224.34 uW | 282.60 uW | `supply --corner tt` and `--corner ss_cold,ff_hot`, 3f8d50c and 7e8b831 |
+| power, IBIAS 5 uA | power_budget 255 uW at tt | 251.27 uW | 224.34 uW | 282.60 uW | `supply --corner tt` and `--corner ss_cold,ff_hot`, 7e8b831 |
 | power, IBIAS 4.75 / 5.25 uA | power_ibias 300 uW at tt | 238.97 / 263.58 uW | 213.23 / 235.43 uW | 269.11 / 296.11 uW | same |
-| least of M7a, M7b, M4b above Vdsat, full slew | cascode_headroom 100 mV | 321.6 mV | 126.5 mV | 357.2 mV | `oppoint --corner tt,ss_cold,ff_hot`, 6862d94 |
+| least of M7a, M7b, M4b above Vdsat, full slew | cascode_headroom 100 mV | 321.6 mV | 126.5 mV | 357.2 mV | `oppoint --corner tt,ss_cold,ff_hot`, 823263f |
 | loop margin at 9.2 uA | phase_margin 45 deg | 53.06 deg | 55.60 deg | 49.14 deg | `loop inner --corner tt,ss_cold,ff_hot`, 823263f |
 | loop margin at 10 / 3 / 1 % | stretch, 45 deg | 48.7 / 45.1 / 37.4 deg | 52.0 / 48.8 / 42.0 deg | 44.6 / 40.6 / 31.9 deg | same |
 | loop time constant at 3 % | stretch, 40 ns | 49.4 ns | 51.2 ns | 46.1 ns | same |
 | inner loop margin, least | inner_phase_margin 45 deg | 50.3 deg | 50.4 deg | 53.0 deg | same |
 | held - peak, capture | function +-1 mV | +0.581 mV | +0.484 mV | +0.642 mV | `capture`, 823263f (tt) and 7e8b831 |
-| calpoint, CAL against TRACK | +-0.2 mV | +0.00003 mV | +0.00015 mV | -0.00019 mV | `calpoint noise decision`, 7e8b831 |
+| calpoint, CAL against TRACK | +-0.2 mV | +0.00003 mV | +0.00015 mV | -0.00019 mV | `calpoint noise decision`, d95f7c9 |
 | noise, 1 kHz to 1 MHz | 200 uV | 43.0 uV | 38.8 uV | 46.7 uV | same |
 | CAL decision time | | 0.33 us | 0.29 us | 0.36 us | same |
-| comparator threshold, nominal devices | | | 7.49 mV | 5.71 mV | `comparator --corner ss_cold` and `ff_hot`, 192d643 |
+| comparator threshold, nominal devices | | | 7.49 mV | 5.71 mV | `comparator --corner ss_cold` and `ff_hot`, 1d2a554 |
 | threshold sigma, 30 seeds | comparator_sigma 0.9 mV | | 0.862 mV | 0.814 mV | same |
 | mean -/+ 4.5 sigma | 2 to 12 mV | | 3.87 to 11.62 mV | 2.27 to 9.60 mV | same (from the rows' sigma/mean) |
 | READY delay after a 15 mV peak, threshold 12 mV | comparator_ready_delay 6 us | | 3.36 us | 3.38 us | same |
@@ -259,6 +259,6 @@ changed since 06bedb6.
 
 With the 10 uA tail of 1d2a554 the loop margin was 43.0, 45.9 and 38.5 deg (F83), and the same
 sequence and linearity run gave max_error +1.19 mV and seq_track_midrise +1.906 mV (missed; +0.57 mV
-with the 7 uA tail). The comparator's figures of 192d643 were run with the deck of that commit,
+with the 7 uA tail). The comparator's figures of 1d2a554 were run with the deck of that commit,
 which 640d4b0 changed only by the parameter thr_high (12 mV unless set). pdh_core.toml gave SIGNOFF
 PASS on 823263f (`signoff run signoff/pdh_core.toml -j 1`; leakage into H -3.55 to +1.57 pA).
