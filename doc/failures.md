@@ -541,7 +541,8 @@ that the clamp prevents when M5 turns on, have not been measured again.
 **F86. The larger READY comparator pair costs the linearity row.** With the pair of 06bedb6
 (W 80 L 20, 1600 um2 a side) the largest held minus peak over the eight amplitudes is +1.161 mV at
 tt (1.0 V pulse, held 1.1 mV high; INL 0.112 mV), against +-1.0 mV (`signoff sim signoff/pdh.toml
-sequence linearity --corner tt -j 2` on 6862d94, extracted core); run I read +0.50 mV. The error
+sequence linearity --corner tt -j 2` on 6862d94, extracted core); run I read +0.50 mV. At ss_cold
+and ff_hot it is +0.971 and +1.29 mV (same bench, 3f8d50c). The error
 grows with the amplitude, and in trial runs at tt (schematic netlist of pdh_comp edited, not
 committed) it grows with the pair's area: 0.807 mV at W 24 L 10, 0.974 mV at W 40 L 20 and 1.161
 mV at W 80 L 20. Tying both pair wells to vdda made it 1.248 mV. The pair sets the threshold's

@@ -255,7 +255,9 @@ changed since 06bedb6.
 | mean -/+ 4.5 sigma | 2 to 12 mV | | 3.87 to 11.62 mV | 2.27 to 9.60 mV | same (from the rows' sigma/mean) |
 | READY delay after a 15 mV peak, threshold 12 mV | comparator_ready_delay 6 us | | 3.36 us | 3.38 us | same |
 | the same at the 4.5-sigma high threshold | | | 3.23 us (11.62 mV) | 2.68 us (9.60 mV) | `--samples 0 --at thr_high=...`, 640d4b0 |
-| largest held - peak, 8 amplitudes | max_error +-1 mV | +1.161 mV (missed) | | | `sequence linearity --corner tt`, 6862d94 |
+| largest held - peak, 8 amplitudes | max_error +-1 mV | +1.161 mV (missed) | +0.971 mV | +1.29 mV (missed) | `sequence linearity --corner tt`, 6862d94; `--corner ss_cold,ff_hot`, 3f8d50c |
+| sequence cases | seq_midrise, seq_ready_in_time (pending) | -409.0 mV, 0 | -412.4 mV, 0 | -402.6 mV, 0 | same |
+| sequence cases, the other five rows | +-1 mV | met | met | met | same |
 
 With the 10 uA tail of 1d2a554 the loop margin was 43.0, 45.9 and 38.5 deg (F83), and the same
 sequence and linearity run gave max_error +1.19 mV and seq_track_midrise +1.906 mV (missed; +0.57 mV
