@@ -548,8 +548,16 @@ committed) it grows with the pair's area: 0.807 mV at W 24 L 10, 0.974 mV at W 4
 mV at W 80 L 20. Tying both pair wells to vdda made it 1.248 mV. The pair sets the threshold's
 sigma, so it cannot shrink: at W 40 L 20 sigma is 1.10 mV at ff_hot (30 seeds) against the row's
 0.9 mV. The standing sink at 6 uA with five-unit folding sinks gave 1.148 mV, and the 10 uA tail of
-1d2a554 gave 1.19 mV, so neither is the lever. The mechanism has not been found, nor the cause of
-the 0.3 mV that remains with the small pair against run I. Open: max_error misses at tt; the other
+1d2a554 gave 1.19 mV, so neither is the lever. A diagnostic run at tt (the linearity deck with H saved and read
+at 0.3 us after the peak, at READY and at the read; deck not committed) shows where the 1.0 V
+pulse's error arises. With the large pair H rises 0.5 mV between 0.3 us after the peak and READY
+(0.4 mV with the small pair), and VOUT at READY stands 3.2 mV below H against 2.2 mV with the
+small pair, while the buffer's static offset at the read is 1.6 to 1.7 mV. So as VIN falls after
+the peak the comparator drags VOUT down, through the gate capacitance of its (-) device whose
+source and well follow the falling tail node, and the loop, which still tracks until READY,
+charges H to make up for it. A fix has to keep the pair's tail from loading VOUT (a bootstrapped
+well and tail, or a comparator input that is not VOUT), or lower VOUT's impedance. The cause of
+the 0.3 mV that remains with the small pair against run I has not been found. Open: max_error misses at tt; the other
 way to E4 that the review names, an auto-zeroed threshold in CAL, would let the pair shrink.
 
 ## Redrawn schematics
