@@ -507,6 +507,75 @@ HOLD_RST and RST_N to change on CLK's falling edge, as every bench drives them, 
 times both as launched by CLK. A synchroniser that keeps the 0 to 1 us dead time (an output decode
 of the weak state with the synchronised HOLD_RST low, checked for hazards on frz) is the mend.
 
+## Operating point, power and the READY comparator
+
+**F83. The loop's margin on the drawn core fell below 45 deg when the tail went to 10 uA.** With
+the sizes of 06bedb6 (tail 10 uA, and the READY comparator's pair at W 80 L 20 on VOUT) the loop
+bench on the extracted core gave 43.0 deg at tt, 45.9 at ss_cold and 38.5 at ff_hot (`signoff sim
+signoff/pdh.toml loop inner --corner tt,ss_cold,ff_hot -j 2` on 640d4b0, whose circuit is that of
+1d2a554), against 52.3 and 48.2
+deg on the schematic at tt and ff_hot. The drawn folding nodes carry 290 fF (trim_r) and 235 fF
+(trim_l) of wiring where the schematic estimates 10 fF. Trial runs at ff_hot, with the merged
+extraction and the schematic netlist edited alike and not committed, showed that the folding
+current is not the lever (seven sink units, 2 uA more in each branch: +0.4 deg), while a lower
+crossover is: tail 8 uA +6.8 deg, 7 uA +10.7 deg, 6 uA +14.9 deg. The comparator's larger pair costs
+about 5 deg through the buffer's load (pair back at W 24 L 10: 43.5 deg). Fix (823263f): the tail
+at 7 uA, which gives 49.1 deg at ff_hot, 53.1 at tt and 55.6 at ss_cold on the extracted core. The
+op-amp's VDDA current is twice the folding sinks less the trim DAC whatever the tail, so power did
+not move (251.27 uW at tt before and after). The cost: crossover 2.9 to 3.1 MHz, the time constant
+at 3 % 46 to 51 ns against the stretch row's 40 ns, a trim step of up to 0.34 mV, and the stretch
+margins at 10, 3 and 1 % of the charging current at ff_hot of 44.6, 40.6 and 31.9 deg. These stretch
+rows stay open.
+
+**F84. The supply bench measured nothing.** Its `.save` and `.meas` read i(ibias) and
+i(ibias_extra), and ngspice makes no such vector for a current source, so every run ended with "no
+such vector" and the power rows had no value. Fix (192d643): the sources' own currents,
+@ibias[current] and @ibias_extra[current]. IBIAS is fed from VDDA, so power_uw never needed them.
+
+**F85. The clamp bias is no copy of anything.** MCB (W 0.42 L 20) hangs on the gate of MB0 (L 2)
+and its comment called it a twin of MKB at about 20 nA. The operating-point bench of 823263f gives
+19.5 nA at tt, 24.1 at ff_hot and 3.3 nA at ss_cold, while MKB gives 26 to 31 nA. The comment now
+gives the measured range. Open: the clamp level of n56 with 3 nA at ss_cold, and the kick on H
+that the clamp prevents when M5 turns on, have not been measured again.
+
+**F86. The larger READY comparator pair costs the linearity row.** With the pair of 06bedb6
+(W 80 L 20, 1600 um2 a side) the largest held minus peak over the eight amplitudes is +1.161 mV at
+tt (1.0 V pulse, held 1.1 mV high; INL 0.112 mV), against +-1.0 mV (`signoff sim signoff/pdh.toml
+sequence linearity --corner tt -j 2` on 6862d94, extracted core); run I read +0.50 mV. At ss_cold
+and ff_hot it is +0.971 and +1.29 mV (same bench, 3f8d50c). The error
+grows with the amplitude, and in trial runs at tt (schematic netlist of pdh_comp edited, not
+committed) it grows with the pair's area: 0.807 mV at W 24 L 10, 0.974 mV at W 40 L 20 and 1.161
+mV at W 80 L 20. Tying both pair wells to vdda made it 1.248 mV. The pair sets the threshold's
+sigma, so it cannot shrink: at W 40 L 20 sigma is 1.10 mV at ff_hot (30 seeds) against the row's
+0.9 mV. The standing sink at 6 uA with five-unit folding sinks gave 1.148 mV, and the 10 uA tail of
+1d2a554 gave 1.19 mV, so neither is the lever. A diagnostic run at tt (the linearity deck with H saved and read
+at 0.3 us after the peak, at READY and at the read; deck not committed) shows where the 1.0 V
+pulse's error arises. With the large pair H rises 0.5 mV between 0.3 us after the peak and READY
+(0.4 mV with the small pair), and VOUT at READY stands 3.2 mV below H against 2.2 mV with the
+small pair, while the buffer's static offset at the read is 1.6 to 1.7 mV. So as VIN falls after
+the peak the comparator drags VOUT down, through the gate capacitance of its (-) device whose
+source and well follow the falling tail node, and the loop, which still tracks until READY,
+charges H to make up for it. A fix has to keep the pair's tail from loading VOUT (a bootstrapped
+well and tail, or a comparator input that is not VOUT), or lower VOUT's impedance. The cause of
+the 0.3 mV that remains with the small pair against run I has not been found. Open: max_error misses at tt; the other
+way to E4 that the review names, an auto-zeroed threshold in CAL, would let the pair shrink.
+
+## Redrawn schematics
+
+**F120. Removing bias units shorted the unit gates to vssa.** The op-amp's and the buffer's
+outputs of pdh_bias went from five units to two, and the drawing was closed up by moving every
+later group left. The first edit ended the gate line of node a on the source wire of the last
+kept unit, and xschem joins a wire whose end lies on another wire, so a and vssa became one net
+(every unit of pdh_bias then had its gate on vssa). netgen against the source branch's netlist
+gives 13 nets instead of 14 and no match. Fix: the cut is made in the empty column after the last
+kept unit, each bus ends on its last device, and the cell matches the source branch's netlist.
+
+**F121. The op-amp's bias text kept 5 uA after pdh_bias went to 2 uA.** The resize of 25b4da2
+(branch analog) set pdh_bias's op-amp output to two units and MB0 to W 4 nf 2, but left the text
+beside MB0 at 5 uA. The drawing here gives 2 uA, which is one 1 uA unit per 2 um finger as before.
+The current figures beside the folding sinks (14.6 uA) and the standing sink (4 uA) were not
+restated there either; they are kept and have not been checked.
+
 **F100. The synchroniser that keeps the dead time.** The mend of F82. RST_N is released by one
 register (asynchronous assertion, release at CLK's rise) and HOLD_RST is taken by one register,
 hold_q, which alone feeds the sequencer. The extra clock of F82 is avoided in three places. The
