@@ -15,6 +15,22 @@
 * at tpulse.
 .param tclk=1u trstn=20u tcal_end={trstn + 38*tclk} tpulse={tcal_end + 5u} amp=0.5 tp=2u
 .param tpeak={tpulse + tp} tread={tpeak + 1.5u} thold={tpeak + 7u} tstop={thold + 6u}
+.param tsample={thold - 0.2u}
+
+* ADC'S SAMPLING INPUT
+* The ADC's 2 pF sits on VOUT only while it acquires: from 1 us after READY for 0.5 us, through
+* 500 Ohm, preset to VBL (from the ADC's own reference, the bench's 0.3 V) until then. It keeps
+* its sample after the acquisition, and the held value is read there. since_ready counts the time
+* since READY rose at 1 V a microsecond; the switches are conductances with 2 ns edges.
+.param tacq=1u tacq_len=0.5u radc=500
+bsince 0 since_ready i = 1u*(v(ready) > vdd_dig/2 ? 1 : 0)
+csince since_ready 0 1p
+rsince since_ready 0 1e15
+bacq acq 0 v = min(max((v(since_ready) - tacq*1e6)/2m, 0), 1)*min(max((tacq*1e6 + tacq_len*1e6 - v(since_ready))/2m, 0), 1)
+bpre pre 0 v = min(max((tacq*1e6 - v(since_ready))/2m, 0), 1)
+bsample vout adc i = v(acq)*(v(vout) - v(adc))/radc
+bpreset adc vbl_src i = v(pre)*(v(adc) - v(vbl_src))/radc
+csample adc 0 2p
 
 * the input pulse, before the shaper's 1 kOhm; HOLD_RST 7 us after the peak, for 5 us
 bsrc vin_src 0 v = 0.3 + (time > tpulse ? amp*pow((time-tpulse)/tp, 4)*exp(4*(1-(time-tpulse)/tp)) : 0)
@@ -23,11 +39,12 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+5u} {vdd_dig} {th
 .tran 10n {tstop} 0 50n
 .save v(vin) v(vout) v(ready) v(cal_done) v(cal_err) v(xdut.h) v(xdut.xana.xcore.xop_x) v(vbl)
 + v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.cal) v(xdut.rst) v(xdut.wk)
-+ v(xdut.frz) i(vdda) i(ibias) v(vin_src) @m.xdut.xana.xrst.xmwk.msky130_fd_pr__nfet_g5v0d10v5[id]
++ v(xdut.frz) i(vdda) i(ibias) v(vin_src) v(adc) v(acq) @m.xdut.xana.xrst.xmwk.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 * the input peak, before READY: the input switch kicks the 1 kOhm source when it freezes the input
 .meas tran vin_peak max v(vin) from={tpulse} to={tpeak + 0.1u}
-.meas tran held find v(vout) at={tread}
+* the ADC's sample, kept on its capacitor since the end of the acquisition
+.meas tran held find v(adc) at={tsample}
 .meas tran ready_base max v(ready) from={tcal_end} to={tpeak}
 .meas tran ready_read find v(ready) at={tread}
 .meas tran done_end find v(cal_done) at={tpulse}
@@ -66,6 +83,8 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+5u} {vdd_dig} {th
 .csparam logic_level={vdd_dig/2}
 
 .control
+* The fixture's static 2 pF on VOUT is removed: this bench switches the ADC's capacitor itself.
+alter cadc capacitance = 0
 run
 wrdata capture.dat v(vin) v(vout) v(ready) v(xdut.h)
 
@@ -109,6 +128,25 @@ if abs(kick_low) gt abs(kick_high)
 let vin_kick_mv = kick_low*1000
 end
 print vin_kick_mv
+end
+
+* ADC ACQUISITION: VOUT's settling to within 0.5 mV of its value at the end of the acquisition
+let ready_at = 0
+meas tran ready_at when v(ready)=$&logic_level rise=1
+if ready_at gt 0
+let acq_start = ready_at + 1u
+let acq_end = acq_start + 0.5u
+let acq_before = acq_start - 10n
+meas tran vout_before find v(vout) at=$&acq_before
+meas tran vout_final find v(vout) at=$&acq_end
+meas tran vout_lowest min v(vout) from=$&acq_start to=$&acq_end
+let vout_error = abs(v(vout) - vout_final)
+let settled_at = acq_start
+meas tran settled_at when vout_error=0.5m cross=last from=$&acq_start to=$&acq_end
+let adc_settle_ns = (settled_at - acq_start)*1e9
+let adc_dip_mv = (vout_lowest - vout_before)*1000
+let adc_final_shift_mv = (vout_final - vout_before)*1000
+print adc_settle_ns adc_dip_mv adc_final_shift_mv
 end
 * quit here: otherwise batch mode evaluates the measures a second time and the param ones fail
 quit
