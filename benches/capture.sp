@@ -130,7 +130,10 @@ end
 print vin_kick_mv
 end
 
-* ADC ACQUISITION: VOUT's settling to within 0.5 mV of its value at the end of the acquisition
+* ADC ACQUISITION
+* VOUT's settling against its own value just before the ADC's capacitor connects, which is what
+* the ADC must sample: the time of the last excursion beyond 0.5 mV within the acquisition. An
+* acquisition that ends outside 0.5 mV reads as the whole acquisition time.
 let ready_at = 0
 meas tran ready_at when v(ready)=$&logic_level rise=1
 if ready_at gt 0
@@ -140,10 +143,16 @@ let acq_before = acq_start - 10n
 meas tran vout_before find v(vout) at=$&acq_before
 meas tran vout_final find v(vout) at=$&acq_end
 meas tran vout_lowest min v(vout) from=$&acq_start to=$&acq_end
-let vout_error = abs(v(vout) - vout_final)
+let vout_error = abs(v(vout) - vout_before)
+meas tran error_largest max vout_error from=$&acq_start to=$&acq_end
 let settled_at = acq_start
+if error_largest gt 0.5m
 meas tran settled_at when vout_error=0.5m cross=last from=$&acq_start to=$&acq_end
+end
 let adc_settle_ns = (settled_at - acq_start)*1e9
+if abs(vout_final - vout_before) gt 0.5m
+let adc_settle_ns = (acq_end - acq_start)*1e9
+end
 let adc_dip_mv = (vout_lowest - vout_before)*1000
 let adc_final_shift_mv = (vout_final - vout_before)*1000
 print adc_settle_ns adc_dip_mv adc_final_shift_mv
