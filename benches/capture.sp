@@ -21,9 +21,11 @@
 * The ADC's 2 pF sits on VOUT only while it acquires: from 1 us after READY for 0.5 us, through
 * 500 Ohm, preset to VBL (from the ADC's own reference, the bench's 0.3 V) until then. It keeps
 * its sample after the acquisition, and the held value is read there. since_ready counts the time
-* since READY rose at 1 V a microsecond; the switches are conductances with 2 ns edges.
+* since READY rose at 1 V a microsecond; the switches are conductances with 2 ns edges. READY can
+* glitch for a nanosecond while VDDD ramps, before RST_N, so the count and the READY times start
+* at CAL's end.
 .param tacq=1u tacq_len=0.5u radc=500
-bsince 0 since_ready i = 1u*(v(ready) > vdd_dig/2 ? 1 : 0)
+bsince 0 since_ready i = 1u*(v(ready) > vdd_dig/2 && time > tcal_end ? 1 : 0)
 csince since_ready 0 1p
 rsince since_ready 0 1e15
 bacq acq 0 v = min(max((v(since_ready) - tacq*1e6)/2m, 0), 1)*min(max((tacq*1e6 + tacq_len*1e6 - v(since_ready))/2m, 0), 1)
@@ -60,7 +62,7 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+5u} {vdd_dig} {th
 .meas tran b1 find v(trim1) at={tpulse}
 .meas tran b0 find v(trim0) at={tpulse}
 * Events that a broken circuit may never show (may_fail in signoff/pdh.toml)
-.meas tran t_ready when v(ready)={vdd_dig/2} rise=1
+.meas tran t_ready when v(ready)={vdd_dig/2} rise=1 from={tcal_end}
 .meas tran h_calx find v(xdut.h) when v(xdut.cal)={vdd_dig/2} fall=1
 .meas tran vbl_calx find v(vbl) when v(xdut.cal)={vdd_dig/2} fall=1
 .meas tran x_track find v(xdut.xana.xcore.xop_x) when v(xdut.frz)={vdd_dig/2} fall=1
@@ -81,6 +83,7 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+5u} {vdd_dig} {th
 .meas tran power_uw param='-ivdda*vdd*1e6'
 
 .csparam logic_level={vdd_dig/2}
+.csparam cal_end={tcal_end}
 
 .control
 * The fixture's static 2 pF on VOUT is removed: this bench switches the ADC's capacitor itself.
@@ -117,7 +120,7 @@ print m5_track_na m5_track_charge_fc
 
 * KICK ON VIN WHEN THE INPUT FREEZES AT READY, against the source's own voltage
 let freeze = 0
-meas tran freeze when v(ready)=$&logic_level rise=1
+meas tran freeze when v(ready)=$&logic_level rise=1 from=$&cal_end
 if freeze gt 0
 let freeze_end = freeze + 500n
 let vin_error = v(vin) - v(vin_src)
@@ -135,7 +138,7 @@ end
 * the ADC must sample: the time of the last excursion beyond 0.5 mV within the acquisition. An
 * acquisition that ends outside 0.5 mV reads as the whole acquisition time.
 let ready_at = 0
-meas tran ready_at when v(ready)=$&logic_level rise=1
+meas tran ready_at when v(ready)=$&logic_level rise=1 from=$&cal_end
 if ready_at gt 0
 let acq_start = ready_at + 1u
 let acq_end = acq_start + 0.5u
