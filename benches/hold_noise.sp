@@ -6,7 +6,8 @@
 * leaves on Ch as it opens. hold_noise_uv is the noise that the ADC samples afterwards: VOUT in
 * HOLD through the ADC's 500 Ohm switch onto its 2 pF, from 1 kHz to 1 GHz, past the buffer's
 * crossover and the switch's 160 MHz pole. It is taken at trim codes 62, 64 and 66, which put X
-* at either rail or in between in HOLD, and the worst code gives the figure.
+* at either rail or in between in HOLD, and at eleven points across X's linear range, and the
+* worst case gives the figure.
 .include core_fixture.spice
 .param vdd=3.3
 vdda vdda 0 {vdd}
@@ -44,7 +45,10 @@ isink_t h_t 0 9.2u
 * HOLD COPY
 * Mode levels as the logic sets them in HOLD: cal and frz high, so both op-amp inputs sit on VBL
 * and M5 is clamped; no reset leg. The ADC's switch is closed, its resistor noiseless, because the
-* kT/C that the ADC samples belongs to the ADC.
+* kT/C that the ADC samples belongs to the ADC. vresidual, between SWF and the op-amp's (-) input,
+* stands for a die's residual offset after trim: a few tens of uV move X through its linear range
+* in HOLD, where the op-amp's noise reaches H through Cc at full gain, and no trim code lands
+* there on the typical die.
 ibias_h vdda ibias_h 5u
 vbl_h vbl_src_h 0 0.3
 rbl_h vbl_src_h vbl_h 50
@@ -69,9 +73,10 @@ vth1 th1 0 0
 vtbh1 tbh1 0 {vdd}
 vth0 th0 0 0
 vtbh0 tbh0 0 {vdd}
-xhold vdda 0 vin_h vbl_h vout_h fb_h fb_h h_h ibias_h th6 th5 th4 th3 th2 th1 th0
+xhold vdda 0 vin_h vbl_h vout_h fb_h inn_h h_h ibias_h th6 th5 th4 th3 th2 th1 th0
 + tbh6 tbh5 tbh4 tbh3 tbh2 tbh1 tbh0 0 vdda cal_h calb_h 0 frz_h frzb_h rst_h 0 sense_h ready_h
 + pdh_analog
+vresidual inn_h fb_h 0
 radc vout_h adc_h 500 noisy=0
 cadc adc_h 0 2p
 
@@ -102,6 +107,7 @@ set tracking = $&tracking_uv
 
 * HOLD, CODES 62, 64 AND 66
 set hold_worst = 0
+set worst_case = 0
 foreach code 62 64 66
   let bits = $code
   foreach k 0 1 2 3 4 5 6
@@ -128,13 +134,54 @@ foreach code 62 64 66
   print x_hold_v h_hold_v vout_hold_v hold_case_uv
   if hold_case_uv > $hold_worst
     set hold_worst = $&hold_case_uv
-    set worst_code = $code
+    set worst_case = $code
+  end
+end
+
+* HOLD, X ACROSS ITS LINEAR RANGE
+* Code 64 and a residual offset swept from where X is a tenth of its span above its low end to a
+* tenth below its high end, at eleven points. The case number of such a point is 100 plus its
+* index. Vectors do not outlive their plot, so the sweep's bounds travel as variables.
+alter vth6 dc = $vsupply
+alter vtbh6 dc = 0
+foreach k 0 1 2 3 4 5
+  alter vth$k dc = 0
+  alter vtbh$k dc = $vsupply
+end
+dc vresidual -0.3m 0.3m 1u
+let x_sweep = v(xhold.xcore.xop_x)
+let x_first = x_sweep[0]
+let x_last = x_sweep[length(x_sweep) - 1]
+let x_from = x_first + 0.1*(x_last - x_first)
+let x_to = x_last - 0.1*(x_last - x_first)
+meas dc residual_from when v(xhold.xcore.xop_x)=$&x_from cross=1
+meas dc residual_to when v(xhold.xcore.xop_x)=$&x_to cross=1
+let residual_step = (residual_to - residual_from)/10
+set sweep_start = $&residual_from
+set sweep_step = $&residual_step
+foreach k 0 1 2 3 4 5 6 7 8 9 10
+  let residual = $sweep_start + $k*$sweep_step
+  alter vresidual dc = $&residual
+  let residual_uv = residual*1e6
+  set residual_text = $&residual_uv
+  op
+  let x_level = v(xhold.xcore.xop_x)
+  set x_hold = $&x_level
+  noise v(adc_h) vin_h dec 20 1k 1g 1
+  echo "hold noise case: residual offset $residual_text uV in plot $curplot"
+  let x_hold_v = $x_hold
+  let hold_case_uv = onoise_total*1e6
+  print x_hold_v hold_case_uv
+  if hold_case_uv > $hold_worst
+    set hold_worst = $&hold_case_uv
+    let case_number = 100 + $k
+    set worst_case = $&case_number
   end
 end
 
 let hold_noise_uv = $hold_worst
-let hold_worst_code = $worst_code
+let hold_worst_case = $worst_case
 let total_noise_uv = sqrt($tracking^2 + hold_noise_uv^2)
-print hold_noise_uv hold_worst_code total_noise_uv
+print hold_noise_uv hold_worst_case total_noise_uv
 .endc
 .end
