@@ -522,3 +522,13 @@ kept unit, each bus ends on its last device, and the cell matches the source bra
 beside MB0 at 5 uA. The drawing here gives 2 uA, which is one 1 uA unit per 2 um finger as before.
 The current figures beside the folding sinks (14.6 uA) and the standing sink (4 uA) were not
 restated there either; they are kept and have not been checked.
+
+## The ADC's switched input and the held value's noise
+
+**F130. READY's power-up glitch was taken for the peak in the capture bench.** At ff_hot READY
+rises for about 1 ns at 0.55 us, while VDDD ramps and before RST_N is released. The capture bench
+found READY's first rise there, so the ADC's acquisition window it measured lay 64 us before the
+real one, VOUT was not within 0.5 mV of its value, and the settling measure found nothing. The
+counter that times the ADC's switch also ran during the glitch (about 1 ns of 1 us, so the real
+acquisition moved by 1 ns). Fix: READY's rise, the input's freeze and the counter are taken from
+CAL's end only. The held value and the other rows did not depend on it.
