@@ -10,8 +10,9 @@ T {Loop gain = gm(M2) x Zout: M2 carries 4/5 of the tail, and the 1/5 of M1 come
 Pair bulk on vdda: the body effect lifts the tail, so M1 stays saturated at in = 0.3 V.} -300 -560 0 0 0.2 0.2 {}
 T {MB0: ib diode, 2 uA from pdh_bias; L = 4,
 so the tail copy holds over its 0.45 to 2 V drop} -260 -370 0 0 0.18 0.18 {}
-T {MB1: tail 14.5 uA (W x7.75 of MB0), 16.5 uA in all at tt;
-rising slew about 3.8 V/us on 3.8 pF} 340 -390 0 0 0.18 0.18 {}
+T {MB1: tail 22 uA (W x12 of MB0), 24.3 uA in all at tt; returns the 2 pC
+that the ADC's 2 pF takes at full scale in about 90 ns, and its crossover
+(23 MHz) keeps the main loop's margin, which the follower's lag sets} 340 -390 0 0 0.18 0.18 {}
 T {M1: (+) input, one unit, 2.9 uA, weak inversion (W/L = 110);
 W*L = 110 um2 sets most of the offset (1.1 mV sigma);
 W no larger, its drain loads dm} -300 -30 0 0 0.18 0.18 {}
@@ -25,9 +26,9 @@ sink the current of M2 at out} 1720 60 0 0 0.18 0.18 {}
 T {R3: 35 um (about 36 kOhm), 0.10 V; halves the offset
 weight of the mirror, leaves M4 0.2 V at out = 0.3 V} -300 260 0 0 0.18 0.18 {}
 T {R4a to R4d: 4 units of R3, so R4 = R3/4} 1720 260 0 0 0.18 0.18 {}
-T {Cl: 1.5 pF on out; with the inputs' own 0.3 pF alone the margin was 47 deg
-(crossover near 40 MHz, against the mirror pole). 1.8 pF keeps it above 63 deg,
-and with the ADC's 2 pF as well the loop still settles its charge in about 120 ns} 2140 140 0 0 0.18 0.18 {}
+T {Cl: 1.5 pF on out; 61.5 deg with the inputs' own 0.3 pF, 73 deg and more
+with the ADC's 2 pF as well. A larger Cl makes the ADC's dip shallower but
+slows the follower inside the main loop (5 pF: 34 deg at ff_hot)} 2140 140 0 0 0.18 0.18 {}
 N -300 -420 380 -420 {}
 N -300 380 2100 380 {}
 N 20 -330 20 -420 {}
@@ -110,7 +111,7 @@ N 2100 0 2100 170 {}
 N 2100 230 2100 380 {}
 N -300 440 -240 440 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -300 0 1 {name=MB0 W=4 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=MB1 W=31 L=4 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=MB1 W=48 L=4 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -80 0 0 {name=M1 W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -80 0 0 {name=M2a W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -80 0 0 {name=M2b W=110 L=1 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
