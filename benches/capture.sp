@@ -35,7 +35,7 @@ bpreset adc vbl_src i = v(pre)*(v(adc) - v(vbl_src))/radc
 csample adc 0 2p
 
 * the input pulse, before the shaper's 1 kOhm; HOLD_RST 7 us after the peak, for 5 us
-bsrc vin_src 0 v = 0.3 + (time > tpulse ? amp*pow((time-tpulse)/tp, 4)*exp(4*(1-(time-tpulse)/tp)) : 0)
+bsrc vin_src 0 v = 0.3 + (time > tpulse ? {amp}*pow((time-tpulse)/tp, 4)*exp(4*(1-(time-tpulse)/tp)) : 0)
 vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+5u} {vdd_dig} {thold+5u+2n} 0)
 
 .tran 10n {tstop} 0 50n
