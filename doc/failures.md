@@ -532,3 +532,30 @@ real one, VOUT was not within 0.5 mV of its value, and the settling measure foun
 counter that times the ADC's switch also ran during the glitch (about 1 ns of 1 us, so the real
 acquisition moved by 1 ns). Fix: READY's rise, the input's freeze and the counter are taken from
 CAL's end only. The held value and the other rows did not depend on it.
+
+**F131. A full-scale value took 313 ns to settle after the ADC's capacitor connected.** With the
+buffer's tail at 15.5 uA (MB1 W 31, Cl 1.5 pF) the 0.5 V capture met its 300 ns (200 to 231 ns),
+but a copy of the capture deck at a 1.0 V pulse read 313 ns at tt (commit 789a461, extracted core,
+copy not kept). VOUT slews back in about 130 ns, the time the tail needs to return the ADC's
+2 pC, and then overshoots by about 3 mV and comes back within 0.5 mV only 180 ns later. The
+overshoot is the comparator's: its VOUT-side input device has its bulk on the pair's tail, so the
+0.5 V dip pulls that tail down through the gate-to-bulk capacitance, and the tail, fed by the
+comparator's own small bias, takes about 100 ns to climb back and pulls VOUT up as it does. A bench
+of the buffer with pdh_bias and pdh_comp (scratch, not kept) read 308 ns at tt and 390 ns at
+ff_hot, and 194 ns at tt with the comparator replaced by its 0.2 pF; the comparator's VIN from 0.3
+to 0.82 V made no difference, and feeding the comparator or the buffer from an ideal bias none.
+Fix: MB1 W 48 (tail 22 uA), so the dip is returned in about 90 ns and the faster follower absorbs
+more of the comparator's charge: 267.6 ns at tt and 280.1 ns at ff_hot at the 1.0 V pulse (row
+adc_settle_full_scale). It costs 7.9 uA, so the capture's power at tt rose from 262.8 to 288.7 uW.
+A comparator whose VOUT-side device does not carry its floating tail on its bulk would let the
+buffer's current come back down.
+
+**F132. A larger load capacitor on the buffer cost the main loop its margin.** Cl of 5 pF (a
+50 x 50 um MIM) made the ADC's dip a third of VOUT's height instead of a half and settled a
+full-scale value in 239 to 244 ns at every corner in the scratch bench of F131, but the follower's
+crossover fell to 6.7 MHz, and the main loop, which closes through the buffer in TRACK, read 34.3
+deg at ff_hot against 45 (loop bench). Even the buffer as it was, with Cl 1.5 pF and a 15.5 uA
+tail, left the main loop 44.8 deg at ff_hot on commit 789a461 (run I had 50.9 deg with the buffer
+before the resize of 25b4da2). Fix: Cl kept at 1.5 pF and the tail raised to 22 uA (F131), which
+brings the follower's crossover to 23 MHz and the main loop to 52.2 deg at ff_hot. The buffer's
+own margin falls to 61.4 to 61.5 deg, close to its 60 deg.
