@@ -555,7 +555,7 @@ buffer's current come back down.
 full-scale value in 239 to 244 ns at every corner in the scratch bench of F131, but the follower's
 crossover fell to 6.7 MHz, and the main loop, which closes through the buffer in TRACK, read 34.3
 deg at ff_hot against 45 (loop bench). Even the buffer as it was, with Cl 1.5 pF and a 15.5 uA
-tail, left the main loop 44.8 deg at ff_hot on commit 789a461 (run I had 50.9 deg with the buffer
-before the resize of 25b4da2). Fix: Cl kept at 1.5 pF and the tail raised to 22 uA (F131), which
+tail, left the main loop 44.8 deg at ff_hot on commit 789a461 (run I had 50.9 deg, before the
+op-amp's and the buffer's resize of 25b4da2). Fix: Cl kept at 1.5 pF and the tail raised to 22 uA (F131), which
 brings the follower's crossover to 23 MHz and the main loop to 52.2 deg at ff_hot. The buffer's
 own margin falls to 61.4 to 61.5 deg, close to its 60 deg.
