@@ -59,6 +59,7 @@ reset taper and a dead clock.
 | pulses held | a pulse whose peak comes after TRACK entry; a TRACK that begins 1 us into a 0.5 V rise still holds its peak |
 | READY delay | about 0.44 us after a 0.5 V peak, up to 1.9 us after a 15 mV peak (linearity bench, extracted, run I) |
 | VOUT settling | read VOUT at least 1 us after READY; the freeze of the input kicks VOUT by a few mV for about 0.2 us |
+| ADC acquisition | the ADC's 2 pF sampling capacitor, behind its 500 Ohm switch, is preset to VBL and connects from 1 us after READY; VOUT dips by about half its height above VBL (0.23 V at a 0.5 V peak, 0.46 to 0.48 V at 1.0 V) and is back within 0.5 mV of its value within 300 ns, so an acquisition of 0.5 us samples the held value (benches run it for 0.5 us) |
 | baseline after CAL or HOLD_RST | VOUT can stand up to 1.1 mV above its pedestal when TRACK begins and falls back at 25 to 35 uV/us; 60 us after CAL_DONE or HOLD_RST's fall it lies within the pedestal's cycle of about 0.1 mV |
 | rerunning CAL | pulse RST_N after a temperature change of more than 20 C (the trimmed pedestal moves by about 13 uV/C at worst) |
 
@@ -67,7 +68,10 @@ reset taper and a dead clock.
 Limits are the specification's. Corners: tt (typical, 3.3 V, 27 C), ss_cold (slow, 3.0 V, -20 C,
 resistors and capacitors high), ff_hot (fast, 3.6 V, 70 C, low). Pedestal rows take 10 mismatch
 samples a corner. "Run I" is `.ci/run` (`make test`) on a clean clone of commit 9394c77
-(extracted); the model sweeps name their own commands.
+(extracted); the model sweeps name their own commands. "Run J" is single benches on the circuit of
+commit b5dbcd7, whose buffer tail went from 15.5 to 22 uA (doc/runs.md, section "Run J"). The rows
+of run J's other benches have not been rerun on that circuit, and run I's figures above them are
+of the earlier circuit.
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -81,9 +85,15 @@ samples a corner. "Run I" is `.ci/run` (`make test`) on a clean clone of commit 
 | CAL_ERR rate, 1000 dice | | 0 | 0 | 0 | model, `make model-calibration` |
 | droop at 70 C over 10 us | +-10 uV/us (stretch 2) | +0.53 uV/us | -0.12 uV/us | +0.17 uV/us | extracted, run I |
 | noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 38 uV | 35 uV | 40 uV | extracted, run I |
+| noise, tracking part: the loop's noise, 1 kHz to 1 MHz, and Ch's kT/C (.noise estimate) | | 37.2 uV | HN_SS_T | HN_FF_T | extracted, run J |
+| noise of the held value: tracking part and VOUT in HOLD into the ADC, 1 kHz to 1 GHz, root sum of squares (.noise estimate) | 200 uV (stretch 150) | 76.7 uV | HN_SS | HN_FF | extracted, run J |
 | loop phase margin at 9.2 uA | 45 deg | 57.2 deg | 59.1 deg | 50.9 deg | extracted, run I |
-| buffer phase margin | 60 deg | 68.8 deg | 67.5 deg | 70.2 deg | run I (buffer schematic) |
+| loop phase margin at 9.2 uA, buffer tail at 22 uA | 45 deg | 57.5 deg | LOOP_SS | 52.2 deg | extracted, run J |
+| buffer phase margin, the worse of the ADC's capacitor connected and not | 60 deg | 61.5 deg | 61.4 deg | 61.5 deg | buffer schematic, run J |
+| ADC settling to 0.5 mV, 0.5 V pulse | 300 ns | 170 ns | 152 ns | 182 ns | extracted, run J |
+| ADC settling to 0.5 mV, 1.0 V pulse | 300 ns | 268 ns | 251 ns | 280 ns | extracted, run J |
 | power at tt, analog | 300 uW | 293 uW | | | extracted, run I |
+| power at tt, analog, buffer tail at 22 uA | 300 uW | 288.7 uW | | | extracted, run J |
 | model held - transistor held, 0.5 V | +-1.0 mV | -0.044 mV | -0.053 mV | -0.020 mV | model bench, run I |
 | logic testbench failures, 8 cases | 0 | 0 | | | logic, run I |
 | unknown outputs after reset | 0 | 0 | | | logic, same |
@@ -111,6 +121,9 @@ runs in a cycle of about 0.1 mV at the baseline (design failures F40 and F80). T
   against it.
 - IBIAS sets every current; 5 uA within a few percent keeps the figures above.
 - HOLD_RST is the ADC controller's: raise it after the ADC has read, and hold it for 5 us or more.
+- The ADC's sampling capacitor (2 pF through 500 Ohm in our benches) may be preset to VBL and
+  connected 1 us or more after READY; give it 300 ns or more before it opens. A larger capacitor,
+  or one preset further from the held value, dips VOUT further and needs longer.
 - Keep CLK running from HOLD_RST's rise until one clock into TRACK, as the reset taper counts it.
 - HOLD_RST and RST_N are synchronous inputs: change them on CLK's falling edge. An edge within
   a fraction of a nanosecond before CLK's rising edge can leave the sequencer with no state

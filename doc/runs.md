@@ -229,3 +229,35 @@ far less charge than ngspice's default chgtol of 10 fC, and the truncation-error
 at them. A step is then accepted in which a latch changes state on its own, or in which a register's
 new output reaches another register's D within the step that clocks it. A chgtol of 0.1 fC with a
 tighter trtol or reltol makes the steps at the clock edges short enough, at twice the run time.
+
+## Run J: the ADC's switched input, the held value's noise and the buffer at 22 uA
+
+Single benches, each `signoff sim signoff/pdh.toml BENCH --corner CORNER -j 1`, on the circuit of
+commit b5dbcd7 (buffer tail 22 uA) with the benches of commit 7984405: the drawn core from its
+extraction, the other analog cells from their schematics. The capture at a 1.0 V pulse is the row
+adc_settle_full_scale (`--at amp=1.0`). The capture at tt and 0.5 V ran the capture deck of
+b5dbcd7, which differs only in taking the pulse height as a written parameter.
+
+| bench, figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| capture, 0.5 V: held - peak | +0.147 mV | +0.088 mV | +0.191 mV |
+| capture, 0.5 V: ADC settling to 0.5 mV; VOUT's dip | 170.0 ns; -228 mV | 152.1 ns; -197 mV | 181.8 ns; -241 mV |
+| capture, 1.0 V: ADC settling; dip; held - peak | 267.6 ns; -460 mV; +0.370 mV | 250.8 ns; -433 mV; +0.219 mV | 280.1 ns; -482 mV; +0.465 mV |
+| capture, 0.5 V: power | 288.7 uW | 263.8 uW | 317.2 uW |
+| buffer: margin with the inputs' 0.3 pF; with the ADC's 2 pF as well | 61.5; 74.2 deg | 61.4; 73.4 deg | 61.5; 75.1 deg |
+| hold_noise: tracking part; VOUT in HOLD, worst case; total | 37.2; 67.1; 76.7 uV | HN_SS_ROW | HN_FF_ROW |
+| loop: margin at 9.2 uA | 57.5 deg | LOOP_SS deg | 52.2 deg |
+
+Every function, function_ready, hand-over and buffer row was met in these runs; the power row
+(tt) was met at 288.7 uW. The worst HOLD case was trim code 66 (X near its high end) at every
+corner.
+
+Before the buffer change, on the circuit of commit 789a461 (tail 15.5 uA) with the same benches,
+the 0.5 V capture read 217.4, 200.2 and 231.0 ns of ADC settling, the buffer 65.1, 64.7 and 65.2
+deg, and hold_noise 78.1, 68.8 and 86.7 uV, at tt, ss_cold and ff_hot; the main loop read 44.8 deg
+at ff_hot (design failures, F131 and F132).
+
+The HOLD sweep takes eleven points across X's linear range. A finer sweep at ff_hot on 789a461's
+circuit, in steps down to 0.5 uV of the residual offset (scratch deck, not kept), found a narrow
+peak of VOUT's HOLD noise of 80.2 uV at X = 2.17 V, between the bench's points, against 75 uV on
+either side; with the tracking part that would read 89 uV.

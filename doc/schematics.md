@@ -70,3 +70,7 @@ and device counts), and the other seven still do.
 The current figures in the op-amp's size text (the folding sinks' 14.6 uA, the standing sink's
 4 uA) are those of the source branch, which did not restate them after the resize; they have not
 been checked here.
+
+pdh_buffer was changed after the carry: MB1 went from W 31 to W 48 (tail 15.5 to 22 uA) in commit
+b5dbcd7, for the ADC's switched capacitor and the main loop's margin (design failures, F131 and
+F132). It no longer matches 25b4da2 in MB1's width; its size text was rewritten with it.
