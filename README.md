@@ -54,8 +54,13 @@ The real-number model (model/pdh_rnm.sv) and its bench are described in doc/mode
 | droop at 70 C, 10 us | +-10 uV/us (stretch 2) | +0.53 / -0.12 / +0.17 uV/us | met, stretch met |
 | noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 38.3 / 35.4 / 39.7 uV | met |
 | phase_margin at 9.2 uA | 45 deg | 57.2 / 59.1 / 50.9 deg | met |
+| phase_margin at 9.2 uA (run J, buffer tail 22 uA) | 45 deg | 57.5 / 59.6 / 52.2 deg | met |
 | power at tt | 300 uW | 293 uW | met |
+| power at tt (run J, buffer tail 22 uA) | 300 uW | 288.7 uW | met |
 | buffer_phase_margin | 60 deg | 68.8 / 67.5 / 70.2 deg | met |
+| buffer_phase_margin, the worse of the ADC's capacitor connected and not (run J, buffer tail 22 uA) | 60 deg | 61.5 / 61.4 / 61.5 deg | met |
+| adc_settle, adc_settle_full_scale (project, run J): VOUT within 0.5 mV after the ADC's 2 pF preset to VBL connects, 0.5 V and 1.0 V pulses | 300 ns | 170 / 152 / 182 ns; 268 / 251 / 280 ns | met |
+| held_noise_total (project, run J): tracking part and VOUT in HOLD into the ADC | 200 uV (stretch 150) | 76.7 / 67.5 / 85.2 uV | met, stretch met |
 | loop margin at 10 %, RESET (project, stretch) | 45 deg | 52.4 / 56.2 / 45.6; 56.5 / 60.6 / 45.9 deg | met |
 | loop margin at 3 %, 1 % (project, stretch) | 45 deg | 48.6 / 52.9 / 41.0; 40.0 / 45.3 / 30.9 deg | missed (stretch) |
 | loop tau at 3 % (project, stretch) | 40 ns | 39.9 / 41.4 / 35.7 ns | missed at ss_cold (stretch) |
@@ -76,6 +81,10 @@ The real-number model (model/pdh_rnm.sv) and its bench are described in doc/mode
 | flow_routed: routing, DRC and antenna violations | 0 | 0 | met |
 
 The logic rows run once, with no corner (benches logic and flow).
+
+Run J is single benches on the circuit of commit b5dbcd7, whose buffer tail went from 15.5 to
+22 uA (doc/runs.md, section "Run J"). The rows without it are run I's, on the circuit before that
+change, and have not been rerun since.
 
 The input offset before trim has a sigma of 2.70, 2.89 and 2.33 mV at tt, ss_cold and ff_hot
 (sensitivity run on the schematic, doc/runs.md). 63 trim steps of 0.229, 0.214 and 0.209 mV (model

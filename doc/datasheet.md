@@ -69,9 +69,8 @@ Limits are the specification's. Corners: tt (typical, 3.3 V, 27 C), ss_cold (slo
 resistors and capacitors high), ff_hot (fast, 3.6 V, 70 C, low). Pedestal rows take 10 mismatch
 samples a corner. "Run I" is `.ci/run` (`make test`) on a clean clone of commit 9394c77
 (extracted); the model sweeps name their own commands. "Run J" is single benches on the circuit of
-commit b5dbcd7, whose buffer tail went from 15.5 to 22 uA (doc/runs.md, section "Run J"). The rows
-of run J's other benches have not been rerun on that circuit, and run I's figures above them are
-of the earlier circuit.
+commit b5dbcd7, whose buffer tail went from 15.5 to 22 uA (doc/runs.md, section "Run J"). The
+rows of run I have not been rerun on that circuit, and their figures are of the earlier one.
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -85,13 +84,13 @@ of the earlier circuit.
 | CAL_ERR rate, 1000 dice | | 0 | 0 | 0 | model, `make model-calibration` |
 | droop at 70 C over 10 us | +-10 uV/us (stretch 2) | +0.53 uV/us | -0.12 uV/us | +0.17 uV/us | extracted, run I |
 | noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 38 uV | 35 uV | 40 uV | extracted, run I |
-| noise, tracking part: the loop's noise, 1 kHz to 1 MHz, and Ch's kT/C (.noise estimate) | | 37.2 uV | HN_SS_T | HN_FF_T | extracted, run J |
-| noise of the held value: tracking part and VOUT in HOLD into the ADC, 1 kHz to 1 GHz, root sum of squares (.noise estimate) | 200 uV (stretch 150) | 76.7 uV | HN_SS | HN_FF | extracted, run J |
+| noise, tracking part: the loop's noise, 1 kHz to 1 MHz, and Ch's kT/C (.noise estimate) | | 37.2 uV | 34.2 uV | 38.7 uV | extracted, run J |
+| noise of the held value: tracking part and VOUT in HOLD into the ADC, 1 kHz to 1 GHz, root sum of squares (.noise estimate, project row) | 200 uV (stretch 150) | 76.7 uV | 67.5 uV | 85.2 uV | extracted, run J |
 | loop phase margin at 9.2 uA | 45 deg | 57.2 deg | 59.1 deg | 50.9 deg | extracted, run I |
-| loop phase margin at 9.2 uA, buffer tail at 22 uA | 45 deg | 57.5 deg | LOOP_SS | 52.2 deg | extracted, run J |
+| loop phase margin at 9.2 uA, buffer tail at 22 uA | 45 deg | 57.5 deg | 59.6 deg | 52.2 deg | extracted, run J |
 | buffer phase margin, the worse of the ADC's capacitor connected and not | 60 deg | 61.5 deg | 61.4 deg | 61.5 deg | buffer schematic, run J |
-| ADC settling to 0.5 mV, 0.5 V pulse | 300 ns | 170 ns | 152 ns | 182 ns | extracted, run J |
-| ADC settling to 0.5 mV, 1.0 V pulse | 300 ns | 268 ns | 251 ns | 280 ns | extracted, run J |
+| ADC settling to 0.5 mV, 0.5 V pulse (project row) | 300 ns | 170 ns | 152 ns | 182 ns | extracted, run J |
+| ADC settling to 0.5 mV, 1.0 V pulse (project row) | 300 ns | 268 ns | 251 ns | 280 ns | extracted, run J |
 | power at tt, analog | 300 uW | 293 uW | | | extracted, run I |
 | power at tt, analog, buffer tail at 22 uA | 300 uW | 288.7 uW | | | extracted, run J |
 | model held - transistor held, 0.5 V | +-1.0 mV | -0.044 mV | -0.053 mV | -0.020 mV | model bench, run I |

@@ -245,8 +245,8 @@ b5dbcd7, which differs only in taking the pulse height as a written parameter.
 | capture, 1.0 V: ADC settling; dip; held - peak | 267.6 ns; -460 mV; +0.370 mV | 250.8 ns; -433 mV; +0.219 mV | 280.1 ns; -482 mV; +0.465 mV |
 | capture, 0.5 V: power | 288.7 uW | 263.8 uW | 317.2 uW |
 | buffer: margin with the inputs' 0.3 pF; with the ADC's 2 pF as well | 61.5; 74.2 deg | 61.4; 73.4 deg | 61.5; 75.1 deg |
-| hold_noise: tracking part; VOUT in HOLD, worst case; total | 37.2; 67.1; 76.7 uV | HN_SS_ROW | HN_FF_ROW |
-| loop: margin at 9.2 uA | 57.5 deg | LOOP_SS deg | 52.2 deg |
+| hold_noise: tracking part; VOUT in HOLD, worst case; total | 37.2; 67.1; 76.7 uV | 34.2; 58.2; 67.5 uV | 38.7; 75.9; 85.2 uV |
+| loop: margin at 9.2 uA | 57.5 deg | 59.6 deg | 52.2 deg |
 
 Every function, function_ready, hand-over and buffer row was met in these runs; the power row
 (tt) was met at 288.7 uW. The worst HOLD case was trim code 66 (X near its high end) at every
