@@ -247,9 +247,14 @@ b5dbcd7, which differs only in taking the pulse height as a written parameter.
 | buffer: margin with the inputs' 0.3 pF; with the ADC's 2 pF as well | 61.5; 74.2 deg | 61.4; 73.4 deg | 61.5; 75.1 deg |
 | hold_noise: tracking part; VOUT in HOLD, worst case; total | 37.2; 67.1; 76.7 uV | 34.2; 58.2; 67.5 uV | 38.7; 75.9; 85.2 uV |
 | loop: margin at 9.2 uA | 57.5 deg | 59.6 deg | 52.2 deg |
+| loop, stretch rows: margin at 10 %, 3 %, 1 %, RESET; tau at 3 % | 52.3, 48.3, 39.6, 56.0 deg; 39.8 ns | 55.6, 52.1, 44.5, 59.4 deg; 41.3 ns | 46.4, 41.6, 31.3, 46.6 deg; 35.6 ns |
+| noise (the locked row's bench) | 37.2 uV | 34.2 uV | 38.7 uV |
 
-Every function, function_ready, hand-over and buffer row was met in these runs; the power row
-(tt) was met at 288.7 uW. The worst HOLD case was trim code 66 (X near its high end) at every
+Every function, function_ready, hand-over, buffer, noise and loop row was met in these runs, and
+the power row (tt) at 288.7 uW. Of the loop's stretch rows, the margin at 1 % missed at every
+corner (at ss_cold by 0.5 deg, where run I had 45.3), the margin at 3 % at ff_hot, and tau at 3 %
+at ss_cold, as in run I. The noise bench's figure equals hold_noise's tracking part, which repeats
+it. The worst HOLD case was trim code 66 (X near its high end) at every
 corner.
 
 Before the buffer change, on the circuit of commit 789a461 (tail 15.5 uA) with the same benches,
