@@ -99,9 +99,15 @@ rows of run I have not been rerun on that circuit, and their figures are of the 
 | routed setup and hold slack, CLK at 10 MHz, 5 % derate, ss_n40C_1v60 and ff_n40C_1v95 | 0 ns | +36.5 ns, +0.08 ns | | | logic, run I |
 | routing and DRC violations | 0 | 0 | | | logic, same |
 
+The held value's noise takes VOUT's noise in HOLD at trim codes 62, 64 and 66 and at eleven points
+across X's linear range, and the worst of them (code 66 at every corner); the ADC's own kT/C (45 uV
+on 2 pF) is not in it.
+
 Not met: the slope of VOUT at the pedestal read misses 10 uV/us in 23 of 30 samples (run I), because VOUT
 runs in a cycle of about 0.1 mV at the baseline (design failures F40 and F80). The loop's margins at
-3 % and 1 % of the charging current fall to 41.0 and 30.9 deg at ff_hot (stretch rows, 45 deg).
+3 % and 1 % of the charging current fall to 41.0 and 30.9 deg at ff_hot (stretch rows, 45 deg). In
+run J they are 41.6 and 31.3 deg at ff_hot, and the margin at 1 % also misses at tt (39.6 deg) and
+ss_cold (44.5 deg).
 
 ## Curves
 
