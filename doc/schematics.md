@@ -86,3 +86,7 @@ the drawings as merged (1d2a554), so that netgen shows the change and nothing el
 | pdh_opamp | 823263f | MT W 14 nf 7 (tail 7 uA, from W 20 nf 10) | unique match with one property error, MT's W (20 against 14); 67 / 67 instances, 37 / 37 nets |
 
 The other nine cells match 1d2a554 in the same run.
+
+pdh_buffer was changed after the carry: MB1 went from W 31 to W 48 (tail 15.5 to 22 uA) in commit
+b5dbcd7, for the ADC's switched capacitor and the main loop's margin (design failures, F131 and
+F132). It no longer matches 25b4da2 in MB1's width; its size text was rewritten with it.
