@@ -75,7 +75,9 @@ rows of run I have not been rerun on that circuit, and their figures are of the 
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | held - peak, 0.5 V pulse | +-1.0 mV | +0.23 mV | +0.16 mV | +0.27 mV | extracted, run I |
+| held - peak, 0.5 V pulse, read on the ADC's capacitor, buffer tail at 22 uA | +-1.0 mV | +0.15 mV | +0.09 mV | +0.19 mV | extracted, run J |
 | largest held - peak, 8 amplitudes 15 mV to 1.0 V | +-1.0 mV | +0.50 mV | +0.34 mV | +0.61 mV | extracted, run I |
+| largest held - peak, 8 amplitudes, buffer tail at 22 uA | +-1.0 mV | +0.54 mV | +0.42 mV | +0.64 mV | extracted, run J |
 | INL, endpoint fit, 8 amplitudes | 1.0 mV | 0.074 mV | 0.067 mV | 0.049 mV | extracted, run I |
 | INL, endpoint fit, 100 amplitudes | 1.0 mV | 0.034 mV | 0.042 mV | 0.026 mV | model, `make model-linearity` |
 | pedestal after CAL, read 60 us after CAL_DONE | +-1.5 mV (stretch 0.5) | -0.05..+0.12 mV | -0.08..+0.12 mV | -0.11..+0.08 mV | extracted, run I |

@@ -249,12 +249,17 @@ b5dbcd7, which differs only in taking the pulse height as a written parameter.
 | loop: margin at 9.2 uA | 57.5 deg | 59.6 deg | 52.2 deg |
 | loop, stretch rows: margin at 10 %, 3 %, 1 %, RESET; tau at 3 % | 52.3, 48.3, 39.6, 56.0 deg; 39.8 ns | 55.6, 52.1, 44.5, 59.4 deg; 41.3 ns | 46.4, 41.6, 31.3, 46.6 deg; 35.6 ns |
 | noise (the locked row's bench) | 37.2 uV | 34.2 uV | 38.7 uV |
+| linearity: INL (endpoint fit, 8 amplitudes); largest held - peak | 0.073; +0.543 mV | 0.062; +0.422 mV | 0.085; +0.638 mV |
+| sequence: second pulse, TRACK mid-rise, 50 mV after 1.0 V, 15 mV after HOLD_RST | +0.244, +0.250, -0.067, -0.136 mV | +0.190, +0.199, -0.032, -0.094 mV | +0.270, +0.333, -0.120, +0.041 mV |
+| sequence: the 1.7 us HOLD_RST released before the peak; READY in time | -411.9 mV; 0 | -415.4 mV; 0 | -398.5 mV; 0 |
 
 Every function, function_ready, hand-over, buffer, noise and loop row was met in these runs, and
 the power row (tt) at 288.7 uW. Of the loop's stretch rows, the margin at 1 % missed at every
 corner (at ss_cold by 0.5 deg, where run I had 45.3), the margin at 3 % at ff_hot, and tau at 3 %
 at ss_cold, as in run I. The noise bench's figure equals hold_noise's tracking part, which repeats
-it. The worst HOLD case was trim code 66 (X near its high end) at every
+it. The sequence bench's 1.7 us HOLD_RST case and its READY figure missed
+as in run I (pending there); its other cases and the linearity rows were met. The pedestal, droop,
+temperature and model benches were not rerun on this circuit. The worst HOLD case was trim code 66 (X near its high end) at every
 corner.
 
 Before the buffer change, on the circuit of commit 789a461 (tail 15.5 uA) with the same benches,
