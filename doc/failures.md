@@ -535,8 +535,8 @@ CAL's end only. The held value and the other rows did not depend on it.
 
 **F131. A full-scale value took 313 ns to settle after the ADC's capacitor connected.** With the
 buffer's tail at 15.5 uA (MB1 W 31, Cl 1.5 pF) the 0.5 V capture met its 300 ns (200 to 231 ns),
-but a copy of the capture deck at a 1.0 V pulse read 313 ns at tt (commit 789a461, extracted core,
-copy not kept). VOUT slews back in about 130 ns, the time the tail needs to return the ADC's
+but a copy of the capture deck at a 1.0 V pulse read 313 ns at tt (the circuit of commit 789a461,
+extracted core, copy not kept). VOUT slews back in about 130 ns, the time the tail needs to return the ADC's
 2 pC, and then overshoots by about 3 mV and comes back within 0.5 mV only 180 ns later. The
 overshoot is the comparator's: its VOUT-side input device has its bulk on the pair's tail, so the
 0.5 V dip pulls that tail down through the gate-to-bulk capacitance, and the tail, fed by the
