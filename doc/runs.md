@@ -252,14 +252,22 @@ b5dbcd7, which differs only in taking the pulse height as a written parameter.
 | linearity: INL (endpoint fit, 8 amplitudes); largest held - peak | 0.073; +0.543 mV | 0.062; +0.422 mV | 0.085; +0.638 mV |
 | sequence: second pulse, TRACK mid-rise, 50 mV after 1.0 V, 15 mV after HOLD_RST | +0.244, +0.250, -0.067, -0.136 mV | +0.190, +0.199, -0.032, -0.094 mV | +0.270, +0.333, -0.120, +0.041 mV |
 | sequence: the 1.7 us HOLD_RST released before the peak; READY in time | -411.9 mV; 0 | -415.4 mV; 0 | -398.5 mV; 0 |
+| pedestal, 2 mismatch samples (`--samples 2`): after CAL; untrimmed; settled slope | -0.010..+0.070 mV; -2.12..+0.04 mV; -30.2..-26.7 uV/us | -0.110..-0.048 mV; -2.32..-0.14 mV; -27.4..+30.9 uV/us | +0.095..+0.136 mV; -1.78..+0.48 mV; -28.7..+145.4 uV/us |
 
 Every function, function_ready, hand-over, buffer, noise and loop row was met in these runs, and
 the power row (tt) at 288.7 uW. Of the loop's stretch rows, the margin at 1 % missed at every
 corner (at ss_cold by 0.5 deg, where run I had 45.3), the margin at 3 % at ff_hot, and tau at 3 %
 at ss_cold, as in run I. The noise bench's figure equals hold_noise's tracking part, which repeats
 it. The sequence bench's 1.7 us HOLD_RST case and its READY figure missed
-as in run I (pending there); its other cases and the linearity rows were met. The pedestal, droop,
-temperature and model benches were not rerun on this circuit. The worst HOLD case was trim code 66 (X near its high end) at every
+as in run I (pending there); its other cases and the linearity rows were met. The pedestal bench ran two
+mismatch samples a corner, not the row's ten; its settled slope missed as in run I (F40, F80). The
+code-error row missed in ff_hot's sample 2: CAL chose code 55 (pedestal +0.095 mV) where code 56
+read -0.062 mV, on a slope of 140 uV/us. With MB1 set back to W 31 for one run (the buffer of
+789a461, scratch netlist), the same two samples missed it in sample 1 instead (code 66, +0.141 mV,
+against -0.074 mV at code 67), so the miss is not the buffer's tail: the pedestal's own cycle of
+about 0.1 mV (F40, F80) makes a tie of two codes a half step apart. Run I had no code error in its
+30 samples. The
+droop, temperature and model benches were not rerun on this circuit. The worst HOLD case was trim code 66 (X near its high end) at every
 corner.
 
 Before the buffer change, on the circuit of commit 789a461 (tail 15.5 uA) with the same benches,
