@@ -109,7 +109,9 @@ Not met: the slope of VOUT at the pedestal read misses 10 uV/us in 23 of 30 samp
 runs in a cycle of about 0.1 mV at the baseline (design failures F40 and F80). The loop's margins at
 3 % and 1 % of the charging current fall to 41.0 and 30.9 deg at ff_hot (stretch rows, 45 deg). In
 run J they are 41.6 and 31.3 deg at ff_hot, and the margin at 1 % also misses at tt (39.6 deg) and
-ss_cold (44.5 deg).
+ss_cold (44.5 deg). In run J's pedestal bench, at two samples a corner, CAL ended one code from
+the code with the smaller pedestal in one ff_hot sample (+0.095 against -0.062 mV), with the
+earlier buffer as well as this one.
 
 ## Curves
 
