@@ -83,7 +83,7 @@ The real-number model (model/pdh_rnm.sv) and its bench are described in doc/mode
 The logic rows run once, with no corner (benches logic and flow).
 
 Run J is single benches on the circuit of commit b5dbcd7, whose buffer tail went from 15.5 to
-22 uA (doc/runs.md, section "Run J"). The rows without it are run I's, on the circuit before that
+22 uA ("Runs made by hand, outside CI", section "Run J"). The rows without it are run I's, on the circuit before that
 change, and have not been rerun since.
 
 The input offset before trim has a sigma of 2.70, 2.89 and 2.33 mV at tt, ss_cold and ff_hot

@@ -69,7 +69,7 @@ Limits are the specification's. Corners: tt (typical, 3.3 V, 27 C), ss_cold (slo
 resistors and capacitors high), ff_hot (fast, 3.6 V, 70 C, low). Pedestal rows take 10 mismatch
 samples a corner. "Run I" is `.ci/run` (`make test`) on a clean clone of commit 9394c77
 (extracted); the model sweeps name their own commands. "Run J" is single benches on the circuit of
-commit b5dbcd7, whose buffer tail went from 15.5 to 22 uA (doc/runs.md, section "Run J"). The
+commit b5dbcd7, whose buffer tail went from 15.5 to 22 uA ("Runs made by hand, outside CI", section "Run J"). The
 rows of run I have not been rerun on that circuit, and their figures are of the earlier one.
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
