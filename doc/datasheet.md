@@ -70,13 +70,15 @@ Limits are the specification's. Corners: tt (typical, 3.3 V, 27 C), ss_cold (slo
 resistors and capacitors high), ff_hot (fast, 3.6 V, 70 C, low). Pedestal rows take 10 mismatch
 samples a corner. "Run I" is `.ci/run` (`make test`) on a clean clone of commit 9394c77
 (extracted); the model sweeps name their own commands. "Run J" is single benches on the circuit of
-commit b5dbcd7, whose buffer tail went from 15.5 to 22 uA (doc/runs.md, section "Run J"). The
+commit b5dbcd7, whose buffer tail went from 15.5 to 22 uA ("Runs made by hand, outside CI", section "Run J"). The
 rows of run I have not been rerun on that circuit, and their figures are of the earlier one.
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | held - peak, 0.5 V pulse | +-1.0 mV | +0.23 mV | +0.16 mV | +0.27 mV | extracted, run I |
+| held - peak, 0.5 V pulse, read on the ADC's capacitor, buffer tail at 22 uA | +-1.0 mV | +0.15 mV | +0.09 mV | +0.19 mV | extracted, run J |
 | largest held - peak, 8 amplitudes 15 mV to 1.0 V | +-1.0 mV | +0.50 mV | +0.34 mV | +0.61 mV | extracted, run I |
+| largest held - peak, 8 amplitudes, buffer tail at 22 uA | +-1.0 mV | +0.54 mV | +0.42 mV | +0.64 mV | extracted, run J |
 | INL, endpoint fit, 8 amplitudes | 1.0 mV | 0.074 mV | 0.067 mV | 0.049 mV | extracted, run I |
 | INL, endpoint fit, 100 amplitudes | 1.0 mV | 0.034 mV | 0.042 mV | 0.026 mV | model, `make model-linearity` |
 | pedestal after CAL, read 60 us after CAL_DONE | +-1.5 mV (stretch 0.5) | -0.05..+0.12 mV | -0.08..+0.12 mV | -0.11..+0.08 mV | extracted, run I |
@@ -108,7 +110,9 @@ Not met: the slope of VOUT at the pedestal read misses 10 uV/us in 23 of 30 samp
 runs in a cycle of about 0.1 mV at the baseline (design failures F40 and F80). The loop's margins at
 3 % and 1 % of the charging current fall to 41.0 and 30.9 deg at ff_hot (stretch rows, 45 deg). In
 run J they are 41.6 and 31.3 deg at ff_hot, and the margin at 1 % also misses at tt (39.6 deg) and
-ss_cold (44.5 deg).
+ss_cold (44.5 deg). In run J's pedestal bench, at two samples a corner, CAL ended one code from
+the code with the smaller pedestal in one ff_hot sample (+0.095 against -0.062 mV), with the
+earlier buffer as well as this one.
 
 ## Curves
 
