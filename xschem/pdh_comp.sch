@@ -9,11 +9,14 @@ out = 1 when inp < inn - Vthr} -300 -580 0 0 0.3 0.3 {}
 T {MB0: ib diode, pdh_bias sinks 1 uA} -260 -370 0 0 0.18 0.18 {}
 T {MB1: tail 3 uA, three fingers of MB0;
 sets Vthr with R1 and the response time} 340 -370 0 0 0.18 0.18 {}
-T {R1: about 5.3 kOhm; the (+) side source sits (It/2) R1
-lower, so the pair balances near inp = inn - (It/2) R1} 680 -260 0 0 0.18 0.18 {}
+T {R1: 15.7 um, about 4.3 kOhm; the (+) side source sits (It/2) R1
+lower, and the body effect of that drop on M1 adds about a quarter,
+so Vthr is 6.7 mV at tt, the middle of 2 to 12 mV less 4.5 sigma} 680 -260 0 0 0.18 0.18 {}
 T {M1, M2: W*L = 1600 um2 keeps the threshold
-sigma under 0.9 mV; M1 bulk on its own source, so
-the drop on R1 is not a body effect} 680 -120 0 0 0.18 0.18 {}
+sigma under 0.9 mV. Wells on vdda, not on the tail:
+a well on the tail put its capacitance on a node that
+only the 3 uA tail recharges, and after the ADC's dip
+on inn the slow climb came back into VOUT} 680 -120 0 0 0.18 0.18 {}
 T {M3, M4: mirror, long L (low gm/Id:
 its mismatch reaches the input at
 reduced weight)} 320 110 0 0 0.18 0.18 {}
@@ -39,8 +42,8 @@ N 220 -230 520 -230 {}
 N 220 -110 220 -230 {}
 N 520 -200 520 -230 {}
 N 520 -140 520 -110 {}
-N 520 -80 520 -110 {}
-N 220 -80 220 -110 {}
+N 520 -80 560 -80 {}
+N 220 -80 260 -80 {}
 N 500 -170 480 -170 {}
 N 180 -80 160 -80 {}
 N 480 -80 460 -80 {}
@@ -76,7 +79,7 @@ N -300 260 -240 260 {}
 N -300 300 -240 300 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -300 0 1 {name=MB0 W=2 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=MB1 W=6 L=8 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_1p41.sym} 520 -170 0 0 {name=R1 L=19.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 520 -170 0 0 {name=R1 L=15.7 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -80 0 0 {name=M1 W=80 L=20 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -80 0 0 {name=M2 W=80 L=20 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 60 0 0 {name=M4 W=8 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -102,3 +105,5 @@ C {lab_wire.sym} 700 -10 0 0 {name=l8 sig_type=std_logic lab=o1}
 C {lab_wire.sym} 1040 0 0 0 {name=l9 sig_type=std_logic lab=o2}
 C {lab_pin.sym} -240 260 0 1 {name=l10 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -240 300 0 1 {name=l11 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 560 -80 0 1 {name=l22 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 260 -80 0 1 {name=l23 sig_type=std_logic lab=vdda}
