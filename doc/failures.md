@@ -560,6 +560,49 @@ well and tail, or a comparator input that is not VOUT), or lower VOUT's impedanc
 the 0.3 mV that remains with the small pair against run I has not been found. Open: max_error misses at tt; the other
 way to E4 that the review names, an auto-zeroed threshold in CAL, would let the pair shrink.
 
+**F87. With the larger comparator pair the ADC's full-scale dip never settled.** On the merge of
+the resized op-amp and comparator (06bedb6, 823263f) with the buffer at 22 uA (b5dbcd7), the
+capture at a 1.0 V pulse read adc_settle_full_scale 500 ns at tt, the whole acquisition, and
+max_error read +0.828 mV at ff_hot (`signoff sim signoff/pdh.toml capture --corner tt` and
+`linearity --corner ff_hot` on commit 3bb9b90, extracted core). The comparator's (-) device, 1600
+um2 on VOUT, had its well on the pair's floating tail: the ADC's dip pulled the tail and its well
+capacitance down, and only the comparator's 3 uA tail brought them back, so the climb came back
+into VOUT for a microsecond (the mechanism of F131, five times larger with the larger pair). A
+first try put 100 kOhm in series with that device's gate, to keep its charge off VOUT; it made
+everything worse, since the gate node then relaxed slowly through the resistor: adc_settle 333 to
+340 ns at tt, 475 to 481 ns at full scale, max_error +1.08 to +1.24 mV at ff_hot (scratch copies,
+not kept). Fix: both pair wells on vdda (9563452). The tail then carries only its junctions and
+the full-scale dip settles in 151 to 158 ns at tt and ss_cold, and max_error reads +0.58 to
++0.85 mV over the three corners (`capture` and `linearity --corner tt,ss_cold,ff_hot` on 9563452). The body effect of R1's drop on M1
+adds about a quarter to the threshold (9.6 mV at ss_cold with R1 at 19.5 um, against 12 mV less
+4.5 sigma), so R1 went to 15.7 um: threshold 6.9, 7.8 and 6.0 mV at tt, ss_cold and ff_hot, sigma
+0.84, 0.87 and 0.82 mV, 4.5-sigma range 3.2 to 10.7, 3.9 to 11.7 and 2.3 to 9.6 mV (`signoff sim
+signoff/pdh.toml comparator --corner tt,ss_cold,ff_hot -j 3`, 30 seeds, 9563452, schematic).
+The row still misses at ff_hot: there VOUT comes back 0.54 mV above its level before the
+acquisition (0.50 mV at tt, 0.44 mV at ss_cold), a slow part that H does not share (H moves less
+than 10 uV). In a copy of that run with the buffer's nodes saved (not kept), its tail and bias
+node are back within 0.2 us, while its mirror node dm and the degeneration node s4 stand 1 to 2 mV
+off and come back over about 2 us; the source of that slow part has not been found.
+
+**F88. Power at typical over its 255 uW budget: three attempts.** The merged circuit of F87 draws
+277.2 uW at tt (290.9 uW at IBIAS +5 %, `signoff sim signoff/pdh.toml supply --corner tt` on
+3bb9b90), over the 255 uW that leaves 15 % to the specification's 300 uW. The buffer's 22 uA tail
+(F131) costs 26 uW; every cut tried
+costs the largest held minus peak (max_error, +-1.0 mV), whose worst case is the 1.0 V pulse at
+ff_hot. Scratch copies of the merge, not kept, each with the pair wells of F87 on vdda unless
+said, extracted core:
+(1) folding sinks 8 uA (M3a, M3b W 8 nf 4) and boosts 2 uA (MGM, MGL W 4 nf 2): 236.7 uW, loop
+margin 59.7 and 55.6 deg at tt and ff_hot (run with the wells on the tail), but max_error +0.91
+and +1.02 mV at tt and ff_hot (+1.00 mV at ff_hot with the wells on the tail);
+(2) buffer tail back to 15.5 uA (MB1 W 31), with and without the boost cut: 251.2 and 238.0 uW,
+but max_error +1.35 and +1.40 mV at ff_hot, adc_settle 441 and 443 ns at ff_hot, and the loop's
+margin at 10 % 44 deg there;
+(3) buffer tail 19 uA (MB1 W 40) with the boost cut: 251.7 uW, max_error +1.08 mV at ff_hot and
+the full-scale dip not settled at ff_hot.
+The circuit is kept as merged, and power_budget stays open with its best figure. What the
+folding branch's current does to the error (the slew of X that turns M5 off at the peak) points to
+a lever that costs no current: a smaller swing of X for the same charging current.
+
 ## Redrawn schematics
 
 **F120. Removing bias units shorted the unit gates to vssa.** The op-amp's and the buffer's
