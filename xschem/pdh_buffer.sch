@@ -13,7 +13,7 @@ so the tail copy holds over its 0.45 to 2 V drop} -260 -370 0 0 0.18 0.18 {}
 T {MB1: tail 22 uA (W x12 of MB0), 24.3 uA in all at tt; returns the 2 pC
 that the ADC's 2 pF takes at full scale in about 90 ns, and its crossover
 (23 MHz) keeps the main loop's margin, which the follower's lag sets} 340 -390 0 0 0.18 0.18 {}
-T {M1: (+) input, one unit, 2.9 uA, weak inversion (W/L = 110);
+T {M1: (+) input, one unit, 4.4 uA (a fifth of the tail), weak inversion (W/L = 110);
 W*L = 110 um2 sets most of the offset (1.1 mV sigma);
 W no larger, its drain loads dm} -300 -30 0 0 0.18 0.18 {}
 T {M2a to M2d: (-) input, 4 units of the size of M1;
@@ -23,8 +23,9 @@ mirror stays near 65 MHz (5x the crossover); with R3
 its mismatch reaches the input x0.2} -300 60 0 0 0.18 0.18 {}
 T {M4a to M4d: mirror output, 4 units of M3,
 sink the current of M2 at out} 1720 60 0 0 0.18 0.18 {}
-T {R3: 35 um (about 36 kOhm), 0.10 V; halves the offset
-weight of the mirror, leaves M4 0.2 V at out = 0.3 V} -300 260 0 0 0.18 0.18 {}
+T {R3: 22 um (about 23 kOhm), 0.10 V at M1's 4.4 uA; halves the
+offset weight of the mirror, leaves M4 0.2 V at out = 0.3 V (at 35 um
+with the 22 uA tail M4 left saturation there: VOUT - H 7.7 mV at VBL)} -300 260 0 0 0.18 0.18 {}
 T {R4a to R4d: 4 units of R3, so R4 = R3/4} 1720 260 0 0 0.18 0.18 {}
 T {Cl: 1.5 pF on out; 61.5 deg with the inputs' own 0.3 pF, 73 deg and more
 with the ADC's 2 pF as well. A larger Cl makes the ADC's dip shallower but
@@ -122,11 +123,11 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 80 0 0 {name=M4a W=4 L=1 nf=1 mult=1 mod
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 80 0 0 {name=M4b W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 80 0 0 {name=M4c W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 80 0 0 {name=M4d W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 320 260 0 0 {name=R3 L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 620 260 0 0 {name=R4a L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 920 260 0 0 {name=R4b L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1220 260 0 0 {name=R4c L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1520 260 0 0 {name=R4d L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 320 260 0 0 {name=R3 L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 620 260 0 0 {name=R4a L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 920 260 0 0 {name=R4b L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1220 260 0 0 {name=R4c L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 260 0 0 {name=R4d L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 200 0 0 {name=Cl model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {iopin.sym} -300 -420 0 1 {name=p0 lab=vdda}
 C {iopin.sym} -300 380 0 1 {name=p1 lab=vssa}
