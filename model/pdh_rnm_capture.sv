@@ -27,7 +27,7 @@ module pdh_rnm_capture #(
     parameter real HOLD_LENGTH          = 5e-6
 );
 
-  real vin, vbl, vout;
+  real vin = BASELINE, vbl, vout;  // VIN stands at the baseline from power-up, as the shaper's output does
   logic clk = 1'b0, rst_n = 1'b0, hold_rst = 1'b0;
   logic ready, cal_done, cal_err;
   logic [6:0] trim;
