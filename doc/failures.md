@@ -603,6 +603,37 @@ The circuit is kept as merged, and power_budget stays open with its best figure.
 folding branch's current does to the error (the slew of X that turns M5 off at the peak) points to
 a lever that costs no current: a smaller swing of X for the same charging current.
 
+**F89. At the 22 uA tail the buffer's mirror left saturation at the baseline.** The model bench
+measured the buffer's VOUT - H with VOUT at VBL as 7.71, 7.33 and 7.86 mV at tt, ss_cold and
+ff_hot (run K; 5.83 to 5.87 mV in run I). R3 and R4 had been sized for the 14.5 uA tail: with
+22 uA their drop rose from 0.10 to 0.16 V, and M4 was left about 0.14 V at out = 0.3 V. Fix:
+R3 and each R4 unit at 22 um (e647db8), 0.10 V again: 6.44, 6.18 and 6.60 mV
+(`signoff sim signoff/pdh.toml model --corner tt,ss_cold,ff_hot -j 3` on e647db8, extracted
+core), buffer
+margin 64.6 to 64.8 deg at the three corners (buffer bench, schematic).
+
+**F90. The model gave a false READY at power-up.** In run K the model bench stopped at tt and ff_hot:
+"capture not completed: ready_ok 1 on transistors, 0 in the model". The model's capture bench
+left VIN at 0 V for its first time step while VOUT started at the buffer's offset, so wherever
+that offset exceeded the comparator's threshold (7.71 against 6.77 mV at tt, 7.86 against 5.79 mV
+at ff_hot; 7.33 against 7.67 mV at ss_cold, which passed) ready_raw rose for one comparator delay,
+before the first clock had reset the logic, and the bench took that as READY before the peak. No
+transistor run sees it: there VIN stands at the baseline from the start. Fix: the model's benches
+start VIN at the baseline; model_match then reads -0.062 to +0.026 mV at the three corners (same
+command on e9549cf, extracted core).
+
+**F91. CAL's rounding picked the second-nearest code on two dice of 30.** Run K's pedestal bench
+read pedestal_code_error -1 at tt sample 7 (code 88 at -0.186 mV, code 87 at +0.169 mV) and +1 at
+ff_hot sample 10 (code 59 at +0.181 mV, code 60 at -0.148 mV); run I had none in 30. Both are near
+ties, 0.017 and 0.033 mV apart, across steps of 0.355 and 0.329 mV, larger than the nominal 0.30 and
+0.32 mV: the eighth decision adds half of a nominal unit, so it rounds at the middle of a step only
+where that step is nominal, and a step with DNL moves its middle by half the DNL. The step at the
+input grew by about a third since run I (0.229 to 0.30 mV at tt) when the op-amp's tail went from
+10 to 7 uA (F83) and the pair's gm with it, and the DNL in mV grew with it. Not mended: a DAC step
+brought back to about 0.23 mV (the unit current cut by a quarter, the range still 14 mV, 4.7 sigma
+of the offset) would narrow the band of such ties by a quarter, but not close it; the row stays
+open with its figure.
+
 ## Redrawn schematics
 
 **F120. Removing bias units shorted the unit gates to vssa.** The op-amp's and the buffer's
