@@ -625,14 +625,17 @@ command on e9549cf, extracted core).
 **F91. CAL's rounding picked the second-nearest code on two dice of 30.** Run K's pedestal bench
 read pedestal_code_error -1 at tt sample 7 (code 88 at -0.186 mV, code 87 at +0.169 mV) and +1 at
 ff_hot sample 10 (code 59 at +0.181 mV, code 60 at -0.148 mV); run I had none in 30. Both are near
-ties, 0.017 and 0.033 mV apart, across steps of 0.355 and 0.329 mV, larger than the nominal 0.30 and
-0.32 mV: the eighth decision adds half of a nominal unit, so it rounds at the middle of a step only
-where that step is nominal, and a step with DNL moves its middle by half the DNL. The step at the
-input grew by about a third since run I (0.229 to 0.30 mV at tt) when the op-amp's tail went from
-10 to 7 uA (F83) and the pair's gm with it, and the DNL in mV grew with it. Not mended: a DAC step
-brought back to about 0.23 mV (the unit current cut by a quarter, the range still 14 mV, 4.7 sigma
-of the offset) would narrow the band of such ties by a quarter, but not close it; the row stays
-open with its figure.
+ties, 0.017 and 0.033 mV apart. Two causes can make them, and these runs do not tell which did.
+The bench reads each code's pedestal at one instant in TRACK, on VOUT's cycle of about 0.1 mV at
+the baseline (F40, F80), so a tie closer than the cycle can read either way. And the eighth
+decision adds half of a nominal unit, so it rounds at the middle of a step only where that step is
+nominal: these steps read 0.355 and 0.329 mV against nominal 0.30 and 0.32 mV, and a step with DNL
+moves its middle by half the DNL. The step at the input grew by about a quarter since run I (0.229
+to 0.30 mV at tt) when the op-amp's tail went from 10 to 7 uA (F83), and both the DNL in mV and the
+band of such ties grew with it. Not mended; the row stays open with its figure. A DAC step brought
+back to about 0.23 mV (the unit current cut by a quarter, the range still 14 mV, 4.7 sigma of the
+offset) would narrow the band by a quarter, and the pedestal's cycle (pedestal_settled) is the
+other half of the work.
 
 ## Redrawn schematics
 
