@@ -218,39 +218,59 @@ doc/runs.md and doc/crossings.md.
        with the inputs' 0.3 pF alone; a 2 pF preset to VBL connected 1.14 us after READY of a 1.0 V
        peak leaves VOUT 6.6 to 6.9 mV off, within 0.5 mV only after 404 to 433 ns
      - high
-     - PENDING-E1-FIX
+     - the capture bench switches the ADC's 2 pF (preset to VBL, through 500 Ohm, from 1 us
+       after READY for 0.5 us) and reads the value sampled on it; the other whole-circuit benches
+       keep the static 2 pF; the buffer's tail at 22 uA (F131, F132) with R3 and R4 resized for it
+       (F89); the comparator's pair wells on VDDA, so its tail no longer returns the dip into VOUT
+       (F87); the datasheet gives the acquisition and the preset
      - buffer bench at both load states (buffer_phase_margin, the worse); capture bench with the
        ADC's switched 2 pF, its sampled value read (adc_settle)
-     - PENDING-E1-STATUS
+     - buffer margin 61.4 to 61.5 deg in run K, 64.6 to 64.8 deg after F89; adc_settle 100 to
+       104 ns; at full scale 158 and 151 ns at tt and ss_cold, 500 ns at ff_hot, where VOUT comes
+       back 0.52 to 0.54 mV off (missed, pending, F87)
    * - E2
      - power 307.3 uW at IBIAS +5 %; the folding branches at 14.3 uA for 9.4 uA, MB1 1.31 uA for
        1 uA, L = 10 sinks on an L = 16 reference
      - high
-     - PENDING-E2-FIX
+     - the mirrors at equal L with MB1 checked, the op-amp's tail at 7 uA (F83), the folding
+       sinks at 12.4 uA with 6.9 uA in each branch; the comparator on 1 uA; rows for power at IBIAS
+       +-5 %, at every corner, and against a 255 uW budget at tt
      - supply bench (power_ibias, power_corners); oppoint bench's table of bias currents
-     - PENDING-E2-STATUS
+     - power_ibias met, 263.5 and 290.8 uW; power at the corners 247.7 to 310.9 uW (reported);
+       power_budget missed, 277.2 uW at tt, after three recorded attempts (F88; the buffer's 22 uA
+       of E1 costs 26 uW): pending
    * - E3
      - M7a/b 0.03 to 0.05 V above Vdsat; MS, MGM and MP6 not at their comments' figures; M4b out of
        saturation at ss_cold with M5 at 13.9 uA
      - medium
-     - PENDING-E3-FIX
+     - M7 and M4b kept 100 mV above Vdsat at the full charging current of 13.9 uA at ss_cold;
+       every size comment of the op-amp restated from the operating-point bench's table (the
+       blocks document, section "Operating point of the op-amp and the buffer")
      - oppoint bench at tt, ss_cold and ff_hot; the table in the blocks document
-     - PENDING-E3-STATUS
+     - cascode_headroom met: 126.5 mV at ss_cold (M4b), 321.6 and 357.2 mV at tt and ff_hot
+       (run K)
    * - E4
      - the comparator's threshold sigma 1.41 mV (ss_cold) and 1.32 mV (ff_hot): zero at 4.2 sigma,
        13 mV at 4.3 sigma
      - high
-     - PENDING-E4-FIX
+     - a pair of 1600 um2 a side on a 3 uA tail (06bedb6); its wells on VDDA and R1 at 15.7 um,
+       which re-centres the threshold with the body effect of R1's drop (F87)
      - comparator bench, 30 seeds at ss_cold and ff_hot (comparator_sigma, comparator_low_end,
        comparator_high_end, comparator_ready_delay)
-     - PENDING-E4-STATUS
+     - met: sigma 0.84, 0.87 and 0.82 mV at tt, ss_cold and ff_hot; 4.5-sigma range 3.2 to 10.7,
+       3.9 to 11.7 and 2.3 to 9.6 mV; READY 3.32 to 3.34 us after a 15 mV peak with the threshold at
+       12 mV, above every 4.5-sigma high end, against a HOLD_RST of at least 5 us (run K)
    * - E5
      - the noise row integrates the tracking loop only; the held value in HOLD carries up to 172 uV
      - medium
-     - PENDING-E5-FIX
+     - a HOLD noise bench: VOUT in HOLD through the ADC's switch onto its 2 pF, 1 kHz to 1 GHz,
+       at codes 62, 64 and 66 and eleven points across X's range, added as a root sum of squares to
+       the tracking noise that Ch samples as the loop opens; Cc's bottom plate not changed, as the
+       figure is well inside the limit without it
      - hold_noise bench at codes 62, 64 and 66 (held_noise_total); the locked noise row keeps its
        bench
-     - PENDING-E5-STATUS
+     - met: 73.1, 64.4 and 81.2 uV at tt, ss_cold and ff_hot (run K), stretch 150 uV met; the
+       tracking part alone 42.9, 38.8 and 46.6 uV (the locked noise row)
    * - E6
      - an edge of HOLD_RST 0.45 to 1.80 ns before CLK's rise leaves no state set (one-hot recoding
        lost the default branch); a missed release of RST_N leaves CAL_DONE low
@@ -264,7 +284,8 @@ doc/runs.md and doc/crossings.md.
        sequence case E (seq_ready_e)
      - met: 0 lost states of 81 edge points a corner, setup slack 4.341 ns, hold slack 0.174 ns
        (`signoff sim signoff/pdh.toml flow --corner tt` on commit 24b9874); seq_ready_e 1 at tt
-       on commit 53c15ba; PENDING-E6-RUN
+       on commit 53c15ba; 0 lost states and setup 4.341 ns, hold 0.174 ns in run K; sequence case E met at every
+       corner in run K
    * - E7
      - cal_cmp sampled by eight registers: a late sense output can give code 127 with CAL_DONE 1
      - high
@@ -285,7 +306,7 @@ doc/runs.md and doc/crossings.md.
      - medium
      - a READY figure and row per case (seq_ready_c, _e, _f, _g); linearity_ready
      - sequence and linearity benches at every corner
-     - E, F and G met at tt (53c15ba); C a listed miss (pending, F43); PENDING-E9-RUN
+     - E, F and G met at tt (53c15ba); C a listed miss (pending, F43); in run K cases E, F and G and linearity_ready met at every corner
    * - E10
      - READY's register unclocked and its endpoint unconstrained; the race of ready_en against
        ready_set not checked
@@ -307,7 +328,8 @@ doc/runs.md and doc/crossings.md.
        (F120, F121)
      - `make schematic-compare` by netgen (outside CI), recorded in the schematics document
      - met: all ten cells match the earlier netlists; the resized cells match the commits their
-       sizes came from
+       sizes came from, and each later change on a drawing shows by netgen as that change alone
+       (the schematics document)
    * - E13
      - the layout script assigns tracks by class, with shields and spines: a channel router
      - medium

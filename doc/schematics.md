@@ -90,3 +90,14 @@ The other nine cells match 1d2a554 in the same run.
 pdh_buffer was changed after the carry: MB1 went from W 31 to W 48 (tail 15.5 to 22 uA) in commit
 b5dbcd7, for the ADC's switched capacitor and the main loop's margin (design failures, F131 and
 F132). It no longer matches 25b4da2 in MB1's width; its size text was rewritten with it.
+
+Two cells were changed on their drawings after both branches were merged (ee1665c), and
+`python3 tools/schematic_compare.py --reference ee1665c pdh_comp pdh_buffer` shows each change and
+nothing else:
+
+| cell | commit | change | against ee1665c |
+|---|---|---|---|
+| pdh_comp | 9563452 | the wells of M1 and M2 from the tail (M2) and M1's source to vdda; R1 L 15.7 (from 19.5) | no match, as intended: the bulk nets differ; 11 / 11 instances, 11 / 11 devices, 11 / 11 nets, ports in the same order |
+| pdh_buffer | e647db8 | R3, R4a to R4d L 22 (from 35) | property errors only (the five resistors' L); 18 / 18 instances, 10 / 10 nets |
+
+The other eight cells were not changed.
