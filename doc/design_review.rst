@@ -2,18 +2,25 @@ Design review findings
 ======================
 
 Every fault found in the plan (R1 to R8), in the second review of the plan (cases 1 to 5), in the
-review of the first cut (C1 to C8) and in the review of revision 2 (D1 to D5), with its failing
-case, its severity, the fix or the reason for none, and the test or run that covers it today.
+review of the first cut (C1 to C8), in the review of revision 2 (D1 to D5) and in the review of the
+drawn core, the logic and the model (E1 to E14), with its failing case, its severity, the fix or the
+reason for none, and the test or run that covers it today.
 
-Figures are from run I unless a row says otherwise. "Run I" is `.ci/run` (`make test`) on a clean
-clone of commit 9394c77, with the drawn core's merged extraction in every whole-circuit bench, at
-tt, ss_cold and ff_hot with 10 mismatch samples a corner for the pedestal rows (10 min 40 s on 8
+"Run K" is `signoff run signoff/pdh.toml -j 8` on commit a80ab8b, the repairs of E1 to E14 merged:
+the drawn core's merged extraction in every whole-circuit bench, tt, ss_cold and ff_hot, 10
+mismatch samples a corner for the pedestal rows and 30 seeds for the comparator's, the model, logic
+and flow benches and the faults (17 min 34 s on 8 cores, 96 core-minutes). It ended SIGNOFF FAIL:
+the model bench stopped at tt and ff_hot (F90, mended in e9549cf), which also left the fault
+trim_msb_swapped with nothing to catch; behind that stop, the buffer's VOUT - H at VBL had grown to
+7.7 mV (F89, mended in e647db8); and power_budget, adc_settle_full_scale at ff_hot and
+pedestal_code_error missed (F87, F88, F91), which now stand in the pending list.
+Figures of the E rows are from run K unless a row says otherwise. "Run I" is `.ci/run` (`make
+test`) on a clean clone of commit 9394c77, the circuit before these repairs (10 min 40 s on 8
 cores); it reads the pedestal 60 us after CAL_DONE (F80). "Run H" is `signoff run signoff/pdh.toml
--j 6` on commit b82553e (9 min 40 s on 6 cores, 53 core-minutes), which read it at 28 us. "Run F"
-is the same command on the schematic core, commit 6df8234, before the top mirror's resize (F78).
-Single runs are
-`signoff sim signoff/pdh.toml BENCH --corner CORNER`. Runs made by hand outside CI are in
-doc/runs.md and doc/crossings.md.
+-j 6` on commit b82553e, which read it at 28 us. "Run F" is the same command on the schematic core,
+commit 6df8234, before the top mirror's resize (F78). Rows R1 to D5 keep the figures of runs H and
+I. Single runs are `signoff sim signoff/pdh.toml BENCH --corner CORNER`. Runs made by hand outside
+CI are in doc/runs.md and doc/crossings.md.
 
 .. list-table::
    :header-rows: 1
