@@ -40,7 +40,8 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 ## Operating point of the op-amp and the buffer
 
 The bias currents and saturation margins below were printed by the operating-point bench at
-commit 823263f:
+commit 823263f, and its lines of the buffer and the comparator and VDDA's current again at commit
+1ef5132 (buffer tail 22 uA, R3 and R4 at 22 um; the op-amp unchanged since 823263f):
 
     signoff sim signoff/pdh.toml oppoint --corner tt,ss_cold,ff_hot -j 2
 
@@ -67,17 +68,17 @@ without that current. Currents are in uA unless marked.
 | MK1, keep-alive sink on H (nA) | | 0.41 | 0.47 | 0.34 |
 | trim DAC unit (nA) / all 128 units | | 9.30 / 1.19 | 9.01 / 1.15 | 9.55 / 1.22 |
 | pair gm, quiescent (uS) | | 59.9 | 64.0 | 56.9 |
-| buffer MB1, tail | 14.5 | 14.51 | 14.36 | 14.62 |
-| buffer M1 / M2a to M2d | 1/5 / 4/5 of the tail | 2.92 / 11.60 | 2.89 / 11.47 | 2.94 / 11.69 |
-| comparator MB1, tail | 3 | 3.00 | 2.96 | 3.03 |
+| buffer MB1, tail | 22 | 22.38 | 22.16 | 22.52 |
+| buffer M1 / M2a to M2d | 1/5 / 4/5 of the tail | 4.50 / 17.88 | 4.46 / 17.70 | 4.53 / 17.99 |
+| comparator MB1, tail | 3 | 2.99 | 2.95 | 3.02 |
 | VRST diode / sink (the sink is fed from VBL) | 2 / 10 | 2.04 / 9.81 | 2.02 / 9.75 | 2.06 / 9.87 |
-| VDDA with IBIAS, quiescent | | 73.5 | 72.4 | 75.4 |
+| VDDA with IBIAS, quiescent | | 81.3 | 80.2 | 83.2 |
 
 At tt every current is within 5 % of its designed value, except MN1 and MN2, whose W of 1 um
 gives 10 % less than half of MN0 (W 2 um); their currents only set the gate voltages of M8 and M6.
 At ff_hot MB1 gives 5 % more than MB0 (its Vsd is larger at VDDA = 3.6 V), so every copy of the
-NMOS reference runs high with it, MS by 9 %. The buffer's tail is 7.25 times its diode for a W ratio of 7.75
-(fingers of 10.3 um against one of 4 um); its comment gives the current.
+NMOS reference runs high with it, MS by 9 %. The buffer's tail is 11.2 times its diode for a W ratio of 12
+(fingers of 16 um against one of 4 um); its comment gives the current.
 
 | Vds - Vdsat (mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -94,7 +95,7 @@ NMOS reference runs high with it, MS by 9 %. The buffer's tail is 7.25 times its
 | MGA / MGB | 2018 / 2022 | 2214 / 2223 | 1834 / 1837 |
 | MGM / MGL | 981 / 977 | 519 / 510 | 1437 / 1434 |
 | MN1 / MN2 / MB1 / MS | 998 / 346 / 1679 / 2080 | 733 / 159 / 1394 / 1958 | 1259 / 535 / 1961 / 2201 |
-| buffer MB1 / M1 / M2a / M3 / M4a | 966 / 957 / 1235 / 824 / 546 | 637 / 931 / 1301 / 925 / 556 | 1297 / 986 / 1172 / 727 / 541 |
+| buffer MB1 / M1 / M2a / M3 / M4a | 950 / 936 / 1246 / 837 / 528 | 623 / 914 / 1310 / 937 / 541 | 1279 / 963 / 1184 / 742 / 521 |
 | X at full slew / quiescent (V) | 1.61 / 2.04 | 1.23 / 1.63 | 2.00 / 2.45 |
 | gate of M6 below VDDA (V) | 2.50 | 2.45 | 2.55 |
 
