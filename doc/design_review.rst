@@ -264,9 +264,11 @@ CI are in doc/runs.md and doc/crossings.md.
        which re-centres the threshold with the body effect of R1's drop (F87)
      - comparator bench, 30 seeds at ss_cold and ff_hot (comparator_sigma, comparator_low_end,
        comparator_high_end, comparator_ready_delay)
-     - met: sigma 0.84, 0.87 and 0.82 mV at tt, ss_cold and ff_hot; 4.5-sigma range 3.2 to 10.7,
-       3.9 to 11.7 and 2.3 to 9.6 mV; READY 3.32 to 3.34 us after a 15 mV peak with the threshold at
-       12 mV, above every 4.5-sigma high end, against a HOLD_RST of at least 5 us (run K)
+     - met: sigma 0.87 and 0.82 mV at ss_cold and ff_hot, 4.5-sigma range 3.9 to 11.7 and 2.3 to
+       9.6 mV; READY 3.32 to 3.34 us after a 15 mV peak with the threshold at 12 mV, above every
+       4.5-sigma high end, against a HOLD_RST of at least 5 us (run K); at tt sigma 0.84 mV, range
+       3.2 to 10.7 mV (`signoff sim signoff/pdh.toml comparator --corner tt,ss_cold,ff_hot -j 3`
+       on 9563452, schematic)
    * - E5
      - the noise row integrates the tracking loop only; the held value in HOLD carries up to 172 uV
      - medium

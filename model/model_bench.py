@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -108,7 +109,13 @@ def write_levels(run_dir):
     """The hand-written levels without their includes, so that only signoff's cells are used."""
     analog = run_dir / "analog_levels.spice"
     analog.write_text(strip_includes((ROOT / "spice/pdh_analog.spice").read_text()))
-    cosim = (ROOT / "spice/pdh_cal_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    # ngspice folds a path in the deck to lower case, so the logic's build is copied beside the
+    # decks and named from there, as ngspice runs in run_dir
+    shutil.copyfile(ROOT / "build/logic/pdh_cal.vvp", run_dir / "pdh_cal.vvp")
+    cosim = (ROOT / "spice/pdh_cal_cosim.spice").read_text().replace("$ROOT/build/logic/pdh_cal.vvp",
+                                                                       "./pdh_cal.vvp")
+    if "$ROOT" in cosim:
+        raise BenchError("spice/pdh_cal_cosim.spice names a file under $ROOT other than the logic's build")
     top = run_dir / "top_levels.spice"
     top.write_text(strip_includes(cosim) + strip_includes((ROOT / "spice/pdh_top.spice").read_text()))
     fixture_lines = []
@@ -121,10 +128,11 @@ def write_levels(run_dir):
     return analog, top, fixture
 
 
-# ngspice's own errors, an aborted analysis, a failed measure and a time reversal in the co-simulated
-# logic void a run; a failed gmin step that source or true gmin stepping then completes does not.
+# ngspice's own errors, an aborted analysis, a failed measure, a time reversal in the co-simulated
+# logic and a co-simulation whose build could not be opened void a run; a failed gmin step that
+# source or true gmin stepping then completes does not.
 NGSPICE_ERROR = re.compile(r"^\s*error\b|aborted|timestep too small|measure.*failed|failed.*measure"
-                           r"|time reversal", re.IGNORECASE)
+                           r"|time reversal|unable to open", re.IGNORECASE)
 
 
 def first_error(text):

@@ -52,6 +52,37 @@ def test_ngspice_errors_are_found_and_gmin_notes_are_not():
     assert model_bench.first_error("x = 1\nError: measure  t_out  (WHEN) : out of interval\n")
     assert model_bench.first_error("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n")
     assert model_bench.first_error("time reversal 5.2e-07 in Icarus Shim VPI\n")
+    assert model_bench.first_error("/tmp/cil/pdh/build/logic/pdh_cal.vvp: Unable to open input file.\n")
+
+
+# LEVELS
+def test_levels_name_the_logic_build_beside_the_decks(tmp_path, monkeypatch):
+    root = tmp_path / "Root With Capitals"
+    for name in ["spice/pdh_analog.spice", "spice/pdh_top.spice", "benches/top_fixture.spice"]:
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text("* level\n")
+    (root / "spice/pdh_cal_cosim.spice").write_text(
+        '.model pdh_cal_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pdh_cal.vvp"]\n')
+    (root / "build/logic").mkdir(parents=True)
+    (root / "build/logic/pdh_cal.vvp").write_text("#! vvp\n")
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    monkeypatch.setattr(model_bench, "ROOT", root)
+    _, top, _ = model_bench.write_levels(run_dir)
+    assert 'sim_args=["./pdh_cal.vvp"]' in top.read_text()
+    assert str(root) not in top.read_text()
+    assert (run_dir / "pdh_cal.vvp").read_text() == "#! vvp\n"
+
+
+def test_levels_fail_without_the_logic_build(tmp_path, monkeypatch):
+    root = tmp_path / "root"
+    for name in ["spice/pdh_analog.spice", "spice/pdh_top.spice", "benches/top_fixture.spice"]:
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text("* level\n")
+    (root / "spice/pdh_cal_cosim.spice").write_text('sim_args=["$ROOT/build/logic/pdh_cal.vvp"]\n')
+    monkeypatch.setattr(model_bench, "ROOT", root)
+    with pytest.raises(FileNotFoundError, match="pdh_cal.vvp"):
+        model_bench.write_levels(tmp_path)
 
 
 # PARAMETERS

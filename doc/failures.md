@@ -637,6 +637,15 @@ back to about 0.23 mV (the unit current cut by a quarter, the range still 14 mV,
 offset) would narrow the band by a quarter, and the pedestal's cycle (pedestal_settled) is the
 other half of the work.
 
+**F92. The model bench could not open the logic in a clone whose path has capitals.** Run L
+(`.ci/run` on a clean clone of 1ef5132 in a folder named with a capital letter) stopped the model
+bench at every corner: its transistor capture ran with no logic ("Unable to open input file",
+trim code 0, no READY, held 20 mV high), and only the measure of READY's time failed after it.
+The bench wrote the co-simulation's build into its deck by its absolute path, and ngspice folds a
+deck's text to lower case, quotes included; signoff's own benches pass a relative name. Fix: the
+bench copies the build beside its decks and names it from there, and a co-simulation that cannot
+open its build voids the run at once; both have short tests, one of them in a folder with capitals.
+
 ## Redrawn schematics
 
 **F120. Removing bias units shorted the unit gates to vssa.** The op-amp's and the buffer's
