@@ -27,68 +27,76 @@ temperature and passives outside the three corners: doc/crossings.md.
 
 Every whole-circuit bench simulates the drawn core (op-amp, Ch, trim DAC, SWI and SWF) from its
 Magic extraction with parallel devices merged (layout/merge_devices.py); the buffer, comparator,
-reset switch, VRST, bias and shifters are schematic, and the logic's RTL is co-simulated. Run I is
-`.ci/run` (`make test`) on a clean clone of commit 9394c77: tt, ss_cold and ff_hot, 10 mismatch
-samples a corner for the pedestal rows, the model, logic and flow benches, and the four faults,
-10 min 40 s on 8 cores, SIGNOFF OPEN for signoff/pdh.toml and SIGNOFF PASS for
-signoff/pdh_core.toml. Run H (`signoff run signoff/pdh.toml -j 6` on b82553e) is the same core with
-the pedestal read 28 us after CAL. The full table with every corner is written into
-build/signoff/pdh/spec/table.md; what is not met stands in signoff/pending. Figures of the
-schematic core (run F, commit 6df8234, before the top mirror's resize) are in doc/design_review.rst
-where they differ.
+reset switch, VRST, bias and shifters are schematic, and the logic's RTL is co-simulated. Run L is
+`.ci/run` (`make test`) on a clean clone of commit 1ef5132: tt, ss_cold and ff_hot, 10 mismatch
+samples a corner for the pedestal rows and 30 seeds for the comparator's, the model, logic and
+flow benches, and the four faults, 19 min 29 s on 8 cores (100 core-minutes). It ended SIGNOFF
+FAIL for one reason, since mended: the model bench could not open the logic in a clone whose path
+has capitals (design failures, F92), so model_match and the fault that relies on it gave nothing;
+model_match reads -0.062 to +0.026 mV on the circuit of that clone (`signoff sim signoff/pdh.toml
+model --corner tt,ss_cold,ff_hot -j 3` on e9549cf). Run K (`signoff run signoff/pdh.toml -j 8` on
+a80ab8b, before the buffer's R3 and R4 were resized) is named in doc/design_review.rst. The full
+table with every corner is written into build/signoff/pdh/spec/table.md; what is not met stands in
+signoff/pending. Run I (`.ci/run` on 9394c77) is the circuit before the repairs of the drawn core's
+review, and its figures stand only where a document names it.
 
 Pictures: doc/plots/capture_tt.png is the capture at tt of run H (extracted core), drawn by
 tools/plot_capture.py; the datasheet's curves (doc/datasheet.md) are drawn by
-tools/plot_datasheet.py from run I and the model's sweeps; doc/plots/pdh_core_layout.png
-is the drawn core of commit b82553e, drawn by layout/plot_layout.py from build/layout/pdh_core.gds.
+tools/plot_datasheet.py from run I and the model's sweeps, and have not been redrawn since;
+doc/plots/pdh_core_layout.png is the drawn core of commit b82553e, drawn by layout/plot_layout.py
+from build/layout/pdh_core.gds.
 
 The real-number model (model/pdh_rnm.sv) and its bench are described in doc/model.md. Its records, too long for CI, are `make model-linearity` (doc/model_linearity.md, 100 amplitudes a corner) and `make model-calibration` (doc/model_calibration.md, 1000 offset draws a corner); their figures are the model's.
 
-| row | limit | tt / ss_cold / ff_hot (run I, extracted core) | status |
+| row | limit | tt / ss_cold / ff_hot (run L, extracted core) | status |
 |---|---|---|---|
-| function (held - peak, 0.5 V) | +-1.0 mV | +0.23 / +0.16 / +0.27 mV | met |
+| function (held - peak, 0.5 V, read on the ADC's capacitor) | +-1.0 mV | +0.32 / +0.22 / +0.37 mV | met |
 | function_ready | 1 | 1 / 1 / 1 | met |
-| inl (endpoint fit, 8 amplitudes) | 1.0 mV | 0.074 / 0.067 / 0.049 mV | met |
-| pedestal after CAL, 10 samples a corner, read 60 us after CAL_DONE | +-1.5 mV (stretch 0.5) | -0.05..+0.12 / -0.08..+0.12 / -0.11..+0.08 mV | met, stretch met |
-| pedestal before trim | reported | -5.7..+2.9 / -6.1..+3.1 / -5.0..+2.7 mV | |
-| droop at 70 C, 10 us | +-10 uV/us (stretch 2) | +0.53 / -0.12 / +0.17 uV/us | met, stretch met |
-| noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 38.3 / 35.4 / 39.7 uV | met |
-| phase_margin at 9.2 uA | 45 deg | 57.2 / 59.1 / 50.9 deg | met |
-| phase_margin at 9.2 uA (run J, buffer tail 22 uA) | 45 deg | 57.5 / 59.6 / 52.2 deg | met |
-| power at tt | 300 uW | 293 uW | met |
-| power at tt (run J, buffer tail 22 uA) | 300 uW | 288.7 uW | met |
-| buffer_phase_margin | 60 deg | 68.8 / 67.5 / 70.2 deg | met |
-| buffer_phase_margin, the worse of the ADC's capacitor connected and not (run J, buffer tail 22 uA) | 60 deg | 61.5 / 61.4 / 61.5 deg | met |
-| adc_settle, adc_settle_full_scale (project, run J): VOUT within 0.5 mV after the ADC's 2 pF preset to VBL connects, 0.5 V and 1.0 V pulses | 300 ns | 170 / 152 / 182 ns; 268 / 251 / 280 ns | met |
-| held_noise_total (project, run J): tracking part and VOUT in HOLD into the ADC | 200 uV (stretch 150) | 76.7 / 67.5 / 85.2 uV | met, stretch met |
-| loop margin at 10 %, RESET (project, stretch) | 45 deg | 52.4 / 56.2 / 45.6; 56.5 / 60.6 / 45.9 deg | met |
-| loop margin at 3 %, 1 % (project, stretch) | 45 deg | 48.6 / 52.9 / 41.0; 40.0 / 45.3 / 30.9 deg | missed (stretch) |
-| loop tau at 3 % (project, stretch) | 40 ns | 39.9 / 41.4 / 35.7 ns | missed at ss_cold (stretch) |
-| inner loop margin at 100 to 1 % (project, op-amp cell with the extracted wiring) | 45 deg | 48.8 / 48.2 / 50.7 deg at worst | met |
-| max_error (project): held - peak, 8 amplitudes | +-1.0 mV | +0.50 / +0.34 / +0.61 mV | met |
-| CAL against TRACK offset (project, C1) | +-0.2 mV | -0.0001 / +0.0004 / -0.0002 mV | met |
+| inl (endpoint fit, 8 amplitudes, static 2 pF) | 1.0 mV | 0.073 / 0.068 / 0.086 mV | met |
+| pedestal after CAL, 10 samples a corner, read 60 us after CAL_DONE | +-1.5 mV (stretch 0.5) | -0.25..+0.14 mV over the 30 | met, stretch met |
+| pedestal before trim | reported | -4.16..+7.39 mV over the 30 | |
+| droop at 70 C, 10 us | +-10 uV/us (stretch 2) | -1.18 / -1.69 / -1.16 uV/us | met, stretch met |
+| noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 43.0 / 38.8 / 46.6 uV | met |
+| held value's total noise, tracking part and VOUT in HOLD into the ADC (project, E5) | 200 uV (stretch 150) | 75.7 / 66.7 / 84.1 uV | met, stretch met |
+| phase_margin at 9.2 uA | 45 deg | 59.3 / 61.4 / 55.9 deg | met |
+| power at tt | 300 uW | 277.2 uW | met |
+| power at tt, IBIAS -5 % / +5 % (project, E2) | 300 uW | 263.6 / 290.9 uW | met |
+| power at tt against its budget (project, E2) | 255 uW | 277.2 uW | missed, pending (F88) |
+| power at every corner (project, reported) | 340 uW | 277.2 / 247.8 / 311.0 uW | |
+| buffer_phase_margin, the worse of the ADC's capacitor connected and not | 60 deg | 64.9 / 64.8 / 64.7 deg | met |
+| ADC settling to 0.5 mV, 0.5 V pulse (project, E1) | 300 ns | 106 / 105 / 108 ns | met |
+| ADC settling to 0.5 mV, 1.0 V pulse (project, E1) | 300 ns | 163 / 156 / 500 ns | missed at ff_hot, pending (F87) |
+| cascode headroom, M7a, M7b, M4b at full charging current (project, E3) | 100 mV | 321.6 / 126.5 / 357.2 mV | met |
+| READY comparator threshold: sigma, 30 seeds; 4.5-sigma range (project, E4) | 0.9 mV; 2 to 12 mV | - / 0.87 / 0.82 mV; 3.9 to 11.7, 2.3 to 9.6 mV | met |
+| READY after a 15 mV peak with the threshold at 12 mV (project, E4) | 6 us | 3.34 / 3.32 / 3.33 us | met |
+| loop margin at 10 %, RESET (project, stretch) | 45 deg | 54.9 / 57.7 / 51.2; 61.4 / 63.4 / 58.7 deg | met |
+| loop margin at 3 %, 1 % (project, stretch) | 45 deg | 51.2 / 54.5 / 47.1; 43.3 / 47.5 / 38.2 deg | 1 % missed (stretch) |
+| loop tau at 3 % (project, stretch) | 40 ns | 49.8 / 51.7 / 46.5 ns | missed (stretch) |
+| inner loop margin at 100 to 1 % (project, op-amp cell with the extracted wiring) | 45 deg | 50.2 deg at worst | met |
+| max_error (project): held - peak, 8 amplitudes | +-1.0 mV | +0.74 / +0.58 / +0.86 mV | met |
+| linearity_ready (project): READY for each of the 8 pulses in time | 1 | 1 / 1 / 1 | met |
+| CAL against TRACK offset (project, C1) | +-0.2 mV | +0.00003 / +0.00018 / -0.00034 mV | met |
 | trim DAC bits, half unit (project, C4, R1) | 2 %, 0.05 LSB | 1.13 / 1.11 / 1.16 %; 0.009 / 0.008 / 0.011 LSB | met |
-| hand-over after CAL (project, D4) | 50 nA, 2 fC | 1.8 / 2.4 / 1.1 nA; -0.11 / -0.87 / +0.90 fC | met |
-| sequence (project): second pulse, READY latch, TRACK mid-rise, 50 mV after 1.0 V, 15 mV after HOLD_RST | +-1.0 mV | every case within -0.14 to +0.26 mV | met |
-| sequence: HOLD_RST of 1.7 us released before the peak, READY in time | +-1.0 mV, 1 | -394 to -413 mV; 0 | missed (a case outside the datasheet), pending |
-| pedestal settled (project) | 10 uV/us | 23 of 30 samples outside (-31 to +108 uV/us), a cycle of about 0.1 mV at baseline | missed, pending (F40, F80) |
-| code error (project) | 0 | 0 of 30 | met |
-| temperature shift, -20 to 70 C (project, reported) | | -1.18 to +0.96 mV over 30 samples | |
-| model_match (model held - transistor held, 0.5 V, drawn core's merged extraction) | +-1.0 mV | -0.044 / -0.053 / -0.020 mV | met |
-| logic_bench: failures of the Icarus testbench, RTL inside the model, 8 cases | 0 | 0 | met |
+| hand-over after CAL (project, D4) | 50 nA, 2 fC | 1.8 / 2.4 / 1.1 nA; +0.04 / -0.78 / +1.11 fC | met |
+| sequence (project): second pulse, READY latch, TRACK mid-rise, 50 mV after 1.0 V, 15 mV after HOLD_RST | +-1.0 mV | every case within -0.15 to +0.42 mV | met |
+| sequence: READY in time in cases E, F and G | 1 | 1 at every corner | met |
+| sequence case C: HOLD_RST of 1.7 us released before the peak; READY in time | +-1.0 mV, 1 | -417.5 / -420.1 / -412.7 mV; 0 | missed (a case outside the datasheet), pending |
+| pedestal settled (project) | 10 uV/us | 26 of 30 samples outside (-32 to +169 uV/us), a cycle of about 0.1 mV at baseline | missed, pending (F40, F80) |
+| code error (project) | 0 | 1 of 30 (tt sample 7; 2 of 30 in run K) | missed, pending (F91) |
+| temperature shift, -20 to 70 C (project, reported) | | -0.80 to +1.34 mV over 30 samples | |
+| model_match (model held - transistor held, 0.5 V) | +-1.0 mV | -0.062 to +0.026 mV over the three corners (e9549cf, single runs) | met there; no value in run L (F92) |
+| logic_bench: failures of the Icarus testbench, RTL inside the model | 0 | 0 | met |
 | logic_reset: output bits unknown after RST_N in Icarus | 0 | 0 | met |
-| flow_setup, flow_hold: routed worst slack at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate, CLK constrained at 10 MHz | 0 ns | +36.5 ns, +0.082 ns | met |
+| flow_setup, flow_hold: routed worst slack at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate, CLK constrained at 10 MHz | 0 ns | +4.341 ns, +0.174 ns | met |
 | flow_routed: routing, DRC and antenna violations | 0 | 0 | met |
+| flow_edges, flow_decisions: lost states and split decisions, HOLD_RST, RST_N and cal_cmp swept across CLK, SDF at both Liberty corners | 0 | 0, 0 | met |
 
 The logic rows run once, with no corner (benches logic and flow).
 
-Run J is single benches on the circuit of commit b5dbcd7, whose buffer tail went from 15.5 to
-22 uA ("Runs made by hand, outside CI", section "Run J"). The rows without it are run I's, on the circuit before that
-change, and have not been rerun since.
-
 The input offset before trim has a sigma of 2.70, 2.89 and 2.33 mV at tt, ss_cold and ff_hot
-(sensitivity run on the schematic, doc/runs.md). 63 trim steps of 0.229, 0.214 and 0.209 mV (model
-bench, extracted core) reach 14.4, 13.5 and 13.2 mV, so the trim range covers 4.7 sigma or more. One capture run alone takes 47, 52 and 49 s at tt, ss_cold and ff_hot on the extracted core
+(sensitivity run on the schematic, doc/runs.md). 63 trim steps of 0.301, 0.271 and 0.324 mV (model
+bench, extracted core, e9549cf) reach 19.0, 17.1 and 20.4 mV, so the trim range covers 5.9 sigma or
+more. One capture run alone takes 47, 52 and 49 s at tt, ss_cold and ff_hot on the extracted core
 (`signoff sim signoff/pdh.toml capture --corner CORNER`, commit b82553e).
 
 ## Timing
