@@ -14,7 +14,11 @@ the model bench stopped at tt and ff_hot (F90, mended in e9549cf), which also le
 trim_msb_swapped with nothing to catch; behind that stop, the buffer's VOUT - H at VBL had grown to
 7.7 mV (F89, mended in e647db8); and power_budget, adc_settle_full_scale at ff_hot and
 pedestal_code_error missed (F87, F88, F91), which now stand in the pending list.
-Figures of the E rows are from run K unless a row says otherwise. "Run I" is `.ci/run` (`make
+"Run L" is `.ci/run` on a clean clone of commit 1ef5132, the circuit as it stands (19 min 29 s on
+8 cores, 100 core-minutes): every row as in run K within a few percent, buffer margin 64.7 to 64.9
+deg after F89, and SIGNOFF FAIL only because the model bench could not open the logic in a clone
+whose path has capitals (F92, mended in b19c7a1). Figures of the E rows are from run K unless a row
+says otherwise. "Run I" is `.ci/run` (`make
 test`) on a clean clone of commit 9394c77, the circuit before these repairs (10 min 40 s on 8
 cores); it reads the pedestal 60 us after CAL_DONE (F80). "Run H" is `signoff run signoff/pdh.toml
 -j 6` on commit b82553e, which read it at 28 us. "Run F" is the same command on the schematic core,
@@ -353,4 +357,6 @@ CI are in doc/runs.md and doc/crossings.md.
      - the sweep stamps its command line, the parameters' source and the RTL's clock counts
        (benches/pdh_cal_counts.sv) (F105)
      - the sweep's short tests; both records rerun
-     - PENDING-E14-STATUS
+     - met: both records rerun, stamped with their command lines, parameter files and the RTL's
+       counts (TRACK at 57.5 us): linearity at 9440e85, calibration at c9b5822; the sweep's short
+       tests pass (run L)

@@ -42,7 +42,7 @@ review, and its figures stand only where a document names it.
 
 Pictures: doc/plots/capture_tt.png is the capture at tt of run H (extracted core), drawn by
 tools/plot_capture.py; the datasheet's curves (doc/datasheet.md) are drawn by
-tools/plot_datasheet.py from run I and the model's sweeps, and have not been redrawn since;
+tools/plot_datasheet.py from run L's sign-off folder and the model's records;
 doc/plots/pdh_core_layout.png is the drawn core of commit b82553e, drawn by layout/plot_layout.py
 from build/layout/pdh_core.gds.
 

@@ -42,8 +42,9 @@ strong and a weak leg, and the loop enters TRACK.
 
 In TRACK, VOUT follows VIN upwards, and M5 charges the 10 pF hold capacitor Ch only upwards, so
 VOUT keeps the highest value VIN reached. The comparator sets READY when VIN has fallen below VOUT
-by its threshold, 5.7 mV (ff_hot) to 7.5 mV (ss_cold) with nominal devices and a mismatch sigma of
-0.81 to 0.86 mV (comparator bench, 30 seeds, schematic, commit 1d2a554). From READY the input is
+by its threshold, 6.0 mV (ff_hot) to 7.8 mV (ss_cold) on average over 30 mismatch seeds, with a
+sigma of 0.82 to 0.87 mV, so that 4.5 sigma stays within 2.3 to 11.7 mV (comparator bench,
+schematic, run L at ss_cold and ff_hot; tt on 9563452). From READY the input is
 frozen at VBL and M5 is clamped, so a second pulse does not move the held value. HOLD_RST clears H and READY, and TRACK begins again after the
 reset taper and a dead clock.
 
@@ -58,61 +59,60 @@ reset taper and a dead clock.
 | RESET taper | the strong leg from HOLD_RST's rise, then 2 clocks of strong leg and 2 of weak leg from the next clock |
 | TRACK after HOLD_RST | the weak leg opens as HOLD_RST falls; TRACK begins at the next clock (0 to 1 us), and READY is armed one clock later |
 | pulses held | a pulse whose peak comes after TRACK entry; a TRACK that begins 1 us into a 0.5 V rise still holds its peak |
-| READY delay | about 0.44 us after a 0.5 V peak, up to 1.9 us after a 15 mV peak (linearity bench, extracted, run I); with the threshold at the top of its 4.5-sigma range, 3.2 us (ss_cold) and 2.7 us (ff_hot) after a 15 mV peak (comparator bench, schematic, commit 640d4b0) |
+| READY delay | 0.55 to 0.56 us after a 0.5 V peak (capture bench), up to 1.9 to 2.3 us over the eight linearity amplitudes, the longest after the 15 mV peak (linearity bench), extracted, run L; with the threshold at 12 mV, above the top of its 4.5-sigma range, 3.32 to 3.34 us after a 15 mV peak (comparator bench, schematic, run L) |
 | VOUT settling | read VOUT at least 1 us after READY; the freeze of the input kicks VOUT by a few mV for about 0.2 us |
-| ADC acquisition | the ADC's 2 pF sampling capacitor, behind its 500 Ohm switch, is preset to VBL and connects from 1 us after READY; VOUT dips by about half its height above VBL (0.23 V at a 0.5 V peak, 0.46 to 0.48 V at 1.0 V) and is back within 0.5 mV of its value within 300 ns, so an acquisition of 0.5 us samples the held value (benches run it for 0.5 us) |
+| ADC acquisition | the ADC's 2 pF sampling capacitor, behind its 500 Ohm switch, is preset to VBL and connects from 1 us after READY; VOUT dips by about 0.37 of its height above VBL (0.17 to 0.19 V at a 0.5 V peak, 0.35 to 0.38 V at 1.0 V) and is back within 0.5 mV of its value within 108 ns at 0.5 V and 163 ns at 1.0 V (tt, ss_cold); at 1.0 V it comes back 0.43 to 0.52 mV high (0.52 mV at ff_hot) and falls back over about 2 us, so an acquisition of 0.5 us samples a full-scale value up to 0.52 mV high there (capture bench, extracted, run L; design failures, F87) |
 | baseline after CAL or HOLD_RST | VOUT can stand up to 1.1 mV above its pedestal when TRACK begins and falls back at 25 to 35 uV/us; 60 us after CAL_DONE or HOLD_RST's fall it lies within the pedestal's cycle of about 0.1 mV |
 | rerunning CAL | pulse RST_N after a temperature change of more than 20 C (the trimmed pedestal moves by about 13 uV/C at worst) |
 
 ## Electrical characteristics
 
-Limits are the specification's. Corners: tt (typical, 3.3 V, 27 C), ss_cold (slow, 3.0 V, -20 C,
-resistors and capacitors high), ff_hot (fast, 3.6 V, 70 C, low). Pedestal rows take 10 mismatch
-samples a corner. "Run I" is `.ci/run` (`make test`) on a clean clone of commit 9394c77
-(extracted); the model sweeps name their own commands. "Run J" is single benches on the circuit of
-commit b5dbcd7, whose buffer tail went from 15.5 to 22 uA ("Runs made by hand, outside CI", section "Run J"). The
-rows of run I have not been rerun on that circuit, and their figures are of the earlier one.
+Limits are the specification's, and project rows are marked. Corners: tt (typical, 3.3 V, 27 C),
+ss_cold (slow, 3.0 V, -20 C, resistors and capacitors high), ff_hot (fast, 3.6 V, 70 C, low).
+Pedestal rows take 10 mismatch samples a corner, the comparator's 30 seeds. "Run L" is `.ci/run`
+(`make test`) on a clean clone of commit 1ef5132 (extracted); the model sweeps name their own
+commands. The capture bench reads the held value on the ADC's switched capacitor; the linearity,
+sequence and pedestal benches keep a static 2 pF on VOUT, the worse load while tracking.
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| held - peak, 0.5 V pulse | +-1.0 mV | +0.23 mV | +0.16 mV | +0.27 mV | extracted, run I |
-| held - peak, 0.5 V pulse, read on the ADC's capacitor, buffer tail at 22 uA | +-1.0 mV | +0.15 mV | +0.09 mV | +0.19 mV | extracted, run J |
-| largest held - peak, 8 amplitudes 15 mV to 1.0 V | +-1.0 mV | +0.50 mV | +0.34 mV | +0.61 mV | extracted, run I |
-| largest held - peak, 8 amplitudes, buffer tail at 22 uA | +-1.0 mV | +0.54 mV | +0.42 mV | +0.64 mV | extracted, run J |
-| INL, endpoint fit, 8 amplitudes | 1.0 mV | 0.074 mV | 0.067 mV | 0.049 mV | extracted, run I |
-| INL, endpoint fit, 100 amplitudes | 1.0 mV | 0.034 mV | 0.042 mV | 0.026 mV | model, `make model-linearity` |
-| pedestal after CAL, read 60 us after CAL_DONE | +-1.5 mV (stretch 0.5) | -0.05..+0.12 mV | -0.08..+0.12 mV | -0.11..+0.08 mV | extracted, run I |
-| pedestal before trim | reported | -5.7..+2.9 mV | -6.1..+3.1 mV | -5.0..+2.7 mV | extracted, run I |
-| pedestal after CAL, 1000 dice | +-1.5 mV | -0.11..+0.12 mV | -0.11..+0.11 mV | -0.10..+0.11 mV | model, `make model-calibration` |
-| CAL_ERR rate, 1000 dice | | 0 | 0 | 0 | model, `make model-calibration` |
-| droop at 70 C over 10 us | +-10 uV/us (stretch 2) | +0.53 uV/us | -0.12 uV/us | +0.17 uV/us | extracted, run I |
-| noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 38 uV | 35 uV | 40 uV | extracted, run I |
-| noise, tracking part: the loop's noise, 1 kHz to 1 MHz, and Ch's kT/C (.noise estimate) | | 37.2 uV | 34.2 uV | 38.7 uV | extracted, run J |
-| noise of the held value: tracking part and VOUT in HOLD into the ADC, 1 kHz to 1 GHz, root sum of squares (.noise estimate, project row) | 200 uV (stretch 150) | 76.7 uV | 67.5 uV | 85.2 uV | extracted, run J |
-| loop phase margin at 9.2 uA | 45 deg | 57.2 deg | 59.1 deg | 50.9 deg | extracted, run I |
-| loop phase margin at 9.2 uA, buffer tail at 22 uA | 45 deg | 57.5 deg | 59.6 deg | 52.2 deg | extracted, run J |
-| buffer phase margin, the worse of the ADC's capacitor connected and not | 60 deg | 61.5 deg | 61.4 deg | 61.5 deg | buffer schematic, run J |
-| ADC settling to 0.5 mV, 0.5 V pulse (project row) | 300 ns | 170 ns | 152 ns | 182 ns | extracted, run J |
-| ADC settling to 0.5 mV, 1.0 V pulse (project row) | 300 ns | 268 ns | 251 ns | 280 ns | extracted, run J |
-| power at tt, analog | 300 uW | 293 uW | | | extracted, run I |
-| power at tt, analog, buffer tail at 22 uA | 300 uW | 288.7 uW | | | extracted, run J |
-| model held - transistor held, 0.5 V | +-1.0 mV | -0.044 mV | -0.053 mV | -0.020 mV | model bench, run I |
-| logic testbench failures, 8 cases | 0 | 0 | | | logic, run I |
-| unknown outputs after reset | 0 | 0 | | | logic, same |
-| routed setup and hold slack, CLK at 10 MHz, 5 % derate, ss_n40C_1v60 and ff_n40C_1v95 | 0 ns | +36.5 ns, +0.08 ns | | | logic, run I |
-| routing and DRC violations | 0 | 0 | | | logic, same |
+| held - peak, 0.5 V pulse, read on the ADC's capacitor | +-1.0 mV | +0.32 mV | +0.22 mV | +0.37 mV | extracted, run L |
+| largest held - peak, 8 amplitudes 15 mV to 1.0 V (project) | +-1.0 mV | +0.74 mV | +0.58 mV | +0.86 mV | extracted, run L |
+| INL, endpoint fit, 8 amplitudes | 1.0 mV | 0.073 mV | 0.068 mV | 0.086 mV | extracted, run L |
+| INL, endpoint fit, 100 amplitudes | 1.0 mV | 0.034 mV | 0.044 mV | 0.025 mV | model, `make model-linearity` at 9440e85 |
+| pedestal after CAL, read 60 us after CAL_DONE | +-1.5 mV (stretch 0.5) | -0.25..+0.14 mV over the 30 samples | | | extracted, run L |
+| pedestal before trim | reported | -4.16..+7.39 mV over the 30 samples | | | extracted, run L |
+| pedestal after CAL, 1000 dice | +-1.5 mV | -0.15..+0.15 mV | -0.13..+0.14 mV | -0.15..+0.19 mV | model, calibration record at c9b5822 |
+| CAL_ERR rate, 1000 dice | | 0 | 0 | 0 | model, calibration record at c9b5822 |
+| droop at 70 C over 10 us | +-10 uV/us (stretch 2) | -1.18 uV/us | -1.69 uV/us | -1.16 uV/us | extracted, run L |
+| noise, 1 kHz to 1 MHz, the tracking loop and Ch's kT/C (.noise estimate) | 200 uV | 43.0 uV | 38.8 uV | 46.6 uV | extracted, run L |
+| noise of the held value: the tracking part and VOUT in HOLD into the ADC, 1 kHz to 1 GHz, root sum of squares (.noise estimate, project) | 200 uV (stretch 150) | 75.7 uV | 66.7 uV | 84.1 uV | extracted, run L |
+| loop phase margin at 9.2 uA | 45 deg | 59.3 deg | 61.4 deg | 55.9 deg | extracted, run L |
+| buffer phase margin, the worse of the ADC's capacitor connected and not | 60 deg | 64.9 deg | 64.8 deg | 64.7 deg | buffer schematic, run L |
+| ADC settling to 0.5 mV, 0.5 V pulse (project) | 300 ns | 106 ns | 105 ns | 108 ns | extracted, run L |
+| ADC settling to 0.5 mV, 1.0 V pulse (project) | 300 ns | 163 ns | 156 ns | not within 0.5 us (0.52 mV high) | extracted, run L |
+| READY threshold: sigma over 30 seeds; mean - 4.5 sigma to mean + 4.5 sigma (project) | 0.9 mV; 2 to 12 mV | 0.84 mV; 3.2 to 10.7 mV | 0.87 mV; 3.9 to 11.7 mV | 0.82 mV; 2.3 to 9.6 mV | comparator schematic, run L (tt: 9563452) |
+| power at tt, analog | 300 uW | 277.2 uW | | | extracted, run L |
+| power at tt, IBIAS 4.75 and 5.25 uA (project) | 300 uW | 263.6 and 290.9 uW | | | extracted, run L |
+| power against the project's budget (project) | 255 uW | 277.2 uW (missed) | | | extracted, run L |
+| power at the corners (reported) | | 277.2 uW | 247.8 uW | 311.0 uW | extracted, run L |
+| model held - transistor held, 0.5 V | +-1.0 mV | -0.062 to +0.026 mV over the three corners | | | model bench on e9549cf |
+| logic testbench failures | 0 | 0 | | | logic, run L |
+| unknown outputs after reset | 0 | 0 | | | logic, run L |
+| routed setup and hold slack, CLK at 10 MHz, 5 % derate, ss_n40C_1v60 and ff_n40C_1v95 | 0 ns | +4.341 ns, +0.174 ns | | | logic, run L |
+| routing and DRC violations | 0 | 0 | | | logic, run L |
+| states lost and decisions split, HOLD_RST, RST_N and cal_cmp swept across CLK's rise (routed netlist, SDF) | 0 | 0, 0 | | | logic, run L |
 
 The held value's noise takes VOUT's noise in HOLD at trim codes 62, 64 and 66 and at eleven points
-across X's linear range, and the worst of them (code 66 at every corner); the ADC's own kT/C (45 uV
-on 2 pF) is not in it.
+across X's linear range, and the worst of them; the ADC's own kT/C (45 uV on 2 pF) is not in it.
 
-Not met: the slope of VOUT at the pedestal read misses 10 uV/us in 23 of 30 samples (run I), because VOUT
-runs in a cycle of about 0.1 mV at the baseline (design failures F40 and F80). The loop's margins at
-3 % and 1 % of the charging current fall to 41.0 and 30.9 deg at ff_hot (stretch rows, 45 deg). In
-run J they are 41.6 and 31.3 deg at ff_hot, and the margin at 1 % also misses at tt (39.6 deg) and
-ss_cold (44.5 deg). In run J's pedestal bench, at two samples a corner, CAL ended one code from
-the code with the smaller pedestal in one ff_hot sample (+0.095 against -0.062 mV), with the
-earlier buffer as well as this one.
+Not met: the power budget of 255 uW at tt that the project sets under the specification's 300 uW
+(277.2 uW; design failures, F88); the ADC settling at 1.0 V and ff_hot (F87); CAL's code, one step
+from the nearest on one die of 30 in run L and two in run K (F91); the slope of VOUT at the pedestal
+read, which misses 10 uV/us in 26 of 30 samples, because VOUT runs in a cycle of about 0.1 mV at
+the baseline (F40, F80). Of the loop's stretch rows, the margin at 1 % of the charging current
+misses at tt and ff_hot (43.3 and 38.2 deg) and the time constant at 3 % at every corner (46.5 to
+51.7 ns against 40).
 
 ## Curves
 
@@ -132,14 +132,17 @@ earlier buffer as well as this one.
 - IBIAS sets every current; 5 uA within a few percent keeps the figures above.
 - HOLD_RST is the ADC controller's: raise it after the ADC has read, and hold it for 5 us or more.
 - The ADC's sampling capacitor (2 pF through 500 Ohm in our benches) may be preset to VBL and
-  connected 1 us or more after READY; give it 300 ns or more before it opens. A larger capacitor,
-  or one preset further from the held value, dips VOUT further and needs longer.
+  connected 1 us or more after READY; give it 300 ns or more before it opens. After the dip of a
+  full-scale value VOUT stands up to 0.52 mV high for about 2 us (ff_hot, F87), so a sample taken
+  300 to 500 ns into the acquisition carries that much at full scale. A larger capacitor, or one
+  preset further from the held value, dips VOUT further and needs longer.
 - Keep CLK running from HOLD_RST's rise until one clock into TRACK, as the reset taper counts it.
 - HOLD_RST and RST_N may change at any time: each is taken by one register at CLK's rise, so an
   edge near that rise moves the sequence by one clock at most. The routed logic was swept with
   these edges across CLK's rise at both Liberty corners with no lost state (row flow_edges; design
   failures F100, F102).
 
-The curves are drawn by tools/plot_datasheet.py (`make datasheet-plots`) from run I and the model's
-sweeps (`make model-linearity model-calibration` on commit 9394c77); the capture and the layout by
-tools/plot_capture.py (run H) and layout/plot_layout.py (commit b82553e).
+The curves are drawn by tools/plot_datasheet.py from run L's sign-off folder and the model's sweeps
+(linearity at 9440e85, calibration at c9b5822), as `python3 tools/plot_datasheet.py
+RUN build/model doc/plots` with RUN that clone's build/signoff/pdh; the capture and the layout by
+tools/plot_capture.py (run H) and layout/plot_layout.py (commit b82553e), not redrawn since.
