@@ -15,8 +15,8 @@ trim_msb_swapped with nothing to catch; behind that stop, the buffer's VOUT - H 
 7.7 mV (F89, mended in e647db8); and power_budget, adc_settle_full_scale at ff_hot and
 pedestal_code_error missed (F87, F88, F91), which now stand in the pending list.
 "Run L" is `.ci/run` on a clean clone of commit 1ef5132, the circuit as it stands (19 min 29 s on
-8 cores, 100 core-minutes): every row as in run K within a few percent, buffer margin 64.7 to 64.9
-deg after F89, and SIGNOFF FAIL only because the model bench could not open the logic in a clone
+8 cores, 100 core-minutes): the same rows met and missed as in run K (pedestal_code_error 1 of 30
+there against 2), buffer margin 64.7 to 64.9 deg after F89, and SIGNOFF FAIL only because the model bench could not open the logic in a clone
 whose path has capitals (F92, mended in b19c7a1). Figures of the E rows are from run K unless a row
 says otherwise. "Run I" is `.ci/run` (`make
 test`) on a clean clone of commit 9394c77, the circuit before these repairs (10 min 40 s on 8
