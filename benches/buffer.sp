@@ -5,9 +5,11 @@ pdh buffer: loop gain of the unity follower, loop broken at the (-) input fb
 * second, T = (Tv Ti - 1)/(Tv + Ti + 2). This combination stays exact when a capacitance
 * bridges the break, as the gate-drain overlap of the (-) input device does between fb
 * and out; in the IP fb is out and that capacitance carries nothing.
-* Load as in the IP, in both states of the ADC: the comparator input 0.2 pF and the op-amp
-* input 0.1 pF always, and the ADC's 2 pF sampling capacitor through its 500 Ohm switch only
-* while it acquires. Input at 0.3, 0.8 and 1.3 V, the held range. Prints each state's worst
+* Load in both states of the ADC: 0.2 pF for the comparator's input and 0.1 pF for the
+* op-amp's always, and the ADC's 2 pF sampling capacitor through its 500 Ohm switch only
+* while it acquires. The 0.2 pF is the comparator's earlier, smaller pair; its pair of 1600 um2
+* loads VOUT with more (the capture's dip in run L puts about 1.9 pF on VOUT besides Cl), and
+* more load raises this follower's margin, so the bench keeps the lighter, worse case. Input at 0.3, 0.8 and 1.3 V, the held range. Prints each state's worst
 * margin, pm_min_load_deg and pm_full_load_deg, with the crossover and dc gain of that case,
 * the worse of the two as pm_deg, and idd_ua (the cell's vdda current including the 2 uA that
 * pdh_bias sinks from ib) at 0.8 V.

@@ -27,8 +27,8 @@ T {R3: 22 um (about 23 kOhm), 0.10 V at M1's 4.4 uA; halves the
 offset weight of the mirror, leaves M4 0.2 V at out = 0.3 V (at 35 um
 with the 22 uA tail M4 left saturation there: VOUT - H 7.7 mV at VBL)} -300 260 0 0 0.18 0.18 {}
 T {R4a to R4d: 4 units of R3, so R4 = R3/4} 1720 260 0 0 0.18 0.18 {}
-T {Cl: 1.5 pF on out; 61.5 deg with the inputs' own 0.3 pF, 73 deg and more
-with the ADC's 2 pF as well. A larger Cl makes the ADC's dip shallower but
+T {Cl: 1.5 pF on out; 64.6 deg or more with 0.3 pF of inputs alone, the worse
+load (run L), 76.4 deg or more with the ADC's 2 pF as well. A larger Cl makes the ADC's dip shallower but
 slows the follower inside the main loop (5 pF: 34 deg at ff_hot)} 2140 140 0 0 0.18 0.18 {}
 N -300 -420 380 -420 {}
 N -300 380 2100 380 {}
