@@ -3,7 +3,8 @@ Design review findings
 
 Every fault found in the plan (R1 to R8), in the second review of the plan (cases 1 to 5), in the
 review of the first cut (C1 to C8), in the review of revision 2 (D1 to D5) and in the review of the
-drawn core, the logic and the model (E1 to E14), with its failing case, its severity, the fix or the
+drawn core, the logic and the model (E1 to E14) and in the review of revision 3 (G1 to G5, a
+plan not built yet), with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it today.
 
 "Run K" is `signoff run signoff/pdh.toml -j 8` on commit a80ab8b, the repairs of E1 to E14 merged:
@@ -360,3 +361,43 @@ CI are in doc/runs.md and doc/crossings.md.
      - met: both records rerun, stamped with their command lines, parameter files and the RTL's
        counts (TRACK at 57.5 us): linearity at 9440e85, calibration at c9b5822; the sweep's short
        tests pass (run L)
+   * - G1
+     - READY on a pulse's rise with VALID high: a baseline 20 mV below VBL and a 1.0 V pulse, where
+       ready_raw is still high from TRACK entry as the input crosses the arming threshold, so H
+       freezes near VBL + 58 mV
+     - high
+     - none yet: READY armed only once ARM has been seen high and ready_raw low, both in TRACK, in
+       either order, in the trusted-events revision, not built
+     - none yet (planned: -20 and -8 mV baselines with a 1.0 V pulse at every corner)
+     - open (pending item trusted-events)
+   * - G2
+     - a stopped CLK never arms READY through a registered ARM, nor takes PUR
+     - high
+     - none yet: ARM and PUR caught by set-only latches cleared in RESET, in the trusted-events
+       revision, not built
+     - none yet (planned: a 15 mV pulse with CLK stopped in TRACK)
+     - open (pending item trusted-events)
+   * - G3
+     - ARM and PUR pulses shorter than a clock are missed; a 5 to 10 mV arming window at 4.5 sigma
+       needs a sigma near 0.4 mV
+     - high
+     - none yet: set-only latches ahead of the registers; Varm 3 to 7 mV, trimmed in CAL unless the
+       devices reach the sigma; not built
+     - none yet (planned: the discriminator's sigma from 30 seeds; a 20 ns PUR between clock edges)
+     - open (pending item trusted-events); the READY comparator alone now reads 0.82 to 0.87 mV of
+       sigma (E4), still twice what the arming window needs
+   * - G4
+     - the dead time is up to 7 clocks with the HOLD_RST register, and a full-scale event's tail
+       costs a second cycle
+     - medium
+     - none yet: CLK of 4.7 MHz or more, or an own delay, and the tail cycle counted in the dead
+       time, in the trusted-events revision, not built
+     - none yet (planned: the sequence cases at the new minimum HOLD_RST; the throughput record)
+     - open (pending item trusted-events)
+   * - G5
+     - power with the discriminator misses its budget (287 uW by estimate against 255)
+     - high
+     - none yet: the discriminator at 3 uA or less and current removed elsewhere first
+     - power rows at tt and at IBIAS +5 % (power_budget, power_ibias)
+     - open: before any discriminator the circuit already draws 277.2 uW at tt (runs L and M),
+       power_budget missed after three attempts (F88, pending); 290.9 uW at IBIAS +5 %
