@@ -1,7 +1,8 @@
 * capture: the whole PDH from power-up: CAL, 5 us of baseline, one 0.5 V pulse, read, HOLD_RST
 * Whole circuit: every analog block as transistors (leaf cells from xschem); the logic's RTL
 * co-simulated behind kit buffers on VDDD (spice/pdh_cal_cosim.spice).
-* Prints peak_error_mv (held peak minus input peak), ready_ok, the trim code and the review's
+* Prints peak_error_mv (held peak minus input peak at the pin), sample_error_mv (the same against
+* the shaper's own peak, before its 1 kOhm), ready_ok, the trim code and the review's
 * diagnostics: H - VBL at CAL exit (R2), V(X) at TRACK entry (R3), the step on H in the 200 ns
 * after the input's peak (R5), M5's current when the weak reset leg hands H over to the loop and the
 * charge that the hand-over leaves on Ch by 200 ns after TRACK entry (D4), and the kick on VIN when
@@ -18,7 +19,7 @@
 .param tsample={thold - 0.2u}
 
 * ADC'S SAMPLING INPUT
-* The ADC's 2 pF sits on VOUT only while it acquires: from 1 us after READY for 0.5 us, through
+* The ADC's 2 pF sits on VOUT only while it acquires: from tacq after READY for 0.5 us, through
 * 500 Ohm, preset to VBL (from the ADC's own reference, the bench's 0.3 V) until then. It keeps
 * its sample after the acquisition, and the held value is read there. since_ready counts the time
 * since READY rose at 1 V a microsecond; the switches are conductances with 2 ns edges. READY can
@@ -45,6 +46,8 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+5u} {vdd_dig} {th
 
 * the input peak, before READY: the input switch kicks the 1 kOhm source when it freezes the input
 .meas tran vin_peak max v(vin) from={tpulse} to={tpeak + 0.1u}
+* the shaper's own peak, before its 1 kOhm
+.meas tran source_peak max v(vin_src) from={tpulse} to={tpeak + 0.1u}
 * the ADC's sample, kept on its capacitor since the end of the acquisition
 .meas tran held find v(adc) at={tsample}
 .meas tran ready_base max v(ready) from={tcal_end} to={tpeak}
@@ -73,6 +76,7 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+5u} {vdd_dig} {th
 
 * Figures
 .meas tran peak_error_mv param='(held - vin_peak)*1000'
+.meas tran sample_error_mv param='(held - source_peak)*1000'
 .meas tran ready_ok param='(ready_base < vdd_dig/2) && (ready_read > vdd_dig/2) && (done_end > vdd_dig/2) && (err_end < vdd_dig/2) ? 1 : 0'
 .meas tran trim_code param='64*(b6 > vdd_dig/2) + 32*(b5 > vdd_dig/2) + 16*(b4 > vdd_dig/2) + 8*(b3 > vdd_dig/2) + 4*(b2 > vdd_dig/2) + 2*(b1 > vdd_dig/2) + (b0 > vdd_dig/2)'
 .meas tran baseline_mv param='(vout_base - 0.3)*1000'
@@ -84,6 +88,7 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+5u} {vdd_dig} {th
 
 .csparam logic_level={vdd_dig/2}
 .csparam cal_end={tcal_end}
+.csparam acq_delay={tacq}
 
 .control
 * The fixture's static 2 pF on VOUT is removed: this bench switches the ADC's capacitor itself.
@@ -140,7 +145,7 @@ end
 let ready_at = 0
 meas tran ready_at when v(ready)=$&logic_level rise=1 from=$&cal_end
 if ready_at gt 0
-let acq_start = ready_at + 1u
+let acq_start = ready_at + acq_delay
 let acq_end = acq_start + 0.5u
 let acq_before = acq_start - 10n
 meas tran vout_before find v(vout) at=$&acq_before

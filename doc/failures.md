@@ -753,3 +753,21 @@ tail, left the main loop 44.8 deg at ff_hot on commit 789a461 (run I had 50.9 de
 op-amp's and the buffer's resize of 25b4da2). Fix: Cl kept at 1.5 pF and the tail raised to 22 uA (F131), which
 brings the follower's crossover to 23 MHz and the main loop to 52.2 deg at ff_hot. The buffer's
 own margin falls to 61.4 to 61.5 deg, close to its 60 deg.
+
+## The READY comparator's charge on VOUT
+
+**F133. A full-scale pulse was sampled up to 1.18 mV above its peak.** The capture bench read the
+ADC's sample of a 0.5 V pulse at one acquisition time only, and against VIN at the pin. With a 1.0
+V pulse, the sample taken at the end of a 0.5 us acquisition starting 1, 1.6 or 4 us after READY,
+less the shaper's own peak, read +0.92, +1.03 and +0.92 mV at tt, +0.76, +0.79 and +0.70 mV at
+ss_cold and +1.09, +1.18 and +1.14 mV at ff_hot (`signoff sim signoff/pdh.toml capture --corner
+tt,ss_cold,ff_hot --at amp=1.0 --at tacq=1u,1.6u,4u` on 426a9bf with the new row's bench). A copy of
+the ff_hot deck with a 0 V source in series with the comparator's VOUT input (not kept) shows the
+current that the comparator's (-) device, 1600 um2 of gate on VOUT, draws as its gate charge
+changes. It rises from +89 nA at the peak to +300 nA at READY while the pair's split shifts, and
+the loop, still closed, charges H to make up for the drop on VOUT. After READY the 5T first stage
+forces equal currents with the VIN-side device in triode, so VIN's falling tail pulls the pair's
+tail node through that device's whole gate capacitance. M2's gate charge follows, and -25 to -70
+nA flow back into VOUT before the ADC acquires and -230 nA after the ADC's dip, while the tail and
+the mirror node climb back over about 2 us. Through the buffer's output resistance of about 2 kOhm
+these currents leave VOUT 0.5 to 0.7 mV above the value that the loop set at the peak.
