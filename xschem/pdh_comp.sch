@@ -9,9 +9,12 @@ out = 1 when inp < inn - Vthr} -300 -580 0 0 0.3 0.3 {}
 T {MB0: ib diode, pdh_bias sinks 1 uA} -260 -370 0 0 0.18 0.18 {}
 T {MB1: tail 3 uA, three fingers of MB0;
 sets Vthr with R1 and the response time} 340 -370 0 0 0.18 0.18 {}
-T {R1: 15.7 um, about 4.3 kOhm; the (+) side source sits (It/2) R1
-lower, and the body effect of that drop on M1 adds about a quarter,
-so Vthr is 6.7 mV at tt, the middle of 2 to 12 mV less 4.5 sigma} 680 -260 0 0 0.18 0.18 {}
+T {R1: 13.8 um; the (+) side source sits (It/2) R1 lower, the body effect
+of that drop on M1 adds about a quarter, and M5 adds 25 nA of I1 - I2,
+so Vthr is 6.9 mV at tt, the middle of 2 to 12 mV less 4.5 sigma} 680 -260 0 0 0.18 0.18 {}
+T {C1: about 1.8 pF on the tail, so the tail moves slowly between
+the peak and the trip and M2 draws little gate current while
+the loop still sets H} 660 -400 0 0 0.18 0.18 {}
 T {M1, M2: W*L = 1600 um2 keeps the threshold
 sigma under 0.9 mV. Wells on vdda, not on the tail:
 a well on the tail put its capacitance on a node that
@@ -20,8 +23,14 @@ on inn the slow climb came back into VOUT} 680 -120 0 0 0.18 0.18 {}
 T {M3, M4: mirror, long L (low gm/Id:
 its mismatch reaches the input at
 reduced weight)} 320 110 0 0 0.18 0.18 {}
-T {M5: second stage, short L keeps o1 light;
-its trip level off V(d2) adds to Vthr} 940 110 0 0 0.18 0.18 {}
+T {M5: 40 times MC, so the second stage trips
+once I1 exceeds I2 by 25 nA} 940 110 0 0 0.18 0.18 {}
+T {MC: clamp, holds o1 about 0.3 V below the tail
+after the trip. M1 stays saturated and takes the
+whole tail, so M2 turns off and its gate charge on
+VOUT stays put through HOLD and the ADC's dip. Without
+it M1 went into triode, I1 = I2 kept M2 on, and VIN's
+falling tail moved M2's gate charge through the tail} 560 230 0 0 0.18 0.18 {}
 T {M6: second-stage load,
 1 uA, the diode's size} 940 -370 0 0 0.18 0.18 {}
 T {M7, M8: output inverter,
@@ -76,15 +85,26 @@ N 1140 60 1180 60 {}
 N 920 0 1140 0 {}
 N 1220 0 1360 0 {}
 N -300 260 -240 260 {}
+N 720 -10 720 10 {}
+N 720 10 720 30 {}
+N 680 10 720 10 {}
+N 680 10 680 60 {}
+N 720 60 720 90 {}
+N 720 90 720 200 {}
+N 620 -420 620 -330 {}
+N 620 -270 620 -230 {}
+N 520 -230 620 -230 {}
 N -300 300 -240 300 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -300 0 1 {name=MB0 W=2 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=MB1 W=6 L=8 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_1p41.sym} 520 -170 0 0 {name=R1 L=15.7 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 520 -170 0 0 {name=R1 L=13.8 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -80 0 0 {name=M1 W=80 L=20 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -80 0 0 {name=M2 W=80 L=20 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 60 0 0 {name=M4 W=8 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 60 0 1 {name=M3 W=8 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 60 0 0 {name=M5 W=2 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 60 0 0 {name=MC W=2 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -300 2 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 60 0 0 {name=M5 W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -300 0 0 {name=M6 W=2 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -60 0 0 {name=M7 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 60 0 0 {name=M8 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
