@@ -24,7 +24,7 @@ print threshold_mv
 let level = trip_v
 set levelset = $&level
 
-tran 1n 1u
+tran 1n 3u
 let half_vddd = v(vddd)[0]/2
 meas tran t_in when v(inp)=$levelset fall=1
 meas tran t_out when v(ready_n)=half_vddd fall=1

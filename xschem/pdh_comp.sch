@@ -9,7 +9,7 @@ out = 1 when inp < inn - Vthr} -300 -580 0 0 0.3 0.3 {}
 T {MB0: ib diode, pdh_bias sinks 1 uA} -260 -370 0 0 0.18 0.18 {}
 T {MB1: tail 3 uA, three fingers of MB0;
 sets Vthr with R1 and the response time} 340 -370 0 0 0.18 0.18 {}
-T {R1: 13.8 um; the (+) side source sits (It/2) R1 lower, the body effect
+T {R1: 14.8 um; the (+) side source sits (It/2) R1 lower, the body effect
 of that drop on M1 adds about a quarter, and M5 adds 25 nA of I1 - I2,
 so Vthr is 6.9 mV at tt, the middle of 2 to 12 mV less 4.5 sigma} 680 -260 0 0 0.18 0.18 {}
 T {C1: about 1.8 pF on the tail, so the tail moves slowly between
@@ -20,9 +20,10 @@ sigma under 0.9 mV. Wells on vdda, not on the tail:
 a well on the tail put its capacitance on a node that
 only the 3 uA tail recharges, and after the ADC's dip
 on inn the slow climb came back into VOUT} 680 -120 0 0 0.18 0.18 {}
-T {M3, M4: mirror, long L (low gm/Id:
-its mismatch reaches the input at
-reduced weight)} 320 110 0 0 0.18 0.18 {}
+T {M3a, M3b, M4a, M4b: mirror, two W 8 L 20 units in
+series a side (L 40 in effect, which the kit does not
+bin): long L, low gm/Id, so its mismatch, the largest
+share of the threshold's sigma, reaches the input reduced} 240 230 0 0 0.18 0.18 {}
 T {M5: 40 times MC, so the second stage trips
 once I1 exceeds I2 by 25 nA} 940 110 0 0 0.18 0.18 {}
 T {MC: clamp, holds o1 about 0.3 V below the tail
@@ -61,10 +62,6 @@ N 520 -50 520 30 {}
 N 260 60 480 60 {}
 N 260 60 260 0 {}
 N 260 0 220 0 {}
-N 220 90 220 200 {}
-N 220 60 220 90 {}
-N 520 90 520 200 {}
-N 520 60 520 90 {}
 N 920 -330 920 -420 {}
 N 920 -300 920 -330 {}
 N 880 -300 860 -300 {}
@@ -85,6 +82,16 @@ N 1140 60 1180 60 {}
 N 920 0 1140 0 {}
 N 1220 0 1360 0 {}
 N -300 260 -240 260 {}
+N 220 90 220 100 {}
+N 520 90 520 100 {}
+N 260 60 260 130 {}
+N 260 130 480 130 {}
+N 220 130 220 160 {}
+N 220 160 220 200 {}
+N 520 130 520 160 {}
+N 520 160 520 200 {}
+N 190 60 220 60 {}
+N 520 60 560 60 {}
 N 720 -10 720 10 {}
 N 720 10 720 30 {}
 N 680 10 720 10 {}
@@ -97,11 +104,13 @@ N 520 -230 620 -230 {}
 N -300 300 -240 300 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -300 0 1 {name=MB0 W=2 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=MB1 W=6 L=8 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_1p41.sym} 520 -170 0 0 {name=R1 L=13.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 520 -170 0 0 {name=R1 L=14.8 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -80 0 0 {name=M1 W=80 L=20 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -80 0 0 {name=M2 W=80 L=20 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 60 0 0 {name=M4 W=8 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 60 0 1 {name=M3 W=8 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 60 0 0 {name=M4a W=8 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 130 0 0 {name=M4b W=8 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 60 0 1 {name=M3a W=8 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 130 0 1 {name=M3b W=8 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 60 0 0 {name=MC W=2 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -300 2 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 60 0 0 {name=M5 W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -126,4 +135,6 @@ C {lab_wire.sym} 1040 0 0 0 {name=l9 sig_type=std_logic lab=o2}
 C {lab_pin.sym} -240 260 0 1 {name=l10 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -240 300 0 1 {name=l11 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 560 -80 0 1 {name=l22 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 190 60 0 0 {name=l24 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 560 60 0 1 {name=l25 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 260 -80 0 1 {name=l23 sig_type=std_logic lab=vdda}
