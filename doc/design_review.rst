@@ -19,7 +19,9 @@ pedestal_code_error missed (F87, F88, F91), which now stand in the pending list.
 8 cores, 100 core-minutes): the same rows met and missed as in run K (pedestal_code_error 1 of 30
 there against 2), buffer margin 64.7 to 64.9 deg after F89, and SIGNOFF FAIL only because the model bench could not open the logic in a clone
 whose path has capitals (F92, mended in b19c7a1). Figures of the E rows are from run K unless a row
-says otherwise. "Run I" is `.ci/run` (`make
+says otherwise. "Run P" is `.ci/run` on a clean clone of commit e139f3a, after the READY
+comparator's clamp (F133; 28 min 8 s on 8 cores, 134 core-minutes): SIGNOFF OPEN, every failure
+pending, faults 3 of 3, pdh_core SIGNOFF PASS. "Run I" is `.ci/run` (`make
 test`) on a clean clone of commit 9394c77, the circuit before these repairs (10 min 40 s on 8
 cores); it reads the pedestal 60 us after CAL_DONE (F80). "Run H" is `signoff run signoff/pdh.toml
 -j 6` on commit b82553e, which read it at 28 us. "Run F" is the same command on the schematic core,
@@ -238,8 +240,8 @@ CI are in doc/runs.md and doc/crossings.md.
      - buffer bench at both load states (buffer_phase_margin, the worse); capture bench with the
        ADC's switched 2 pF, its sampled value read (adc_settle)
      - buffer margin 61.4 to 61.5 deg in run K, 64.6 to 64.8 deg after F89; adc_settle 100 to
-       104 ns; at full scale 158 and 151 ns at tt and ss_cold, 500 ns at ff_hot, where VOUT comes
-       back 0.52 to 0.54 mV off (missed, pending, F87)
+       104 ns; at full scale 500 ns at ff_hot in run K (F87), met since the comparator's clamp:
+       132 to 160 ns at every corner (run P, F133)
    * - E2
      - power 307.3 uW at IBIAS +5 %; the folding branches at 14.3 uA for 9.4 uA, MB1 1.31 uA for
        1 uA, L = 10 sinks on an L = 16 reference
@@ -269,8 +271,10 @@ CI are in doc/runs.md and doc/crossings.md.
        which re-centres the threshold with the body effect of R1's drop (F87)
      - comparator bench, 30 seeds at ss_cold and ff_hot (comparator_sigma, comparator_low_end,
        comparator_high_end, comparator_ready_delay)
-     - met: sigma 0.87 and 0.82 mV at ss_cold and ff_hot, 4.5-sigma range 3.9 to 11.7 and 2.3 to
-       9.6 mV; READY 3.32 to 3.34 us after a 15 mV peak with the threshold at 12 mV, above every
+     - met in run P with the clamped comparator and its mirror of two units in series (F133):
+       sigma 0.76 and 0.71 mV, 4.5-sigma range 4.7 to 11.5 and 2.6 to 9.0 mV, READY 3.6 to 3.7 us
+       after a 15 mV peak at a 12 mV threshold; before it: sigma 0.87 and 0.82 mV at ss_cold and
+       ff_hot, 4.5-sigma range 3.9 to 11.7 and 2.3 to 9.6 mV; READY 3.32 to 3.34 us after a 15 mV peak with the threshold at 12 mV, above every
        4.5-sigma high end, against a HOLD_RST of at least 5 us (run K); at tt sigma 0.84 mV, range
        3.2 to 10.7 mV (`signoff sim signoff/pdh.toml comparator --corner tt,ss_cold,ff_hot -j 3`
        on 9563452, schematic)
@@ -384,8 +388,8 @@ CI are in doc/runs.md and doc/crossings.md.
      - none yet: set-only latches ahead of the registers; Varm 3 to 7 mV, trimmed in CAL unless the
        devices reach the sigma; not built
      - none yet (planned: the discriminator's sigma from 30 seeds; a 20 ns PUR between clock edges)
-     - open (pending item trusted-events); the READY comparator alone now reads 0.82 to 0.87 mV of
-       sigma (E4), still twice what the arming window needs
+     - open (pending item trusted-events); the READY comparator alone now reads 0.71 to 0.76 mV of
+       sigma (E4, run P), still twice what the arming window needs
    * - G4
      - the dead time is up to 7 clocks with the HOLD_RST register, and a full-scale event's tail
        costs a second cycle
@@ -401,3 +405,9 @@ CI are in doc/runs.md and doc/crossings.md.
      - power rows at tt and at IBIAS +5 % (power_budget, power_ibias)
      - open: before any discriminator the circuit already draws 277.2 uW at tt (runs L and M),
        power_budget missed after three attempts (F88, pending); 290.9 uW at IBIAS +5 %
+   * - F133
+     - 1.0 V pulse sampled 1.09 to 1.18 mV high at ff_hot
+     - high
+     - comparator's first stage clamped, so its VOUT-side device turns off after the trip
+     - function_full_scale, acquisitions 1, 1.6, 4 us, every corner
+     - met, +0.09 to +0.36 mV (run P)

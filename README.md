@@ -27,64 +27,60 @@ temperature and passives outside the three corners: doc/crossings.md.
 
 Every whole-circuit bench simulates the drawn core (op-amp, Ch, trim DAC, SWI and SWF) from its
 Magic extraction with parallel devices merged (layout/merge_devices.py); the buffer, comparator,
-reset switch, VRST, bias and shifters are schematic, and the logic's RTL is co-simulated. Run L is
-`.ci/run` (`make test`) on a clean clone of commit 1ef5132: tt, ss_cold and ff_hot, 10 mismatch
+reset switch, VRST, bias and shifters are schematic, and the logic's RTL is co-simulated. Run P is
+`.ci/run` (`make test`) on a clean clone of commit e139f3a: tt, ss_cold and ff_hot, 10 mismatch
 samples a corner for the pedestal rows and 30 seeds for the comparator's, the model, logic and
-flow benches, and the four faults, 19 min 29 s on 8 cores (100 core-minutes). It ended SIGNOFF
-FAIL for one reason, since mended: the model bench could not open the logic in a clone whose path
-has capitals (design failures, F92), so model_match and the fault that relies on it gave nothing;
-model_match reads -0.062 to +0.026 mV on the circuit of that clone (`signoff sim signoff/pdh.toml
-model --corner tt,ss_cold,ff_hot -j 3` on e9549cf). Run K (`signoff run signoff/pdh.toml -j 8` on
-a80ab8b, before the buffer's R3 and R4 were resized) is named in doc/design_review.rst. The full
-table with every corner is written into build/signoff/pdh/spec/table.md; what is not met stands in
-signoff/pending. Run I (`.ci/run` on 9394c77) is the circuit before the repairs of the drawn core's
-review, and its figures stand only where a document names it.
+flow benches, and the four faults, 28 min 8 s on 8 cores (134 core-minutes). pdh.toml ended
+SIGNOFF OPEN, with every failure in signoff/pending, and pdh_core.toml SIGNOFF PASS. The full
+table with every corner is written into build/signoff/pdh/spec/table.md. Runs L (1ef5132) and I
+(9394c77) are earlier circuits, and their figures stand only where a document names them.
 
 Pictures: doc/plots/capture_tt.png is the capture at tt of run H (extracted core), drawn by
 tools/plot_capture.py; the datasheet's curves (doc/datasheet.md) are drawn by
-tools/plot_datasheet.py from run L's sign-off folder and the model's records;
+tools/plot_datasheet.py from run P's sign-off folder and the model's records;
 doc/plots/pdh_core_layout.png is the drawn core of commit b82553e, drawn by layout/plot_layout.py
 from build/layout/pdh_core.gds.
 
 The real-number model (model/pdh_rnm.sv) and its bench are described in doc/model.md. Its records, too long for CI, are `make model-linearity` (doc/model_linearity.md, 100 amplitudes a corner) and `make model-calibration` (doc/model_calibration.md, 1000 offset draws a corner); their figures are the model's.
 
-| row | limit | tt / ss_cold / ff_hot (run L, extracted core) | status |
+| row | limit | tt / ss_cold / ff_hot (run P, extracted core) | status |
 |---|---|---|---|
-| function (held - peak, 0.5 V, read on the ADC's capacitor) | +-1.0 mV | +0.32 / +0.22 / +0.37 mV | met |
+| function (held - peak, 0.5 V, read on the ADC's capacitor) | +-1.0 mV | -0.18 / -0.16 / -0.23 mV | met |
+| function_full_scale (project): ADC's sample of a 1.0 V pulse - the shaper's peak, acquisition 1, 1.6 and 4 us after READY | +-1.0 mV | +0.13..+0.26 / +0.09..+0.17 / +0.16..+0.36 mV | met |
 | function_ready | 1 | 1 / 1 / 1 | met |
-| inl (endpoint fit, 8 amplitudes, static 2 pF) | 1.0 mV | 0.073 / 0.068 / 0.086 mV | met |
-| pedestal after CAL, 10 samples a corner, read 60 us after CAL_DONE | +-1.5 mV (stretch 0.5) | -0.25..+0.14 mV over the 30 | met, stretch met |
-| pedestal before trim | reported | -4.16..+7.39 mV over the 30 | |
-| droop at 70 C, 10 us | +-10 uV/us (stretch 2) | -1.18 / -1.69 / -1.16 uV/us | met, stretch met |
-| noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 43.0 / 38.8 / 46.6 uV | met |
-| held value's total noise, tracking part and VOUT in HOLD into the ADC (project, E5) | 200 uV (stretch 150) | 75.7 / 66.7 / 84.1 uV | met, stretch met |
-| phase_margin at 9.2 uA | 45 deg | 59.3 / 61.4 / 55.9 deg | met |
-| power at tt | 300 uW | 277.2 uW | met |
-| power at tt, IBIAS -5 % / +5 % (project, E2) | 300 uW | 263.6 / 290.9 uW | met |
-| power at tt against its budget (project, E2) | 255 uW | 277.2 uW | missed, pending (F88) |
-| power at every corner (project, reported) | 340 uW | 277.2 / 247.8 / 311.0 uW | |
+| inl (endpoint fit, 8 amplitudes, static 2 pF) | 1.0 mV | 0.212 / 0.201 / 0.248 mV | met |
+| pedestal after CAL, 10 samples a corner, read 60 us after CAL_DONE | +-1.5 mV (stretch 0.5) | -0.27..+0.19 mV over the 30 | met, stretch met |
+| pedestal before trim | reported | -4.13..+7.43 mV over the 30 | |
+| droop at 70 C, 10 us | +-10 uV/us (stretch 2) | +1.16 / +0.60 / +1.20 uV/us | met, stretch met |
+| noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 42.9 / 38.8 / 46.6 uV | met |
+| held value's total noise, tracking part and VOUT in HOLD into the ADC (project, E5) | 200 uV (stretch 150) | 77.1 / 67.9 / 85.6 uV | met, stretch met |
+| phase_margin at 9.2 uA | 45 deg | 58.6 / 60.7 / 55.1 deg | met |
+| power at tt | 300 uW | 277.5 uW | met |
+| power at tt, IBIAS -5 % / +5 % (project, E2) | 300 uW | 263.9 / 291.2 uW | met |
+| power at tt against its budget (project, E2) | 255 uW | 277.5 uW | missed, pending (F88) |
+| power at every corner (project, reported) | 340 uW | 277.5 / 247.9 / 311.6 uW | |
 | buffer_phase_margin, the worse of the ADC's capacitor connected and not | 60 deg | 64.9 / 64.8 / 64.7 deg | met |
-| ADC settling to 0.5 mV, 0.5 V pulse (project, E1) | 300 ns | 106 / 105 / 108 ns | met |
-| ADC settling to 0.5 mV, 1.0 V pulse (project, E1) | 300 ns | 163 / 156 / 500 ns | missed at ff_hot, pending (F87) |
+| ADC settling to 0.5 mV, 0.5 V pulse (project, E1) | 300 ns | 87 / 80 / 91 ns | met |
+| ADC settling to 0.5 mV, 1.0 V pulse (project, E1) | 300 ns | 155 / 160 / 132 ns | met |
 | cascode headroom, M7a, M7b, M4b at full charging current (project, E3) | 100 mV | 321.6 / 126.5 / 357.2 mV | met |
-| READY comparator threshold: sigma, 30 seeds; 4.5-sigma range (project, E4) | 0.9 mV; 2 to 12 mV | - / 0.87 / 0.82 mV; 3.9 to 11.7, 2.3 to 9.6 mV | met |
-| READY after a 15 mV peak with the threshold at 12 mV (project, E4) | 6 us | 3.34 / 3.32 / 3.33 us | met |
-| loop margin at 10 %, RESET (project, stretch) | 45 deg | 54.9 / 57.7 / 51.2; 61.4 / 63.4 / 58.7 deg | met |
-| loop margin at 3 %, 1 % (project, stretch) | 45 deg | 51.2 / 54.5 / 47.1; 43.3 / 47.5 / 38.2 deg | 1 % missed (stretch) |
+| READY comparator threshold: sigma, 30 seeds; 4.5-sigma range (project, E4) | 0.9 mV; 2 to 12 mV | - / 0.76 / 0.71 mV; 4.7 to 11.5, 2.6 to 9.0 mV | met |
+| READY after a 15 mV peak with the threshold at 12 mV (project, E4) | 6 us | 3.70 / 3.63 / 3.72 us | met |
+| loop margin at 10 %, RESET (project, stretch) | 45 deg | 54.2 / 57.0 / 50.5; 59.3 / 61.3 / 56.6 deg | met |
+| loop margin at 3 %, 1 % (project, stretch) | 45 deg | 50.5 / 53.8 / 46.3; 42.6 / 46.9 / 37.4 deg | 1 % missed (stretch) |
 | loop tau at 3 % (project, stretch) | 40 ns | 49.8 / 51.7 / 46.5 ns | missed (stretch) |
-| inner loop margin at 100 to 1 % (project, op-amp cell with the extracted wiring) | 45 deg | 50.2 deg at worst | met |
-| max_error (project): held - peak, 8 amplitudes | +-1.0 mV | +0.74 / +0.58 / +0.86 mV | met |
+| inner loop margin at 100 to 1 % (project, op-amp cell with the extracted wiring) | 45 deg | 50.3 deg at worst | met |
+| max_error (project): held - peak, 8 amplitudes | +-1.0 mV | -0.24 / -0.20 / -0.30 mV | met |
 | linearity_ready (project): READY for each of the 8 pulses in time | 1 | 1 / 1 / 1 | met |
 | CAL against TRACK offset (project, C1) | +-0.2 mV | +0.00003 / +0.00018 / -0.00034 mV | met |
 | trim DAC bits, half unit (project, C4, R1) | 2 %, 0.05 LSB | 1.13 / 1.11 / 1.16 %; 0.009 / 0.008 / 0.011 LSB | met |
 | hand-over after CAL (project, D4) | 50 nA, 2 fC | 1.8 / 2.4 / 1.1 nA; +0.04 / -0.78 / +1.11 fC | met |
-| sequence (project): second pulse, READY latch, TRACK mid-rise, 50 mV after 1.0 V, 15 mV after HOLD_RST | +-1.0 mV | every case within -0.15 to +0.42 mV | met |
+| sequence (project): second pulse, READY latch, TRACK mid-rise, 50 mV after 1.0 V, 15 mV after HOLD_RST | +-1.0 mV | every case within -0.31 to -0.06 mV | met |
 | sequence: READY in time in cases E, F and G | 1 | 1 at every corner | met |
-| sequence case C: HOLD_RST of 1.7 us released before the peak; READY in time | +-1.0 mV, 1 | -417.5 / -420.1 / -412.7 mV; 0 | missed (a case outside the datasheet), pending |
-| pedestal settled (project) | 10 uV/us | 26 of 30 samples outside (-32 to +169 uV/us), a cycle of about 0.1 mV at baseline | missed, pending (F40, F80) |
-| code error (project) | 0 | 1 of 30 (tt sample 7; 2 of 30 in run K) | missed, pending (F91) |
+| sequence case C: HOLD_RST of 1.7 us released before the peak; READY in time | +-1.0 mV, 1 | -416.8 / -419.5 / -412.1 mV; 0 | missed (a case outside the datasheet), pending |
+| pedestal settled (project) | 10 uV/us | 27 of 30 samples outside (-32 to +145 uV/us), a cycle of about 0.1 mV at baseline | missed, pending (F40, F80) |
+| code error (project) | 0 | 3 of 30 (ss_cold samples 4 and 8, ff_hot sample 5) | missed, pending (F91) |
 | temperature shift, -20 to 70 C (project, reported) | | -0.80 to +1.34 mV over 30 samples | |
-| model_match (model held - transistor held, 0.5 V) | +-1.0 mV | -0.062 to +0.026 mV over the three corners (e9549cf, single runs) | met there; no value in run L (F92) |
+| model_match (model held - transistor held, 0.5 V) | +-1.0 mV | +0.60 / +0.46 / +0.75 mV | met; the model's turn-off term no longer describes the circuit (F133) |
 | logic_bench: failures of the Icarus testbench, RTL inside the model | 0 | 0 | met |
 | logic_reset: output bits unknown after RST_N in Icarus | 0 | 0 | met |
 | flow_setup, flow_hold: routed worst slack at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate, CLK constrained at 10 MHz | 0 ns | +4.341 ns, +0.174 ns | met |

@@ -42,9 +42,11 @@ strong and a weak leg, and the loop enters TRACK.
 
 In TRACK, VOUT follows VIN upwards, and M5 charges the 10 pF hold capacitor Ch only upwards, so
 VOUT keeps the highest value VIN reached. The comparator sets READY when VIN has fallen below VOUT
-by its threshold, 6.0 mV (ff_hot) to 7.8 mV (ss_cold) on average over 30 mismatch seeds, with a
-sigma of 0.82 to 0.87 mV, so that 4.5 sigma stays within 2.3 to 11.7 mV (comparator bench,
-schematic, run L at ss_cold and ff_hot; tt on 9563452). From READY the input is
+by its threshold, 5.8 mV (ff_hot) to 8.1 mV (ss_cold) on average over 30 mismatch seeds, with a
+sigma of 0.71 to 0.76 mV, so that 4.5 sigma stays within 2.6 to 11.5 mV (comparator bench,
+schematic, run P; 6.9 mV at tt with nominal devices). After the trip a clamp on the comparator's
+first stage turns its VOUT-side input off, so it draws no current from VOUT while the ADC
+acquires. From READY the input is
 frozen at VBL and M5 is clamped, so a second pulse does not move the held value. HOLD_RST clears H and READY, and TRACK begins again after the
 reset taper and a dead clock.
 
@@ -59,9 +61,9 @@ reset taper and a dead clock.
 | RESET taper | the strong leg from HOLD_RST's rise, then 2 clocks of strong leg and 2 of weak leg from the next clock |
 | TRACK after HOLD_RST | the weak leg opens as HOLD_RST falls; TRACK begins at the next clock (0 to 1 us), and READY is armed one clock later |
 | pulses held | a pulse whose peak comes after TRACK entry; a TRACK that begins 1 us into a 0.5 V rise still holds its peak |
-| READY delay | 0.55 to 0.56 us after a 0.5 V peak (capture bench), up to 1.9 to 2.3 us over the eight linearity amplitudes, the longest after the 15 mV peak (linearity bench), extracted, run L; with the threshold at 12 mV, above the top of its 4.5-sigma range, 3.32 to 3.34 us after a 15 mV peak (comparator bench, schematic, run L) |
+| READY delay | 0.61 to 0.64 us after a 0.5 V peak and 0.50 to 0.52 us after a 1.0 V peak (capture bench), up to 2.2 to 2.6 us over the eight linearity amplitudes, the longest after the 15 mV peak (linearity bench), extracted, run P; with the threshold at 12 mV, above the top of its 4.5-sigma range, 3.6 to 3.7 us after a 15 mV peak (comparator bench, schematic, run P) |
 | VOUT settling | read VOUT at least 1 us after READY; the freeze of the input kicks VOUT by a few mV for about 0.2 us |
-| ADC acquisition | the ADC's 2 pF sampling capacitor, behind its 500 Ohm switch, is preset to VBL and connects from 1 us after READY; VOUT dips by about 0.37 of its height above VBL (0.17 to 0.19 V at a 0.5 V peak, 0.35 to 0.38 V at 1.0 V) and is back within 0.5 mV of its value within 108 ns at 0.5 V and 163 ns at 1.0 V (tt, ss_cold); at 1.0 V it comes back 0.43 to 0.52 mV high (0.52 mV at ff_hot) and falls back over about 2 us, so an acquisition of 0.5 us samples a full-scale value up to 0.52 mV high there (capture bench, extracted, run L; design failures, F87) |
+| ADC acquisition | the ADC's 2 pF sampling capacitor, behind its 500 Ohm switch, is preset to VBL and may connect at any time from 1 us after READY until HOLD_RST; VOUT dips by about 0.37 of its height above VBL (0.16 to 0.18 V at a 0.5 V peak, 0.35 to 0.42 V at 1.0 V) and is back within 0.5 mV of its value within 91 ns at 0.5 V and 160 ns at 1.0 V; an acquisition of 0.5 us samples a 1.0 V pulse +0.09 to +0.36 mV above the shaper's own peak when it starts 1, 1.6 or 4 us after READY, at every corner (capture bench, extracted, run P) |
 | baseline after CAL or HOLD_RST | VOUT can stand up to 1.1 mV above its pedestal when TRACK begins and falls back at 25 to 35 uV/us; 60 us after CAL_DONE or HOLD_RST's fall it lies within the pedestal's cycle of about 0.1 mV |
 | rerunning CAL | pulse RST_N after a temperature change of more than 20 C (the trimmed pedestal moves by about 13 uV/C at worst) |
 
@@ -69,50 +71,52 @@ reset taper and a dead clock.
 
 Limits are the specification's, and project rows are marked. Corners: tt (typical, 3.3 V, 27 C),
 ss_cold (slow, 3.0 V, -20 C, resistors and capacitors high), ff_hot (fast, 3.6 V, 70 C, low).
-Pedestal rows take 10 mismatch samples a corner, the comparator's 30 seeds. "Run L" is `.ci/run`
-(`make test`) on a clean clone of commit 1ef5132 (extracted); the model sweeps name their own
+Pedestal rows take 10 mismatch samples a corner, the comparator's 30 seeds. "Run P" is `.ci/run`
+(`make test`) on a clean clone of commit e139f3a (extracted); the model sweeps name their own
 commands. The capture bench reads the held value on the ADC's switched capacitor; the linearity,
 sequence and pedestal benches keep a static 2 pF on VOUT, the worse load while tracking.
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| held - peak, 0.5 V pulse, read on the ADC's capacitor | +-1.0 mV | +0.32 mV | +0.22 mV | +0.37 mV | extracted, run L |
-| largest held - peak, 8 amplitudes 15 mV to 1.0 V (project) | +-1.0 mV | +0.74 mV | +0.58 mV | +0.86 mV | extracted, run L |
-| INL, endpoint fit, 8 amplitudes | 1.0 mV | 0.073 mV | 0.068 mV | 0.086 mV | extracted, run L |
-| INL, endpoint fit, 100 amplitudes | 1.0 mV | 0.034 mV | 0.044 mV | 0.025 mV | model, `make model-linearity` at 9440e85 |
-| pedestal after CAL, read 60 us after CAL_DONE | +-1.5 mV (stretch 0.5) | -0.25..+0.14 mV over the 30 samples | | | extracted, run L |
-| pedestal before trim | reported | -4.16..+7.39 mV over the 30 samples | | | extracted, run L |
-| pedestal after CAL, 1000 dice | +-1.5 mV | -0.15..+0.15 mV | -0.13..+0.14 mV | -0.15..+0.19 mV | model, calibration record at c9b5822 |
-| CAL_ERR rate, 1000 dice | | 0 | 0 | 0 | model, calibration record at c9b5822 |
-| droop at 70 C over 10 us | +-10 uV/us (stretch 2) | -1.18 uV/us | -1.69 uV/us | -1.16 uV/us | extracted, run L |
-| noise, 1 kHz to 1 MHz, the tracking loop and Ch's kT/C (.noise estimate) | 200 uV | 43.0 uV | 38.8 uV | 46.6 uV | extracted, run L |
-| noise of the held value: the tracking part and VOUT in HOLD into the ADC, 1 kHz to 1 GHz, root sum of squares (.noise estimate, project) | 200 uV (stretch 150) | 75.7 uV | 66.7 uV | 84.1 uV | extracted, run L |
-| loop phase margin at 9.2 uA | 45 deg | 59.3 deg | 61.4 deg | 55.9 deg | extracted, run L |
-| buffer phase margin, the worse of the ADC's capacitor connected and not | 60 deg | 64.9 deg | 64.8 deg | 64.7 deg | buffer schematic, run L |
-| ADC settling to 0.5 mV, 0.5 V pulse (project) | 300 ns | 106 ns | 105 ns | 108 ns | extracted, run L |
-| ADC settling to 0.5 mV, 1.0 V pulse (project) | 300 ns | 163 ns | 156 ns | not within 0.5 us (0.52 mV high) | extracted, run L |
-| READY threshold: sigma over 30 seeds; mean - 4.5 sigma to mean + 4.5 sigma (project) | 0.9 mV; 2 to 12 mV | 0.84 mV; 3.2 to 10.7 mV | 0.87 mV; 3.9 to 11.7 mV | 0.82 mV; 2.3 to 9.6 mV | comparator schematic, run L (tt: 9563452) |
-| power at tt, analog | 300 uW | 277.2 uW | | | extracted, run L |
-| power at tt, IBIAS 4.75 and 5.25 uA (project) | 300 uW | 263.6 and 290.9 uW | | | extracted, run L |
-| power against the project's budget (project) | 255 uW | 277.2 uW (missed) | | | extracted, run L |
-| power at the corners (reported) | | 277.2 uW | 247.8 uW | 311.0 uW | extracted, run L |
-| model held - transistor held, 0.5 V | +-1.0 mV | -0.062 to +0.026 mV over the three corners | | | model bench on e9549cf |
-| logic testbench failures | 0 | 0 | | | logic, run L |
-| unknown outputs after reset | 0 | 0 | | | logic, run L |
-| routed setup and hold slack, CLK at 10 MHz, 5 % derate, ss_n40C_1v60 and ff_n40C_1v95 | 0 ns | +4.341 ns, +0.174 ns | | | logic, run L |
-| routing and DRC violations | 0 | 0 | | | logic, run L |
-| states lost and decisions split, HOLD_RST, RST_N and cal_cmp swept across CLK's rise (routed netlist, SDF) | 0 | 0, 0 | | | logic, run L |
+| held - peak, 0.5 V pulse, read on the ADC's capacitor | +-1.0 mV | -0.18 mV | -0.16 mV | -0.23 mV | extracted, run P |
+| ADC's sample of a 1.0 V pulse - the shaper's peak, acquisition 1, 1.6 and 4 us after READY (project) | +-1.0 mV | +0.13 to +0.26 mV | +0.09 to +0.17 mV | +0.16 to +0.36 mV | extracted, run P |
+| largest held - peak, 8 amplitudes 15 mV to 1.0 V (project) | +-1.0 mV | -0.24 mV | -0.20 mV | -0.30 mV | extracted, run P |
+| INL, endpoint fit, 8 amplitudes | 1.0 mV | 0.212 mV | 0.201 mV | 0.248 mV | extracted, run P |
+| INL, endpoint fit, 100 amplitudes | 1.0 mV | 0.035 mV | 0.047 mV | 0.025 mV | model, `make model-linearity` at e139f3a |
+| pedestal after CAL, read 60 us after CAL_DONE | +-1.5 mV (stretch 0.5) | -0.27..+0.19 mV over the 30 samples | | | extracted, run P |
+| pedestal before trim | reported | -4.13..+7.43 mV over the 30 samples | | | extracted, run P |
+| pedestal after CAL, 1000 dice | +-1.5 mV | -0.15..+0.15 mV | -0.13..+0.14 mV | -0.08..+0.26 mV | model, calibration record at e139f3a |
+| CAL_ERR rate, 1000 dice | | 0 | 0 | 0 | model, calibration record at e139f3a |
+| droop at 70 C over 10 us | +-10 uV/us (stretch 2) | +1.16 uV/us | +0.60 uV/us | +1.20 uV/us | extracted, run P |
+| noise, 1 kHz to 1 MHz, the tracking loop and Ch's kT/C (.noise estimate) | 200 uV | 42.9 uV | 38.8 uV | 46.6 uV | extracted, run P |
+| noise of the held value: the tracking part and VOUT in HOLD into the ADC, 1 kHz to 1 GHz, root sum of squares (.noise estimate, project) | 200 uV (stretch 150) | 77.1 uV | 67.9 uV | 85.6 uV | extracted, run P |
+| loop phase margin at 9.2 uA | 45 deg | 58.6 deg | 60.7 deg | 55.1 deg | extracted, run P |
+| buffer phase margin, the worse of the ADC's capacitor connected and not | 60 deg | 64.9 deg | 64.8 deg | 64.7 deg | buffer schematic, run P |
+| ADC settling to 0.5 mV, 0.5 V pulse (project) | 300 ns | 87 ns | 80 ns | 91 ns | extracted, run P |
+| ADC settling to 0.5 mV, 1.0 V pulse (project) | 300 ns | 155 ns | 160 ns | 132 ns | extracted, run P |
+| READY threshold: sigma over 30 seeds; mean - 4.5 sigma to mean + 4.5 sigma (project) | 0.9 mV; 2 to 12 mV | not run at tt (6.9 mV with nominal devices) | 0.76 mV; 4.7 to 11.5 mV | 0.71 mV; 2.6 to 9.0 mV | comparator schematic, run P |
+| power at tt, analog | 300 uW | 277.5 uW | | | extracted, run P |
+| power at tt, IBIAS 4.75 and 5.25 uA (project) | 300 uW | 263.9 and 291.2 uW | | | extracted, run P |
+| power against the project's budget (project) | 255 uW | 277.5 uW (missed) | | | extracted, run P |
+| power at the corners (reported) | | 277.5 uW | 247.9 uW | 311.6 uW | extracted, run P |
+| model held - transistor held, 0.5 V | +-1.0 mV | +0.60 mV | +0.46 mV | +0.75 mV | model bench, run P |
+| logic testbench failures | 0 | 0 | | | logic, run P |
+| unknown outputs after reset | 0 | 0 | | | logic, run P |
+| routed setup and hold slack, CLK at 10 MHz, 5 % derate, ss_n40C_1v60 and ff_n40C_1v95 | 0 ns | +4.341 ns, +0.174 ns | | | logic, run P |
+| routing and DRC violations | 0 | 0 | | | logic, run P |
+| states lost and decisions split, HOLD_RST, RST_N and cal_cmp swept across CLK's rise (routed netlist, SDF) | 0 | 0, 0 | | | logic, run P |
 
 The held value's noise takes VOUT's noise in HOLD at trim codes 62, 64 and 66 and at eleven points
 across X's linear range, and the worst of them; the ADC's own kT/C (45 uV on 2 pF) is not in it.
 
 Not met: the power budget of 255 uW at tt that the project sets under the specification's 300 uW
-(277.2 uW; design failures, F88); the ADC settling at 1.0 V and ff_hot (F87); CAL's code, one step
-from the nearest on one die of 30 in run L and two in run K (F91); the slope of VOUT at the pedestal
-read, which misses 10 uV/us in 26 of 30 samples, because VOUT runs in a cycle of about 0.1 mV at
-the baseline (F40, F80). Of the loop's stretch rows, the margin at 1 % of the charging current
-misses at tt and ff_hot (43.3 and 38.2 deg) and the time constant at 3 % at every corner (46.5 to
-51.7 ns against 40).
+(277.5 uW; design failures, F88); CAL's code, one step from the nearest on three dice of 30 in
+run P (F91); the slope of VOUT at the pedestal read, which misses 10 uV/us in 27 of 30 samples,
+because VOUT runs in a cycle of about 0.1 mV at the baseline (F40, F80). Of the loop's stretch
+rows, the margin at 1 % of the charging current misses at tt and ff_hot (42.6 and 37.4 deg) and
+the time constant at 3 % at every corner (46.5 to 51.7 ns against 40). The model still predicts a
+held error that grows with the amplitude (+0.57 to +0.94 mV at 1.0 V), which the circuit no longer
+shows (+0.05 to +0.11 mV), so model_match has 0.25 mV of margin left (F133).
 
 ## Curves
 
@@ -132,17 +136,16 @@ misses at tt and ff_hot (43.3 and 38.2 deg) and the time constant at 3 % at ever
 - IBIAS sets every current; 5 uA within a few percent keeps the figures above.
 - HOLD_RST is the ADC controller's: raise it after the ADC has read, and hold it for 5 us or more.
 - The ADC's sampling capacitor (2 pF through 500 Ohm in our benches) may be preset to VBL and
-  connected 1 us or more after READY; give it 300 ns or more before it opens. After the dip of a
-  full-scale value VOUT stands up to 0.52 mV high for about 2 us (ff_hot, F87), so a sample taken
-  300 to 500 ns into the acquisition carries that much at full scale. A larger capacitor, or one
-  preset further from the held value, dips VOUT further and needs longer.
+  connected at any time from 1 us after READY until HOLD_RST; give it 300 ns or more before it
+  opens. A larger capacitor, or one preset further from the held value, dips VOUT further and
+  needs longer.
 - Keep CLK running from HOLD_RST's rise until one clock into TRACK, as the reset taper counts it.
 - HOLD_RST and RST_N may change at any time: each is taken by one register at CLK's rise, so an
   edge near that rise moves the sequence by one clock at most. The routed logic was swept with
   these edges across CLK's rise at both Liberty corners with no lost state (row flow_edges; design
   failures F100, F102).
 
-The curves are drawn by tools/plot_datasheet.py from run L's sign-off folder and the model's sweeps
-(linearity at 9440e85, calibration at c9b5822), as `python3 tools/plot_datasheet.py
+The curves are drawn by tools/plot_datasheet.py from run P's sign-off folder and the model's sweeps
+(linearity and calibration at e139f3a), as `python3 tools/plot_datasheet.py
 RUN build/model doc/plots` with RUN that clone's build/signoff/pdh; the capture and the layout by
 tools/plot_capture.py (run H) and layout/plot_layout.py (commit b82553e), not redrawn since.

@@ -771,3 +771,48 @@ tail node through that device's whole gate capacitance. M2's gate charge follows
 nA flow back into VOUT before the ADC acquires and -230 nA after the ADC's dip, while the tail and
 the mirror node climb back over about 2 us. Through the buffer's output resistance of about 2 kOhm
 these currents leave VOUT 0.5 to 0.7 mV above the value that the loop set at the peak.
+
+Attempts, each in copies of the capture deck at a 1.0 V pulse with only pdh_comp's netlist
+replaced (scratch folders, not kept), figures at ff_hot for acquisitions 1, 1.6 and 4 us after
+READY:
+(1) the mirror's diode moved to the VIN side, with one more inverter for the polarity, so that the
+pair is free after the trip: +0.83, +0.95 and +1.01 mV. The slow part after the ADC's dip went
+(14 nA into VOUT 0.4 us after the acquisition, against -230 nA), but M2 now sat in triode while
+tracking, and the swing of its drain fed 230 to 590 nA into VOUT between the peak and READY;
+(2) the same with a pair of the same area at W 320 L 5: +0.74 and +0.86 mV at 1 and 4 us, with
+1.0 uA into VOUT between the peak and READY;
+(3) a flipped-voltage-follower tail that holds M2 at a fixed current, Vsg and Vsb (its well on its
+source), folded through a PMOS mirror of ratio 4 into a shunt that feeds the tail: +0.19 to +0.59
+mV at the three corners, but M2's current then depended on that small mirror's ratio, and the
+threshold's sigma over 30 seeds was 4.2 and 3.9 mV at ss_cold and ff_hot against 0.9 mV.
+A breakdown of the threshold's sigma by device (a 0 V source in each gate, set to 1 mV in turn,
+times the kit's threshold sigma) gave the mirror M3 and M4 0.57 mV, the pair 0.42 mV, and the tail
+and its bias 0.17 mV at ss_cold (sum 0.73 mV against 0.87 mV over the 30 seeds).
+
+Fix: a diode-connected clamp MC (W 2 L 20) on the first stage's output o1 holds it about 0.3 V
+below the tail after the trip, so M1 stays saturated and takes the whole tail, and M2 turns off a
+few hundred ns after READY. From then on neither VIN's falling tail nor the ADC's dip, during which
+VOUT stays above VIN, moves M2's gate charge: at ff_hot the current into the comparator's VOUT
+input at the end of the acquisition fell from -185 and -217 nA to +51, +15 and +1 nA. M5 (W 4 L 1)
+mirrors the clamp 40 times, so the second stage trips once I1 exceeds I2 by 25 nA. C1, about 1.8
+pF of MIM from the tail to vdda, slows the tail between the peak and the trip, which cut the
+current at the peak from +73 to -7 nA and the ff_hot error by 0.17 mV. With these alone (08ea73f, R1
+13.8 um) `signoff run signoff/pdh.toml -j 6` on that commit's tree (run O, not a clean clone) read
+the full-scale sample at +0.08 to +0.36 mV at every corner, but the threshold's mean at ss_cold had risen to 8.19 mV and
+comparator_high_end missed (0.234 against 0.2222). The mirror is therefore two W 8 L 20 units in
+series a side, which takes its share of the sigma from 0.57 to about 0.3 mV, and R1 is 14.8 um to
+centre the threshold (e139f3a).
+
+Run P (`.ci/run` on a clean clone of e139f3a) reads the full-scale sample at +0.13, +0.21 and
++0.26 mV at tt, +0.09, +0.14 and +0.17 mV at ss_cold and +0.16, +0.29 and +0.36 mV at ff_hot for
+acquisitions 1, 1.6 and 4 us after READY (row function_full_scale), and the full-scale dip now
+settles in 132 to 160 ns at every corner (adc_settle_full_scale, which was open at ff_hot). The
+threshold's sigma is 0.76 and 0.71 mV at ss_cold and ff_hot, its 4.5-sigma range 4.7 to 11.5 and
+2.6 to 9.0 mV, and READY comes 3.6 to 3.7 us after a 15 mV peak with the threshold at 12 mV. Two
+costs are left open. The held value of mid-range pulses now lies slightly below the peak (-0.18
+to -0.30 mV at 450 and 600 mV), so the INL rose from 0.07 to 0.20 to 0.25 mV while the largest
+error fell from +0.86 to -0.30 mV. And the model, whose loop parameters still predict a positive
+error that grows with the amplitude, now reads 0.46 to 0.75 mV above the transistors at 0.5 V
+(model_match, against 1.0 mV; -0.06 to +0.03 mV before) and +0.57 to +0.94 mV at 1.0 V in its
+linearity record, where the transistors read +0.05 to +0.11 mV: the error that the model's
+turn-off term had matched was largely the comparator's, and no model term has replaced it yet.
