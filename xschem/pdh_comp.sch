@@ -29,9 +29,7 @@ once I1 exceeds I2 by 25 nA} 940 110 0 0 0.18 0.18 {}
 T {MC: clamp, holds o1 about 0.3 V below the tail
 after the trip. M1 stays saturated and takes the
 whole tail, so M2 turns off and its gate charge on
-VOUT stays put through HOLD and the ADC's dip. Without
-it M1 went into triode, I1 = I2 kept M2 on, and VIN's
-falling tail moved M2's gate charge through the tail} 560 230 0 0 0.18 0.18 {}
+VOUT stays put through HOLD and the ADC's dip} 560 230 0 0 0.18 0.18 {}
 T {M6: second-stage load,
 1 uA, the diode's size} 940 -370 0 0 0.18 0.18 {}
 T {M7, M8: output inverter,
