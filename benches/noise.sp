@@ -1,4 +1,4 @@
-* noise: input-referred noise of the held value, from .noise of the closed loop (an estimate)
+* noise: input-referred noise of the tracking loop, from .noise of the closed loop (an estimate)
 * ngspice has no periodic noise analysis and its devices are silent in transient, so this is the
 * small-signal noise of the tracking loop: TRACK at VIN = 0.8 V with M5 at the maximum charging
 * current (a 9.2 uA bench sink on H stands for Ch charging at the steepest slope), integrated over

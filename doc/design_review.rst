@@ -49,7 +49,7 @@ CI are in doc/runs.md and doc/crossings.md.
      - pedestal_code_error (static check of c - 1, c, c + 1 on the same die); decision deck
      - code_error 0 of 30 in run I with the read 60 us after CAL (12 of 30 in run H, read on the
        slope after CAL, F80; 5 of 30 in run F); decision time 1.64 us worst before the loop redesign, 0.07 us after it
-       (doc/runs.md); the trim range covers 4.7 sigma or more of the input offset after F78
+       (doc/runs.md)
    * - R2
      - open-loop M5 overpowers the reset switch in CAL; READY with no pulse
      - high
@@ -411,3 +411,9 @@ CI are in doc/runs.md and doc/crossings.md.
      - comparator's first stage clamped, so its VOUT-side device turns off after the trip
      - function_full_scale, acquisitions 1, 1.6, 4 us, every corner
      - met, +0.09 to +0.36 mV (run P)
+   * - DS1
+     - datasheet gave the offset's sigma before trim; noise row called the held value's
+     - low
+     - sigmas withdrawn, samples' spread beside trim range; noise rows name M5 at 9.2 uA
+     - documents only
+     - fixed; keep-alive noise not run

@@ -19,8 +19,9 @@ PARAMETER_NAMES = ["OFFSET_64", "TRIM_STEP", "HALF_UNIT", "GAIN_ERROR", "TAU", "
                    "KEEPALIVE_SLOPE", "DROOP", "COMPARATOR_THRESHOLD", "COMPARATOR_DELAY",
                    "BUFFER_OFFSET", "VRST_DROP"]
 
-# Input offset sigma of the drawn core at each corner, from the threshold sensitivity run
-# (design failures, F78), in volts
+# Input offset sigma at each corner, in volts: the threshold-only sensitivity estimate on the
+# schematic (design failures, F78). The dice are drawn with it; the sign-off's mismatch samples of
+# the pedestal before trim spread wider.
 OFFSET_SIGMA = {"tt": 2.70e-3, "ss_cold": 2.89e-3, "ff_hot": 2.33e-3}
 
 CALIBRATION_STEP = 2e-9  # the pedestal is a settled level, so the model may take longer steps
@@ -239,9 +240,10 @@ def calibration_report(results, draws, seed, heading):
     text = ["# Model calibration statistics", "",
             f"The real-number model runs CAL on {draws} dice a corner. Each die adds an input offset "
             f"drawn from a normal distribution (Python's random.gauss, seed {seed}) with the corner's "
-            f"sigma to the nominal offset that the model bench measured; the trim DAC's steps are the "
-            f"nominal ones. The pedestal is VOUT - VBL {PEDESTAL_DELAY * 1e6:.0f} us into TRACK with the input "
-            f"at baseline. "
+            f"sigma to the nominal offset that the model bench measured. That sigma is the threshold-only "
+            f"sensitivity estimate on the schematic, which the sign-off's mismatch samples exceed. "
+            f"The trim DAC's steps are the nominal ones. The pedestal is VOUT - VBL "
+            f"{PEDESTAL_DELAY * 1e6:.0f} us into TRACK with the input at baseline. "
             f"The model has no limit cycle at baseline, so these pedestals are the trim residual and "
             f"the keep-alive sink's share alone. The figures are the model's, not the transistors'.",
             "", heading,

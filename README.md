@@ -52,8 +52,8 @@ The real-number model (model/pdh_rnm.sv) and its bench are described in doc/mode
 | pedestal after CAL, 10 samples a corner, read 60 us after CAL_DONE | +-1.5 mV (stretch 0.5) | -0.27..+0.19 mV over the 30 | met, stretch met |
 | pedestal before trim | reported | -4.13..+7.43 mV over the 30 | |
 | droop at 70 C, 10 us | +-10 uV/us (stretch 2) | +1.16 / +0.60 / +1.20 uV/us | met, stretch met |
-| noise, 1 kHz to 1 MHz (.noise estimate) | 200 uV | 42.9 / 38.8 / 46.6 uV | met |
-| held value's total noise, tracking part and VOUT in HOLD into the ADC (project, E5) | 200 uV (stretch 150) | 77.1 / 67.9 / 85.6 uV | met, stretch met |
+| noise, 1 kHz to 1 MHz (.noise estimate), M5 at the maximum charging current, 9.2 uA; at the keep-alive current, the state in which the peak is held, not given | 200 uV | 42.9 / 38.8 / 46.6 uV | met |
+| held value's total noise, tracking part (M5 at 9.2 uA) and VOUT in HOLD into the ADC (project, E5) | 200 uV (stretch 150) | 77.1 / 67.9 / 85.6 uV | met, stretch met |
 | phase_margin at 9.2 uA | 45 deg | 58.6 / 60.7 / 55.1 deg | met |
 | power at tt | 300 uW | 277.5 uW | met |
 | power at tt, IBIAS -5 % / +5 % (project, E2) | 300 uW | 263.9 / 291.2 uW | met |
@@ -89,10 +89,11 @@ The real-number model (model/pdh_rnm.sv) and its bench are described in doc/mode
 
 The logic rows run once, with no corner (benches logic and flow).
 
-The input offset before trim has a sigma of 2.70, 2.89 and 2.33 mV at tt, ss_cold and ff_hot
-(sensitivity run on the schematic, doc/runs.md). 63 trim steps of 0.301, 0.271 and 0.324 mV (model
-bench, extracted core, e9549cf) reach 19.0, 17.1 and 20.4 mV, so the trim range covers 5.9 sigma or
-more. One capture run alone takes 47, 52 and 49 s at tt, ss_cold and ff_hot on the extracted core
+The trim range is 63 steps of 0.301, 0.271 and 0.324 mV either side of code 64, about +-19.0,
++-17.1 and +-20.4 mV at tt, ss_cold and ff_hot (model bench, extracted core, the parameters of the
+model calibration record at e139f3a). Run P's 10 mismatch samples a corner spread from -4.03 to
++7.42, -3.99 to +7.43 and -4.13 to +7.26 mV before trim, inside that range; no sigma of the offset
+is given (datasheet, Electrical characteristics). One capture run alone takes 47, 52 and 49 s at tt, ss_cold and ff_hot on the extracted core
 (`signoff sim signoff/pdh.toml capture --corner CORNER`, commit b82553e).
 
 ## Timing

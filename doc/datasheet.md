@@ -84,12 +84,13 @@ sequence and pedestal benches keep a static 2 pF on VOUT, the worse load while t
 | INL, endpoint fit, 8 amplitudes | 1.0 mV | 0.212 mV | 0.201 mV | 0.248 mV | extracted, run P |
 | INL, endpoint fit, 100 amplitudes | 1.0 mV | 0.035 mV | 0.047 mV | 0.025 mV | model, `make model-linearity` at e139f3a |
 | pedestal after CAL, read 60 us after CAL_DONE | +-1.5 mV (stretch 0.5) | -0.27..+0.19 mV over the 30 samples | | | extracted, run P |
-| pedestal before trim | reported | -4.13..+7.43 mV over the 30 samples | | | extracted, run P |
+| pedestal before trim, 10 samples a corner | reported | -4.03..+7.42 mV | -3.99..+7.43 mV | -4.13..+7.26 mV | extracted, run P |
+| trim range, 63 steps either side of code 64 | | +-19.0 mV | +-17.1 mV | +-20.4 mV | model bench, extracted core, parameters of the model calibration record at e139f3a |
 | pedestal after CAL, 1000 dice | +-1.5 mV | -0.15..+0.15 mV | -0.13..+0.14 mV | -0.08..+0.26 mV | model, calibration record at e139f3a |
 | CAL_ERR rate, 1000 dice | | 0 | 0 | 0 | model, calibration record at e139f3a |
 | droop at 70 C over 10 us | +-10 uV/us (stretch 2) | +1.16 uV/us | +0.60 uV/us | +1.20 uV/us | extracted, run P |
-| noise, 1 kHz to 1 MHz, the tracking loop and Ch's kT/C (.noise estimate) | 200 uV | 42.9 uV | 38.8 uV | 46.6 uV | extracted, run P |
-| noise of the held value: the tracking part and VOUT in HOLD into the ADC, 1 kHz to 1 GHz, root sum of squares (.noise estimate, project) | 200 uV (stretch 150) | 77.1 uV | 67.9 uV | 85.6 uV | extracted, run P |
+| noise, 1 kHz to 1 MHz, the tracking loop in TRACK with M5 at the maximum charging current, 9.2 uA, and Ch's kT/C (.noise estimate) | 200 uV | 42.9 uV | 38.8 uV | 46.6 uV | extracted, run P |
+| noise of the held value: the tracking part (M5 at 9.2 uA) and VOUT in HOLD into the ADC, 1 kHz to 1 GHz, root sum of squares (.noise estimate, project) | 200 uV (stretch 150) | 77.1 uV | 67.9 uV | 85.6 uV | extracted, run P |
 | loop phase margin at 9.2 uA | 45 deg | 58.6 deg | 60.7 deg | 55.1 deg | extracted, run P |
 | buffer phase margin, the worse of the ADC's capacitor connected and not | 60 deg | 64.9 deg | 64.8 deg | 64.7 deg | buffer schematic, run P |
 | ADC settling to 0.5 mV, 0.5 V pulse (project) | 300 ns | 87 ns | 80 ns | 91 ns | extracted, run P |
@@ -108,6 +109,14 @@ sequence and pedestal benches keep a static 2 pF on VOUT, the worse load while t
 
 The held value's noise takes VOUT's noise in HOLD at trim codes 62, 64 and 66 and at eleven points
 across X's linear range, and the worst of them; the ADC's own kT/C (45 uV on 2 pF) is not in it.
+Both noise rows take the tracking loop with M5 at the maximum charging current, 9.2 uA. The figure
+at the keep-alive current, the state in which the peak is held, is not given.
+
+The pedestal before trim lies inside the trim range at every corner in run P. No sigma of the offset
+before trim is given: 10 samples a corner do not fix it, and their standard deviation (3.51 to 3.53
+mV a corner, run P) exceeds the threshold-only estimate on the schematic (Runs made by hand, outside
+CI: Input offset sigma and the trim range). The model's 1000 dice are drawn with that estimate, so
+its CAL_ERR rate is that of a narrower spread than the samples'.
 
 Not met: the power budget of 255 uW at tt that the project sets under the specification's 300 uW
 (277.5 uW; design failures, F88); CAL's code, one step from the nearest on three dice of 30 in

@@ -1,6 +1,6 @@
 # Model calibration statistics
 
-The real-number model runs CAL on 1000 dice a corner. Each die adds an input offset drawn from a normal distribution (Python's random.gauss, seed 1) with the corner's sigma to the nominal offset that the model bench measured; the trim DAC's steps are the nominal ones. The pedestal is VOUT - VBL 10 us into TRACK with the input at baseline. The model has no limit cycle at baseline, so these pedestals are the trim residual and the keep-alive sink's share alone. The figures are the model's, not the transistors'.
+The real-number model runs CAL on 1000 dice a corner. Each die adds an input offset drawn from a normal distribution (Python's random.gauss, seed 1) with the corner's sigma to the nominal offset that the model bench measured. That sigma is the threshold-only sensitivity estimate on the schematic, which the sign-off's mismatch samples exceed. The trim DAC's steps are the nominal ones. The pedestal is VOUT - VBL 10 us into TRACK with the input at baseline. The model has no limit cycle at baseline, so these pedestals are the trim residual and the keep-alive sink's share alone. The figures are the model's, not the transistors'.
 
 Made by `python3 model/sweep.py calibration --draws 1000 --seed 1 --output doc/model_calibration.md --parameters tt=build/model/parameters_tt.txt ss_cold=build/model/parameters_ss_cold.txt ff_hot=build/model/parameters_ff_hot.txt` on 2026-12-24 at commit e139f3a. Parameters:
 

@@ -128,7 +128,9 @@ nfet and 12 mV um for the pfet g5v0d10v5, divided by the square root of W L mult
 After the resize the pair gives 0.95 mV a device and the folding sinks 0.49 mV; the DAC's bits
 0.04 mV or less. 63 trim steps of 0.229, 0.214 and 0.209 mV (the model bench's
 figures on the extracted core) reach 14.4, 13.5 and 13.2 mV, which is 5.3, 4.7 and 5.7 sigma at
-tt, ss_cold and ff_hot, against the 4.5 sigma of the plan. With W=40 L=2, M7's Vdsat is 0.14 to 0.15 V under a Vds of
+tt, ss_cold and ff_hot, against the 4.5 sigma of the plan. These sigmas count the thresholds
+alone; the sign-off's mismatch samples of the pedestal before trim spread wider (Datasheet,
+Electrical characteristics). With W=40 L=2, M7's Vdsat is 0.14 to 0.15 V under a Vds of
 0.21 to 0.22 V at the three corners.
 
 ## The model at other amplitudes
