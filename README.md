@@ -91,9 +91,9 @@ The logic rows run once, with no corner (benches logic and flow).
 
 The trim range is 63 steps of 0.301, 0.271 and 0.324 mV either side of code 64, about +-19.0,
 +-17.1 and +-20.4 mV at tt, ss_cold and ff_hot (model bench, extracted core, the parameters of the
-model calibration record at e139f3a). Run P's 10 mismatch samples a corner spread from -4.03 to
-+7.42, -3.99 to +7.43 and -4.13 to +7.26 mV before trim, inside that range; no sigma of the offset
-is given (datasheet, Electrical characteristics). One capture run alone takes 47, 52 and 49 s at tt, ss_cold and ff_hot on the extracted core
+model calibration record at e139f3a). The pedestal before trim in the table above lies inside it
+at every corner, and no sigma of the offset is given (datasheet, Electrical characteristics). One
+capture run alone takes 47, 52 and 49 s at tt, ss_cold and ff_hot on the extracted core
 (`signoff sim signoff/pdh.toml capture --corner CORNER`, commit b82553e).
 
 ## Timing

@@ -107,6 +107,6 @@ the tail, M5 W 4 L 1, the mirror as two W 8 L 20 units in series a side (M3a, M3
 L 14.8 (08ea73f, e139f3a). Against 426a9bf netgen reports no match, as intended: 11 against 15
 devices, 11 against 13 nets, the ports in the same order. `tools/schematic_compare.py` stops on that
 report, because its parser does not take netgen's summary line for a device class whose count
-differs, so netgen was run by hand on the reference's netlist, which the tool had built, and the
-new one, with the command above. The new netlist was
-compared by netgen with the netlist that the whole-circuit runs of F133 simulated: a unique match.
+differs, so netgen was run by hand on the reference's netlist, which the tool had built, and the new
+one, with the command above. The new netlist was compared by netgen with the netlist that the
+whole-circuit runs of F133 simulated: a unique match.
