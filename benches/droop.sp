@@ -1,8 +1,9 @@
 * droop: the held value's drift over a 10 us hold, at 70 C (the row sets the temperature)
 * Whole circuit on transistors: CAL, a 1.0 V pulse (H holds 1.3 V), 10 us of hold measured from
-* 4.5 us after the peak (READY comes 0.2 us after a 1.0 V peak and up to 3.5 us after a 15 mV one,
-* and the window starts at least 1 us after it); HOLD_RST; a 15 mV pulse (H holds 0.315 V) and its
-* 10 us of hold; held_both checks that READY is high at the start of both windows.
+* 4.5 us after the peak (READY comes about 0.5 us after a 1.0 V peak and up to 3.7 us after a 15 mV
+* one, and VOUT rises until VIN's tail is nearly back at the baseline, about 4 us after READY at
+* 1.0 V); HOLD_RST; a 15 mV pulse (H holds 0.315 V) and its 10 us of hold; held_both checks that
+* READY is high at the start of both windows. droop.dat holds VIN for the datasheet's curve.
 * droop_uv_per_us is the one of the two with the larger magnitude, with its sign.
 .include top_fixture.spice
 
@@ -32,7 +33,7 @@ vhold hold_src 0 pwl(0 0 {thold} 0 {thold+2n} {vdd_dig} {thold+5u} {vdd_dig} {th
 
 .control
 run
-wrdata droop.dat v(vout) v(ready)
+wrdata droop.dat v(vout) v(ready) v(vin)
 quit
 .endc
 .end

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """The datasheet's curves, from a sign-off run and the model's sweeps.
 
-Usage: plot_datasheet.py RUN MODEL OUT
+Usage: plot_datasheet.py RUN MODEL OUT [NAME ...]
 RUN is a `signoff run` folder (build/signoff/pdh), MODEL the model sweeps' work folder
 (build/model, after `make model-linearity model-calibration`), OUT the folder for the PNGs.
+NAMEs (droop_70c.png, ...) draw those curves alone; without them every curve is drawn.
 """
 import csv
 import sys
@@ -18,6 +19,11 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 BASELINE = 0.3
 M5_FULL_UA = 9.2
+# the droop bench's window (ta - tpk and tb - ta in benches/droop.sp)
+WINDOW_AFTER_PEAK_US = 4.5
+WINDOW_US = 10.0
+MIN_HOLD_US = 5.0
+PEAK_SEARCH_US = 10.0
 LOOP_ROWS = [("phase_margin", 1.0), ("phase_margin_10pct", 0.1), ("phase_margin_3pct", 0.03),
              ("phase_margin_1pct", 0.01)]
 
@@ -105,24 +111,47 @@ def pedestal_histogram(values, model, plt):
     return fig
 
 
+def hold_windows(time_us, ready, vin, count=2):
+    """The droop row's windows, as benches/droop.sp opens them: WINDOW_US from WINDOW_AFTER_PEAK_US
+    after each peak. A hold is a rise of READY that stays high for MIN_HOLD_US or more, which leaves
+    out READY's short spikes while the supplies ramp; its peak is VIN's highest point in the
+    PEAK_SEARCH_US before that rise."""
+    high = ready > ready.max() / 2
+    rises = np.flatnonzero(np.diff(high.astype(int)) == 1) + 1
+    falls = np.flatnonzero(np.diff(high.astype(int)) == -1) + 1
+    windows = []
+    for rise in rises:
+        later_falls = falls[falls > rise]
+        end = time_us[later_falls[0]] if len(later_falls) else time_us[-1]
+        if end - time_us[rise] < MIN_HOLD_US:
+            continue
+        before = (time_us >= time_us[rise] - PEAK_SEARCH_US) & (time_us <= time_us[rise])
+        peak = time_us[before][np.argmax(vin[before])]
+        start = peak + WINDOW_AFTER_PEAK_US
+        if start + WINDOW_US > end:
+            raise PlotError(f"the window from {start:.2f} us runs past READY's fall at {end:.2f} us")
+        windows.append((start, start + WINDOW_US))
+    if len(windows) < count:
+        raise PlotError(f"{count} holds expected, found {len(windows)}")
+    return windows[:count]
+
+
 def droop_at_70c(run, plt):
     fig, axis = plt.subplots(figsize=(7, 3.5))
     for corner in CORNERS:
         path = run / "spec" / "droop" / f"{corner}_temp_70" / "droop.dat"
         if not path.exists():
             raise PlotError(f"{path}: missing")
-        data = np.loadtxt(path)
-        time, vout, ready = data[:, 0] * 1e6, data[:, 1], data[:, 3]
-        high = ready > ready.max() / 2
-        edges = np.flatnonzero(np.diff(high.astype(int)) == 1) + 1
-        if len(edges) < 2:
-            raise PlotError(f"{path}: two READY windows expected, found {len(edges)}")
-        for start, style in zip(edges[:2], ["-", "--"]):
-            begin = start + np.searchsorted(time[start:], time[start] + 1.0)
-            window = (time >= time[begin]) & (time <= time[begin] + 9.0)
-            axis.plot(time[window] - time[begin], (vout[window] - vout[begin]) * 1e6, style,
-                      color=COLOURS[corner], label=f"{corner}, held {vout[begin]:.3f} V")
-    axis.set_xlabel("time from 1 us after READY (us)")
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape[1] < 6:
+            raise PlotError(f"{path}: time, VOUT, READY and VIN expected, found {data.shape[1]} columns")
+        time, vout, ready, vin = data[:, 0] * 1e6, data[:, 1], data[:, 3], data[:, 5]
+        for (start, end), style in zip(hold_windows(time, ready, vin), ["-", "--"]):
+            window = (time >= start) & (time <= end)
+            first = np.interp(start, time, vout)
+            axis.plot(time[window] - start, (vout[window] - first) * 1e6, style,
+                      color=COLOURS[corner], label=f"{corner}, held {first:.3f} V")
+    axis.set_xlabel(f"time from {WINDOW_AFTER_PEAK_US:g} us after the peak (us)")
     axis.set_ylabel("VOUT change (uV)")
     axis.legend(fontsize=7)
     fig.tight_layout()
@@ -150,22 +179,27 @@ def margin_against_current(values, plt):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) < 4:
         print(__doc__, file=sys.stderr)
         return 2
-    run, model, out = (Path(a) for a in argv[1:])
+    run, model, out = (Path(a) for a in argv[1:4])
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    makers = {
+        "held_inl.png": lambda: held_against_input(run, model, plt),
+        "pedestal_histogram.png": lambda: pedestal_histogram(read_values(run), model, plt),
+        "droop_70c.png": lambda: droop_at_70c(run, plt),
+        "phase_margin.png": lambda: margin_against_current(read_values(run), plt),
+    }
+    names = argv[4:] or list(makers)
+    unknown = [name for name in names if name not in makers]
+    if unknown:
+        print(f"plot_datasheet.py: no curve named {', '.join(unknown)}", file=sys.stderr)
+        return 2
     try:
-        values = read_values(run)
-        figures = {
-            "held_inl.png": held_against_input(run, model, plt),
-            "pedestal_histogram.png": pedestal_histogram(values, model, plt),
-            "droop_70c.png": droop_at_70c(run, plt),
-            "phase_margin.png": margin_against_current(values, plt),
-        }
+        figures = {name: makers[name]() for name in names}
     except (PlotError, ValueError, KeyError) as error:
         print(f"plot_datasheet.py: {error}", file=sys.stderr)
         return 1
