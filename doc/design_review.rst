@@ -408,7 +408,7 @@ CI are in doc/runs.md and doc/crossings.md.
    * - F133
      - 1.0 V pulse sampled 1.09 to 1.18 mV high at ff_hot
      - high
-     - comparator's first stage clamped, so its VOUT-side device turns off after the trip
+     - comparator's first stage clamped; its VOUT-side device turns off as VIN's tail falls
      - function_full_scale, acquisitions 1, 1.6, 4 us, every corner
      - met, +0.09 to +0.36 mV (run P)
    * - DS1
@@ -417,3 +417,9 @@ CI are in doc/runs.md and doc/crossings.md.
      - sigmas withdrawn, samples' spread beside trim range; noise rows name M5 at 9.2 uA
      - documents only
      - fixed; keep-alive noise not run
+   * - DS2
+     - datasheet had VOUT settled 0.2 us after READY; droop window unnamed
+     - low
+     - VOUT settling row: rises until about 4 us after READY; window named
+     - droop deck at tt (run S)
+     - fixed

@@ -26,10 +26,10 @@ bin): long L, low gm/Id, so its mismatch, the largest
 share of the threshold's sigma, reaches the input reduced} 240 230 0 0 0.18 0.18 {}
 T {M5: 40 times MC, so the second stage trips
 once I1 exceeds I2 by 25 nA} 940 110 0 0 0.18 0.18 {}
-T {MC: clamp, holds o1 about 0.3 V below the tail
-after the trip. M1 stays saturated and takes the
-whole tail, so M2 turns off and its gate charge on
-VOUT stays put through HOLD and the ADC's dip} 560 230 0 0 0.18 0.18 {}
+T {MC: clamp, holds o1 about 0.2 V below the tail
+once VIN has settled after the trip, so M1 takes
+the whole tail; M2 turns off as the tail falls with
+VIN, and until then its gate charge pulls on VOUT} 560 230 0 0 0.18 0.18 {}
 T {M6: second-stage load,
 1 uA, the diode's size} 940 -370 0 0 0.18 0.18 {}
 T {M7, M8: output inverter,

@@ -51,7 +51,7 @@ The real-number model (model/pdh_rnm.sv) and its bench are described in doc/mode
 | inl (endpoint fit, 8 amplitudes, static 2 pF) | 1.0 mV | 0.212 / 0.201 / 0.248 mV | met |
 | pedestal after CAL, 10 samples a corner, read 60 us after CAL_DONE | +-1.5 mV (stretch 0.5) | -0.27..+0.19 mV over the 30 | met, stretch met |
 | pedestal before trim | reported | -4.13..+7.43 mV over the 30 | |
-| droop at 70 C, 10 us | +-10 uV/us (stretch 2) | +1.16 / +0.60 / +1.20 uV/us | met, stretch met |
+| droop at 70 C, 10 us from 4.5 us after the peak | +-10 uV/us (stretch 2) | +1.16 / +0.60 / +1.20 uV/us | met, stretch met |
 | noise, 1 kHz to 1 MHz (.noise estimate), M5 at the maximum charging current, 9.2 uA; at the keep-alive current, the state in which the peak is held, not given | 200 uV | 42.9 / 38.8 / 46.6 uV | met |
 | held value's total noise, tracking part (M5 at 9.2 uA) and VOUT in HOLD into the ADC (project, E5) | 200 uV (stretch 150) | 77.1 / 67.9 / 85.6 uV | met, stretch met |
 | phase_margin at 9.2 uA | 45 deg | 58.6 / 60.7 / 55.1 deg | met |
@@ -107,8 +107,8 @@ capture run alone takes 47, 52 and 49 s at tt, ss_cold and ff_hot on the extract
 | after HOLD_RST rises | strong leg at once, then 2 clocks of strong leg and 2 of weak leg from the next clock |
 | after HOLD_RST falls | the weak leg opens at once; TRACK begins at the next clock (0 to 1 us), and READY is armed one clock later |
 | pulses held | a pulse whose peak comes after TRACK entry; a TRACK that begins 1 us into a 0.5 V rise is held (sequence case G) |
-| READY | about 0.44 us after a 0.5 V peak, up to 2.0 us after a 15 mV peak (capture and linearity, run F, schematic) |
-| read | at least 1 us after READY |
+| READY | the datasheet's READY delay row: 0.50 to 0.64 us after a 1.0 or 0.5 V peak, up to 2.6 us after a 15 mV peak (extracted, run P) |
+| read | at least 1 us after READY; VOUT still rises until about 4 us after READY (the datasheet's VOUT settling row) |
 | baseline after CAL or HOLD_RST | VOUT can stand up to 1.1 mV above its pedestal when TRACK begins and falls back at 25 to 35 uV/us; 60 us after CAL_DONE or HOLD_RST's fall it lies within its pedestal's cycle of about 0.1 mV (drawn core, F80) |
 | rerunning CAL | the trimmed pedestal moves by up to 1.18 mV from -20 to 70 C (30 samples, runs H and I), about 13 uV/C at worst; pulse RST_N after a temperature change of more than 20 C, which keeps the 1.5 mV row (0.26 mV of drift on a trimmed pedestal of 0.40 mV at worst) |
 

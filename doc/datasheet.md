@@ -45,8 +45,10 @@ VOUT keeps the highest value VIN reached. The comparator sets READY when VIN has
 by its threshold, 5.8 mV (ff_hot) to 8.1 mV (ss_cold) on average over 30 mismatch seeds, with a
 sigma of 0.71 to 0.76 mV, so that 4.5 sigma stays within 2.6 to 11.5 mV (comparator bench,
 schematic, run P; 6.9 mV at tt with nominal devices). After the trip a clamp on the comparator's
-first stage turns its VOUT-side input off, so it draws no current from VOUT while the ADC
-acquires. From READY the input is
+first stage gives the whole tail current to its VIN-side input. The VOUT-side input turns off as
+the comparator's tail node falls with VIN, and until then its gate charge, which sits on VOUT,
+pulls on VOUT; this stops once VIN's tail is nearly back at the baseline, about 4 us after READY
+(VOUT settling, under Timing). From READY the input is
 frozen at VBL and M5 is clamped, so a second pulse does not move the held value. HOLD_RST clears H and READY, and TRACK begins again after the
 reset taper and a dead clock.
 
@@ -62,7 +64,7 @@ reset taper and a dead clock.
 | TRACK after HOLD_RST | the weak leg opens as HOLD_RST falls; TRACK begins at the next clock (0 to 1 us), and READY is armed one clock later |
 | pulses held | a pulse whose peak comes after TRACK entry; a TRACK that begins 1 us into a 0.5 V rise still holds its peak |
 | READY delay | 0.61 to 0.64 us after a 0.5 V peak and 0.50 to 0.52 us after a 1.0 V peak (capture bench), up to 2.2 to 2.6 us over the eight linearity amplitudes, the longest after the 15 mV peak (linearity bench), extracted, run P; with the threshold at 12 mV, above the top of its 4.5-sigma range, 3.6 to 3.7 us after a 15 mV peak (comparator bench, schematic, run P) |
-| VOUT settling | read VOUT at least 1 us after READY; the freeze of the input kicks VOUT by a few mV for about 0.2 us |
+| VOUT settling | read VOUT at least 1 us after READY. VOUT still rises after that, until VIN's tail is nearly back at the baseline, about 4 us after READY: the comparator's VOUT-side input couples the tail's fall into VOUT, while H moves by less than 0.02 mV. With a 1.0 V pulse at tt and 70 C and a static 2 pF on VOUT, VOUT less the shaper's peak is -0.57 mV 0.2 us after READY, +0.15 mV at READY + 1 us, +0.52 at + 1.5 us, +0.63 at + 2 us, +0.70 at + 3 us, +0.72 at + 4 us and +0.73 mV at + 10 us (droop bench, extracted core, run S). A read at READY + 1 us and a later one therefore differ: the ADC's sample of a 1.0 V pulse at ff_hot is +0.16, +0.29 and +0.36 mV above the shaper's peak for acquisitions 1, 1.6 and 4 us after READY (capture bench, extracted, run P) |
 | ADC acquisition | the ADC's 2 pF sampling capacitor, behind its 500 Ohm switch, is preset to VBL and may connect at any time from 1 us after READY until HOLD_RST; VOUT dips by about 0.37 of its height above VBL (0.16 to 0.18 V at a 0.5 V peak, 0.35 to 0.42 V at 1.0 V) and is back within 0.5 mV of its value within 91 ns at 0.5 V and 160 ns at 1.0 V; an acquisition of 0.5 us samples a 1.0 V pulse +0.09 to +0.36 mV above the shaper's own peak when it starts 1, 1.6 or 4 us after READY, at every corner (capture bench, extracted, run P) |
 | baseline after CAL or HOLD_RST | VOUT can stand up to 1.1 mV above its pedestal when TRACK begins and falls back at 25 to 35 uV/us; 60 us after CAL_DONE or HOLD_RST's fall it lies within the pedestal's cycle of about 0.1 mV |
 | rerunning CAL | pulse RST_N after a temperature change of more than 20 C (the trimmed pedestal moves by about 13 uV/C at worst) |
@@ -88,7 +90,7 @@ sequence and pedestal benches keep a static 2 pF on VOUT, the worse load while t
 | trim range, 63 steps either side of code 64 | | +-19.0 mV | +-17.1 mV | +-20.4 mV | model bench, extracted core, parameters of the model calibration record at e139f3a |
 | pedestal after CAL, 1000 dice | +-1.5 mV | -0.15..+0.15 mV | -0.13..+0.14 mV | -0.08..+0.26 mV | model, calibration record at e139f3a |
 | CAL_ERR rate, 1000 dice | | 0 | 0 | 0 | model, calibration record at e139f3a |
-| droop at 70 C over 10 us | +-10 uV/us (stretch 2) | +1.16 uV/us | +0.60 uV/us | +1.20 uV/us | extracted, run P |
+| droop at 70 C over 10 us from 4.5 us after the peak | +-10 uV/us (stretch 2) | +1.16 uV/us | +0.60 uV/us | +1.20 uV/us | extracted, run P |
 | noise, 1 kHz to 1 MHz, the tracking loop in TRACK with M5 at the maximum charging current, 9.2 uA, and Ch's kT/C (.noise estimate) | 200 uV | 42.9 uV | 38.8 uV | 46.6 uV | extracted, run P |
 | noise of the held value: the tracking part (M5 at 9.2 uA) and VOUT in HOLD into the ADC, 1 kHz to 1 GHz, root sum of squares (.noise estimate, project) | 200 uV (stretch 150) | 77.1 uV | 67.9 uV | 85.6 uV | extracted, run P |
 | loop phase margin at 9.2 uA | 45 deg | 58.6 deg | 60.7 deg | 55.1 deg | extracted, run P |

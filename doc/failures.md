@@ -789,11 +789,13 @@ A breakdown of the threshold's sigma by device (a 0 V source in each gate, set t
 times the kit's threshold sigma) gave the mirror M3 and M4 0.57 mV, the pair 0.42 mV, and the tail
 and its bias 0.17 mV at ss_cold (sum 0.73 mV against 0.87 mV over the 30 seeds).
 
-Fix: a diode-connected clamp MC (W 2 L 20) on the first stage's output o1 holds it about 0.3 V
-below the tail after the trip, so M1 stays saturated and takes the whole tail, and M2 turns off a
-few hundred ns after READY. From then on neither VIN's falling tail nor the ADC's dip, during which
-VOUT stays above VIN, moves M2's gate charge: at ff_hot the current into the comparator's VOUT
-input at the end of the acquisition fell from -185 and -217 nA to +51, +15 and +1 nA. M5 (W 4 L 1)
+Fix: a diode-connected clamp MC (W 2 L 20) on the first stage's output o1 holds it about 0.2 V
+below the tail once VIN has settled after the trip, so M1 takes the whole tail, and M2 turns off
+as the tail node falls with VIN. At ff_hot the current into the comparator's VOUT input at the end
+of the acquisition fell from -185 and -217 nA to +51, +15 and +1 nA. Until VIN's tail is nearly
+back at the baseline, about 4 us after READY, M2's gate charge still follows the tail and pulls
+on VOUT: at tt and 70 C, 163 nA at READY + 1 us and 1.2 nA at + 4 us, while VOUT rises by 0.57 mV
+(run S and copies of its deck, in the runs made by hand). M5 (W 4 L 1)
 mirrors the clamp 40 times, so the second stage trips once I1 exceeds I2 by 25 nA. C1, about 1.8
 pF of MIM from the tail to vdda, slows the tail between the peak and the trip, which cut the
 current at the peak from +73 to -7 nA and the ff_hot error by 0.17 mV. With these alone (08ea73f, R1

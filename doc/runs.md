@@ -316,3 +316,39 @@ The HOLD sweep takes eleven points across X's linear range. A finer sweep at ff_
 circuit, in steps down to 0.5 uV of the residual offset (scratch deck, not kept), found a narrow
 peak of VOUT's HOLD noise of 80.2 uV at X = 2.17 V, between the bench's points, against 75 uV on
 either side; with the tracking part that would read 89 uV.
+
+## VOUT after READY (run S)
+
+"Run S" is `signoff sim signoff/pdh.toml droop --corner tt` on commit f2d5175: the whole circuit
+with the extracted core at tt and 70 C, a 1.0 V pulse and then a 15 mV pulse, a static 2 pF on
+VOUT and no ADC acquisition (66 s). It printed droop 1.16 uV/us, as in run P. From its droop.dat,
+VOUT less the shaper's peak after the 1.0 V pulse's READY (0.51 us after the peak):
+
+| READY + | 0 | 0.2 us | 0.5 us | 1 us | 1.5 us | 2 us | 3 us | 4 us | 10 us |
+|---|---|---|---|---|---|---|---|---|---|
+| VOUT - peak (mV) | +0.02 | -0.57 | -0.52 | +0.15 | +0.52 | +0.63 | +0.70 | +0.72 | +0.73 |
+
+After the 15 mV pulse (READY 2.45 us after the peak) VOUT - peak reads -0.12 mV at READY + 1 us and
+-0.14 to -0.13 mV from READY + 2 us to + 10 us.
+
+Three copies of run S's deck in a scratch folder (not kept), run by ngspice alone:
+- A 0 V source in series with the comparator's VOUT input. The current into that input is +175 nA
+  at READY, +389 nA at READY + 0.5 us, +163 nA at + 1 us, +18 nA at + 2 us and +1.2 nA at + 4 us,
+  while VIN falls from 0.46 V above the baseline at READY + 1 us to 14 mV at + 4 us. H moves by less
+  than 0.02 mV from READY + 1 us to + 10 us. Through the buffer's output resistance this current
+  is VOUT's shortfall.
+- The comparator's VOUT input fed from an ideal copy of VOUT. VOUT - peak is +0.66 mV at READY +
+  1 us and +0.71 mV at + 4 us and + 10 us: the rise is gone.
+- Every node written. The comparator's tail less VOUT, which is M2's source-gate voltage, is 1.22 V
+  at READY + 0.2 us, 0.96 V at + 1 us, 0.71 V at + 2 us and 0.56 V from + 4 us on, so M2 turns off
+  as the tail node falls with VIN, and its gate charge follows until then. The clamp holds o1 0.21 V
+  below the tail once VIN has settled.
+
+The same copy showed a second event, 11.8 us after READY, inside the droop row's first window,
+which reads VOUT only at its two ends. The op-amp's CAL sense node sn drifts up in HOLD (0 V at
+READY + 0.5 us, 0.16 V at + 7.5 us, 1.32 V at + 11.5 us) while X moves slowly (2.22 V at + 7.5
+us, 2.10 V at + 11.5 us), and the sense inverters switch as sn passes the first one's threshold.
+H and VOUT ring by up to 90 uV for about 0.4 us and come back within 3 uV of where they were. Run
+S's own droop.dat shows the same ring in VOUT, up to 80 uV. It was seen only in these runs at tt,
+and its cause was not looked into beyond the switching. READY also rises for about 1 ns at 0.55
+us, during VDDD's ramp with RST_N low; that was not looked into either.
