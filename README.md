@@ -37,7 +37,8 @@ table with every corner is written into build/signoff/pdh/spec/table.md. Runs L 
 
 Pictures: doc/plots/capture_tt.png is the capture at tt of run H (extracted core), drawn by
 tools/plot_capture.py; the datasheet's curves (doc/datasheet.md) are drawn by
-tools/plot_datasheet.py from run P's sign-off folder and the model's records;
+tools/plot_datasheet.py from run P's sign-off folder and the model's records, the droop curve
+from run T (the droop bench alone at three corners, in the runs made by hand);
 doc/plots/pdh_core_layout.png is the drawn core of commit b82553e, drawn by layout/plot_layout.py
 from build/layout/pdh_core.gds.
 

@@ -46,11 +46,11 @@ by its threshold, 5.8 mV (ff_hot) to 8.1 mV (ss_cold) on average over 30 mismatc
 sigma of 0.71 to 0.76 mV, so that 4.5 sigma stays within 2.6 to 11.5 mV (comparator bench,
 schematic, run P; 6.9 mV at tt with nominal devices). After the trip a clamp on the comparator's
 first stage gives the whole tail current to its VIN-side input. The VOUT-side input turns off as
-the comparator's tail node falls with VIN, and until then its gate charge, which sits on VOUT,
-pulls on VOUT; this stops once VIN's tail is nearly back at the baseline, about 4 us after READY
-(VOUT settling, under Timing). From READY the input is
-frozen at VBL and M5 is clamped, so a second pulse does not move the held value. HOLD_RST clears H and READY, and TRACK begins again after the
-reset taper and a dead clock.
+the comparator's tail node falls with VIN; until then its gate charge changes with the tail and
+pulls on VOUT, which stops once VIN's tail is nearly back at the baseline, about 4 us after READY
+(VOUT settling, under Timing). From READY the input is frozen at VBL and M5 is clamped, so a
+second pulse does not move the held value. HOLD_RST clears H and READY, and TRACK begins again
+after the reset taper and a dead clock.
 
 ## Timing
 
@@ -74,8 +74,9 @@ reset taper and a dead clock.
 Limits are the specification's, and project rows are marked. Corners: tt (typical, 3.3 V, 27 C),
 ss_cold (slow, 3.0 V, -20 C, resistors and capacitors high), ff_hot (fast, 3.6 V, 70 C, low).
 Pedestal rows take 10 mismatch samples a corner, the comparator's 30 seeds. "Run P" is `.ci/run`
-(`make test`) on a clean clone of commit e139f3a (extracted); the model sweeps name their own
-commands. The capture bench reads the held value on the ADC's switched capacitor; the linearity,
+(`make test`) on a clean clone of commit e139f3a (extracted); "run S" is `signoff sim
+signoff/pdh.toml droop --corner tt` on commit f2d5175, the same circuit; the model sweeps name
+their own commands. The capture bench reads the held value on the ADC's switched capacitor; the linearity,
 sequence and pedestal benches keep a static 2 pF on VOUT, the worse load while tracking.
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
@@ -136,7 +137,10 @@ shows (+0.05 to +0.11 mV), so model_match has 0.25 mV of margin left (F133).
 - Pedestal after CAL, model dice and transistor samples:
   ![pedestal](plots/pedestal_histogram.png)
 - A capture at tt: ![capture](plots/capture_tt.png)
-- Droop at 70 C over 10 us of HOLD, 1.0 V and 15 mV held: ![droop](plots/droop_70c.png)
+- Droop at 70 C, VOUT over the droop row's window, 10 us from 4.5 us after the peak, 1.0 V and
+  15 mV held (run T); VOUT rings by up to about 80 uV at tt and ff_hot, and at tt a copy of run
+  S's deck puts the ring where the op-amp's CAL sense inverters switch in HOLD (runs made by hand,
+  VOUT after READY): ![droop](plots/droop_70c.png)
 - Loop phase margin against M5's charging current: ![phase margin](plots/phase_margin.png)
 - The drawn core: ![layout](plots/pdh_core_layout.png)
 
@@ -158,5 +162,8 @@ shows (+0.05 to +0.11 mV), so model_match has 0.25 mV of margin left (F133).
 
 The curves are drawn by tools/plot_datasheet.py from run P's sign-off folder and the model's sweeps
 (linearity and calibration at e139f3a), as `python3 tools/plot_datasheet.py
-RUN build/model doc/plots` with RUN that clone's build/signoff/pdh; the capture and the layout by
-tools/plot_capture.py (run H) and layout/plot_layout.py (commit b82553e), not redrawn since.
+RUN build/model doc/plots` with RUN that clone's build/signoff/pdh. The droop curve is drawn from
+run T (`signoff sim signoff/pdh.toml droop --corner tt,ss_cold,ff_hot -j 3` on commit 2fcb2ed, the
+circuit of run P) with RUN build/signoff/pdh.sim.droop and the name droop_70c.png after doc/plots.
+The capture and the layout are drawn by tools/plot_capture.py (run H) and layout/plot_layout.py
+(commit b82553e), not redrawn since.

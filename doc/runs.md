@@ -349,6 +349,9 @@ which reads VOUT only at its two ends. The op-amp's CAL sense node sn drifts up 
 READY + 0.5 us, 0.16 V at + 7.5 us, 1.32 V at + 11.5 us) while X moves slowly (2.22 V at + 7.5
 us, 2.10 V at + 11.5 us), and the sense inverters switch as sn passes the first one's threshold.
 H and VOUT ring by up to 90 uV for about 0.4 us and come back within 3 uV of where they were. Run
-S's own droop.dat shows the same ring in VOUT, up to 80 uV. It was seen only in these runs at tt,
-and its cause was not looked into beyond the switching. READY also rises for about 1 ns at 0.55
-us, during VDDD's ramp with RST_N low; that was not looked into either.
+S's own droop.dat shows the same ring in VOUT, up to 80 uV. "Run T", `signoff sim signoff/pdh.toml
+droop --corner tt,ss_cold,ff_hot -j 3` on commit 2fcb2ed, printed the droop rows of run P (+1.16,
++0.60 and +1.20 uV/us) and drew the datasheet's droop curve; in its windows VOUT rings by up to
+about 80 uV once in the 1.0 V hold at tt, once in each hold at ff_hot and not at ss_cold (within 3
+uV). Beyond the switching of the sense inverters, the cause was not looked into. READY also rises
+for about 1 ns at 0.55 us, during VDDD's ramp with RST_N low; that was not looked into either.
