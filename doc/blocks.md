@@ -30,7 +30,7 @@ and trim inputs at VDDA levels) and spice/pdh_top.spice (the IP with its level s
 | pdh_rstsw | h vrst rst wk vssa | NMOS reset switch to vrst: a strong leg (rst, about 5 kOhm) and a weak leg (wk, 2.5 MOhm of poly with its switch on the vrst side) |
 | pdh_vrst | vdda vssa vbl ib vrst | vrst = vbl - 20 mV from a kit resistor and a bias current |
 | pdh_buffer | vdda vssa in fb out ib | single-stage PMOS-input follower; fb is tied to out in pdh_analog and is a port so that the buffer bench can break the loop |
-| pdh_comp | vdda vssa inp inn out ib | continuous-time comparator: out = 1 when inp < inn - Vthr, Vthr built in (5.7 mV at ff_hot to 8.0 mV at ss_cold, nominal devices, comparator bench on e139f3a); after the trip a clamp on the first stage's output gives the whole tail to the inp device; the inn device turns off as the tail node falls with VIN, and until then its gate charge pulls on VOUT, about 4 us after READY (run S in the runs made by hand) |
+| pdh_comp | vdda vssa inp inn out ib | continuous-time comparator: out = 1 when inp < inn - Vthr, Vthr built in (5.7 mV at ff_hot to 8.0 mV at ss_cold, nominal devices, comparator bench on e139f3a); after the trip a clamp on the first stage's output gives the whole tail to the inp device; the inn device turns off as the tail node falls with VIN, and its gate charge pulls on VOUT until then, about 4 us after READY (run S in the runs made by hand) |
 | pdh_lsup | vdda vddd vss in out outb | cross-coupled 1.8 to 3.3 V shifter |
 | pdh_lsdn | vddd vss in out | g5v0d10v5 inverter on vddd: out = not in |
 | pdh_bias | vdda vssa ibias ib_op ib_dac ib_buf ib_cmp ib_vrst | NMOS mirror of the bench's IBIAS |

@@ -335,8 +335,9 @@ Three copies of run S's deck in a scratch folder (not kept), run by ngspice alon
 - A 0 V source in series with the comparator's VOUT input. The current into that input is +175 nA
   at READY, +389 nA at READY + 0.5 us, +163 nA at + 1 us, +18 nA at + 2 us and +1.2 nA at + 4 us,
   while VIN falls from 0.46 V above the baseline at READY + 1 us to 14 mV at + 4 us. H moves by less
-  than 0.02 mV from READY + 1 us to + 10 us. Through the buffer's output resistance this current
-  is VOUT's shortfall.
+  than 0.02 mV from READY + 1 us to + 10 us. From READY + 4 us to + 10 us, VOUT rises by 8 uV and H
+  by 1.2 uV, so most of what the droop row reads over that part of its window at tt is VOUT's
+  last settling, not H's droop.
 - The comparator's VOUT input fed from an ideal copy of VOUT. VOUT - peak is +0.66 mV at READY +
   1 us and +0.71 mV at + 4 us and + 10 us: the rise is gone.
 - Every node written. The comparator's tail less VOUT, which is M2's source-gate voltage, is 1.22 V
