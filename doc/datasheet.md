@@ -64,7 +64,7 @@ after the reset taper and a dead clock.
 | TRACK after HOLD_RST | the weak leg opens as HOLD_RST falls; TRACK begins at the next clock (0 to 1 us), and READY is armed one clock later |
 | pulses held | a pulse whose peak comes after TRACK entry; a TRACK that begins 1 us into a 0.5 V rise still holds its peak |
 | READY delay | 0.61 to 0.64 us after a 0.5 V peak and 0.50 to 0.52 us after a 1.0 V peak (capture bench), up to 2.2 to 2.6 us over the eight linearity amplitudes, the longest after the 15 mV peak (linearity bench), extracted, run P; with the threshold at 12 mV, above the top of its 4.5-sigma range, 3.6 to 3.7 us after a 15 mV peak (comparator bench, schematic, run P) |
-| VOUT settling | read VOUT at least 1 us after READY. VOUT still rises after that, until VIN's tail is nearly back at the baseline, about 4 us after READY: the comparator's VOUT-side input couples the tail's fall into VOUT, while H moves by less than 0.02 mV. With a 1.0 V pulse at tt and 70 C and a static 2 pF on VOUT, VOUT less the shaper's peak is -0.57 mV 0.2 us after READY, +0.15 mV at READY + 1 us, +0.52 at + 1.5 us, +0.63 at + 2 us, +0.70 at + 3 us, +0.72 at + 4 us and +0.73 mV at + 10 us (droop bench, extracted core, run S). A read at READY + 1 us and a later one therefore differ: the ADC's sample of a 1.0 V pulse at ff_hot is +0.16, +0.29 and +0.36 mV above the shaper's peak for acquisitions 1, 1.6 and 4 us after READY (capture bench, extracted, run P) |
+| VOUT settling | read VOUT at least 1 us after READY. VOUT still rises after that, until VIN's tail is nearly back at the baseline, about 4 us after READY: the comparator's VOUT-side input couples the tail's fall into VOUT, while H moves by less than 0.02 mV. With a 1.0 V pulse at tt and 70 C and a static 2 pF on VOUT, VOUT less the shaper's peak is -0.57 mV 0.2 us after READY, +0.15 mV at READY + 1 us, +0.52 at + 1.5 us, +0.63 at + 2 us, +0.70 at + 3 us, +0.72 at + 4 us and +0.73 mV at + 10 us (droop bench, extracted core, run S; H and the coupling from copies of its deck, in the runs made by hand). A read at READY + 1 us and a later one therefore differ: the ADC's sample of a 1.0 V pulse at ff_hot is +0.16, +0.29 and +0.36 mV above the shaper's peak for acquisitions 1, 1.6 and 4 us after READY (capture bench, extracted, run P) |
 | ADC acquisition | the ADC's 2 pF sampling capacitor, behind its 500 Ohm switch, is preset to VBL and may connect at any time from 1 us after READY until HOLD_RST; VOUT dips by about 0.37 of its height above VBL (0.16 to 0.18 V at a 0.5 V peak, 0.35 to 0.42 V at 1.0 V) and is back within 0.5 mV of its value within 91 ns at 0.5 V and 160 ns at 1.0 V; an acquisition of 0.5 us samples a 1.0 V pulse +0.09 to +0.36 mV above the shaper's own peak when it starts 1, 1.6 or 4 us after READY, at every corner (capture bench, extracted, run P) |
 | baseline after CAL or HOLD_RST | VOUT can stand up to 1.1 mV above its pedestal when TRACK begins and falls back at 25 to 35 uV/us; 60 us after CAL_DONE or HOLD_RST's fall it lies within the pedestal's cycle of about 0.1 mV |
 | rerunning CAL | pulse RST_N after a temperature change of more than 20 C (the trimmed pedestal moves by about 13 uV/C at worst) |
@@ -76,8 +76,9 @@ ss_cold (slow, 3.0 V, -20 C, resistors and capacitors high), ff_hot (fast, 3.6 V
 Pedestal rows take 10 mismatch samples a corner, the comparator's 30 seeds. "Run P" is `.ci/run`
 (`make test`) on a clean clone of commit e139f3a (extracted); "run S" is `signoff sim
 signoff/pdh.toml droop --corner tt` on commit f2d5175, the same circuit; the model sweeps name
-their own commands. The capture bench reads the held value on the ADC's switched capacitor; the linearity,
-sequence and pedestal benches keep a static 2 pF on VOUT, the worse load while tracking.
+their own commands. The capture bench reads the held value on the ADC's switched capacitor; the
+linearity, sequence and pedestal benches keep a static 2 pF on VOUT, the worse load while
+tracking.
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
