@@ -355,4 +355,4 @@ droop --corner tt,ss_cold,ff_hot -j 3` on commit 2fcb2ed, printed the droop rows
 +0.60 and +1.20 uV/us) and drew the datasheet's droop curve; in its windows VOUT rings by up to
 about 80 uV once in the 1.0 V hold at tt, once in each hold at ff_hot and not at ss_cold (within 3
 uV). Beyond the switching of the sense inverters, the cause was not looked into. READY also rises
-for about 1 ns at 0.55 us, during VDDD's ramp with RST_N low; that was not looked into either.
+for 1 to 3 ns at 0.55 us in runs S and T, during VDDD's ramp with RST_N low; that was not looked into either.
