@@ -7,6 +7,7 @@ RUN is a `signoff run` folder (build/signoff/pdh), MODEL the model sweeps' work 
 NAMEs (droop_70c.png, ...) draw those curves alone; without them every curve is drawn.
 """
 import csv
+import functools
 import sys
 from pathlib import Path
 
@@ -116,9 +117,9 @@ def hold_windows(time_us, ready, vin, count=2):
     after each peak. A hold is a rise of READY that stays high for MIN_HOLD_US or more, which leaves
     out READY's short spikes while the supplies ramp; its peak is VIN's highest point in the
     PEAK_SEARCH_US before that rise."""
-    high = ready > ready.max() / 2
-    rises = np.flatnonzero(np.diff(high.astype(int)) == 1) + 1
-    falls = np.flatnonzero(np.diff(high.astype(int)) == -1) + 1
+    steps = np.diff((ready > ready.max() / 2).astype(int))
+    rises = np.flatnonzero(steps == 1) + 1
+    falls = np.flatnonzero(steps == -1) + 1
     windows = []
     for rise in rises:
         later_falls = falls[falls > rise]
@@ -187,11 +188,12 @@ def main(argv):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    values = functools.cache(lambda: read_values(run))  # read once, and only for curves that use it
     makers = {
         "held_inl.png": lambda: held_against_input(run, model, plt),
-        "pedestal_histogram.png": lambda: pedestal_histogram(read_values(run), model, plt),
+        "pedestal_histogram.png": lambda: pedestal_histogram(values(), model, plt),
         "droop_70c.png": lambda: droop_at_70c(run, plt),
-        "phase_margin.png": lambda: margin_against_current(read_values(run), plt),
+        "phase_margin.png": lambda: margin_against_current(values(), plt),
     }
     names = argv[4:] or list(makers)
     unknown = [name for name in names if name not in makers]
